@@ -1,0 +1,42 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CORES := $(shell nproc)
+CI_CORNER := nominal
+
+.PHONY: run test venv test-venv clean
+
+venv: $(BIN)/trips
+
+$(BIN)/trips: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e .
+	touch $@
+
+test-venv: venv
+	$(BIN)/pip install --quiet -e ".[test]"
+
+# the main job: characterise, sign off, then publish the library
+run: venv
+	$(BIN)/trips characterise --corner $(CI_CORNER)
+	signoff run signoff/trips.toml -j $(CORES)
+	$(BIN)/python -m trips.checks.pending --config signoff/trips.toml --misses build/trips/*/misses.txt
+	mkdir -p liberty
+	cp build/liberty/trips_$(CI_CORNER).lib liberty/
+
+# the tests, the CI sample and its sign-off, with the time of each stage
+test: test-venv
+	@echo "cores: $(CORES)"
+	@start=$$(date +%s); $(BIN)/python -m pytest -q; status=$$?; \
+	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(BIN)/trips characterise --corner $(CI_CORNER); status=$$?; \
+	  echo "stage characterise: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(BIN)/trips characterise --corner $(CI_CORNER) --require-cache; status=$$?; \
+	  echo "stage characterise again, warm cache: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); signoff run signoff/trips.toml -j $(CORES); status=$$?; \
+	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(BIN)/python -m trips.checks.pending --config signoff/trips.toml --misses build/trips/*/misses.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+Design review findings
+======================
+
+The design review of the plan was held before any design work and found the twelve failing cases below. Each row gives the case, its severity, the fix as built or the reason there is none yet, and the test or run that covers it. A part that is not built yet stands in ``signoff/pending`` under the key given, and the row names the part that will carry its test. Figures in the failing cases are the ones the review recorded, and no run of this release made them. Sections named here are those of "Measurement method".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A pad pin without related_power_pin is started by the sign-off at the core swing of 1.2 V. The drive slew of sg13g2_IOPadTriOut30mA at 1.26 ns and 2 pF came out at 324 ps against 622 ps (-48 %).
+     - high
+     - Every signal pin carries related_power_pin and related_ground_pin from the kit, and the writer stops on a pin that lacks either (section Liberty writer).
+     - ``tests/test_liberty.py::test_pins_name_their_own_supplies``, and the sign-off logic and arcs items of sg13g2_IOPadIn and sg13g2_IOPadOut16mA. The stored sign-off report holds no result for these items yet.
+   * - 2
+     - The sign-off never simulates the receive arcs of the InOut cells again, because it treats an inout pin with a function as an output.
+     - high
+     - Not built yet. An own check will compare the tables with direct runs at off-grid points with c2p_en low.
+     - The own off-grid check, pending as arc:inout_receive and check:disable_offgrid.
+   * - 3
+     - A floating pad cannot follow the pull of the sign-off's logic check, which is sized for about 22 fF. With 0.24 pF the pad reaches only 2.81 V and 0.94 V.
+     - high
+     - Not built yet. The sign-off's floating-pad items will get 'tool:' rows, and an own Z check will stand in for them.
+     - The own Z check, pending as check:z_state.
+   * - 4
+     - Libraries of a corner hold only some of the cells, and corners are written that no configuration signs off.
+     - high
+     - One sign-off configuration per set of libraries built together, ``signoff/trips.toml`` for nominal, ``signoff/corners.toml`` for the other corners and ``signoff/release.toml`` for all six cells at every corner. This release has ``signoff/trips.toml`` only.
+     - ``signoff run signoff/trips.toml`` for nominal, where the four absent cells stand as 'present' rows. The other two configurations are pending as corner:burn-in, corner:cold-start and config:release.
+   * - 5
+     - A stalled ngspice run is never ended. The original antenna cards crawled to 1.3 ns of 30 ns in 240 s.
+     - high
+     - Stall guard at 50 times the expected CPU time, whose stop is a failed run (section Failed points and retries).
+     - ``tests/test_ngspice.py::test_stall_guard_stops_endless_deck`` and ``tests/test_characterise.py::test_stalled_arc_is_a_listed_miss``.
+   * - 6
+     - Runs fail for reasons other than the diodes, with "timestep too small" at the stop time and at a source breakpoint.
+     - medium
+     - Fixed option set, measured maximum step, and retries that halve the step and move the input edge by a third of the new step. "Model errata" describes the diode cause.
+     - ``tests/test_characterise.py::test_retry_halves_step_and_moves_edge`` and ``test_retry_deck_carries_step_and_edge``. Completion of the nominal characterisation on the first try is not met. In the stored run of ``trips characterise --corner nominal``, 17 points stopped with "timestep too small" at the stop time and gave numbers on the first retry. That run predates the present decks.
+   * - 7
+     - The time step eats the specification's 2 ps. At a maximum step of 100 ps the p2c rise slew of sg13g2_IOPadInOut30mA at 0.12 ns and 24 fF was 67.8 ps against 56.5 ps.
+     - medium
+     - A maximum step measured per family, 5 ps for drive and 2 ps for receive (section Time step).
+     - ``tests/test_characterise.py::test_max_step_matches_fine_step``.
+   * - 8
+     - The cache key misses model code, such as an edit of psp103.osdi or sg13g2_moshv_parm.lib.
+     - medium
+     - The key hashes every file ngspice reads, to any depth, the OSDI binaries and the resolved PDK_ROOT (section Run cache).
+     - ``tests/test_ngspice.py::test_nested_model_edit_changes_key`` and ``test_osdi_edit_changes_key``.
+   * - 9
+     - Drift in percent breaks on the negative delays of the receive arcs.
+     - medium
+     - Not built yet. Drift will be given in ps, and in percent only above 50 ps.
+     - The trips report, pending as report:drift.
+   * - 10
+     - The run-time budget leaves out grid refinement.
+     - medium
+     - The budget was restated with refinement.
+     - ``make test``, which prints the cores and the wall time of each stage, while ``trips characterise`` prints the transients and ngspice runs.
+   * - 11
+     - sg13g2_IOPadOut16mA is characterised on the wrong grid. Its kit grid has loads of 1 pF to 15 pF, unlike the other drivers.
+     - low
+     - Grids are read per cell and arc from the kit's Liberty of the corner (section Grids).
+     - ``tests/test_kit.py::test_grid``, fourteen arcs of the six cells.
+   * - 12
+     - The substrate node sub! floats, which shows as singular-matrix and gmin-stepping notes.
+     - low
+     - Every deck ties sub! to ground with ``.global sub!`` and ``vsub sub! 0 0``. ngspice has no global nodes by the '!' suffix, so a top-level ``vsub sub! 0 0`` alone ties nothing inside the cell.
+     - ``tests/test_characterise.py::test_tied_substrate_needs_no_gmin_stepping`` and ``test_untied_substrate_needs_gmin_stepping``. The stored nominal run predates the tie, and its logs of sg13g2_IOPadIn still hold the notes.
+
+Second review
+-------------
+
+A second review of the plan, by reading only, found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 34 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - No independent check would catch the 0Z and 1Z disable arcs swapped, or a factor of 2 in the disable transition.
+     - Not built yet. The rule is written into the arc:three_state_disable row of ``signoff/pending``. The check will compare delay and transition of 0Z and 1Z separately with an independently written ngspice deck at one grid point, within 10 %, on the cell whose two edges differ most, and must catch a planted swap.
+     - The own check of the disable arcs, pending as arc:three_state_disable.
+   * - 2
+     - Midpoint refinement accepts receive tables that miss the specification's 2 ps where the delay crosses zero.
+     - Fixed. Refinement also simulates the interpolated zero crossing of every delay along every grid line and holds it to 1.5 ps there (section Grid refinement). The own off-grid check of the InOut receive arcs, not built yet, must use such crossings and points that refinement did not use.
+     - ``tests/test_tables.py::test_zero_crossing_of_a_delay_is_checked_and_refined``. A delay from +100 ps to -300 ps with a 3.8 ps bow passes at the midpoint, misses by 2.85 ps at the crossing, and gets a grid line there.
+   * - 3
+     - The condition when "!c2p_en" drops the real pad to p2c path while an InOut driver is on.
+     - Not built yet. The rule is in the arc:inout_receive row. A point with c2p_en high must be compared with ngspice before the arc is written with that condition only.
+     - The InOut receive arcs, pending as arc:inout_receive.

@@ -1,0 +1,232 @@
+Antenna diode model errata
+==========================
+
+TRIPS simulates the pad cells on its own copy of the ``sg13g2_io`` netlist, which
+``trips.netlist.build_netlist`` writes to ``build/netlist/sg13g2_io.sp`` from the plain netlist
+of the PDK (``libs.ref/sg13g2_io/spice/sg13g2_io.spi``). The copy differs from the PDK netlist in
+one respect. Every instance of the NSD antenna diode ``dantenna`` is placed as
+``dantenna_errata``, and that subcircuit and its changed model card are defined at the end of the
+same file. MOS, resistor and capacitor models, device sizes and the netlist topology are unchanged,
+and the first lines of the file name the PDK netlist it was generated from and every card that
+differs.
+
+.. list-table:: Names in the characterisation netlist
+   :header-rows: 1
+
+   * - PDK name
+     - Name used
+     - Defined in
+   * - ``dantenna``
+     - ``dantenna_errata``
+     - characterisation netlist
+   * - ``darea``
+     - ``darea_errata``
+     - characterisation netlist
+   * - ``dperim``, ``dcorner``
+     - unchanged
+     - ``dio_*`` section of ``cornerDIO.lib``
+   * - ``dpantenna`` and its cards
+     - unchanged
+     - ``dio_*`` section of ``cornerDIO.lib``
+
+The sign-off includes the characterisation netlist as it is, after the corner's model sections,
+so the new names must never match a subcircuit or model defined in the PDK model libraries.
+
+Cause
+-----
+
+In ngspice 45 a level 1 diode with ``bv`` given takes its breakdown voltage from an iteration that
+matches the breakdown current ``ibv`` to the forward characteristic. The ``darea`` card has a soft
+breakdown (``nbv`` = 48.9, about 1.26 V per e-fold at 25 °C) that cannot be matched below
+``bv`` = 11.64 V, so the iteration ends at a negative breakdown voltage. The breakdown branch then
+applies to every bias below -3 n V\ :sub:`T` (-77.7 mV at 25 °C) while the forward branch applies
+above it, and the reverse current steps by eight orders of magnitude at that point (from 0.2 aA
+to 34.8 pA). The transit time ``tt`` = 700.9 ns turns the current step into a step in stored
+charge.
+
+Every pad transition that leaves an antenna diode settling near 0 V crosses this point. The
+transient then stops with ``timestep too small`` at the internal node of the diode (for example
+``d.xdut.xnclamp.xdgate.d1#internal`` on ``sg13g2_IOPadOut16mA``), or continues with steps of a
+few femtoseconds. Part of the completion grid (see Verification) was run with the PDK netlist in
+the decks of ``python -m trips.errata`` at the nominal corner, as single edges. All 12 drive edges
+tried (input transitions of 0.02, 0.33 and 2.5 ns into 1 pF and 15 pF, rising and falling) stopped
+or stalled within the settling window. Of the 42 rising and 6 falling receive edges tried, only the
+rising edges with a 0.12 ns input transition completed.
+
+The reverse currents below were measured with the testbench that follows, on one diode of each
+card at the size of the clamp gate diode (0.64 µm by 0.48 µm). The kit's ``gmin`` is lowered so
+that it does not hide currents below 1 fA.
+
+.. list-table:: Reverse current at 25 °C, ``dio_tt``
+   :header-rows: 1
+
+   * - Card
+     - Area
+     - -76.5 mV
+     - -79.5 mV
+     - -3.3 V
+   * - ``darea``
+     - 0.3072
+     - 0.20 aA
+     - 34.8 pA
+     - 452 pA
+   * - ``darea_errata``
+     - 0.3072
+     - 0.20 aA
+     - 0.05 aA
+     - 0.05 aA
+   * - ``dperim``
+     - 2.24
+     - 15.1 aA
+     - 0.99 aA
+     - 3.0 aA
+   * - ``dcorner``
+     - 4
+     - 0.02 aA
+     - 0.02 aA
+     - 0.02 aA
+   * - ``dparea``
+     - 0.3072
+     - 0.07 aA
+     - 0.02 aA
+     - 0.24 aA
+   * - ``dpperim``
+     - 2.24
+     - 10.9 aA
+     - 0.02 aA
+     - 0.02 aA
+
+The steps of ``dperim`` and ``dpperim`` (about 10 aA) come from the ``isr`` recombination term,
+which ngspice evaluates in the forward branch only. They are six orders of magnitude below the
+``darea`` step and cause no failure, so ``dperim`` and the ``dpantenna`` cards are left as they
+are. Note that ngspice does not scale ``ibv`` with the area at level 1, so the ``darea`` breakdown
+current is nearly the same for every size of diode.
+
+.. code-block:: spice
+
+   * antenna diode cards across -3 n Vt
+   .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+   .include build/netlist/sg13g2_io.sp
+   .temp 25
+   .option gmin=1e-30
+   vbias bias 0 0
+   e1 n1 0 bias 0 1
+   v1 n1 k1 0
+   d1 0 k1 darea area=0.3072
+   * one controlled source, ammeter and diode per card as above
+   .control
+   set num_threads=1
+   foreach volts 0.0765 0.0795 1 3.3
+     alter vbias dc = $volts
+     op
+     echo "$volts darea $&v1#branch"
+   end
+   quit
+   .endc
+   .end
+
+Change
+------
+
+The soft breakdown of ``darea`` is replaced by the ngspice default, so that the iteration converges
+and the current is continuous. ``bv`` and ``ibv`` are kept, so the card still passes through its
+measured breakdown point, and ``tt`` is kept for forward conduction of the ESD diodes.
+
+.. list-table:: ``darea_errata`` against ``darea``
+   :header-rows: 1
+
+   * - Parameter
+     - PDK value
+     - Errata value
+   * - ``nbv``
+     - 48.9
+     - 1
+
+Every other parameter of the card is copied from the PDK, and ``dantenna_errata`` is the PDK
+``dantenna`` with ``darea_errata`` in place of ``darea``.
+
+Three replacements were measured with the completion grid of ``python -m trips.errata``
+(nominal corner, 84 transitions), each with its card in place of the errata card. All three
+complete every run, and their transition and capacitance figures differ from each other by less
+than 0.002 percentage points.
+
+.. list-table:: Candidates
+   :header-rows: 1
+
+   * - Candidate
+     - Failed runs
+     - Median CPU, drive / receive
+     - Reason not chosen
+   * - ``nbv`` = 1 (chosen)
+     - 0 of 84
+     - 1.4 s / 0.39 s
+     -
+   * - ``bv``, ``ibv`` and ``nbv`` removed
+     - 0 of 84
+     - 1.6 s / 0.39 s
+     - loses the breakdown point of the card
+   * - ``tt`` = 0
+     - 0 of 84
+     - 1.3 s / 0.39 s
+     - keeps the 35 pA step in the DC current and removes forward charge storage
+
+Effect on the model
+-------------------
+
+Between 0 V and 3.3 V of reverse bias the ``darea`` current falls from 35 pA to 452 pA per diode
+to the saturation current (below 0.1 aA). The pad current of ``sg13g2_IOPadIn`` at 3.3 V falls
+from 1.43 nA to 0.08 nA, and that of ``sg13g2_IOPadOut16mA`` with ``c2p`` high from 0.92 nA to
+0.02 nA (capacitance runs of ``python -m trips.errata``, nominal corner). The diffusion
+capacitance that ``tt`` adds to the soft breakdown current disappears as well, which lowers the
+pad capacitance of ``sg13g2_IOPadIn`` by 0.6 % at 3.3 V and by 0.24 % on average over the swing.
+Timing is not affected beyond the tolerance of the figures.
+
+Verification
+------------
+
+Every figure comes from ``python -m trips.errata`` at the nominal corner (``mos_tt``,
+``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt``, 1.2 V, 3.3 V, 25 °C) with ngspice 45. The
+command exits with a non-zero status when a bound is missed or a run fails.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - Measured
+   * - Largest relative difference in delay and slew, errata against PDK cards, over the
+       transitions that complete with the PDK cards
+     - 0.1 %
+     - 0.019 %
+   * - Relative difference in pad capacitance averaged over 0 V to 3.3 V, ``sg13g2_IOPadIn``
+     - 1 %
+     - 0.24 %
+   * - The same for ``sg13g2_IOPadOut16mA`` with ``c2p`` low / high
+     - 1 %
+     - 0.056 % / 0.042 %
+   * - Runs that fail or stall on the first try with the errata
+     - 0
+     - 0 of 84
+
+The first figure compares 18 delays and slews. These are the rising pad edges of
+``sg13g2_IOPadOut16mA`` into 1 pF with input transitions of 0.02, 0.1 and 0.17 ns, and the rising
+``p2c`` edges of ``sg13g2_IOPadIn`` with a 0.12 ns input transition at every load from 0.024 pF
+to 0.24 pF. The drive runs end 1.7 ns after the input ramp, after the pad edge and before the time
+at which the PDK cards stop the transient. Other points do not complete with the PDK cards.
+
+The pad capacitance is Im(I) / (2 π f V) for an AC source of 1 V at 1 MHz on the pad, at DC bias
+points 0.1 V apart from 0 V to 3.3 V, averaged by the trapezoidal rule. On
+``sg13g2_IOPadOut16mA`` the driver cannot be turned off, so the source works against the driver
+at a fixed ``c2p`` level.
+
+The last figure covers the drive arc of ``sg13g2_IOPadOut16mA`` (input transitions 0.02, 0.1,
+0.17, 0.33, 0.64, 1.26 and 2.5 ns, loads 1, 3, 7, 9, 12 and 15 pF) and the receive arc of
+``sg13g2_IOPadIn`` (input transitions 0.12, 0.24, 0.48, 0.6, 1.2, 2.4 and 3.5 ns, loads 0.024,
+0.048, 0.096, 0.144, 0.192 and 0.24 pF), each run with a rising and a falling edge. A drive run
+took 1.4 s of CPU time on one core (median, 2.2 s at most) and a receive run 0.3 s (0.8 s at
+most). These times vary by about a third from run to run when other jobs share the machine. A
+run counts as failed when the log reports an error, ``timestep too small`` or an aborted
+analysis, or when it uses more than 50 times its expected CPU time.
+
+The other four cells of the library and the burn-in and cold-start corners have not been run
+with the errata yet.

@@ -1,0 +1,4 @@
+[nominal]
+mos = "tt"
+vdd = 1.20
+temperature = 25

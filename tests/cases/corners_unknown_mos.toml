@@ -1,0 +1,5 @@
+[skewed]
+mos = "sf"
+vdd = 1.20
+iovdd = 3.3
+temperature = 25

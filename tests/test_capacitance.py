@@ -1,0 +1,75 @@
+import re
+
+import pytest
+
+from trips.capacitance import (
+    CapacitanceError,
+    capacitance_deck,
+    measure_instance,
+    measure_pin_capacitance,
+    run_capacitance,
+    timing,
+)
+from trips.corners import get_corner
+from trips.kit import netlist_path
+from trips.netlist import build_netlist
+
+PLAIN = 100e-15
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return get_corner("nominal")
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    return build_netlist(netlist_path(), tmp_path_factory.mktemp("netlist") / "sg13g2_io.sp")
+
+
+@pytest.mark.parametrize("supply", ["vdd", "iovdd"])
+def test_plain_capacitor(corner, netlist, tmp_path, supply):
+    level = getattr(corner, supply)
+    measured = measure_instance("cdut pin 0 100f", "pin", level, corner, netlist, tmp_path)
+    for value in (measured.rise, measured.fall, measured.mean):
+        assert value == pytest.approx(PLAIN, rel=0.01)
+
+
+def test_garbled_instance_raises(corner, netlist, tmp_path):
+    with pytest.raises(CapacitanceError, match="failed"):
+        measure_instance("xdut pin 0 no_such_cell", "pin", corner.vdd, corner, netlist, tmp_path)
+
+
+def test_missing_value_raises(corner, netlist, tmp_path):
+    deck = capacitance_deck("cdut pin 0 100f", "pin", corner.vdd, corner, netlist)
+    lines = [line for line in deck.splitlines() if "pin_fall_integral" not in line]
+    assert len(lines) == len(deck.splitlines()) - 1
+    with pytest.raises(CapacitanceError, match="pin_fall_integral"):
+        run_capacitance("\n".join(lines) + "\n", "pin", corner.vdd, tmp_path)
+
+
+def test_window_outside_run_raises(corner, netlist, tmp_path):
+    deck = capacitance_deck("cdut pin 0 100f", "pin", corner.vdd, corner, netlist)
+    stop = timing()["stop"]
+    moved = re.sub(r"(fall_integral integ pin_current) from=\S+ to=\S+",
+                   rf"\1 from={2 * stop} to={3 * stop}", deck)
+    assert moved != deck
+    with pytest.raises(CapacitanceError, match="differ"):
+        run_capacitance(moved, "pin", corner.vdd, tmp_path)
+
+
+def test_floating_side_pin_refused(corner, netlist, tmp_path):
+    with pytest.raises(ValueError, match="c2p_en"):
+        measure_pin_capacitance("sg13g2_IOPadTriOut4mA", "c2p", corner, netlist, tmp_path)
+
+
+@pytest.mark.parametrize("cell, pin", [
+    ("sg13g2_IOPadOut16mA", "c2p"),
+    ("sg13g2_IOPadIn", "pad"),
+])
+def test_release_pins(corner, netlist, tmp_path, cell, pin):
+    measured = measure_pin_capacitance(cell, pin, corner, netlist, tmp_path)
+    assert 1e-15 < measured.mean < 1e-12
+
+    # the pin returns to its starting state, so both edges move the same charge
+    assert measured.rise == pytest.approx(measured.fall, rel=0.01)

@@ -1,0 +1,193 @@
+import pytest
+
+from trips import characterise as characterise_module
+from trips.cells import make_arc
+from trips.characterise import characterise_arc, Counter
+from trips.corners import get_corner
+from trips.tables import Miss, Table, bilinear, bound, refine, split_axis, worst
+
+INDEX_1 = [0.1, 0.4, 1.0]
+INDEX_2 = [1.0, 2.0, 5.0]
+# every corner of every cell differs
+VALUES = [
+    [1.0, 2.0, 4.0],
+    [3.0, 7.0, 11.0],
+    [6.0, 13.0, 29.0],
+]
+
+
+def test_bilinear_off_grid_in_the_last_interval():
+    # x = 0.7 is halfway along 0.4..1.0, y = 4.25 is three quarters along 2..5
+    expected = 0.5 * 0.25 * 7.0 + 0.5 * 0.25 * 13.0 + 0.5 * 0.75 * 11.0 + 0.5 * 0.75 * 29.0
+    assert bilinear(INDEX_1, INDEX_2, VALUES, 0.7, 4.25) == pytest.approx(expected)
+
+
+def test_bilinear_off_grid_in_the_first_interval():
+    # x = 0.2 is a third along 0.1..0.4, y = 1.5 is halfway along 1..2
+    u, v = 1 / 3, 0.5
+    expected = (1 - u) * (1 - v) * 1.0 + u * (1 - v) * 3.0 + (1 - u) * v * 2.0 + u * v * 7.0
+    assert bilinear(INDEX_1, INDEX_2, VALUES, 0.2, 1.5) == pytest.approx(expected)
+
+
+def test_bilinear_hits_grid_points():
+    for i, x in enumerate(INDEX_1):
+        for j, y in enumerate(INDEX_2):
+            assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(VALUES[i][j])
+
+
+def test_bilinear_extrapolates_from_the_end_interval():
+    # beyond the last point the last interval's line goes on, as in OpenSTA
+    assert bilinear(INDEX_1, INDEX_2, VALUES, 1.3, 5.0) == pytest.approx(29.0 + (29.0 - 11.0) * 0.5)
+
+
+def test_bilinear_needs_two_points():
+    with pytest.raises(ValueError):
+        bilinear([0.1], INDEX_2, [VALUES[0]], 0.1, 1.0)
+
+
+def bump_table(scale):
+    """A 2x2 table on 0..1 whose midpoint sits scale above the interpolation of its corners."""
+    def value(x, y):
+        return 1e-9 * (1 + scale * 4 * x * (1 - x))
+
+    def simulate(points):
+        return {(x, y): {"cell_rise": value(x, y)} for x, y in points}
+
+    points = {(x, y): {"cell_rise": value(x, y)} for x in (0.0, 1.0) for y in (0.0, 1.0)}
+    return Table([0.0, 1.0], [0.0, 1.0], points, ("cell_rise",)), simulate
+
+
+def midpoint_error(percent):
+    """The bump whose midpoint error is percent of the measured midpoint value."""
+    share = percent / 100
+    return share / (1 - share)
+
+
+def test_refinement_leaves_a_table_just_inside_four_percent():
+    table, simulate = bump_table(midpoint_error(3.99))
+    result = refine(table, simulate)
+    assert result.ok and result.rounds == 0
+    assert table.index_1 == [0.0, 1.0]
+
+
+def test_refinement_inserts_a_point_just_past_four_percent():
+    table, simulate = bump_table(midpoint_error(4.01))
+    result = refine(table, simulate)
+    assert result.ok and result.rounds == 1
+    assert table.index_1 == [0.0, 0.5, 1.0]
+    assert table.index_2 == [0.0, 1.0]
+
+
+def small_table(error):
+    """Values near 10 ps, where the 1.5 ps floor is larger than 4 %."""
+    def value(x, y):
+        return 10e-12 + (error if (x, y) == (0.5, 0.5) else 0.0)
+
+    def simulate(points):
+        return {(x, y): {"cell_rise": value(x, y)} for x, y in points}
+
+    points = {(x, y): {"cell_rise": value(x, y)} for x in (0.0, 1.0) for y in (0.0, 1.0)}
+    return Table([0.0, 1.0], [0.0, 1.0], points, ("cell_rise",)), simulate
+
+
+def test_refinement_floor_of_one_and_a_half_picoseconds():
+    table, simulate = small_table(1.49e-12)
+    assert refine(table, simulate).ok
+    table, simulate = small_table(1.51e-12)
+    result = refine(table, simulate, rounds=0)
+    assert not result.ok
+    assert result.misses[0].error == pytest.approx(1.51e-12)
+
+
+def step_table():
+    """A step between grid lines, which no number of rounds can follow."""
+    def value(x, y):
+        return 1e-9 if x < 0.3 else 2e-9
+
+    def simulate(points):
+        return {(x, y): {"cell_rise": value(x, y)} for x, y in points}
+
+    points = {(x, y): {"cell_rise": value(x, y)} for x in (0.0, 1.0) for y in (0.0, 1.0)}
+    return Table([0.0, 1.0], [0.0, 1.0], points, ("cell_rise",)), simulate
+
+
+def test_a_table_that_still_misses_after_three_rounds_is_reported():
+    table, simulate = step_table()
+    result = refine(table, simulate)
+    assert not result.ok
+    assert result.rounds == 3
+    assert worst(result.misses).error > bound(2e-9)
+
+
+def test_a_table_that_misses_is_left_out_and_listed(monkeypatch, tmp_path):
+    table, simulate = step_table()
+
+    def fake_points(arc, corner, netlist, ports, coordinates, folder, cache_dir, counter):
+        return simulate(coordinates) | {}
+
+    monkeypatch.setattr(characterise_module, "simulate_points", fake_points)
+    monkeypatch.setattr(characterise_module.decks, "QUANTITIES", ("cell_rise",))
+    arc = make_arc("sg13g2_IOPadIn", "receive")
+    result = characterise_arc(arc, get_corner("nominal"), tmp_path / "net.sp", (), ([0.0, 1.0], [0.0, 1.0]),
+                              tmp_path, None, Counter())
+    assert result.table is None
+    assert "cell_rise misses interpolation" in result.miss
+    assert "after 3 rounds" in result.miss
+    record = characterise_module.table_record(result)
+    assert record["miss"] == result.miss and "values" not in record
+
+
+def test_zero_crossing_of_a_delay_is_checked_and_refined():
+    # +100 ps to -300 ps with a 3.8 ps bow: the midpoint passes its 4 %, but at the
+    # interpolated zero crossing the bow is 2.85 ps, past the 1.5 ps floor
+    def value(x, y):
+        return 100e-12 - 400e-12 * x + 3.8e-12 * 4 * x * (1 - x)
+
+    def simulate(points):
+        return {(x, y): {"cell_rise": value(x, y)} for x, y in points}
+
+    points = {(x, y): {"cell_rise": value(x, y)} for x in (0.0, 1.0) for y in (0.0, 1.0)}
+    table = Table([0.0, 1.0], [0.0, 1.0], points, ("cell_rise",))
+    assert value(0.25, 0.0) == pytest.approx(2.85e-12)
+    assert abs(value(0.5, 0.5) - table.interpolate("cell_rise", 0.5, 0.5)) <= bound(value(0.5, 0.5))
+    result = refine(table, simulate)
+    assert result.ok
+    assert any(0.2 < x < 0.3 for x in table.index_1)
+
+
+def miss(error, measured=1e-9):
+    return Miss("cell_rise", (0.0, 0.0), measured, measured - error, 0, 0.0)
+
+
+def test_worst_picks_the_greatest_error_in_either_order():
+    small, large = miss(50e-12), miss(90e-12)
+    assert worst([small, large]) is large
+    assert worst([large, small]) is large
+
+
+def test_worst_weighs_errors_by_their_own_bound():
+    # 30 ps on 100 ps is worse than 60 ps on 10 ns
+    short, long = miss(30e-12, 100e-12), miss(60e-12, 10e-9)
+    assert worst([short, long]) is short
+    assert worst([long, short]) is short
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        worst([])
+
+
+def curved(along):
+    """A 3x3 table curved along one axis only."""
+    axis = [0.0, 1.0, 2.0]
+    points = {}
+    for x in axis:
+        for y in axis:
+            t = x if along == 0 else y
+            points[(x, y)] = {"cell_rise": 1e-9 * (1 + t * t)}
+    return Table(list(axis), list(axis), points, ("cell_rise",))
+
+
+def test_split_axis_follows_the_curvature_in_both_orders():
+    assert split_axis(curved(0), "cell_rise", 0, 0) == 0
+    assert split_axis(curved(1), "cell_rise", 0, 0) == 1

@@ -1,0 +1,1 @@
+"""Liberty characterisation of the IHP SG13G2 I/O pads."""

@@ -1,0 +1,140 @@
+import argparse
+import re
+import statistics
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from trips import kit
+from trips.corners import get_corner
+from trips.ngspice import file_hash
+from trips.tables import bilinear
+
+CLASSES = {
+    "delay": ("cell_rise", "cell_fall"),
+    "slew": ("rise_transition", "fall_transition"),
+}
+
+
+NETLIST_HASH = re.compile(r"SHA-256 ([0-9a-f]{64})")
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+
+
+class KitCompareError(RuntimeError):
+    pass
+
+
+def same_circuit(library_text, netlist_text):
+    """The library must have been characterised on a netlist that the sign-off's cells file includes."""
+    recorded = NETLIST_HASH.search(library_text)
+    if recorded is None:
+        raise KitCompareError("the library records no netlist hash")
+    included = INCLUDE.findall(netlist_text)
+    if not included:
+        raise KitCompareError("the sign-off netlist includes no file")
+    hashes = {file_hash(path) for path in included}
+    if recorded.group(1) not in hashes:
+        raise KitCompareError("the library was characterised on another netlist than the sign-off simulates")
+
+
+def family(timing_type, related_pin, pin):
+    if timing_type == "three_state_enable":
+        return "enable"
+    if timing_type == "three_state_disable":
+        return "disable"
+    if timing_type == "combinational" and pin == "pad":
+        return "drive"
+    if timing_type == "combinational" and related_pin == "pad":
+        return "receive"
+    raise KitCompareError(f"no arc class for {timing_type} from {related_pin} to {pin}")
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+def table(group, name, place):
+    groups = group.get_groups(name)
+    if len(groups) != 1:
+        raise KitCompareError(f"{place} has no {name}" if not groups else f"{place} has {len(groups)} {name}")
+    found = groups[0]
+    try:
+        return ([float(value) for value in found.get_array("index_1")[0]],
+                [float(value) for value in found.get_array("index_2")[0]],
+                [[float(value) for value in row] for row in found.get_array("values")])
+    except (TypeError, ValueError, IndexError) as error:
+        raise KitCompareError(f"{place} {name} does not read as a table: {error}") from None
+
+
+def timings(library, place):
+    """{(cell, related_pin, pin, timing_type): timing group} of a parsed library."""
+    found = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                key = (text(cell.args[0]), text(timing["related_pin"]), text(pin.args[0]),
+                       text(timing["timing_type"]))
+                if key in found:
+                    raise KitCompareError(f"{place} holds two timing groups for {key}")
+                found[key] = timing
+    return found
+
+
+def relative_errors(ours, theirs, place):
+    """Our table, interpolated at each of the kit's points, against the kit's value there."""
+    index_1, index_2, values = ours
+    kit_1, kit_2, kit_values = theirs
+    errors = []
+    for i, x in enumerate(kit_1):
+        for j, y in enumerate(kit_2):
+            reference = kit_values[i][j]
+            if reference == 0:
+                raise KitCompareError(f"{place} has a kit value of zero at ({x}, {y})")
+            errors.append(abs(bilinear(index_1, index_2, values, x, y) - reference) / abs(reference))
+    return errors
+
+
+def compare(library_text, kit_text):
+    """Median relative error in percent per arc class, such as drive_delay."""
+    ours = timings(parse_liberty(library_text), "the library")
+    theirs = timings(parse_liberty(kit_text), "the kit library")
+    if not ours:
+        raise KitCompareError("the library holds no timing group")
+    errors = {}
+    for key, timing in ours.items():
+        if key not in theirs:
+            raise KitCompareError(f"the kit library has no arc {key}")
+        arc_class = family(key[3], key[1], key[2])
+        place = "/".join(key[:3])
+        for kind, names in CLASSES.items():
+            if arc_class == "disable" and kind == "slew":
+                continue
+            for name in names:
+                errors.setdefault(f"{arc_class}_{kind}", []).extend(
+                    relative_errors(table(timing, name, place), table(theirs[key], name, f"kit {place}"), place))
+    return {name: 100 * statistics.median(values) for name, values in sorted(errors.items())}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="trips-kit-tables")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--lib", required=True)
+    parser.add_argument("--netlist", required=True, help="the sign-off's cells file ($SIGNOFF_NETLIST)")
+    arguments = parser.parse_args(argv)
+    corner = get_corner(arguments.corner)
+    located = kit.kit_library_path(corner)
+    if not located.exact:
+        print(f"corner {corner.name} has no kit library of the same process, supplies and temperature",
+              file=sys.stderr)
+        return 1
+    library_text = Path(arguments.lib).read_text()
+    same_circuit(library_text, Path(arguments.netlist).read_text())
+    medians = compare(library_text, located.path.read_text())
+    for name, value in medians.items():
+        print(f"{name}_median_pct = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

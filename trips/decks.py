@@ -1,0 +1,105 @@
+import math
+from dataclasses import dataclass
+
+from jinja2 import Environment, PackageLoader, StrictUndefined
+
+from trips.kit import kit_root
+
+QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SETTLE_NAMES = ("settled_high", "settled_low")
+
+# measured maximum step per family (see doc/method.rst, Time step)
+MAX_STEP = {
+    "drive": 5e-12,
+    "receive": 2e-12,
+}
+
+# time the output is given to settle after each input edge: base plus a share per farad of load
+SETTLE = {
+    "drive": (3e-9, 0.6e3),
+    "receive": (2e-9, 4e3),
+}
+EDGE_START = 0.1e-9
+STOP_PHASE = 0.3
+
+environment = Environment(
+    loader=PackageLoader("trips", "templates"),
+    undefined=StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+# six digits, so a time is written as ngspice would print it and not as 2.1792700000000002e-08
+environment.filters["spice"] = lambda value: f"{value:.6g}"
+
+
+def model_lines(corner):
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    return [
+        f".lib {models / 'cornerMOSlv.lib'} {corner.mos_section}",
+        f".lib {models / 'cornerMOShv.lib'} {corner.mos_section}",
+        f".lib {models / 'cornerRES.lib'} {corner.res}",
+        f".lib {models / 'cornerCAP.lib'} {corner.cap}",
+        f".lib {models / 'cornerHBT.lib'} {corner.hbt}",
+        f".lib {models / 'cornerDIO.lib'} {corner.dio}",
+        f".include {models / 'sg13g2_bondpad.lib'}",
+    ]
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    slew: float
+    load: float
+    max_step: float
+    edge_shift: float = 0.0
+
+    def timing(self, family):
+        base, per_farad = SETTLE[family]
+        ramp = self.slew / 0.8
+        hold = base + per_farad * self.load + ramp
+        rise_start = EDGE_START + self.edge_shift
+        rise_end = rise_start + ramp
+        fall_start = rise_end + hold
+        fall_end = fall_start + ramp
+        # ngspice stops with "timestep too small" at the stop time when the stop falls on a whole or
+        # half maximum step, so the stop is placed 0.3 of a step past a whole one
+        stop = (math.floor((fall_end + hold) / self.max_step) + STOP_PHASE) * self.max_step
+        return {
+            "rise_start": rise_start,
+            "rise_end": rise_end,
+            "fall_start": fall_start,
+            "fall_end": fall_end,
+            "settle_check": fall_end + 0.99 * hold,
+            "stop": stop,
+        }
+
+
+def point_expected(point_name):
+    return [f"{point_name}_{name}" for name in QUANTITIES + SETTLE_NAMES]
+
+
+def swing(corner, pin):
+    return corner.iovdd if pin == "pad" else corner.vdd
+
+
+def transition_deck(arc, corner, netlist, ports, points):
+    """Deck text for one arc at one corner; points hold slew and load in seconds and farads."""
+    side_pins = {}
+    if "c2p_en" in ports and arc.family == "drive":
+        side_pins["c2p_en"] = corner.vdd
+    if "c2p_en" in ports and arc.family == "receive":
+        side_pins["c2p_en"] = 0
+    if "c2p" in ports and arc.family == "receive":
+        side_pins["c2p"] = 0
+    rendered = []
+    for point in points:
+        timing = point.timing(arc.family)
+        rendered.append({"name": point.name, "load": point.load, "max_step": point.max_step,
+                         **timing})
+    template = environment.get_template("transition.sp.j2")
+    return template.render(
+        cell=arc.cell, family=arc.family, related_pin=arc.related_pin, pin=arc.pin,
+        corner=corner, model_lines=model_lines(corner), netlist=netlist, ports=ports,
+        side_pins=side_pins, in_swing=swing(corner, arc.related_pin),
+        out_swing=swing(corner, arc.pin), points=rendered)

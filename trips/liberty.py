@@ -1,0 +1,170 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from trips import kit as kit_reader
+from trips.decks import environment
+from trips.units import to_library
+
+OPTIONS = "method=gear trtol=0.15 reltol=1e-3"
+TIME_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+READBACK_TOLERANCE = 1e-5
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def joined(values):
+    return ", ".join(number(value) for value in values)
+
+
+@dataclass
+class Capacitance:
+    rise: str
+    fall: str
+    mean: str
+
+
+def library_name(corner):
+    return f"trips_{corner.name}"
+
+
+def cell_model(cell_name, kit_library, areas, arcs, capacitances, units):
+    time_unit = units["time_unit"]
+    load_unit = units["capacitive_load_unit"]
+    kit_cell = kit_library.cells[cell_name]
+    pins = []
+    templates = {}
+    for pin in kit_cell.pins.values():
+        timings = []
+        for record in arcs:
+            if record["pin"] != pin.name:
+                continue
+            index_1 = [to_library(value, time_unit) for value in record["index_1"]]
+            index_2 = [to_library(value, load_unit) for value in record["index_2"]]
+            shape = f"trips_template_{len(index_1)}x{len(index_2)}"
+            templates.setdefault(shape, {"name": shape, "index_1": joined(index_1), "index_2": joined(index_2)})
+            tables = []
+            for table in TIME_TABLES:
+                rows = [joined(to_library(value, time_unit) for value in row) for row in record["values"][table]]
+                tables.append({"name": table, "template": shape, "index_1": joined(index_1),
+                               "index_2": joined(index_2), "rows": rows})
+            timings.append({"related_pin": record["related_pin"], "timing_type": record["timing_type"],
+                            "timing_sense": record["timing_sense"], "when": record.get("when"),
+                            "tables": tables})
+        capacitance = None
+        if pin.name in capacitances:
+            measured = capacitances[pin.name]
+            capacitance = Capacitance(*(number(to_library(measured[key], load_unit))
+                                        for key in ("rise", "fall", "mean")))
+        voltage_group = None
+        if pin.input_voltage:
+            voltage_group = ("input_voltage", pin.input_voltage)
+        elif pin.output_voltage:
+            voltage_group = ("output_voltage", pin.output_voltage)
+        if not pin.related_power_pin or not pin.related_ground_pin:
+            raise LibertyError(f"{cell_name}/{pin.name} has no related power or ground pin in the kit")
+        pins.append({"name": pin.name, "direction": pin.direction, "is_pad": pin.is_pad,
+                     "function": pin.function, "three_state": pin.three_state,
+                     "related_power_pin": pin.related_power_pin, "related_ground_pin": pin.related_ground_pin,
+                     "voltage_group": voltage_group, "capacitance": capacitance, "timings": timings})
+    area = areas[cell_name]
+    return {"name": cell_name, "area": number(area), "pins": pins}, templates
+
+
+def render(corner, kit_library, kit_exact, areas, arcs_by_cell, capacitances, command, netlist):
+    units = kit_library.units
+    load_unit = units["capacitive_load_unit"].strip('"')
+    cells, templates = [], {}
+    for cell_name, arcs in arcs_by_cell.items():
+        cell, cell_templates = cell_model(cell_name, kit_library, areas, arcs, capacitances.get(cell_name, {}),
+                                          units)
+        cells.append(cell)
+        for name, template in cell_templates.items():
+            templates.setdefault(name, template)
+    digits = "".join(character for character in load_unit if character.isdigit() or character == ".")
+    capacitance_unit = (digits, load_unit[len(digits):])
+    thresholds = [(key, number(value)) for key, value in kit_library.thresholds.items()]
+    return environment.get_template("library.lib.j2").render(
+        name=library_name(corner), corner=corner, kit=kit_library, kit_exact=kit_exact, cells=cells,
+        templates=list(templates.values()), thresholds=thresholds, capacitance_unit=capacitance_unit,
+        options=OPTIONS, command=command, netlist_name=Path(netlist["path"]).name, netlist_hash=netlist["sha256"])
+
+
+def close(written, expected):
+    return abs(written - expected) <= READBACK_TOLERANCE * max(abs(expected), 1e-30)
+
+
+def only(groups, place):
+    if len(groups) != 1:
+        raise LibertyError(f"{place} is written {len(groups)} times")
+    return groups[0]
+
+
+def read_back(text, arcs_by_cell, capacitances, units):
+    """Parses the written library and compares every table and capacitance with the ones in memory."""
+    library = parse_liberty(text)
+    time_unit = units["time_unit"]
+    load_unit = units["capacitive_load_unit"]
+    compared = 0
+    for cell_name, arcs in arcs_by_cell.items():
+        cell = only(library.get_groups("cell", cell_name), f"cell {cell_name}")
+        for record in arcs:
+            pin = only(cell.get_groups("pin", record["pin"]), f"{cell_name}/{record['pin']}")
+            matches = [timing for timing in pin.get_groups("timing")
+                       if str(timing["related_pin"]).strip('"') == record["related_pin"]
+                       and str(timing["timing_type"]) == record["timing_type"]]
+            if len(matches) != 1:
+                raise LibertyError(f"{cell_name} {record['related_pin']} to {record['pin']}: "
+                                   f"{len(matches)} timing groups read back")
+            for table in TIME_TABLES:
+                group = only(matches[0].get_groups(table), f"{cell_name}/{record['pin']} {table}")
+                values = group.get_array("values")
+                expected = [[to_library(value, time_unit) for value in row] for row in record["values"][table]]
+                if values.shape != (len(expected), len(expected[0])):
+                    raise LibertyError(f"{cell_name}/{record['pin']} {table} has shape {values.shape}")
+                for row, expected_row in zip(values, expected):
+                    for written, value in zip(row, expected_row):
+                        if not close(float(written), value):
+                            raise LibertyError(f"{cell_name}/{record['pin']} {table} reads {written} "
+                                               f"against {value}")
+                        compared += 1
+        for pin_name, measured in capacitances.get(cell_name, {}).items():
+            pin = only(cell.get_groups("pin", pin_name), f"{cell_name}/{pin_name}")
+            for key, attribute in (("rise", "rise_capacitance"), ("fall", "fall_capacitance"),
+                                   ("mean", "capacitance")):
+                written = float(pin[attribute])
+                if not close(written, to_library(measured[key], load_unit)):
+                    raise LibertyError(f"{cell_name}/{pin_name} {attribute} reads {written}")
+                compared += 1
+    return compared
+
+
+def write_library(corner, build, command, out=None):
+    """Writes build/liberty/trips_CORNER.lib from build/trips/CORNER and returns its path."""
+    results = Path(build) / "trips" / corner.name
+    arcs = json.loads((results / "arcs.json").read_text())
+    capacitances = json.loads((results / "capacitance.json").read_text())
+    located = kit_reader.kit_library_path(corner)
+    kit_library = kit_reader.read_kit_library(located.path)
+    areas = kit_reader.read_lef_areas(kit_reader.lef_path())
+    arcs_by_cell = {}
+    for record in arcs:
+        if record["miss"] is None:
+            arcs_by_cell.setdefault(record["cell"], []).append(record)
+    for cell in capacitances:
+        arcs_by_cell.setdefault(cell, [])
+    netlist = json.loads((results / "netlist.json").read_text())
+    text = render(corner, kit_library, located.exact, areas, arcs_by_cell, capacitances, command, netlist)
+    read_back(text, arcs_by_cell, capacitances, kit_library.units)
+    out = Path(out) if out else Path(build) / "liberty" / f"{library_name(corner)}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out

@@ -1,0 +1,326 @@
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from trips.kit import kit_root
+
+STALL_FACTOR = 50
+POLL_SECONDS = 0.1
+FAILURE_PATTERNS = (
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"\bfatal\b", re.IGNORECASE),
+)
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+POINT_MARK = re.compile(r"^\s*trips point (\S+)\s*$")
+
+
+_launched = []
+_launch_lock = threading.Lock()
+
+
+def processes_launched():
+    with _launch_lock:
+        return len(_launched)
+
+
+class ParseError(ValueError):
+    pass
+
+
+@dataclass
+class RunResult:
+    folder: Path
+    log: str
+    values: dict = field(default_factory=dict)
+    failure: str | None = None
+    point_failures: dict = field(default_factory=dict)
+    cpu_seconds: float = 0.0
+    cached: bool = False
+
+    @property
+    def ok(self):
+        return self.failure is None and not self.point_failures
+
+
+def spiceinit_path():
+    return kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def ngspice_env():
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env["PDK_ROOT"] = str(kit_root().parent)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+@lru_cache(maxsize=1)
+def ngspice_version():
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    text = done.stdout + done.stderr
+    match = re.search(r"ngspice-(\S+)", text)
+    if match is None:
+        raise RuntimeError(f"cannot read the ngspice version from: {text[:200]!r}")
+    return match.group(1)
+
+
+# value parsing
+
+def parse_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ParseError(f"value {text!r} does not parse") from None
+    if not math.isfinite(value):
+        raise ParseError(f"value {text!r} is not finite")
+    return value
+
+
+def split_points(log):
+    sections = {}
+    current = None
+    for line in log.splitlines():
+        mark = POINT_MARK.match(line)
+        if mark:
+            current = mark.group(1)
+            if current in sections:
+                raise ParseError(f"point {current} is marked twice")
+            sections[current] = []
+            continue
+        if current is not None:
+            sections[current].append(line)
+    return {name: "\n".join(lines) for name, lines in sections.items()}
+
+
+def log_failure(text):
+    for pattern in FAILURE_PATTERNS:
+        match = pattern.search(text)
+        if match:
+            line_start = text.rfind("\n", 0, match.start()) + 1
+            line_end = text.find("\n", match.end())
+            return text[line_start:line_end if line_end >= 0 else None].strip()
+    return None
+
+
+def parse_point(section, expected):
+    failure = log_failure(section)
+    if failure:
+        raise ParseError(failure)
+    found = {}
+    for line in section.splitlines():
+        match = VALUE_LINE.match(line)
+        if not match or match.group(1) not in expected:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise ParseError(f"{name} is printed twice")
+        found[name] = parse_number(match.group(2))
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise ParseError(f"missing {', '.join(missing)}")
+    return found
+
+
+def parse_log(log, expected_by_point):
+    """Values per point; a point whose section fails or is incomplete gives no number."""
+    sections = split_points(log)
+    values, failures = {}, {}
+    for point, expected in expected_by_point.items():
+        if point not in sections:
+            failures[point] = "the run never reached this point"
+            continue
+        try:
+            values[point] = parse_point(sections[point], expected)
+        except ParseError as error:
+            failures[point] = str(error)
+    head = log.split("trips point", 1)[0]
+    failure = log_failure(head) if sections else log_failure(log)
+    return values, failures, failure
+
+
+# cache key
+
+INCLUDE_LINE = re.compile(r"^\s*\.(?:lib\s+(\S+)\s+\S+|include\s+(\S+)|inc\s+(\S+))", re.IGNORECASE)
+OSDI_LINE = re.compile(r"^\s*osdi\s+(\S+)", re.IGNORECASE)
+
+
+def source_path():
+    root = kit_root()
+    return [root / "libs.tech" / "ngspice" / "models", root / "libs.ref" / "sg13g2_io" / "spice"]
+
+
+def expand(text):
+    root = kit_root()
+    text = text.strip("'\"")
+    text = text.replace("$PDK_ROOT", str(root.parent)).replace("$PDK", root.name)
+    return os.path.expandvars(text)
+
+
+def resolve(name, folder):
+    candidate = Path(expand(name))
+    if candidate.is_absolute():
+        if candidate.is_file():
+            return candidate
+        raise FileNotFoundError(f"{candidate} is read by ngspice but missing")
+    for base in [folder, *source_path()]:
+        if (base / candidate).is_file():
+            return base / candidate
+    raise FileNotFoundError(f"{name} is read by ngspice but found neither beside {folder} nor on the sourcepath")
+
+
+def read_files(text, folder, seen):
+    for line in text.splitlines():
+        match = INCLUDE_LINE.match(line)
+        if not match:
+            continue
+        name = next(group for group in match.groups() if group)
+        path = resolve(name, folder).resolve()
+        if path in seen:
+            continue
+        seen.add(path)
+        read_files(path.read_text(errors="replace"), path.parent, seen)
+    return seen
+
+
+def osdi_files():
+    init = spiceinit_path()
+    files = {init}
+    for line in init.read_text().splitlines():
+        match = OSDI_LINE.match(line)
+        if match:
+            path = Path(expand(match.group(1)))
+            if not path.is_file():
+                raise FileNotFoundError(f"{path} is loaded by .spiceinit but missing")
+            files.add(path.resolve())
+    return files
+
+
+def file_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def cache_key(deck_text, folder, build_root=None):
+    """build_root, where given, is left out of the key, so a copied build folder keeps its cache."""
+    files = read_files(deck_text, Path(folder), set()) | osdi_files()
+    digest = hashlib.sha256()
+    root = str(Path(build_root).resolve()) if build_root is not None else None
+
+    def relocated(text):
+        return text.replace(root, "$BUILD") if root else text
+
+    digest.update(relocated(deck_text).encode())
+    for name, path in sorted((relocated(str(path)), path) for path in files):
+        digest.update(f"{name}\0{file_hash(path)}\0".encode())
+    digest.update(f"PDK_ROOT={kit_root().resolve().parent}\0ngspice={ngspice_version()}".encode())
+    return digest.hexdigest()
+
+
+# one process
+
+def process_cpu_seconds(pid):
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (FileNotFoundError, ProcessLookupError):
+        return None
+    ticks = os.sysconf("SC_CLK_TCK")
+    return (int(fields[11]) + int(fields[12])) / ticks
+
+
+def run_ngspice(deck_path, expected_cpu_s, stall_factor=STALL_FACTOR):
+    """Runs one deck; returns (log, cpu seconds, stall message or None)."""
+    folder = deck_path.parent
+    shutil.copy(spiceinit_path(), folder / ".spiceinit")
+    log_path = folder / "run.log"
+    limit = stall_factor * expected_cpu_s
+    cpu = 0.0
+    stalled = None
+    with _launch_lock:
+        _launched.append(str(deck_path))
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(
+            ["stdbuf", "-oL", "-eL", "ngspice", "-b", deck_path.name],
+            cwd=folder, env=ngspice_env(), stdout=log_file, stderr=subprocess.STDOUT,
+            start_new_session=True)
+        while process.poll() is None:
+            measured = process_cpu_seconds(process.pid)
+            if measured is not None:
+                cpu = measured
+            if cpu > limit:
+                stalled = f"stall guard: {cpu:.1f} s of CPU time against a limit of {limit:.1f} s"
+                os.killpg(process.pid, 9)
+                process.wait()
+                break
+            time.sleep(POLL_SECONDS)
+    log = log_path.read_text(errors="replace")
+    if stalled is None and process.returncode != 0:
+        stalled = f"ngspice exited with {process.returncode}"
+    return log, cpu, stalled
+
+
+def run_deck(deck_text, folder, expected_cpu_s, expected_by_point=None, cache_dir=None):
+    """Runs a deck in its own folder. Without expected_by_point every `name = value` line is kept."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    key = cache_key(deck_text, folder, Path(cache_dir).parent if cache_dir is not None else None)
+    if cache_dir is not None:
+        cached = Path(cache_dir) / f"{key}.json"
+        if cached.is_file():
+            data = json.loads(cached.read_text())
+            return RunResult(folder=folder, log="", values=data["values"], cached=True)
+
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(deck_text)
+    log, cpu, stopped = run_ngspice(deck_path, expected_cpu_s)
+    result = RunResult(folder=folder, log=log, cpu_seconds=cpu)
+    if expected_by_point is None:
+        result.failure = stopped or log_failure(log)
+        if result.failure is None:
+            try:
+                result.values = parse_free(log)
+            except ParseError as error:
+                result.failure = str(error)
+    else:
+        values, failures, failure = parse_log(log, expected_by_point)
+        result.values, result.point_failures = values, failures
+        result.failure = stopped or failure
+        if stopped:
+            result.point_failures = {point: stopped for point in expected_by_point if point not in values}
+    if result.ok and cache_dir is not None:
+        Path(cache_dir).mkdir(parents=True, exist_ok=True)
+        (Path(cache_dir) / f"{key}.json").write_text(json.dumps({"values": result.values, "folder": str(folder)}))
+    return result
+
+
+def parse_free(log):
+    found = {}
+    for line in log.splitlines():
+        match = VALUE_LINE.match(line)
+        if not match:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise ParseError(f"{name} is printed twice")
+        found[name] = parse_number(match.group(2))
+    return found
+
+
+def run_pool(jobs, workers=None):
+    """Runs (callable, args) jobs on a pool of as many workers as cores."""
+    workers = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *args) for function, args in jobs]
+        return [future.result() for future in futures]
