@@ -212,6 +212,8 @@ The transient runs with ``tran STEP STOP 0 STEP``, so the maximum step equals th
 
 ``tests/test_characterise.py::test_max_step_matches_fine_step`` runs both families against the 1 ps reference and holds them to 0.5 ps.
 
+The stop time is moved to 0.3 of a maximum step past a whole step. A stop that falls on a whole or half maximum step makes ngspice end the transient with "timestep too small" at the stop time, which stopped 17 points of the first nominal runs. With the stop moved, the nominal characterisation needs no retry.
+
 Failed points and retries
 -------------------------
 
@@ -256,7 +258,7 @@ The path of the build folder is replaced by a placeholder in the deck text and t
 Grid refinement
 ---------------
 
-The first table of an arc holds the kit's grid. Refinement then simulates check points and compares each of the four quantities there with the bilinear interpolation of the table, which is what OpenSTA does (OpenSTA table model, Table2::findValue), extrapolating from the end intervals outside the grid (TableAxis::findAxisIndex). The check points are these:
+The first table of an arc holds the kit's grid. Refinement then simulates check points and compares each of the four quantities there with the bilinear interpolation of the table, which is what OpenSTA does between points, extrapolating from the end intervals outside the grid. The check points are these:
 
 - the midpoint of every grid cell not yet checked,
 - on every grid line, the interpolated zero crossing of cell_rise and cell_fall wherever the delay changes sign between neighbouring grid points.
@@ -368,7 +370,9 @@ The MOS section is used for both cornerMOSlv.lib and cornerMOShv.lib. The kit li
 Results at nominal
 ------------------
 
-The stored results come from ``trips characterise --corner nominal`` (``build/trips/nominal`` and ``build/liberty/trips_nominal.lib``, which ``liberty/trips_nominal.lib`` equals). No arc was left out.
+The results below come from ``trips characterise --corner nominal`` in the CI run of the first
+commit, 209 transients with no point retried, and the sign-off run that followed it
+(``signoff run signoff/trips.toml``). No arc was left out.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +387,7 @@ The stored results come from ``trips characterise --corner nominal`` (``build/tr
      - 0
      - 30
    * - sg13g2_IOPadIn pad to p2c
-     - 11 by 6, index_1 lines at 0.6747, 0.8271, 0.9 and 0.9733 ns added
+     - 11 by 6, index_1 lines at 0.6752, 0.8277, 0.9 and 0.9739 ns added
      - 1
      - 71
 
@@ -398,18 +402,32 @@ The stored results come from ``trips characterise --corner nominal`` (``build/tr
      - capacitance
    * - sg13g2_IOPadIn
      - pad
-     - 111.01 fF
-     - 111.06 fF
-     - 111.03 fF
+     - 111.46 fF
+     - 111.51 fF
+     - 111.48 fF
    * - sg13g2_IOPadOut16mA
      - c2p
      - 40.36 fF
      - 40.36 fF
      - 40.36 fF
 
-That run was made before ``.global sub!`` was in the decks and while the first attempt still moved the input edge. Its logs of sg13g2_IOPadIn hold the singular-matrix notes on sub!, and 17 points (14 receive, 3 drive) stopped with "timestep too small" at the stop time and gave numbers on the first retry. The present decks differ, so the next run does not come from the cache and will replace these figures.
+.. list-table:: Median error against the kit's typ_1p2V_3p3V_25C tables
+   :header-rows: 1
 
-The stored sign-off report of ``signoff run signoff/trips.toml`` holds no figure. That run ended with an error in the faults check, whose build found no ``netlist.json``, and ran no other check. The medians against the kit have therefore not been measured yet.
+   * - Arc class
+     - Delay
+     - Slew
+   * - drive
+     - 7.8 %
+     - 3.0 %
+   * - receive
+     - 4.4 %
+     - 6.3 %
+
+The receive delay class pools cell_rise and cell_fall. The kit's p2c cell_rise table does not
+change along index_1 (0.083 ns at 24 fF for every input transition), while the measured rise
+delay falls through zero to -0.79 ns at 3.5 ns, so that table alone differs far more than the
+class median shows.
 
 Not built yet
 -------------

@@ -145,8 +145,10 @@ measured breakdown point, and ``tt`` is kept for forward conduction of the ESD d
 Every other parameter of the card is copied from the PDK, and ``dantenna_errata`` is the PDK
 ``dantenna`` with ``darea_errata`` in place of ``darea``.
 
-Three replacements were measured with the completion grid of ``python -m trips.errata``
-(nominal corner, 84 transitions), each with its card in place of the errata card. All three
+Three replacements were measured on the drive and receive kit grids at the nominal corner (84
+transitions, both edges) with an earlier completion grid of ``python -m trips.errata``, each with
+its card in place of the errata card. That grid has since left the command, because figure 3 now
+comes from the characterisation itself. All three
 complete every run, and their transition and capacitance figures differ from each other by less
 than 0.002 percentage points.
 
@@ -175,7 +177,7 @@ Effect on the model
 
 Between 0 V and 3.3 V of reverse bias the ``darea`` current falls from 35 pA to 452 pA per diode
 to the saturation current (below 0.1 aA). The pad current of ``sg13g2_IOPadIn`` at 3.3 V falls
-from 1.43 nA to 0.08 nA, and that of ``sg13g2_IOPadOut16mA`` with ``c2p`` high from 0.92 nA to
+from 1.39 nA to 0.03 nA, and that of ``sg13g2_IOPadOut16mA`` with ``c2p`` high from 0.92 nA to
 0.02 nA (capacitance runs of ``python -m trips.errata``, nominal corner). The diffusion
 capacitance that ``tt`` adds to the soft breakdown current disappears as well, which lowers the
 pad capacitance of ``sg13g2_IOPadIn`` by 0.6 % at 3.3 V and by 0.24 % on average over the swing.
@@ -184,9 +186,12 @@ Timing is not affected beyond the tolerance of the figures.
 Verification
 ------------
 
-Every figure comes from ``python -m trips.errata`` at the nominal corner (``mos_tt``,
-``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt``, 1.2 V, 3.3 V, 25 °C) with ngspice 45. The
-command exits with a non-zero status when a bound is missed or a run fails.
+Figures 1 and 2 come from ``python -m trips.errata`` at the nominal corner (``mos_tt``,
+``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt``, 1.2 V, 3.3 V, 25 °C) with ngspice 45, in
+decks of the characterisation's own form (models, ``.global sub!`` tied to ground, fixed
+options, the maximum step of each family). The command exits with a non-zero status when a bound
+is missed or a run fails. Figure 3 comes from ``trips characterise --corner nominal``, which
+prints how many points needed a retry.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -194,39 +199,38 @@ command exits with a non-zero status when a bound is missed or a run fails.
    * - Figure
      - Bound
      - Measured
-   * - Largest relative difference in delay and slew, errata against PDK cards, over the
+   * - 1. Largest relative difference in delay and slew, errata against PDK cards, over the
        transitions that complete with the PDK cards
      - 0.1 %
-     - 0.019 %
-   * - Relative difference in pad capacitance averaged over 0 V to 3.3 V, ``sg13g2_IOPadIn``
+     - 0.0028 %
+   * - 2. Relative difference in pad capacitance averaged over 0 V to 3.3 V, ``sg13g2_IOPadIn``
      - 1 %
      - 0.24 %
-   * - The same for ``sg13g2_IOPadOut16mA`` with ``c2p`` low / high
+   * - The same for ``sg13g2_IOPadOut16mA`` with ``c2p`` low / high (driver on, for reference)
      - 1 %
      - 0.056 % / 0.042 %
-   * - Runs that fail or stall on the first try with the errata
+   * - 3. Points that fail or stall on the first try with the errata
      - 0
-     - 0 of 84
+     - 0 of 209 transients
 
-The first figure compares 18 delays and slews. These are the rising pad edges of
-``sg13g2_IOPadOut16mA`` into 1 pF with input transitions of 0.02, 0.1 and 0.17 ns, and the rising
-``p2c`` edges of ``sg13g2_IOPadIn`` with a 0.12 ns input transition at every load from 0.024 pF
-to 0.24 pF. The drive runs end 1.7 ns after the input ramp, after the pad edge and before the time
-at which the PDK cards stop the transient. Other points do not complete with the PDK cards.
+Figure 1 compares 6 delays and slews: the rising pad edges of ``sg13g2_IOPadOut16mA`` into 1 pF
+with input transitions of 0.02, 0.1 and 0.17 ns. The drive runs end 1.7 ns after the input ramp,
+after the pad edge and before the time at which the PDK cards stop the transient. No other point
+completes with the PDK cards. The rising ``p2c`` edges of ``sg13g2_IOPadIn`` at 0.12 ns stop with
+``timestep too small`` about 80 ps into the run, or reach the stall guard, at every load.
 
 The pad capacitance is Im(I) / (2 π f V) for an AC source of 1 V at 1 MHz on the pad, at DC bias
-points 0.1 V apart from 0 V to 3.3 V, averaged by the trapezoidal rule. On
-``sg13g2_IOPadOut16mA`` the driver cannot be turned off, so the source works against the driver
-at a fixed ``c2p`` level.
+points 0.1 V apart from 0 V to 3.3 V, averaged by the trapezoidal rule (111.30 fF with the errata
+against 111.56 fF with the PDK cards on ``sg13g2_IOPadIn``). On ``sg13g2_IOPadOut16mA`` the
+driver cannot be turned off, so the source works against the driver at a fixed ``c2p`` level.
 
-The last figure covers the drive arc of ``sg13g2_IOPadOut16mA`` (input transitions 0.02, 0.1,
-0.17, 0.33, 0.64, 1.26 and 2.5 ns, loads 1, 3, 7, 9, 12 and 15 pF) and the receive arc of
-``sg13g2_IOPadIn`` (input transitions 0.12, 0.24, 0.48, 0.6, 1.2, 2.4 and 3.5 ns, loads 0.024,
-0.048, 0.096, 0.144, 0.192 and 0.24 pF), each run with a rising and a falling edge. A drive run
-took 1.4 s of CPU time on one core (median, 2.2 s at most) and a receive run 0.3 s (0.8 s at
-most). These times vary by about a third from run to run when other jobs share the machine. A
-run counts as failed when the log reports an error, ``timestep too small`` or an aborted
-analysis, or when it uses more than 50 times its expected CPU time.
+Figure 3 covers the drive arc of ``sg13g2_IOPadOut16mA`` and the receive arc of
+``sg13g2_IOPadIn`` on their kit grids, the midpoint checks and the points inserted by refinement,
+each transient with a rising and a falling edge. A point counts as failed when its section of the
+log reports an error, ``timestep too small`` or an aborted analysis, or when the deck uses more
+than 50 times its expected CPU time. The stop time of every transient is placed 0.3 of a maximum
+step past a whole step, because a stop on a whole or half step ended 17 points of the first runs
+with ``timestep too small`` at the stop time, with the errata and the PDK cards alike.
 
 The other four cells of the library and the burn-in and cold-start corners have not been run
-with the errata yet.
+with the errata yet (signoff/pending, row ``errata:first_try``).
