@@ -6,9 +6,6 @@ import pytest
 from trips import characterise, decks
 from trips.cells import make_arc, subckt_ports_cached
 from trips.characterise import Counter, characterise_arc, retry_point, simulate_points
-from trips.corners import get_corner
-from trips.kit import netlist_path
-from trips.netlist import build_netlist
 from trips.ngspice import run_deck, run_pool
 
 REFERENCE_STEP = 1e-12
@@ -18,16 +15,6 @@ FASTEST = {
     "receive": ("sg13g2_IOPadIn", 0.12e-9, 0.024e-12),
 }
 TIE = "vsub sub! 0 0\n"
-
-
-@pytest.fixture(scope="module")
-def corner():
-    return get_corner("nominal")
-
-
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    return build_netlist(netlist_path(), tmp_path_factory.mktemp("netlist") / "sg13g2_io.sp")
 
 
 @pytest.fixture(scope="module")

@@ -28,22 +28,6 @@ def same_number(left, right):
     return float(left) == pytest.approx(float(right), rel=1e-12)
 
 
-def kit_subckt(text, name):
-    lines = []
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1] == name:
-            inside = True
-        if inside:
-            lines.append(words)
-        if inside and words[0].lower() == ".ends":
-            return lines
-    raise AssertionError(f"kit diodes.lib has no .subckt {name}")
-
-
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = netlist.build_netlist(KIT_NETLIST, tmp_path_factory.mktemp("netlist") / "sg13g2_io.sp")
@@ -106,8 +90,8 @@ def test_cards_differ_only_in_listed_parameters(built, diodes):
 def test_subckt_copy_matches_kit(built, diodes):
     renamed = {card.name: card.model for card in netlist.kit_cards(diodes)}
     for name in netlist.SUBCKTS:
-        kit = kit_subckt(diodes, name)
-        ours = kit_subckt(built, name + netlist.SUFFIX)
+        kit = netlist.kit_subckt(diodes, name)
+        ours = netlist.kit_subckt(built, name + netlist.SUFFIX)
         assert ours[0][2:] == kit[0][2:]
         assert parameters(" ".join(ours[1][1:])) == parameters(" ".join(kit[1][1:]))
         kit_devices = [words for words in kit[2:-1]]
