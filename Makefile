@@ -35,8 +35,9 @@ test: test-venv
 	@start=$$(date +%s); $(BIN)/trips characterise --corner $(CI_CORNER) --require-cache; status=$$?; \
 	  echo "stage characterise again, warm cache: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/trips.toml -j $(CORES); status=$$?; \
-	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
-	@$(BIN)/python -m trips.checks.pending --config signoff/trips.toml --misses build/trips/*/misses.txt
+	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
+	  $(BIN)/python -m trips.checks.pending --config signoff/trips.toml --misses build/trips/*/misses.txt \
+	  || status=1; exit $$status
 
 clean:
 	rm -rf build
