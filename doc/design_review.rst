@@ -70,8 +70,8 @@ The design review of the plan was held before any design work and found the twel
    * - 12
      - The substrate node sub! floats, which shows as singular-matrix and gmin-stepping notes.
      - low
-     - Every deck ties sub! to ground with ``.global sub!`` and ``vsub sub! 0 0``. ngspice has no global nodes by the '!' suffix, so a top-level ``vsub sub! 0 0`` alone ties nothing inside the cell.
-     - ``tests/test_characterise.py::test_tied_substrate_needs_no_gmin_stepping`` and ``test_untied_substrate_needs_gmin_stepping``. The stored nominal run predates the tie, and its logs of sg13g2_IOPadIn still hold the notes.
+     - The errata netlist ties sub! to ground (node 0) on every rppd instance, so the sign-off, which includes the same netlist, simulates the same circuit. ngspice has no global nodes by the '!' suffix, so a top-level ``vsub sub! 0 0`` in a deck ties nothing inside the cell.
+     - ``tests/test_characterise.py::test_tied_substrate_needs_no_gmin_stepping`` and ``test_untied_substrate_needs_gmin_stepping`` (the same receive deck on the errata netlist and on a copy with sub! restored).
 
 Second review
 -------------
@@ -92,9 +92,59 @@ A second review of the plan, by reading only, found three more cases.
      - The own check of the disable arcs, pending as arc:three_state_disable.
    * - 2
      - Midpoint refinement accepts receive tables that miss the specification's 2 ps where the delay crosses zero.
-     - Fixed. Refinement also simulates the interpolated zero crossing of every delay along every grid line and holds it to 1.5 ps there (section Grid refinement). The own off-grid check of the InOut receive arcs, not built yet, must use such crossings and points that refinement did not use.
+     - Fixed. Refinement also simulates the interpolated zero crossing of every delay along every grid line and along the two middle lines of every cell, and holds it to 1.5 ps there (section Grid refinement). In the nominal run it inserted index_1 lines at three crossings of the sg13g2_IOPadIn cell_rise table, where the kit's grid would have missed by up to 3 ps. The own off-grid check of the InOut receive arcs, not built yet, must use such crossings and points that refinement did not use.
      - ``tests/test_tables.py::test_zero_crossing_of_a_delay_is_checked_and_refined``. A delay from +100 ps to -300 ps with a 3.8 ps bow passes at the midpoint, misses by 2.85 ps at the crossing, and gets a grid line there.
    * - 3
      - The condition when "!c2p_en" drops the real pad to p2c path while an InOut driver is on.
      - Not built yet. The rule is in the arc:inout_receive row. A point with c2p_en high must be compared with ngspice before the arc is written with that condition only.
      - The InOut receive arcs, pending as arc:inout_receive.
+
+Review of the design changes
+----------------------------
+
+The changes made while building this release were reviewed by a reviewer given only the architecture and the changes: zero-crossing checks in refinement, the placement of the stop time, the kit-table check with its netlist hash, and the substrate tie. The reviewer ran the project's code on synthetic tables and small ngspice decks at nominal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - The kit-table medians pool rise and fall per arc class, so one wrong table can hide behind a good one. The drive cell_rise table scaled by 1.5 is 40.5 % off the kit on its own but 23.7 % pooled, a pass. The kit's own receive cell_rise table is flat along index_1 (0.083 ns at every input transition at 24 fF) and lies 67.7 % from the measured one, while the class median is 4.4 %.
+     - medium
+     - The bound stays per arc class, as the specification defines it, because a per-table bound fails on the shape of the kit's flat receive table rather than on the model. The command now also prints a median per table, so such a table is visible in the sign-off report. A scaled table of the drive or sg13g2_IOPadIn receive arcs is caught by the sign-off's arcs items, which simulate every table at a grid point and between points. The disable tables, which the sign-off does not simulate, need their own independent check (second review, case 1).
+     - ``tests/test_kit_tables.py::test_each_table_can_be_reported_on_its_own``
+   * - C2
+     - Zero crossings were checked only on grid lines. A delay linear along index_1 and bowed along index_2 passes every grid-line crossing and every midpoint, while halfway between two grid lines the interpolated zero lies 2.5 ps from the simulated delay.
+     - low
+     - Refinement also checks the interpolated zero along the middle line of each cell in both directions. On the refined sg13g2_IOPadIn table the reviewer simulated 15 points on the zero contour inside cells, and the worst error was 0.60 ps.
+     - ``tests/test_tables.py::test_zero_crossing_inside_a_cell_is_checked``
+   * - C3
+     - The first stop rule placed the stop 0.3 of a step past a whole step counted from zero, but the failure depends on the distance from the last input corner. A receive point at 0.400427 ns and 24 fF, whose stop lay a whole number of steps and a half after the last corner, ended with "timestep too small" at the stop time.
+     - low
+     - The stop is placed a quarter of a maximum step past a whole number of steps after the last input corner, computed from the corner as written to the deck (nine digits). A stop half a step past ended that point again, a quarter past ran clean.
+     - ``tests/test_characterise.py::test_stop_lies_a_quarter_step_past_the_last_corner`` (500 drawn points) and ``test_stop_that_ended_in_timestep_too_small`` (the point above in ngspice)
+   * - C4
+     - The decks tied sub! with ``.global sub!``, but the sign-off's decks, which include the same netlist, left it floating, so the two sides simulated different circuits (0.1 to 0.2 ps on sg13g2_IOPadIn receive) under a netlist hash that called them the same.
+     - low
+     - The tie moved into the errata netlist (sub! replaced by node 0 on the rppd instances), so the hash covers it and both sides simulate the same circuit.
+     - ``tests/test_netlist.py::test_only_antenna_instances_and_substrate_differ``, and the sign-off's arcs items of the nominal run
+   * - C5
+     - Checks already made were keyed by their point, so two lines inserted symmetrically about an old midpoint would leave a new cell with that midpoint unchecked. Found by reasoning only.
+     - low
+     - Checks are keyed by the interval they judge, so a cell whose corners changed is checked again.
+     - ``tests/test_tables.py::test_a_cell_whose_corners_changed_is_checked_again``
+   * - C6
+     - The netlist-hash check of the kit-table command followed ``.include`` lines only, not ``.inc``.
+     - low
+     - ``.inc`` is followed too.
+     - ``tests/test_kit_tables.py::test_a_short_include_line_is_followed``
+   * - C7
+     - The kit-table command prints enable and disable classes for which no [[spec]] row exists yet, and a corner whose receive arcs are all left out prints no receive figure, so its row fails.
+     - low
+     - No fix in this release. The enable and disable rows come with those arcs (pending rows arc:three_state_enable and arc:three_state_disable), and a failing row for a corner without receive figures is the intended outcome, because an accuracy row never stands in pending.
+     - none yet

@@ -176,7 +176,7 @@ Every deck has the same frame.
    * - Supplies
      - vss and iovss at 0 V, vdd and iovdd at the corner's voltages
    * - Substrate
-     - ``.global sub!`` and ``vsub sub! 0 0``
+     - tied to ground inside the errata netlist
    * - Options
      - ``.option method=gear trtol=0.15 reltol=1e-3``
    * - Threads
@@ -186,7 +186,7 @@ Every deck has the same frame.
    * - Initialisation
      - the kit's ``.spiceinit`` copied beside each deck, which sets the source path and loads the OSDI models
 
-The rppd resistors of the cells connect to a substrate node sub!. ngspice has no global nodes by the '!' suffix, so a top-level ``vsub sub! 0 0`` alone ties nothing inside a subcircuit and the node floats, which shows as singular-matrix and gmin-stepping notes. The deck declares the node with ``.global sub!`` to avoid this.
+The rppd resistors of the cells connect to a substrate node sub!. ngspice has no global nodes by the '!' suffix, so the node is local to each subcircuit and floats, which shows as singular-matrix and gmin-stepping notes, and a top-level ``vsub sub! 0 0`` in a deck ties nothing inside the cell. The errata netlist therefore connects the rppd instances to node 0 in place of sub!, so the sign-off, which includes the same netlist, simulates the same circuit.
 
 Time step
 ---------
@@ -212,7 +212,7 @@ The transient runs with ``tran STEP STOP 0 STEP``, so the maximum step equals th
 
 ``tests/test_characterise.py::test_max_step_matches_fine_step`` runs both families against the 1 ps reference and holds them to 0.5 ps.
 
-The stop time is moved to 0.3 of a maximum step past a whole step. A stop that falls on a whole or half maximum step makes ngspice end the transient with "timestep too small" at the stop time, which stopped 17 points of the first nominal runs. With the stop moved, the nominal characterisation needs no retry.
+The stop time lies a whole number of maximum steps and a quarter after the last input corner, both as written to the deck. A stop a whole number of steps and a half after that corner makes ngspice end the transient with "timestep too small" at the stop time, which stopped 17 points of the first nominal runs. With the stop placed so, the nominal characterisation needs no retry.
 
 Failed points and retries
 -------------------------
@@ -260,10 +260,13 @@ Grid refinement
 
 The first table of an arc holds the kit's grid. Refinement then simulates check points and compares each of the four quantities there with the bilinear interpolation of the table, which is what OpenSTA does between points, extrapolating from the end intervals outside the grid. The check points are these:
 
-- the midpoint of every grid cell not yet checked,
-- on every grid line, the interpolated zero crossing of cell_rise and cell_fall wherever the delay changes sign between neighbouring grid points.
+- the midpoint of every grid cell,
+- on every grid line, the interpolated zero crossing of cell_rise and cell_fall wherever the delay changes sign between neighbouring grid points,
+- inside every grid cell, the interpolated zero crossing of cell_rise and cell_fall along the cell's two middle lines, wherever the interpolated delay changes sign along them.
 
-A check point misses when the error exceeds 4 % of the simulated value or 1.5 ps, whichever is larger. The crossings are checked because a delay that passes through zero has only the 1.5 ps floor there, and a midpoint can pass while the crossing misses. For a miss at a midpoint, the axis is split whose curvature, estimated from second differences of the table and multiplied by the square of the interval, costs more at the midpoint. For a miss at a crossing, the grid line's own axis is split. A whole grid line is inserted at the check point and simulated, and the new cells are checked in the next round.
+A check is keyed by the ends of the interval it judges, so it is made once and made again only where an inserted line changed its corners.
+
+A check point misses when the error exceeds 4 % of the simulated value or 1.5 ps, whichever is larger. The crossings are checked because a delay that passes through zero has only the 1.5 ps floor there, and a midpoint can pass while the crossing misses. For a miss at a midpoint, the axis is split whose curvature, estimated from second differences of the table and multiplied by the square of the interval, costs more at the midpoint. For a miss at a crossing, the axis along which the crossing was found is split. A whole grid line is inserted at the check point and simulated, and the new cells are checked in the next round.
 
 There are at most three rounds of insertion, followed by a last check. A table that still misses leaves its arc out and is written to ``misses.txt`` with the quantity, the error in ps, the point and the number of rounds.
 
@@ -370,8 +373,9 @@ The MOS section is used for both cornerMOSlv.lib and cornerMOShv.lib. The kit li
 Results at nominal
 ------------------
 
-The results below come from ``trips characterise --corner nominal`` in the CI run of the first
-commit, 209 transients with no point retried, and the sign-off run that followed it
+The results below come from ``trips characterise --corner nominal`` at the
+commit that placed the stop time after the last input corner, 298 transients with no point
+retried, and the sign-off run that followed it
 (``signoff run signoff/trips.toml``). No arc was left out.
 
 .. list-table::
@@ -387,9 +391,9 @@ commit, 209 transients with no point retried, and the sign-off run that followed
      - 0
      - 30
    * - sg13g2_IOPadIn pad to p2c
-     - 11 by 6, index_1 lines at 0.6752, 0.8277, 0.9 and 0.9739 ns added
+     - 14 by 7, index_1 lines at 0.6752, 0.7513, 0.8277, 0.9, 0.9008, 0.9739 and 1.0458 ns and an index_2 line at 0.1197 pF added
      - 1
-     - 71
+     - 128
 
 .. list-table::
    :header-rows: 1

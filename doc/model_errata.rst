@@ -4,10 +4,11 @@ Antenna diode model errata
 TRIPS simulates the pad cells on its own copy of the ``sg13g2_io`` netlist, which
 ``trips.netlist.build_netlist`` writes to ``build/netlist/sg13g2_io.sp`` from the plain netlist
 of the PDK (``libs.ref/sg13g2_io/spice/sg13g2_io.spi``). The copy differs from the PDK netlist in
-one respect. Every instance of the NSD antenna diode ``dantenna`` is placed as
+two respects. Every instance of the NSD antenna diode ``dantenna`` is placed as
 ``dantenna_errata``, and that subcircuit and its changed model card are defined at the end of the
-same file. MOS, resistor and capacitor models, device sizes and the netlist topology are unchanged,
-and the first lines of the file name the PDK netlist it was generated from and every card that
+same file. The substrate terminal of the rppd resistors is tied to ground (see Substrate node).
+MOS, resistor and capacitor models, device sizes and the other connections are unchanged, and the
+first lines of the file name the PDK netlist it was generated from and every card that
 differs.
 
 .. list-table:: Names in the characterisation netlist
@@ -31,6 +32,15 @@ differs.
 
 The sign-off includes the characterisation netlist as it is, after the corner's model sections,
 so the new names must never match a subcircuit or model defined in the PDK model libraries.
+
+Substrate node
+--------------
+
+The rppd resistors of the kit netlist connect their third terminal to ``sub!``, the p substrate.
+ngspice has no global nodes by the '!' suffix, so ``sub!`` is a separate floating node inside
+each subcircuit, which shows as singular-matrix and gmin-stepping notes before every operating
+point. The characterisation netlist connects those terminals to node 0. This is the one change of
+connectivity, and the sign-off simulates it too, because it includes the same netlist.
 
 Cause
 -----
@@ -188,7 +198,7 @@ Verification
 
 Figures 1 and 2 come from ``python -m trips.errata`` at the nominal corner (``mos_tt``,
 ``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt``, 1.2 V, 3.3 V, 25 °C) with ngspice 45, in
-decks of the characterisation's own form (models, ``.global sub!`` tied to ground, fixed
+decks of the characterisation's own form (models, the substrate node tied to ground, fixed
 options, the maximum step of each family). The command exits with a non-zero status when a bound
 is missed or a run fails. Figure 3 comes from ``trips characterise --corner nominal``, which
 prints how many points needed a retry.
@@ -211,7 +221,7 @@ prints how many points needed a retry.
      - 0.056 % / 0.042 %
    * - 3. Points that fail or stall on the first try with the errata
      - 0
-     - 0 of 209 transients
+     - 0 of 298 transients
 
 Figure 1 compares 6 delays and slews: the rising pad edges of ``sg13g2_IOPadOut16mA`` into 1 pF
 with input transitions of 0.02, 0.1 and 0.17 ns. The drive runs end 1.7 ns after the input ramp,
@@ -228,8 +238,8 @@ Figure 3 covers the drive arc of ``sg13g2_IOPadOut16mA`` and the receive arc of
 ``sg13g2_IOPadIn`` on their kit grids, the midpoint checks and the points inserted by refinement,
 each transient with a rising and a falling edge. A point counts as failed when its section of the
 log reports an error, ``timestep too small`` or an aborted analysis, or when the deck uses more
-than 50 times its expected CPU time. The stop time of every transient is placed 0.3 of a maximum
-step past a whole step, because a stop on a whole or half step ended 17 points of the first runs
+than 50 times its expected CPU time. The stop time of every transient lies a whole number of maximum
+steps and a quarter after the last input corner, because a stop half a step past ended 17 points of the first runs
 with ``timestep too small`` at the stop time, with the errata and the PDK cards alike.
 
 The other four cells of the library and the burn-in and cold-start corners have not been run

@@ -1,3 +1,4 @@
+import random
 import re
 from pathlib import Path
 
@@ -14,7 +15,6 @@ FASTEST = {
     "drive": ("sg13g2_IOPadOut16mA", 0.02e-9, 1e-12),
     "receive": ("sg13g2_IOPadIn", 0.12e-9, 0.024e-12),
 }
-TIE = "vsub sub! 0 0\n"
 
 
 @pytest.fixture(scope="module")
@@ -103,14 +103,16 @@ def test_max_step_matches_fine_step(family, corner, netlist, tmp_path):
 @pytest.fixture(scope="module")
 def substrate_logs(receive, corner, netlist, tmp_path_factory):
     folder = tmp_path_factory.mktemp("substrate")
+    text = netlist.read_text()
+    assert " 0 rppd " in text and " sub! " not in text
+    floating = folder / "floating.sp"
+    floating.write_text(text.replace(" 0 rppd ", " sub! rppd "))
     point = decks.Point("p0", 0.12e-9, 0.024e-12, decks.MAX_STEP["receive"])
-    tied = receive_deck(receive, corner, netlist, [point])
-    assert TIE in tied
-    untied = tied.replace(TIE, "")
     seconds = characterise.POINT_SECONDS["receive"]
     tied_run, untied_run = run_pool([
-        (run_deck, (tied, folder / "tied", seconds, expected([point]))),
-        (run_deck, (untied, folder / "untied", seconds, expected([point]))),
+        (run_deck, (receive_deck(receive, corner, netlist, [point]), folder / "tied", seconds, expected([point]))),
+        (run_deck, (receive_deck(receive, corner, floating, [point]), folder / "untied", seconds,
+                    expected([point]))),
     ], workers=2)
     return tied_run, untied_run
 
@@ -127,3 +129,29 @@ def test_untied_substrate_needs_gmin_stepping(substrate_logs):
     _, untied = substrate_logs
     log = untied.log.lower()
     assert "singular matrix" in log or "gmin stepping" in log
+
+
+# stop time
+
+def stop_phase(point, family):
+    timing = point.timing(family)
+    stop = float(decks.spice_number(timing["stop"]))
+    fall_end = float(decks.spice_number(timing["fall_end"]))
+    return ((stop - fall_end) / point.max_step) % 1
+
+
+def test_stop_lies_a_quarter_step_past_the_last_corner():
+    generator = random.Random(1)
+    for _ in range(500):
+        family = generator.choice(("drive", "receive"))
+        point = decks.Point("p0", generator.uniform(0.02e-9, 3.5e-9), generator.uniform(0.02e-12, 15e-12),
+                            decks.MAX_STEP[family] / generator.choice((1, 2, 4)), generator.uniform(0, 2e-12))
+        assert 0.2 < stop_phase(point, family) < 0.3
+
+
+def test_stop_that_ended_in_timestep_too_small(receive, corner, netlist, tmp_path):
+    # with the stop half a step past a whole number of steps after the last corner, this point
+    # ended with "timestep too small" at the stop time
+    point = decks.Point("p0", 0.400427e-9, 0.024e-12, decks.MAX_STEP["receive"])
+    result = run_deck(receive_deck(receive, corner, netlist, [point]), tmp_path, 10, expected([point]))
+    assert result.ok, result.failure or result.point_failures

@@ -97,3 +97,19 @@ def test_the_library_must_come_from_the_simulated_netlist(tmp_path):
         same_circuit(library(KIT_VALUES), cells)
     with pytest.raises(KitCompareError, match="includes no file"):
         same_circuit(library(KIT_VALUES, header=f"SHA-256 {digest}"), "* nothing\n")
+
+
+def test_each_table_can_be_reported_on_its_own():
+    # cell_rise 20 % high everywhere, cell_fall exact: the class median pools both
+    medians = compare(library(scaled([[1.2, 1.2], [1.2, 1.2]])), library(KIT_VALUES), per_table=True)
+    assert medians["drive_cell_rise"] == pytest.approx(20.0)
+    assert medians["drive_cell_fall"] == pytest.approx(0.0)
+    assert medians["drive_delay"] == pytest.approx(10.0)
+    assert "drive_cell_rise" not in compare(library(KIT_VALUES), library(KIT_VALUES))
+
+
+def test_a_short_include_line_is_followed(tmp_path):
+    netlist = tmp_path / "sg13g2_io.sp"
+    netlist.write_text("* errata netlist\n")
+    digest = hashlib.sha256(netlist.read_bytes()).hexdigest()
+    same_circuit(library(KIT_VALUES, header=f"SHA-256 {digest}"), f".inc {netlist}\n")

@@ -39,7 +39,7 @@ def diodes():
     return (MODELS / "diodes.lib").read_text()
 
 
-def test_only_antenna_instances_differ(built):
+def test_only_antenna_instances_and_substrate_differ(built):
     kit_lines = KIT_NETLIST.read_text().splitlines()
     lines = built.splitlines()
     start = lines.index(kit_lines[0])
@@ -53,13 +53,14 @@ def test_only_antenna_instances_differ(built):
         kit_words, words = kit_line.split(), line.split()
         assert len(kit_words) == len(words), line
         swaps = [(old, new) for old, new in zip(kit_words, words) if old != new]
-        assert swaps and all(renamed.get(old) == new for old, new in swaps), line
+        assert swaps and all(renamed.get(old) == new or (old, new) == ("sub!", "0") for old, new in swaps), line
         changed += 1
     assert changed > 0
 
     assert all(line.startswith("*") for line in lines[:start] if line)
     extra = "\n".join(lines[start + len(kit_lines):])
     assert "dantenna" not in "\n".join(body).replace("dantenna_errata", "")
+    assert " sub! " not in "\n".join(body)
     assert ".subckt dantenna_errata" in extra
 
 

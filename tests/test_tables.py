@@ -4,7 +4,7 @@ from trips import characterise as characterise_module
 from trips.cells import make_arc
 from trips.characterise import characterise_arc, Counter
 from trips.corners import get_corner
-from trips.tables import Miss, Table, bilinear, bound, refine, split_axis, worst
+from trips.tables import Miss, Table, bilinear, bound, check_points, judge, refine, split_axis, worst
 
 INDEX_1 = [0.1, 0.4, 1.0]
 INDEX_2 = [1.0, 2.0, 5.0]
@@ -191,3 +191,41 @@ def curved(along):
 def test_split_axis_follows_the_curvature_in_both_orders():
     assert split_axis(curved(0), "cell_rise", 0, 0) == 0
     assert split_axis(curved(1), "cell_rise", 0, 0) == 1
+
+
+def test_zero_crossing_inside_a_cell_is_checked():
+    # a delay linear along index_1 and bowed along index_2: every grid line crosses zero exactly
+    # where interpolation says, and every midpoint passes its 4 %, but halfway between two grid
+    # lines the interpolated zero lies 2.5 ps off
+    def value(x, y):
+        return 100e-12 - 400e-12 * x + 10e-12 * 4 * y * (1 - y)
+
+    def simulate(points):
+        return {(x, y): {"cell_rise": value(x, y)} for x, y in points}
+
+    index_2 = [0.0, 0.5, 1.0]
+    points = {(x, y): {"cell_rise": value(x, y)} for x in (0.0, 1.0) for y in index_2}
+    table = Table([0.0, 1.0], index_2, points, ("cell_rise",))
+    result = refine(table, simulate, rounds=0)
+    assert not result.ok
+    miss = worst(result.misses)
+    assert miss.point[1] in (0.25, 0.75)
+    assert miss.interpolated == pytest.approx(0.0, abs=1e-18)
+    assert miss.error == pytest.approx(2.5e-12, rel=1e-6)
+    assert all(other.point[1] in (0.25, 0.75) for other in result.misses)
+
+
+def test_a_cell_whose_corners_changed_is_checked_again():
+    # two lines inserted a quarter either side of an old midpoint leave a new cell with the same
+    # midpoint, which must still be checked
+    def value(x, y):
+        return 1e-9 * (1 + x + y)
+
+    table = Table([0.0, 1.0], [0.0, 1.0], {(x, y): {"cell_rise": value(x, y)} for x in (0.0, 1.0)
+                                           for y in (0.0, 1.0)}, ("cell_rise",))
+    first = check_points(table)
+    judge(table, first, {point: {"cell_rise": value(*point)} for point, *_ in first.values()})
+    table.index_1 = [0.0, 0.25, 0.75, 1.0]
+    table.points.update({(x, y): {"cell_rise": value(x, y)} for x in (0.25, 0.75) for y in (0.0, 1.0)})
+    again = [point for point, *_ in check_points(table).values()]
+    assert (0.5, 0.5) in again

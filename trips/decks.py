@@ -20,7 +20,12 @@ SETTLE = {
     "receive": (2e-9, 4e3),
 }
 EDGE_START = 0.1e-9
-STOP_PHASE = 0.3
+STOP_PHASE = 0.25
+
+def spice_number(value):
+    """Nine digits, so a time is written as 2.17927e-08 and not as 2.1792700000000002e-08."""
+    return f"{value:.9g}"
+
 
 environment = Environment(
     loader=PackageLoader("trips", "templates"),
@@ -29,8 +34,7 @@ environment = Environment(
     lstrip_blocks=True,
     keep_trailing_newline=True,
 )
-# six digits, so a time is written as ngspice would print it and not as 2.1792700000000002e-08
-environment.filters["spice"] = lambda value: f"{value:.6g}"
+environment.filters["spice"] = spice_number
 
 
 def model_lines(corner):
@@ -61,10 +65,10 @@ class Point:
         rise_start = EDGE_START + self.edge_shift
         rise_end = rise_start + ramp
         fall_start = rise_end + hold
-        fall_end = fall_start + ramp
-        # ngspice stops with "timestep too small" at the stop time when the stop falls on a whole or
-        # half maximum step, so the stop is placed 0.3 of a step past a whole one
-        stop = (math.floor((fall_end + hold) / self.max_step) + STOP_PHASE) * self.max_step
+        fall_end = float(spice_number(fall_start + ramp))
+        # ngspice stops with "timestep too small" at the stop time when the stop lies a whole number
+        # of maximum steps and a half after the last input corner, so it is placed a quarter past
+        stop = fall_end + (math.floor(hold / self.max_step) + STOP_PHASE) * self.max_step
         return {
             "rise_start": rise_start,
             "rise_end": rise_end,

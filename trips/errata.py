@@ -70,8 +70,6 @@ def supplies(cell):
         f"vvdd vdd 0 {VDD}",
         "viovss iovss 0 0",
         f"viovdd iovdd 0 {IOVDD}",
-        ".global sub!",
-        "vsub sub! 0 0",
     ]
 
 

@@ -39,6 +39,9 @@ CHANGES = {
     "darea": (Change("nbv", "48.9", "1"),),
 }
 SUBCKTS = ("dantenna",)
+# the rppd resistors connect to sub!, which ngspice takes as a local node of each subcircuit,
+# so it floats; it is the p substrate and is tied to ground here, where the sign-off sees it too
+SUBSTRATE = "sub!"
 
 
 def diodes_library():
@@ -107,6 +110,12 @@ def rename_instances(line, names):
     return " ".join(names.get(word, word) for word in line.split(" "))
 
 
+def tie_substrate(line):
+    if line.lstrip()[:1].lower() != "x":
+        return line
+    return " ".join("0" if word == SUBSTRATE else word for word in line.split(" "))
+
+
 def render(kit_text, kit_netlist, diodes_text, changes=CHANGES):
     cards = kit_cards(diodes_text, changes)
     subckts = [name for name in SUBCKTS if uses(diodes_text, name, cards)]
@@ -120,8 +129,9 @@ def render(kit_text, kit_netlist, diodes_text, changes=CHANGES):
         for change in card.changes:
             new = "removed" if change.new is None else change.new
             lines.append(f"*   {card.name} (kit {card.model}): {change.name} {change.original} -> {new}")
+    lines.append(f"* the substrate node of the kit netlist ({SUBSTRATE}) is tied to ground")
     lines.append("")
-    lines += [rename_instances(line, names) for line in kit_text.splitlines()]
+    lines += [tie_substrate(rename_instances(line, names)) for line in kit_text.splitlines()]
     lines += ["", "* antenna diode errata"]
     lines += [card.text() for card in cards]
     for name in subckts:

@@ -93,37 +93,58 @@ def split_axis(table, quantity, i, j):
     return 0 if along_1 * h1 * h1 >= along_2 * h2 * h2 else 1
 
 
+def crossing(a, b, fa, fb):
+    return a - fa * (b - a) / (fb - fa)
+
+
 def check_points(table):
-    """Midpoints of unchecked grid cells, and the zero crossings of delays along grid lines."""
+    """Checks not made yet, keyed by the cell or line interval they judge.
+
+    Each value is (point, kind, axis, i, j): the midpoint of every grid cell, and for the delays
+    the interpolated zero crossing along every grid line and along the two middle lines of a cell.
+    A key names the interval's ends, so a check is made again only where its corners changed.
+    """
     checks = {}
-    for i in range(len(table.index_1) - 1):
-        for j in range(len(table.index_2) - 1):
-            x = (table.index_1[i] + table.index_1[i + 1]) / 2
-            y = (table.index_2[j] + table.index_2[j + 1]) / 2
-            checks[(x, y)] = ("midpoint", i, j)
+    index_1, index_2 = table.index_1, table.index_2
+    for i in range(len(index_1) - 1):
+        for j in range(len(index_2) - 1):
+            x0, x1, y0, y1 = index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]
+            checks[("midpoint", x0, x1, y0, y1)] = (((x0 + x1) / 2, (y0 + y1) / 2), "midpoint", None, i, j)
     for quantity in DELAYS:
         if quantity not in table.quantities:
             continue
         values = table.values(quantity)
-        for j, y in enumerate(table.index_2):
-            for i in range(len(table.index_1) - 1):
+        for j, y in enumerate(index_2):
+            for i in range(len(index_1) - 1):
                 f0, f1 = values[i][j], values[i + 1][j]
                 if f0 * f1 < 0:
-                    x0, x1 = table.index_1[i], table.index_1[i + 1]
-                    checks[(x0 - f0 * (x1 - x0) / (f1 - f0), y)] = ("crossing", 0, i)
-        for i, x in enumerate(table.index_1):
-            for j in range(len(table.index_2) - 1):
+                    x = crossing(index_1[i], index_1[i + 1], f0, f1)
+                    checks[(quantity, 0, y, index_1[i], index_1[i + 1])] = ((x, y), "crossing", 0, i, j)
+        for i, x in enumerate(index_1):
+            for j in range(len(index_2) - 1):
                 f0, f1 = values[i][j], values[i][j + 1]
                 if f0 * f1 < 0:
-                    y0, y1 = table.index_2[j], table.index_2[j + 1]
-                    checks[(x, y0 - f0 * (y1 - y0) / (f1 - f0))] = ("crossing", 1, j)
-    return {point: kind for point, kind in checks.items() if point not in table.checked}
+                    y = crossing(index_2[j], index_2[j + 1], f0, f1)
+                    checks[(quantity, 1, x, index_2[j], index_2[j + 1])] = ((x, y), "crossing", 1, i, j)
+        for i in range(len(index_1) - 1):
+            for j in range(len(index_2) - 1):
+                x0, x1, y0, y1 = index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]
+                f00, f10, f01, f11 = values[i][j], values[i + 1][j], values[i][j + 1], values[i + 1][j + 1]
+                left, right = (f00 + f01) / 2, (f10 + f11) / 2
+                if left * right < 0:
+                    point = (crossing(x0, x1, left, right), (y0 + y1) / 2)
+                    checks[(quantity, "middle", 0, x0, x1, y0, y1)] = (point, "crossing", 0, i, j)
+                low, high = (f00 + f10) / 2, (f01 + f11) / 2
+                if low * high < 0:
+                    point = ((x0 + x1) / 2, crossing(y0, y1, low, high))
+                    checks[(quantity, "middle", 1, x0, x1, y0, y1)] = (point, "crossing", 1, i, j)
+    return {key: check for key, check in checks.items() if key not in table.checked}
 
 
 def judge(table, checks, measured):
     misses = []
-    for point, (kind, first, second) in checks.items():
-        table.checked[point] = measured[point]
+    for key, (point, kind, axis, i, j) in checks.items():
+        table.checked[key] = measured[point]
         x, y = point
         for quantity in table.quantities:
             value = measured[point][quantity]
@@ -131,9 +152,7 @@ def judge(table, checks, measured):
             if abs(value - interpolated) <= bound(value):
                 continue
             if kind == "midpoint":
-                axis = split_axis(table, quantity, first, second)
-            else:
-                axis = first
+                axis = split_axis(table, quantity, i, j)
             misses.append(Miss(quantity, point, value, interpolated, axis, point[axis]))
     return misses
 
@@ -157,7 +176,8 @@ def refine(table, simulate, rounds=ROUNDS):
     """
     for done in range(rounds + 1):
         checks = check_points(table)
-        measured = simulate(sorted(checks)) if checks else {}
+        points = sorted({point for point, *_ in checks.values()})
+        measured = simulate(points) if points else {}
         misses = judge(table, checks, measured)
         if not misses or done == rounds:
             return Refinement(table, done, misses, len(table.checked))

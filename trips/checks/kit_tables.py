@@ -18,7 +18,7 @@ CLASSES = {
 
 
 NETLIST_HASH = re.compile(r"SHA-256 ([0-9a-f]{64})")
-INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
 
 
 class KitCompareError(RuntimeError):
@@ -95,8 +95,12 @@ def relative_errors(ours, theirs, place):
     return errors
 
 
-def compare(library_text, kit_text):
-    """Median relative error in percent per arc class, such as drive_delay."""
+def compare(library_text, kit_text, per_table=False):
+    """Median relative error in percent per arc class, such as drive_delay.
+
+    With per_table, each table gets its own median as well (drive_cell_rise), for the report only:
+    the bound is the specification's per arc class.
+    """
     ours = timings(parse_liberty(library_text), "the library")
     theirs = timings(parse_liberty(kit_text), "the kit library")
     if not ours:
@@ -111,8 +115,10 @@ def compare(library_text, kit_text):
             if arc_class == "disable" and kind == "slew":
                 continue
             for name in names:
-                errors.setdefault(f"{arc_class}_{kind}", []).extend(
-                    relative_errors(table(timing, name, place), table(theirs[key], name, f"kit {place}"), place))
+                found = relative_errors(table(timing, name, place), table(theirs[key], name, f"kit {place}"), place)
+                errors.setdefault(f"{arc_class}_{kind}", []).extend(found)
+                if per_table:
+                    errors.setdefault(f"{arc_class}_{name}", []).extend(found)
     return {name: 100 * statistics.median(values) for name, values in sorted(errors.items())}
 
 
@@ -130,7 +136,7 @@ def main(argv=None):
         return 1
     library_text = Path(arguments.lib).read_text()
     same_circuit(library_text, Path(arguments.netlist).read_text())
-    medians = compare(library_text, located.path.read_text())
+    medians = compare(library_text, located.path.read_text(), per_table=True)
     for name, value in medians.items():
         print(f"{name}_median_pct = {value:.3f}")
     return 0

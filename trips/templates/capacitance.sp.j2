@@ -10,8 +10,6 @@ vvss vss 0 0
 vvdd vdd 0 {{ corner.vdd }}
 viovss iovss 0 0
 viovdd iovdd 0 {{ corner.iovdd }}
-.global sub!
-vsub sub! 0 0
 {% for pin, level in side_pins.items() %}
 v{{ pin }} {{ pin }} 0 {{ level }}
 {% endfor %}
