@@ -200,7 +200,8 @@ Figures 1 and 2 come from ``python -m trips.errata`` at the nominal corner (``mo
 ``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt``, 1.2 V, 3.3 V, 25 °C) with ngspice 45, in
 decks of the characterisation's own form (models, the substrate node tied to ground, fixed
 options, the maximum step of each family). The command exits with a non-zero status when a bound
-is missed or a run fails. Figure 3 comes from ``trips characterise --corner nominal``, which
+is missed or a run fails. The PDK cards are run on a netlist that ties the substrate node like the
+errata netlist and differs from it only in the antenna diode cards. Figure 3 comes from ``trips characterise --corner nominal``, which
 prints how many points needed a retry.
 
 .. list-table:: Figures

@@ -18,9 +18,9 @@ from trips.units import unit_scale
 BUILD = Path("build")
 
 
-def input_pins(cell):
-    """Pins that carry a capacitance: inputs, and the pad of a receive-only cell."""
-    pins = kit.read_kit_library(kit.kit_library_path(get_corner("nominal")).path).cells[cell].pins
+def input_pins(kit_library, cell):
+    """Pins that carry a capacitance: inputs and inouts."""
+    pins = kit_library.cells[cell].pins
     return [pin.name for pin in pins.values() if pin.direction in ("input", "inout")]
 
 
@@ -62,7 +62,7 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False):
         grid = ([value * time_scale for value in index_1], [value * load_scale for value in index_2])
         jobs.append((characterise_arc, (arc, corner, netlist, cell_table.subckt_ports_cached(arc.cell), grid,
                                         build, cache, counter)))
-    pins = [(cell, pin) for cell in cells for pin in input_pins(cell)]
+    pins = [(cell, pin) for cell in cells for pin in input_pins(kit_library, cell)]
     for cell, pin in pins:
         folder = build / "runs" / corner.name / cell / f"capacitance_{pin}"
         jobs.append((measure_pin_capacitance, (cell, pin, corner, netlist, folder,

@@ -231,7 +231,9 @@ def main(argv=None):
 
     kit = netlist_path()
     errata = build_netlist(kit, args.build / "netlist" / "sg13g2_io.sp").resolve()
-    netlists = {"errata": errata, "kit": kit}
+    # the kit cards on the same netlist otherwise, so that only the cards differ
+    kit_cards = build_netlist(kit, args.build / "netlist" / "sg13g2_io_kit_cards.sp", changes={}).resolve()
+    netlists = {"errata": errata, "kit": kit_cards}
     runs = args.build / "errata"
     passed = True
 
