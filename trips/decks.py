@@ -8,7 +8,7 @@ from trips.kit import kit_root
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SETTLE_NAMES = ("settled_high", "settled_low")
 
-# measured maximum step per family (see doc/method.rst, Time step)
+# measured maximum step per family ("Measurement method", section Time step)
 MAX_STEP = {
     "drive": 5e-12,
     "receive": 2e-12,

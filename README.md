@@ -8,7 +8,7 @@ The data flows in one direction, and each stage reads what the stage before wrot
       -> ngspice runs -> measurements -> tables and grid refinement
       -> Liberty per corner -> checks and sign-off
 
-This release characterises sg13g2_IOPadOut16mA (drive arc c2p to pad) and sg13g2_IOPadIn (receive arc pad to p2c) at the nominal corner. What is not built yet stands in signoff/pending, each row with its reason. The method is described in doc/method.rst, the antenna diode errata in doc/model_errata.rst and the review findings in doc/design_review.rst.
+This release characterises sg13g2_IOPadOut16mA (drive arc c2p to pad) and sg13g2_IOPadIn (receive arc pad to p2c) at the nominal corner. What is not built yet stands in signoff/pending, each row with its reason. The documents under doc/ describe the method ("Measurement method"), the change to the antenna diode cards ("Antenna diode model errata") and the findings of the reviews with the tests that cover them ("Design review findings").
 
 ## Commands
 
