@@ -102,7 +102,7 @@ A second review of the plan, by reading only, found three more cases.
 Review of the design changes
 ----------------------------
 
-The changes made while building this release were reviewed by a reviewer given only the architecture and the changes: zero-crossing checks in refinement, the placement of the stop time, the kit-table check with its netlist hash, and the substrate tie. The reviewer ran the project's code on synthetic tables and small ngspice decks at nominal.
+A reviewer given only the architecture and the changes made while building this release hunted faults in those changes: zero-crossing checks in refinement, the placement of the stop time, the kit-table check with its netlist hash, and the substrate tie. The reviewer ran the project's code on synthetic tables and small ngspice decks at nominal.
 
 .. list-table::
    :header-rows: 1
