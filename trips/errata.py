@@ -3,12 +3,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from trips import kit
 from trips.cells import subckt_ports_cached
+from trips.characterise import POINT_SECONDS
 from trips.corners import get_corner
-from trips.decks import MAX_STEP, model_lines
-from trips.kit import netlist_path
+from trips.decks import EDGE_START, MAX_STEP, SETTLE, model_lines
 from trips.netlist import build_netlist
 from trips.ngspice import run_deck, run_pool
+from trips.units import unit_scale
 
 CORNER = get_corner("nominal")
 VDD = CORNER.vdd
@@ -17,7 +19,6 @@ IOVDD = CORNER.iovdd
 DELAY_BOUND = 1e-3
 CAPACITANCE_BOUND = 1e-2
 WORKERS = 3
-EDGE_START = 0.1e-9
 AC_FREQUENCY = 1e6
 BIAS_STEP = 0.1
 
@@ -29,14 +30,21 @@ DRIVE_WINDOW = 1.7e-9
 @dataclass(frozen=True)
 class Arc:
     cell: str
+    family: str
     related_pin: str
     pin: str
-    slews: tuple
-    loads: tuple
-    max_step: float
-    settle: float
-    settle_per_farad: float
-    expected_cpu_s: float
+
+    @property
+    def grid(self):
+        located = kit.kit_library_path(CORNER)
+        library = kit.read_kit_library(located.path)
+        index_1, index_2 = kit.cell_grid(library, self.cell, self.related_pin, self.pin)
+        return ([value * unit_scale(library.units["time_unit"]) for value in index_1],
+                [value * unit_scale(library.units["capacitive_load_unit"]) for value in index_2])
+
+    @property
+    def max_step(self):
+        return MAX_STEP[self.family]
 
     @property
     def in_swing(self):
@@ -47,14 +55,8 @@ class Arc:
         return IOVDD if self.pin == "pad" else VDD
 
 
-DRIVE = Arc("sg13g2_IOPadOut16mA", "c2p", "pad",
-            slews=(0.02e-9, 0.1e-9, 0.17e-9, 0.33e-9, 0.64e-9, 1.26e-9, 2.5e-9),
-            loads=(1e-12, 3e-12, 7e-12, 9e-12, 12e-12, 15e-12),
-            max_step=MAX_STEP["drive"], settle=3e-9, settle_per_farad=0.6e3, expected_cpu_s=3.0)
-RECEIVE = Arc("sg13g2_IOPadIn", "pad", "p2c",
-              slews=(0.12e-9, 0.24e-9, 0.48e-9, 0.6e-9, 1.2e-9, 2.4e-9, 3.5e-9),
-              loads=(0.024e-12, 0.048e-12, 0.096e-12, 0.144e-12, 0.192e-12, 0.24e-12),
-              max_step=MAX_STEP["receive"], settle=2e-9, settle_per_farad=4e3, expected_cpu_s=1.0)
+DRIVE = Arc("sg13g2_IOPadOut16mA", "drive", "c2p", "pad")
+RECEIVE = Arc("sg13g2_IOPadIn", "receive", "pad", "p2c")
 
 
 # deck parts
@@ -82,7 +84,8 @@ def control(lines):
 
 def edge_times(arc, slew, load):
     ramp = slew / 0.8
-    hold = arc.settle + arc.settle_per_farad * load + ramp
+    base, per_farad = SETTLE[arc.family]
+    hold = base + per_farad * load + ramp
     rise = EDGE_START
     fall = rise + ramp + hold
     return ramp, hold, rise, fall
@@ -125,7 +128,7 @@ def transition_deck(arc, netlist, slew, load, edges=("rise", "fall"), window=Non
 def run_transition(folder, arc, netlist, slew, load, edges=("rise", "fall"), window=None):
     deck = transition_deck(arc, netlist, slew, load, edges, window)
     name = f"{arc.cell}_{'_'.join(edges)}_{slew * 1e12:.0f}ps_{load * 1e15:.0f}fF"
-    return run_deck(deck, Path(folder) / name, arc.expected_cpu_s)
+    return run_deck(deck, Path(folder) / name, POINT_SECONDS[arc.family])
 
 
 # pad capacitance
@@ -229,17 +232,19 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default: build)")
     args = parser.parse_args(argv)
 
-    kit = netlist_path()
-    errata = build_netlist(kit, args.build / "netlist" / "sg13g2_io.sp").resolve()
+    kit_netlist = kit.netlist_path()
+    errata = build_netlist(kit_netlist, args.build / "netlist" / "sg13g2_io.sp").resolve()
     # the kit cards on the same netlist otherwise, so that only the cards differ
-    kit_cards = build_netlist(kit, args.build / "netlist" / "sg13g2_io_kit_cards.sp", changes={}).resolve()
+    kit_cards = build_netlist(kit_netlist, args.build / "netlist" / "sg13g2_io_kit_cards.sp", changes={}).resolve()
     netlists = {"errata": errata, "kit": kit_cards}
     runs = args.build / "errata"
     passed = True
 
     # transitions that complete with the kit cards
-    points = [(DRIVE, slew, DRIVE.loads[0], ("rise",), DRIVE_WINDOW) for slew in DRIVE.slews[:3]]
-    points += [(RECEIVE, RECEIVE.slews[0], load, ("rise",), None) for load in RECEIVE.loads]
+    drive_slews, drive_loads = DRIVE.grid
+    receive_slews, receive_loads = RECEIVE.grid
+    points = [(DRIVE, slew, drive_loads[0], ("rise",), DRIVE_WINDOW) for slew in drive_slews[:3]]
+    points += [(RECEIVE, receive_slews[0], load, ("rise",), None) for load in receive_loads]
     worst, compared, skipped = figure_transitions(runs / "transitions", netlists, points)
     for line in skipped:
         print(f"  kit cards did not complete: {line}")
