@@ -39,7 +39,7 @@ def test_report_just_inside_and_just_past_the_bound(capsys):
 
 
 def test_grids_come_from_the_kit():
-    slews, loads = errata.DRIVE.grid
+    slews, loads = errata.grid(errata.DRIVE)
     assert slews[0] == pytest.approx(0.02e-9) and loads[-1] == pytest.approx(15e-12)
-    slews, loads = errata.RECEIVE.grid
+    slews, loads = errata.grid(errata.RECEIVE)
     assert slews[-1] == pytest.approx(3.5e-9) and loads[0] == pytest.approx(0.024e-12)

@@ -1,13 +1,12 @@
 import argparse
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from trips import kit
-from trips.cells import subckt_ports_cached
+from trips.cells import make_arc, subckt_ports_cached
 from trips.characterise import POINT_SECONDS
 from trips.corners import get_corner
-from trips.decks import EDGE_START, MAX_STEP, SETTLE, model_lines
+from trips.decks import EDGE_START, MAX_STEP, SETTLE, model_lines, swing
 from trips.netlist import build_netlist
 from trips.ngspice import run_deck, run_pool
 from trips.units import unit_scale
@@ -27,36 +26,16 @@ BIAS_STEP = 0.1
 DRIVE_WINDOW = 1.7e-9
 
 
-@dataclass(frozen=True)
-class Arc:
-    cell: str
-    family: str
-    related_pin: str
-    pin: str
-
-    @property
-    def grid(self):
-        located = kit.kit_library_path(CORNER)
-        library = kit.read_kit_library(located.path)
-        index_1, index_2 = kit.cell_grid(library, self.cell, self.related_pin, self.pin)
-        return ([value * unit_scale(library.units["time_unit"]) for value in index_1],
-                [value * unit_scale(library.units["capacitive_load_unit"]) for value in index_2])
-
-    @property
-    def max_step(self):
-        return MAX_STEP[self.family]
-
-    @property
-    def in_swing(self):
-        return IOVDD if self.related_pin == "pad" else VDD
-
-    @property
-    def out_swing(self):
-        return IOVDD if self.pin == "pad" else VDD
+def grid(arc):
+    """The kit's grid of an arc at the corner, in seconds and farads."""
+    library = kit.read_kit_library(kit.kit_library_path(CORNER).path)
+    index_1, index_2 = kit.cell_grid(library, arc.cell, arc.related_pin, arc.pin)
+    return ([value * unit_scale(library.units["time_unit"]) for value in index_1],
+            [value * unit_scale(library.units["capacitive_load_unit"]) for value in index_2])
 
 
-DRIVE = Arc("sg13g2_IOPadOut16mA", "drive", "c2p", "pad")
-RECEIVE = Arc("sg13g2_IOPadIn", "receive", "pad", "p2c")
+DRIVE = make_arc("sg13g2_IOPadOut16mA", "drive")
+RECEIVE = make_arc("sg13g2_IOPadIn", "receive")
 
 
 # deck parts
@@ -95,7 +74,8 @@ def transition_deck(arc, netlist, slew, load, edges=("rise", "fall"), window=Non
     ramp, hold, rise, fall = edge_times(arc, slew, load)
     if window is not None:
         hold = window
-    high = arc.in_swing
+    high = swing(CORNER, arc.related_pin)
+    max_step = MAX_STEP[arc.family]
     if edges == ("rise",):
         wave = f"0 0 {rise:.6g} 0 {rise + ramp:.6g} {high}"
         stop = rise + ramp + hold
@@ -109,9 +89,10 @@ def transition_deck(arc, netlist, slew, load, edges=("rise", "fall"), window=Non
     lines = preamble(title, netlist) + supplies(arc.cell)
     lines += [f"vin {arc.related_pin} 0 pwl({wave})", f"cload {arc.pin} 0 {load:.6g}"]
 
-    measures = [f"tran {arc.max_step:.6g} {stop:.6g} 0 {arc.max_step:.6g}"]
-    half_in, half_out = arc.in_swing / 2, arc.out_swing / 2
-    low, high_out = 0.1 * arc.out_swing, 0.9 * arc.out_swing
+    out_swing = swing(CORNER, arc.pin)
+    measures = [f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}"]
+    half_in, half_out = high / 2, out_swing / 2
+    low, high_out = 0.1 * out_swing, 0.9 * out_swing
     for edge in edges:
         first, last = (low, high_out) if edge == "rise" else (high_out, low)
         measures += [
@@ -241,8 +222,8 @@ def main(argv=None):
     passed = True
 
     # transitions that complete with the kit cards
-    drive_slews, drive_loads = DRIVE.grid
-    receive_slews, receive_loads = RECEIVE.grid
+    drive_slews, drive_loads = grid(DRIVE)
+    receive_slews, receive_loads = grid(RECEIVE)
     points = [(DRIVE, slew, drive_loads[0], ("rise",), DRIVE_WINDOW) for slew in drive_slews[:3]]
     points += [(RECEIVE, receive_slews[0], load, ("rise",), None) for load in receive_loads]
     worst, compared, skipped = figure_transitions(runs / "transitions", netlists, points)
