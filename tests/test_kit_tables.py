@@ -113,3 +113,29 @@ def test_a_short_include_line_is_followed(tmp_path):
     netlist.write_text("* errata netlist\n")
     digest = hashlib.sha256(netlist.read_bytes()).hexdigest()
     same_circuit(library(KIT_VALUES, header=f"SHA-256 {digest}"), f".inc {netlist}\n")
+
+
+def test_ours_is_extrapolated_to_kit_points_beyond_its_grid():
+    # our grid stops halfway; the kit's tables are linear, so extrapolation meets their last row
+    values = {name: [rows[0], [(a + b) / 2 for a, b in zip(*rows)]] for name, rows in KIT_VALUES.items()}
+    medians = compare(library(values, index_1="0.02, 1.26"), library(KIT_VALUES))
+    assert medians["drive_delay"] == pytest.approx(0.0, abs=1e-9)
+    assert medians["drive_slew"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_kit_table_with_more_index_points_than_rows_fails():
+    with pytest.raises(KitCompareError, match="do not match"):
+        compare(library(KIT_VALUES), library(KIT_VALUES, index_1="0.02, 1.26, 2.5"))
+
+
+def test_a_ragged_table_fails():
+    values = {name: [row[:] for row in rows] for name, rows in KIT_VALUES.items()}
+    values["cell_fall"][1] = values["cell_fall"][1][:1]
+    with pytest.raises(KitCompareError, match="does not read as a table"):
+        compare(library(values), library(KIT_VALUES))
+
+
+def test_rows_shorter_than_index_2_fail():
+    values = {name: [row[:1] for row in rows] for name, rows in KIT_VALUES.items()}
+    with pytest.raises(KitCompareError, match="do not match"):
+        compare(library(KIT_VALUES), library(values))

@@ -1,5 +1,7 @@
-from bisect import bisect_right
 from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 
 REFINE_PERCENT = 4.0
 REFINE_SECONDS = 1.5e-12
@@ -7,28 +9,23 @@ ROUNDS = 3
 DELAYS = ("cell_rise", "cell_fall")
 
 
-def interval(axis, value):
-    """Index of the interval used for value; the end intervals extrapolate, as OpenSTA does."""
-    if len(axis) < 2:
+def interpolator(index_1, index_2, values):
+    """values[i][j] at (index_1[i], index_2[j]), linear, and extrapolated from the end intervals as in OpenSTA."""
+    # scipy accepts an axis of one point and holds the table flat along it, which OpenSTA does not
+    if len(index_1) < 2 or len(index_2) < 2:
         raise ValueError("an axis needs two points to interpolate")
-    index = bisect_right(axis, value) - 1
-    return min(max(index, 0), len(axis) - 2)
+    return RegularGridInterpolator((np.asarray(index_1, dtype=float), np.asarray(index_2, dtype=float)),
+                                   np.asarray(values, dtype=float), method="linear",
+                                   bounds_error=False, fill_value=None)
 
 
 def bilinear(index_1, index_2, values, x, y):
     """values[i][j] at (index_1[i], index_2[j])."""
-    i = interval(index_1, x)
-    j = interval(index_2, y)
-    x0, x1 = index_1[i], index_1[i + 1]
-    y0, y1 = index_2[j], index_2[j + 1]
-    u = (x - x0) / (x1 - x0)
-    v = (y - y0) / (y1 - y0)
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+    return float(interpolator(index_1, index_2, values)((x, y)))
 
 
 def bound(measured):
-    return max(REFINE_PERCENT / 100 * abs(measured), REFINE_SECONDS)
+    return np.maximum(REFINE_PERCENT / 100 * np.abs(measured), REFINE_SECONDS)
 
 
 @dataclass
@@ -49,7 +46,10 @@ def worst(misses):
     """The miss with the greatest error in units of its own bound."""
     if not misses:
         raise ValueError("no miss to choose from")
-    return max(misses, key=lambda miss: (miss.error / bound(miss.measured), miss.error))
+    errors = np.array([miss.error for miss in misses])
+    ratios = errors / bound(np.array([miss.measured for miss in misses]))
+    # lexsort is stable and sorts on its last key first, so of equal misses the first is kept
+    return misses[np.lexsort((-errors, -ratios))[0]]
 
 
 @dataclass
@@ -62,7 +62,7 @@ class Table:
     checked: dict = field(default_factory=dict)
 
     def values(self, quantity):
-        return [[self.points[(x, y)][quantity] for y in self.index_2] for x in self.index_1]
+        return np.array([[self.points[(x, y)][quantity] for y in self.index_2] for x in self.index_1], dtype=float)
 
     def interpolate(self, quantity, x, y):
         return bilinear(self.index_1, self.index_2, self.values(quantity), x, y)
@@ -73,14 +73,11 @@ class Table:
 
 def second_difference(axis, line, index):
     """Estimate of f'' over interval index of axis from its neighbours on one grid line."""
-    estimates = []
-    for start in (index - 1, index):
-        if start < 0 or start + 2 >= len(axis):
-            continue
-        x0, x1, x2 = axis[start:start + 3]
-        f0, f1, f2 = line[start:start + 3]
-        estimates.append(abs(2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)))
-    return max(estimates, default=0.0)
+    axis = np.asarray(axis, dtype=float)
+    slopes = np.diff(line) / np.diff(axis)
+    curvature = np.abs(2 * np.diff(slopes) / (axis[2:] - axis[:-2]))
+    near = curvature[max(index - 1, 0):index + 1]
+    return float(near.max()) if near.size else 0.0
 
 
 def split_axis(table, quantity, i, j):
@@ -88,8 +85,8 @@ def split_axis(table, quantity, i, j):
     values = table.values(quantity)
     h1 = table.index_1[i + 1] - table.index_1[i]
     h2 = table.index_2[j + 1] - table.index_2[j]
-    along_1 = max(second_difference(table.index_1, [row[jj] for row in values], i) for jj in (j, j + 1))
-    along_2 = max(second_difference(table.index_2, values[ii], j) for ii in (i, i + 1))
+    along_1 = max(second_difference(table.index_1, values[:, column], i) for column in (j, j + 1))
+    along_2 = max(second_difference(table.index_2, values[row, :], j) for row in (i, i + 1))
     return 0 if along_1 * h1 * h1 >= along_2 * h2 * h2 else 1
 
 
@@ -113,7 +110,8 @@ def check_points(table):
     for quantity in DELAYS:
         if quantity not in table.quantities:
             continue
-        values = table.values(quantity)
+        # plain floats, so that the check points match the keys that simulate returns
+        values = table.values(quantity).tolist()
         for j, y in enumerate(index_2):
             for i in range(len(index_1) - 1):
                 f0, f1 = values[i][j], values[i + 1][j]
@@ -142,18 +140,28 @@ def check_points(table):
 
 
 def judge(table, checks, measured):
-    misses = []
-    for key, (point, kind, axis, i, j) in checks.items():
+    for key, (point, *_) in checks.items():
         table.checked[key] = measured[point]
-        x, y = point
+    if not checks:
+        return []
+
+    points = [point for point, *_ in checks.values()]
+    found, interpolated, missed = {}, {}, {}
+    for quantity in table.quantities:
+        found[quantity] = np.array([measured[point][quantity] for point in points], dtype=float)
+        interpolated[quantity] = interpolator(table.index_1, table.index_2, table.values(quantity))(points)
+        # negated so that a nan misses
+        missed[quantity] = ~(np.abs(found[quantity] - interpolated[quantity]) <= bound(found[quantity]))
+
+    misses = []
+    for number, (point, kind, axis, i, j) in enumerate(checks.values()):
         for quantity in table.quantities:
-            value = measured[point][quantity]
-            interpolated = table.interpolate(quantity, x, y)
-            if abs(value - interpolated) <= bound(value):
+            if not missed[quantity][number]:
                 continue
             if kind == "midpoint":
                 axis = split_axis(table, quantity, i, j)
-            misses.append(Miss(quantity, point, value, interpolated, axis, point[axis]))
+            misses.append(Miss(quantity, point, float(found[quantity][number]),
+                               float(interpolated[quantity][number]), axis, point[axis]))
     return misses
 
 

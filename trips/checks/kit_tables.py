@@ -1,15 +1,15 @@
 import argparse
 import re
-import statistics
 import sys
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from trips import kit
 from trips.corners import get_corner
 from trips.ngspice import file_hash
-from trips.tables import bilinear
+from trips.tables import interpolator
 
 CLASSES = {
     "delay": ("cell_rise", "cell_fall"),
@@ -60,11 +60,14 @@ def table(group, name, place):
         raise KitCompareError(f"{place} has no {name}" if not groups else f"{place} has {len(groups)} {name}")
     found = groups[0]
     try:
-        return ([float(value) for value in found.get_array("index_1")[0]],
-                [float(value) for value in found.get_array("index_2")[0]],
-                [[float(value) for value in row] for row in found.get_array("values")])
+        index_1 = [float(value) for value in found.get_array("index_1")[0]]
+        index_2 = [float(value) for value in found.get_array("index_2")[0]]
+        values = [[float(value) for value in row] for row in found.get_array("values")]
     except (TypeError, ValueError, IndexError) as error:
         raise KitCompareError(f"{place} {name} does not read as a table: {error}") from None
+    if not index_1 or not index_2 or [len(row) for row in values] != [len(index_2)] * len(index_1):
+        raise KitCompareError(f"{place} {name} has values that do not match its indices")
+    return index_1, index_2, np.array(values)
 
 
 def timings(library, place):
@@ -85,14 +88,13 @@ def relative_errors(ours, theirs, place):
     """Our table, interpolated at each of the kit's points, against the kit's value there."""
     index_1, index_2, values = ours
     kit_1, kit_2, kit_values = theirs
-    errors = []
-    for i, x in enumerate(kit_1):
-        for j, y in enumerate(kit_2):
-            reference = kit_values[i][j]
-            if reference == 0:
-                raise KitCompareError(f"{place} has a kit value of zero at ({x}, {y})")
-            errors.append(abs(bilinear(index_1, index_2, values, x, y) - reference) / abs(reference))
-    return errors
+    zeros = np.argwhere(kit_values == 0)
+    if zeros.size:
+        i, j = zeros[0]
+        raise KitCompareError(f"{place} has a kit value of zero at ({kit_1[i]}, {kit_2[j]})")
+    points = np.stack(np.meshgrid(kit_1, kit_2, indexing="ij"), axis=-1)
+    interpolated = interpolator(index_1, index_2, values)(points)
+    return (np.abs(interpolated - kit_values) / np.abs(kit_values)).ravel()
 
 
 def compare(library_text, kit_text, per_table=False):
@@ -116,10 +118,10 @@ def compare(library_text, kit_text, per_table=False):
                 continue
             for name in names:
                 found = relative_errors(table(timing, name, place), table(theirs[key], name, f"kit {place}"), place)
-                errors.setdefault(f"{arc_class}_{kind}", []).extend(found)
+                errors.setdefault(f"{arc_class}_{kind}", []).append(found)
                 if per_table:
-                    errors.setdefault(f"{arc_class}_{name}", []).extend(found)
-    return {name: 100 * statistics.median(values) for name, values in sorted(errors.items())}
+                    errors.setdefault(f"{arc_class}_{name}", []).append(found)
+    return {name: 100 * float(np.median(np.concatenate(parts))) for name, parts in sorted(errors.items())}
 
 
 def main(argv=None):

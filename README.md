@@ -23,7 +23,7 @@ CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 
 ## Tools and packages
 
-The machine must provide ngspice 45, OpenSTA (`sta`), Yosys and the ihp-sg13g2 kit in `$PDK_ROOT`. The Python package uses jinja2 (decks and Liberty) and liberty-parser (reading Liberty, which brings numpy), and pytest for the tests. The interpolation and the medians need no numerical library.
+The machine must provide ngspice 45, OpenSTA (`sta`), Yosys and the ihp-sg13g2 kit in `$PDK_ROOT`. The Python package writes decks and Liberty with jinja2, reads Liberty with liberty-parser, holds tables and error lists and takes medians with numpy, and looks tables up with scipy. The tests run under pytest.
 
 The project also needs the sign-off command `signoff`, which judges the written libraries against fresh ngspice runs, OpenSTA and Yosys, and runs the project's own checks from signoff/trips.toml. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
