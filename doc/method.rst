@@ -266,7 +266,7 @@ The first table of an arc holds the kit's grid. Refinement then simulates check 
 
 A check is keyed by the ends of the interval it judges, so it is made once and made again only where an inserted line changed its corners.
 
-A check point misses when the error exceeds 4 % of the simulated value or 1.5 ps, whichever is larger. The crossings are checked because a delay that passes through zero has only the 1.5 ps floor there, and a midpoint can pass while the crossing misses. For a miss at a midpoint, the axis is split whose curvature, estimated from second differences of the table and multiplied by the square of the interval, costs more at the midpoint. For a miss at a crossing, the axis along which the crossing was found is split. A whole grid line is inserted at the check point and simulated, and the new cells are checked in the next round.
+The interpolation is done with scipy's RegularGridInterpolator, method linear, which extrapolates from the end intervals. A check point misses when the error exceeds 4 % of the simulated value or 1.5 ps, whichever is larger. The crossings are checked because a delay that passes through zero has only the 1.5 ps floor there, and a midpoint can pass while the crossing misses. For a miss at a midpoint, the axis is split whose curvature, estimated from second differences of the table and multiplied by the square of the interval, costs more at the midpoint. For a miss at a crossing, the axis along which the crossing was found is split. A whole grid line is inserted at the check point and simulated, and the new cells are checked in the next round.
 
 There are at most three rounds of insertion, followed by a last check. A table that still misses leaves its arc out and is written to ``misses.txt`` with the quantity, the error in ps, the point and the number of rounds.
 
@@ -293,12 +293,14 @@ The writer builds ``trips_CORNER.lib`` from the kit's library of the same corner
      - SIZE of the cell's MACRO in the kit's LEF
    * - pin direction, is_pad, function, three_state, related_power_pin, related_ground_pin, input_voltage or output_voltage
      - the kit's library
+   * - define_cell_area, and the cell attributes dont_touch, dont_use, cell_footprint, pad_drivers, bond_pads and pin drive_current
+     - the kit's library of the corner
    * - capacitance, rise_capacitance, fall_capacitance
      - Pin capacitance
    * - timing groups with cell_rise, rise_transition, cell_fall, fall_transition
      - the tables of the arcs that were not left out
 
-A pin without related_power_pin or related_ground_pin in the kit stops the writer. Every SI value passes through a single function, ``to_library``, which divides by the library's unit. The written text is parsed again with liberty-parser and every table value and capacitance is compared with the values in memory to a relative 1e-5. A library that reads back differently is not written. The header comment records the corner, the generating command (``trips characterise --corner CORNER``), the kit library whose header items were used, the options of every transient and the name and SHA-256 of the netlist characterised.
+A pin without related_power_pin or related_ground_pin in the kit stops the writer. Every SI value passes through a single function, ``to_library``, which divides by the library's unit. The written text is parsed again with liberty-parser and every table value and capacitance is compared with the values in memory to a relative 1e-5. A library that reads back differently is not written. Nor is a library written in which a cell or pin lacks one of dont_touch, dont_use, cell_footprint, pad_drivers, bond_pads and drive_current that the kit gives it, or gives it another value, or whose define_cell_area lines differ from the kit's header. ABC skips only cells marked dont_use, so a pad cell without it could be mapped in place of a buffer. The header comment records the corner, the generating command (``trips characterise --corner CORNER``), the kit library whose header items were used, the options of every transient and the name and SHA-256 of the netlist characterised.
 
 Checks
 ------

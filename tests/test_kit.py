@@ -52,6 +52,23 @@ PINS = {
     "sg13g2_IOPadInOut30mA": {"c2p": CORE_INPUT, "c2p_en": CORE_INPUT, "pad": ("inout", *TRISTATE_PAD), "p2c": RECEIVER},
 }
 
+FOOTPRINTS = {
+    "sg13g2_IOPadIn": "input",
+    "sg13g2_IOPadOut16mA": "inout",
+    "sg13g2_IOPadTriOut4mA": "tri_out",
+    "sg13g2_IOPadTriOut30mA": "tri_out",
+    "sg13g2_IOPadInOut16mA": "inout",
+    "sg13g2_IOPadInOut30mA": "inout",
+}
+DRIVE_CURRENTS = {
+    "sg13g2_IOPadIn": None,
+    "sg13g2_IOPadOut16mA": 16,
+    "sg13g2_IOPadTriOut4mA": 4,
+    "sg13g2_IOPadTriOut30mA": 30,
+    "sg13g2_IOPadInOut16mA": 16,
+    "sg13g2_IOPadInOut30mA": 30,
+}
+
 
 @pytest.fixture(scope="module")
 def typical():
@@ -90,6 +107,43 @@ def test_pins(typical, cell):
         pin = pins[name]
         assert (pin.direction, pin.function, pin.three_state, pin.related_power_pin, pin.related_ground_pin) == expected
         assert pin.is_pad is (True if name == "pad" else None)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_marks(typical, cell):
+    found = typical.cells[cell]
+    assert (found.dont_touch, found.dont_use, found.cell_footprint) == (True, True, FOOTPRINTS[cell])
+    assert dict(found.resources) == {"pad_drivers": 1, "bond_pads": 1}
+    for pin in found.pins.values():
+        assert pin.drive_current == (DRIVE_CURRENTS[cell] if pin.name == "pad" else None), pin.name
+
+
+def test_cell_areas(typical):
+    assert dict(typical.resources) == {"pad_drivers": "pad_driver_sites", "bond_pads": "pad_slots"}
+
+
+def test_supply_pad_marks(typical):
+    supply = typical.cells["sg13g2_IOPadIOVdd"]
+    assert (supply.dont_touch, supply.dont_use, supply.cell_footprint) == (True, None, None)
+    assert dict(supply.resources) == {"bond_pads": 1}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("kit_garbled_dont_use", ": cell garbled_dont_use_pad: dont_use is maybe, not true or false"),
+    ("kit_garbled_footprint", ": cell garbled_footprint_pad: cell_footprint is 3, not a name"),
+    ("kit_empty_footprint", ': cell empty_footprint_pad: cell_footprint is "", not a name'),
+    ("kit_garbled_pad_drivers", ": cell garbled_pad_drivers_pad: pad_drivers is one, not a number"),
+    ("kit_garbled_drive_current",
+     ": cell garbled_drive_current_pad pin pad: drive_current is sixteen, not a number"),
+    ("kit_garbled_cell_area", ": define_cell_area bond_pads has resource type pad_holes"),
+    ("kit_infinite_drive_current",
+     ": cell infinite_drive_current_pad pin pad: drive_current is inf, not a finite number"),
+    ("kit_single_cell_area", ": define_cell_area (bond_pads) is not a (name, resource type) pair"),
+    ("kit_twice_cell_area", " defines cell area pad_drivers twice"),
+])
+def test_garbled_cell_mark_fails(case, message):
+    with pytest.raises(KitError, match=re.escape(f"{case}.lib{message}")):
+        read_kit_library(CASES / f"{case}.lib")
 
 
 def test_enable_arcs(typical):

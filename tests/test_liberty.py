@@ -1,10 +1,12 @@
 import json
+import re
 
 import pytest
 from liberty.parser import parse_liberty
 
 from trips import liberty as writer
 from trips.corners import get_corner
+from trips.kit import kit_library_path, read_kit_library
 
 INDEX_1 = [0.02e-9, 0.1e-9, 2.5e-9]
 INDEX_2 = [1e-12, 3e-12, 15e-12]
@@ -92,6 +94,69 @@ def test_header_follows_the_corner(build):
 def test_a_library_that_reads_back_wrong_is_refused(build, monkeypatch):
     monkeypatch.setattr(writer, "number", lambda value: f"{value:.2g}")
     with pytest.raises(writer.LibertyError, match="reads"):
+        written(build)
+
+
+def test_cells_carry_the_kit_marks(build):
+    library, _ = written(build)
+    kit = read_kit_library(kit_library_path(get_corner("nominal")).path)
+    assert library.get_attributes("define_cell_area") == [["pad_drivers", "pad_driver_sites"],
+                                                         ["bond_pads", "pad_slots"]]
+    for name, footprint in (("sg13g2_IOPadOut16mA", "inout"), ("sg13g2_IOPadIn", "input")):
+        cell = library.get_group("cell", name)
+        assert (str(cell["dont_touch"]), str(cell["dont_use"])) == ("true", "true")
+        assert str(cell["cell_footprint"]).strip('"') == footprint == kit.cells[name].cell_footprint
+        assert (cell["pad_drivers"], cell["bond_pads"]) == (1, 1)
+        for pin in cell.get_groups("pin"):
+            current = kit.cells[name].pins[pin.args[0]].drive_current
+            assert pin["drive_current"] == current, (name, pin.args[0])
+    assert library.get_group("cell", "sg13g2_IOPadOut16mA").get_group("pin", "pad")["drive_current"] == 16
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    dont_use : true;\n", "",
+     "written cell sg13g2_IOPadOut16mA lacks dont_use, which the kit gives as true"),
+    ("    dont_use : true;\n", "    dont_use : false;\n",
+     "written cell sg13g2_IOPadOut16mA has dont_use false against the kit's true"),
+    ("    dont_touch : true;\n", "",
+     "written cell sg13g2_IOPadOut16mA lacks dont_touch, which the kit gives as true"),
+    ('    cell_footprint : "inout";\n', '    cell_footprint : "output";\n',
+     "written cell sg13g2_IOPadOut16mA has cell_footprint output against the kit's inout"),
+    ("    pad_drivers : 1;\n", "",
+     "written cell sg13g2_IOPadOut16mA lacks pad_drivers, which the kit gives as 1"),
+    ("    bond_pads : 1;\n", "    bond_pads : 2;\n",
+     "written cell sg13g2_IOPadOut16mA has bond_pads 2 against the kit's 1"),
+    ("      drive_current : 16;\n", "",
+     "written pin sg13g2_IOPadOut16mA/pad lacks drive_current, which the kit gives as 16"),
+    ("      drive_current : 16;\n", "      drive_current : 4;\n",
+     "written pin sg13g2_IOPadOut16mA/pad has drive_current 4 against the kit's 16"),
+    ("      related_power_pin : vdd;\n", "      related_power_pin : vdd;\n      drive_current : 16;\n",
+     "written pin sg13g2_IOPadOut16mA/c2p has drive_current 16, which the kit does not give"),
+    ("  define_cell_area (bond_pads, pad_slots);\n", "",
+     "written library define_cell_area lacks bond_pads, which the kit gives as pad_slots"),
+    ("    dont_use : true;\n", "    dont_use : maybe;\n",
+     "written cell sg13g2_IOPadOut16mA: dont_use is maybe, not true or false"),
+])
+def test_a_cell_without_its_kit_marks_is_refused(build, monkeypatch, old, new, message):
+    render = writer.render
+
+    def altered(*arguments):
+        text = render(*arguments)
+        assert old in text
+        return text.replace(old, new, 1)
+
+    monkeypatch.setattr(writer, "render", altered)
+    with pytest.raises(writer.LibertyError, match=re.escape(message)):
+        written(build)
+    assert not (build / "liberty" / "trips_nominal.lib").exists()
+
+
+def test_a_template_without_dont_use_is_refused(build, monkeypatch):
+    source = writer.environment.loader.get_source(writer.environment, "library.lib.j2")[0]
+    assert "dont_use : {{ cell.dont_use }};" in source
+    template = writer.environment.from_string(source.replace("dont_use : {{ cell.dont_use }};", ""))
+    monkeypatch.setattr(writer.environment, "get_template", lambda name: template)
+    with pytest.raises(writer.LibertyError, match="written cell sg13g2_IOPadIn lacks dont_use"):
         written(build)
 
 

@@ -33,6 +33,7 @@ THRESHOLDS = (
 )
 INPUT_VOLTAGE_KEYS = ("vih", "vil", "vimax", "vimin")
 OUTPUT_VOLTAGE_KEYS = ("voh", "vol", "vomax", "vomin")
+RESOURCE_TYPES = ("pad_slots", "pad_input_driver_sites", "pad_output_driver_sites", "pad_driver_sites")
 LIBRARY_FAMILIES = {"tt": "typ", "ss": "slow", "ff": "fast"}
 LIBRARY_NAME = re.compile(r"sg13g2_io_(typ|slow|fast)_(\d+(?:p\d+)?)V_(\d+(?:p\d+)?)V_(m?\d+(?:p\d+)?)C\.lib")
 
@@ -91,6 +92,7 @@ class Pin:
     input_voltage: str | None
     output_voltage: str | None
     is_pad: bool | None
+    drive_current: float | None
 
 
 @dataclass(frozen=True)
@@ -98,6 +100,10 @@ class Cell:
     name: str
     pins: Items
     arcs: tuple
+    dont_touch: bool | None
+    dont_use: bool | None
+    cell_footprint: str | None
+    resources: Items
 
 
 @dataclass(frozen=True)
@@ -114,6 +120,7 @@ class KitLibrary:
     nom_process: float
     nom_temperature: float
     nom_voltage: float
+    resources: Items
     cells: Items
 
 
@@ -250,6 +257,22 @@ def _voltage_map(library, place):
     return Items(entries, "voltage_map", place)
 
 
+def library_resources(library, place):
+    entries = {}
+    for value in library.get_attributes("define_cell_area"):
+        if not isinstance(value, list) or len(value) != 2:
+            listed = ", ".join(_text(part) for part in (value if isinstance(value, list) else [value]))
+            raise KitError(f"{place}: define_cell_area ({listed}) is not a (name, resource type) pair")
+        name, resource = (_text(part) for part in value)
+        if resource not in RESOURCE_TYPES:
+            raise KitError(f"{place}: define_cell_area {name} has resource type {resource} "
+                           f"(known: {', '.join(RESOURCE_TYPES)})")
+        if name in entries:
+            raise KitError(f"{place} defines cell area {name} twice")
+        entries[name] = resource
+    return Items(entries, "define_cell_area", place)
+
+
 # tables
 
 def _index(table, key, templates, place):
@@ -297,16 +320,44 @@ def _arc(timing, pin_name, templates, place):
 
 # cells
 
-def _pad_flag(group, place):
-    text = _optional_text(group, "is_pad", place)
+def flag(group, key, place):
+    text = _optional_text(group, key, place)
     if text is None:
         return None
     if text not in ("true", "false"):
-        raise KitError(f"{place}: is_pad is {text}, not true or false")
+        raise KitError(f"{place}: {key} is {text}, not true or false")
     return text == "true"
 
 
-def _cell(group, templates, place):
+def optional_number(group, key, place):
+    if key not in group:
+        return None
+    value = _number_attribute(group, key, place)
+    if not math.isfinite(value):
+        raise KitError(f"{place}: {key} is {value}, not a finite number")
+    return value
+
+
+def footprint(group, place):
+    if "cell_footprint" not in group:
+        return None
+    value = _single(group, "cell_footprint", place)
+    if not isinstance(value, (str, EscapedString)) or not _text(value):
+        raise KitError(f"{place}: cell_footprint is {value}, not a name")
+    return _text(value)
+
+
+def cell_resources(group, names, place):
+    """Cell attributes named by the library's define_cell_area, such as pad_drivers."""
+    entries = {}
+    for name in names:
+        value = optional_number(group, name, place)
+        if value is not None:
+            entries[name] = value
+    return Items(entries, "cell area", place)
+
+
+def _cell(group, templates, resources, place):
     name = _text(group.args[0])
     cell_place = f"{place}: cell {name}"
     pins = {}
@@ -325,10 +376,19 @@ def _cell(group, templates, place):
                 related_ground_pin=_optional_text(pin_group, "related_ground_pin", pin_place),
                 input_voltage=_optional_text(pin_group, "input_voltage", pin_place),
                 output_voltage=_optional_text(pin_group, "output_voltage", pin_place),
-                is_pad=_pad_flag(pin_group, pin_place),
+                is_pad=flag(pin_group, "is_pad", pin_place),
+                drive_current=optional_number(pin_group, "drive_current", pin_place),
             )
             arcs.extend(_arc(timing, pin_name, templates, cell_place) for timing in pin_group.get_groups("timing"))
-    return Cell(name=name, pins=Items(pins, "pin", cell_place), arcs=tuple(arcs))
+    return Cell(
+        name=name,
+        pins=Items(pins, "pin", cell_place),
+        arcs=tuple(arcs),
+        dont_touch=flag(group, "dont_touch", cell_place),
+        dont_use=flag(group, "dont_use", cell_place),
+        cell_footprint=footprint(group, cell_place),
+        resources=cell_resources(group, resources, cell_place),
+    )
 
 
 # library
@@ -365,9 +425,10 @@ def _read_kit_library(name):
     for template in library.get_groups("lu_table_template"):
         templates[_text(template.args[0])] = template
 
+    resources = library_resources(library, place)
     cells = {}
     for group in library.get_groups("cell"):
-        cell = _cell(group, templates, place)
+        cell = _cell(group, templates, resources, place)
         if cell.name in cells:
             raise KitError(f"{path} defines cell {cell.name} twice")
         cells[cell.name] = cell
@@ -385,6 +446,7 @@ def _read_kit_library(name):
         nom_process=_number_attribute(library, "nom_process", place),
         nom_temperature=_number_attribute(library, "nom_temperature", place),
         nom_voltage=_number_attribute(library, "nom_voltage", place),
+        resources=resources,
         cells=Items(cells, "cell", place),
     )
 

@@ -21,6 +21,16 @@ def number(value):
     return f"{value:.6g}"
 
 
+def exact(value):
+    """Shortest text that reads back as the same float, for values copied from the kit."""
+    text = repr(float(value))
+    return text[:-2] if text.endswith(".0") else text
+
+
+def flag_text(value):
+    return None if value is None else ("true" if value else "false")
+
+
 def joined(values):
     return ", ".join(number(value) for value in values)
 
@@ -71,12 +81,17 @@ def cell_model(cell_name, kit_library, areas, arcs, capacitances, units):
             voltage_group = ("output_voltage", pin.output_voltage)
         if not pin.related_power_pin or not pin.related_ground_pin:
             raise LibertyError(f"{cell_name}/{pin.name} has no related power or ground pin in the kit")
+        drive_current = None if pin.drive_current is None else exact(pin.drive_current)
         pins.append({"name": pin.name, "direction": pin.direction, "is_pad": pin.is_pad,
                      "function": pin.function, "three_state": pin.three_state,
                      "related_power_pin": pin.related_power_pin, "related_ground_pin": pin.related_ground_pin,
-                     "voltage_group": voltage_group, "capacitance": capacitance, "timings": timings})
+                     "voltage_group": voltage_group, "drive_current": drive_current,
+                     "capacitance": capacitance, "timings": timings})
     area = areas[cell_name]
-    return {"name": cell_name, "area": number(area), "pins": pins}, templates
+    resources = [(name, exact(value)) for name, value in kit_cell.resources.items()]
+    return {"name": cell_name, "area": number(area), "dont_touch": flag_text(kit_cell.dont_touch),
+            "dont_use": flag_text(kit_cell.dont_use), "cell_footprint": kit_cell.cell_footprint,
+            "resources": resources, "pins": pins}, templates
 
 
 def render(corner, kit_library, kit_exact, areas, arcs_by_cell, capacitances, command, netlist):
@@ -147,6 +162,65 @@ def read_back(text, arcs_by_cell, capacitances, units):
     return compared
 
 
+def kit_marks(cell):
+    return {"dont_touch": cell.dont_touch, "dont_use": cell.dont_use, "cell_footprint": cell.cell_footprint,
+            **cell.resources}
+
+
+def written_marks(group, resources, place):
+    return {"dont_touch": kit_reader.flag(group, "dont_touch", place),
+            "dont_use": kit_reader.flag(group, "dont_use", place),
+            "cell_footprint": kit_reader.footprint(group, place),
+            **kit_reader.cell_resources(group, resources, place)}
+
+
+def shown(value):
+    if isinstance(value, bool):
+        return flag_text(value)
+    if isinstance(value, float):
+        return exact(value)
+    return value
+
+
+def differences(written, expected, place):
+    found = []
+    for key in sorted(set(written) | set(expected)):
+        if written.get(key) == expected.get(key):
+            continue
+        ours, theirs = shown(written.get(key)), shown(expected.get(key))
+        if ours is None:
+            found.append(f"{place} lacks {key}, which the kit gives as {theirs}")
+        elif theirs is None:
+            found.append(f"{place} has {key} {ours}, which the kit does not give")
+        else:
+            found.append(f"{place} has {key} {ours} against the kit's {theirs}")
+    return found
+
+
+def read_back_kit_attributes(text, kit_library, cell_names):
+    """Parses the written library and compares the kit's cell and pin attributes with the ones written."""
+    library = parse_liberty(text)
+    found = []
+    try:
+        resources = kit_reader.library_resources(library, "written library")
+        found += differences(dict(resources), dict(kit_library.resources), "written library define_cell_area")
+        for cell_name in cell_names:
+            kit_cell = kit_library.cells[cell_name]
+            cell = only(library.get_groups("cell", cell_name), f"cell {cell_name}")
+            place = f"written cell {cell_name}"
+            found += differences(written_marks(cell, resources, place), kit_marks(kit_cell), place)
+            for pin in kit_cell.pins.values():
+                group = only(cell.get_groups("pin", pin.name), f"{cell_name}/{pin.name}")
+                pin_place = f"written pin {cell_name}/{pin.name}"
+                drive_current = kit_reader.optional_number(group, "drive_current", pin_place)
+                found += differences({"drive_current": drive_current}, {"drive_current": pin.drive_current},
+                                     pin_place)
+    except kit_reader.KitError as error:
+        raise LibertyError(str(error)) from error
+    if found:
+        raise LibertyError("; ".join(found))
+
+
 def write_library(corner, build, command, out=None):
     """Writes build/liberty/trips_CORNER.lib from build/trips/CORNER and returns its path."""
     results = Path(build) / "trips" / corner.name
@@ -164,6 +238,7 @@ def write_library(corner, build, command, out=None):
     netlist = json.loads((results / "netlist.json").read_text())
     text = render(corner, kit_library, located.exact, areas, arcs_by_cell, capacitances, command, netlist)
     read_back(text, arcs_by_cell, capacitances, kit_library.units)
+    read_back_kit_attributes(text, kit_library, arcs_by_cell)
     out = Path(out) if out else Path(build) / "liberty" / f"{library_name(corner)}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
