@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CORES := $(shell nproc)
 CI_CORNER := nominal
 
-.PHONY: run test venv test-venv clean
+.PHONY: run test bench venv test-venv clean
 
 venv: $(BIN)/trips
 
@@ -38,6 +38,10 @@ test: test-venv
 	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
 	  $(BIN)/python -m trips.checks.pending --config signoff/trips.toml --misses build/trips/*/misses.txt \
 	  || status=1; exit $$status
+
+# transients per core-second, core use and launch cost of the nominal corner, cache off
+bench: venv
+	$(BIN)/python -m trips.bench --cores $(CORES)
 
 clean:
 	rm -rf build

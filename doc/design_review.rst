@@ -148,3 +148,38 @@ A reviewer given only the architecture and the changes made while building this 
      - low
      - No fix in this release. The enable and disable rows come with those arcs (pending rows arc:three_state_enable and arc:three_state_disable), and a failing row for a corner without receive figures is the intended outcome, because an accuracy row never stands in pending.
      - none yet
+
+Review of the change to simulation, InOut receive arcs and budgets
+------------------------------------------------------------------
+
+The plan was changed before this release to split the points of a step over several decks, to give each point its own maximum step and hold, to look tables up with scipy and to decide the when condition of the InOut receive arcs by measurement. A review of that change raised the four cases below, numbered as in the review, which concern the simulation. The InOut receive case belongs to the InOut cells and stands in ``signoff/pending`` under arc:inout_receive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 14
+     - A hold made from the pad's time constant alone is too short where the delay does not depend on the load. The kit's 1Z disable delay of sg13g2_IOPadTriOut30mA at burn-in is 3.45 ns at every load, while the pad's 10 % to 90 % time at 1 pF is 0.74 ns. The settle check would pass on a pad pinned at half the supply, the 10 % crossing would be missing, and two half-step retries would drop the arc.
+     - high
+     - The hold is one ramp, plus the expected delay from the pilot, plus 9.2 time constants of the expected slow transition (section Transition measurement). A point that did not settle or whose crossing is missing is rerun with its hold doubled, not with a shorter step (section Failed points and retries). The disable arcs are not built yet, and their 1 % current criterion comes with them (pending row arc:three_state_disable).
+     - ``tests/test_characterise.py::test_hold_covers_a_delay_that_does_not_depend_on_load``, ``test_a_point_that_did_not_settle_gets_a_longer_hold`` and ``test_slow_corner_drive_point_settles_on_the_first_try``, which runs sg13g2_IOPadOut16mA at burn-in, 0.1 ns and 12 pF, the point that had reached only 2.983 V of 3.0 V with a hold fixed per family
+   * - 15
+     - A step set per point removes the step at which first-try completion was shown. sg13g2_IOPadTriOut4mA at burn-in and 10 pF (kit transition 14.2 ns) would get a step of over 100 ps, and retries at a half and a quarter of it would never reach the floor.
+     - medium
+     - The second retry runs at the family's floor. First-try completion is counted over every point of a corner and printed in the summary line of ``trips characterise``.
+     - ``tests/test_characterise.py::test_retry_halves_the_point_step_then_falls_to_the_floor``, and the nominal characterisation of the CI run, whose summary line gives the first-try count (section Results at nominal of "Measurement method")
+   * - 16
+     - A step check at the fastest and slowest point and two middle points along one time scale never meets a slow ramp into a fast output. A step set by a 4.4 ns ramp can exceed the 0.13 ns p2c edge of sg13g2_IOPadIn at 3.5 ns and 24 fF.
+     - medium
+     - The step is 0.015 of the smaller of the input slew and the expected fast transition, and never below the family's floor (section Time step). The step check runs at the four corners and the middle of each family's grid.
+     - ``tests/test_characterise.py::test_chosen_step_matches_a_fifth_of_it`` (ten points, 0.5 ps or 0.1 %) and ``test_step_follows_the_smaller_time_scale_in_either_order``
+   * - 17
+     - The main job cannot end within 16 minutes. Two core-hours of characterisation fill 8 cores for 15 minutes only with perfect packing, and the release sign-off adds about 45 core-minutes.
+     - medium
+     - The budget was restated as 25 minutes for ``make run`` and 12 for characterisation on 8 cores. This release characterises two cells at one corner, so the full budget cannot be measured yet. ``make bench`` measures what the step per point and the split decks buy on the two built cells.
+     - ``make bench`` (figures in section Benchmark of "Measurement method") and the stage times of ``make test``. The budget of six cells at three corners is not measured, because those cells and corners are not built (pending rows corner:burn-in, corner:cold-start and config:release).

@@ -18,7 +18,7 @@ TRIPS characterises the pad cells of the kit library sg13g2_io (kit ihp-sg13g2) 
      - ``build/netlist/sg13g2_io.sp``
    * - Decks and runs
      - errata netlist, kit device models, corner
-     - ``build/runs/CORNER/CELL/FAMILY/stepN/ATTEMPT/`` with ``deck.sp``, ``run.log`` and ``.spiceinit``
+     - ``build/runs/CORNER/CELL/FAMILY/STEP/ATTEMPT/deckK/`` with ``deck.sp``, ``run.log`` and ``.spiceinit``, where STEP is ``pilot`` or ``stepN``
    * - Tables and refinement
      - values printed by ngspice
      - ``build/trips/CORNER/arcs.json`` and ``misses.txt``
@@ -32,14 +32,14 @@ TRIPS characterises the pad cells of the kit library sg13g2_io (kit ihp-sg13g2) 
      - the library and the netlist the sign-off simulates
      - ``build/signoff/trips/report.json``
 
-``trips characterise --corner NAME`` runs every stage for the built cells. Arcs and pin capacitances run as jobs on a pool of one worker per core, and every ngspice process is single-threaded. The command ends with one line giving the number of arcs, pin capacitances, transients, ngspice runs and decks served from the cache, with the wall time and the core count. ``trips liberty --corner NAME`` writes the library again from ``build/trips``.
+``trips characterise --corner NAME`` runs every stage for the built cells. Every ngspice process is single-threaded, and at most as many run at once as there are cores (``--cores N``, by default the machine's count). The command ends with one line giving the number of arcs, pin capacitances, transients, ngspice runs, decks served from the cache, the points that gave a number on their first try, the wall time, the core count and the core use. The core use is the CPU time of all ngspice processes over the wall time times the cores. ``trips liberty --corner NAME`` writes the library again from ``build/trips``.
 
 The netlist characterised is the kit's ``sg13g2_io.spi`` with the antenna diode errata described in "Model errata". Its SHA-256 is stored in ``build/trips/CORNER/netlist.json`` and in the library header.
 
 Cells and arcs
 --------------
 
-There is one deck per cell, arc family and corner. It holds every grid point of the family and steps through them in a ``.control`` loop.
+A deck holds points of one cell, arc family and corner and steps through them in a ``.control`` loop, so the models are loaded once per deck. The points of one step (the grid, or the check points of a refinement round) are dealt in turn over as many decks as there are cores, with no deck holding fewer than 3 points. A step of fewer than 3 points is one deck. The split depends only on the point list and the core count, so a rerun with the same count finds every deck in the cache.
 
 .. list-table::
    :header-rows: 1
@@ -98,16 +98,18 @@ Every arc is simulated on the grid of the same arc in the kit's Liberty of the s
 Transition measurement
 ----------------------
 
-One transient measures both edges of a grid point. The input is a straight ramp from 0 V to the swing of the related pin, and the ramp lasts index_1/0.8, so its 10 % to 90 % time equals index_1. The rising ramp starts at 0.1 ns. The input then holds for the settling time, falls with the same ramp and holds again, and the run stops at the end of the second hold. The load is a capacitor of index_2 from the pin to ground.
+One transient measures both edges of a grid point. The input is a straight ramp from 0 V to the swing of the related pin, and the ramp lasts index_1/0.8, so its 10 % to 90 % time equals index_1. The rising ramp starts at 0.1 ns. The input then holds for the hold time, falls with the same ramp and holds again, and the run stops at the end of the second hold. The load is a capacitor of index_2 from the pin to ground.
 
-The settling time is a base plus a share per unit of load plus one ramp.
+Before the grid of an arc is simulated, a pilot simulates two points at the smallest index_1 and the smallest and largest index_2 of the grid, at the family's floor step (see Time step). From the pilot, each load is given an expected delay (the larger of cell_rise and cell_fall), an expected fast transition (the smaller of rise_transition and fall_transition) and an expected slow transition (the larger), interpolated linearly in load and held constant beyond the two loads. The pilot is rerun at every corner, so the hold follows the pad's time constant there.
+
+The hold of a point is one input ramp, plus the expected delay where it is positive, plus 9.2 time constants of the slow transition, where a time constant is the 10 % to 90 % time over ln 9. Settling to 0.5 % of the swing takes 4.6 time constants, and the rest is margin for tails that are slower than one time constant. The expected delay is added because some delays do not depend on the load, such as the kit's disable delays of sg13g2_IOPadTriOut30mA at burn-in (3.45 ns to 3.90 ns at every load, against 0.74 ns for the pad's transition at 1 pF). The pilot points themselves start with a hold of a base plus a share per unit of load plus one ramp, and their retries lengthen it as for any point.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
 
    * - Family
-     - Base
+     - Base of the pilot hold
      - Share of load
    * - drive
      - 3 ns
@@ -137,7 +139,7 @@ Each pin is measured against its own swing, which is iovdd for pad and vdd for e
    * - settled low
      - output at 99 % of the last hold
 
-The output must have settled within 0.5 % of its swing before the next edge, that is at its high rail when the input starts to fall and at 0 V near the end of the run. A point that misses either level gives no number and is retried like any other failed point. The thresholds of 50 %, 10 % and 90 % are fixed in the deck. The kit's nominal library states the same thresholds and slew_derate_from_library 1.0, and the writer copies the kit's values into the header.
+The output must have settled within 0.5 % of its swing before the next edge, that is at its high rail when the input starts to fall and at 0 V near the end of the run. A point that misses either level, or whose output crossing lies outside the run, gives no number and is retried with a longer hold (see Failed points and retries). The thresholds of 50 %, 10 % and 90 % are fixed in the deck. The kit's nominal library states the same thresholds and slew_derate_from_library 1.0, and the writer copies the kit's values into the header.
 
 Pin capacitance
 ---------------
@@ -191,15 +193,15 @@ The rppd resistors of the cells connect to a substrate node sub!. ngspice has no
 Time step
 ---------
 
-The transient runs with ``tran STEP STOP 0 STEP``, so the maximum step equals the print step. Each family has a measured maximum step. It is the step at which the fastest point of the family (the smallest index_1 and index_2) agrees with a run at 1 ps within 0.5 ps in all four quantities.
+The transient runs with ``tran STEP STOP 0 STEP``, so the maximum step equals the print step. Each point has its own maximum step, 0.015 times the smaller of its two time scales, the input slew (index_1) and the expected fast transition of its load from the pilot. The step never falls below the family's floor. The output transition enters because a slow ramp can drive a fast output, as on sg13g2_IOPadIn, where a 3.5 ns pad ramp into 24 fF gives a p2c edge of about 0.13 ns.
 
 .. list-table::
    :header-rows: 1
    :widths: 15 15 40 30
 
    * - Family
-     - Maximum step
-     - Fastest point
+     - Floor
+     - Fastest point, where the floor was measured
      - Expected CPU per transient
    * - drive
      - 5 ps
@@ -210,7 +212,7 @@ The transient runs with ``tran STEP STOP 0 STEP``, so the maximum step equals th
      - sg13g2_IOPadIn, 0.12 ns, 0.024 pF
      - 1.5 s
 
-``tests/test_characterise.py::test_max_step_matches_fine_step`` runs both families against the 1 ps reference and holds them to 0.5 ps.
+The floor is the step at which the fastest point of the family agreed with a run at 1 ps within 0.5 ps in all four quantities, and at which the nominal characterisation completed on the first try. The factor was chosen at nominal by running the four corners and the middle of each family's kit grid at the chosen step and at one fifth of it, for the factors 0.1, 0.05, 0.025, 0.015 and 0.01. The bound is 0.5 ps or 0.1 %, whichever is larger. At 0.025 the drive point at 2.5 ns and 15 pF missed it (cell_rise 4.96 ps apart, 1.2 times the bound), and at 0.015 every quantity of the ten points was within 0.46 times the bound. ``tests/test_characterise.py::test_chosen_step_matches_a_fifth_of_it`` repeats this comparison at the same ten points with the pilot's expectations, and the characterisation does not repeat it.
 
 The stop time lies a whole number of maximum steps and a quarter after the last input corner, both as written to the deck. A stop a whole number of steps and a half after that corner makes ngspice end the transient with "timestep too small" at the stop time, which stopped 17 points of the first nominal runs. With the stop placed so, the nominal characterisation needs no retry.
 
@@ -238,9 +240,9 @@ Every point echoes a mark before its transient, and the log is cut into one sect
    * - the stall guard stops the run
      - every point without values
 
-The stall guard reads the CPU time of the ngspice process every 0.1 s and kills its process group beyond 50 times the expected CPU time. The expected time of a deck is the family's time per transient, times the number of points, times 2 for each retry already made.
+The stall guard reads the CPU time of the ngspice process every 0.1 s and kills its process group beyond 50 times the expected CPU time. The expected time of a point is the family's time per transient, scaled up where the run holds more than 4000 maximum steps, and a deck expects the sum over its points. The CPU time of a finished process is read when it is reaped.
 
-Failed points are retried in a new deck, at most twice. Retry k uses the family's maximum step divided by 2^k and moves the input edge later by a third of that new step. A point that still fails leaves its arc out of the library. The arc is then written to ``misses.txt`` as ``CELL/RELATED->PIN/CORNER`` with the reason and the run folder of the last attempt.
+Failed points are rerun together, split over decks as on the first try, at most twice. A point that did not settle, or whose output crossing is missing from the run ("out of interval" from a measurement), is rerun with its hold doubled and the same step, because a shorter step cannot help it. Any other failure comes from a breakpoint rather than from tolerance, so the point is rerun with the input edge moved later by a third of the new step, the first time at half the point's own step and the second time at the family's floor, where first-try completion was shown. A point that still fails leaves its arc out of the library. The arc is then written to ``misses.txt`` as ``CELL/RELATED->PIN/CORNER`` with the reason and the run folder of the last attempt. A failed pilot point leaves its arc out in the same way.
 
 Run cache
 ---------

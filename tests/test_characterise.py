@@ -1,20 +1,21 @@
+import math
 import random
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from trips import characterise, decks
+from trips import characterise, decks, kit, ngspice
 from trips.cells import make_arc, subckt_ports_cached
 from trips.characterise import Counter, characterise_arc, retry_point, simulate_points
+from trips.corners import get_corner
 from trips.ngspice import run_deck, run_pool
 
-REFERENCE_STEP = 1e-12
-STEP_TOLERANCE = 0.5e-12
-FASTEST = {
-    "drive": ("sg13g2_IOPadOut16mA", 0.02e-9, 1e-12),
-    "receive": ("sg13g2_IOPadIn", 0.12e-9, 0.024e-12),
-}
+# the chosen step must agree with a fifth of it within 0.5 ps or 0.1 %, whichever is larger
+STEP_SECONDS = 0.5e-12
+STEP_SHARE = 1e-3
+FAMILY_CELLS = {"drive": "sg13g2_IOPadOut16mA", "receive": "sg13g2_IOPadIn"}
 
 
 @pytest.fixture(scope="module")
@@ -32,30 +33,185 @@ def expected(points):
 
 # retries
 
-def test_retry_halves_step_and_moves_edge():
-    point = decks.Point("p3", 0.12e-9, 0.024e-12, decks.MAX_STEP["receive"])
+def failed(point, reason, step_retries=0):
+    return retry_point(point, point, reason, step_retries, "receive")
 
-    first = retry_point(point, 1)
-    assert first.max_step == pytest.approx(point.max_step / 2)
+
+def test_retry_halves_the_point_step_then_falls_to_the_floor():
+    point = decks.Point("p3", 2.4e-9, 0.24e-12, 8e-12, hold=3e-9)
+
+    first, count = failed(point, "timestep too small")
+    assert count == 1
+    assert first.max_step == pytest.approx(4e-12)
     assert first.edge_shift == pytest.approx(first.max_step / 3)
-    assert (first.name, first.slew, first.load) == (point.name, point.slew, point.load)
+    assert (first.name, first.slew, first.load, first.hold) == (point.name, point.slew, point.load, point.hold)
 
-    second = retry_point(point, 2)
-    assert second.max_step == pytest.approx(point.max_step / 4)
+    second, count = retry_point(first, point, "timestep too small", count, "receive")
+    assert count == 2
+    assert second.max_step == pytest.approx(decks.STEP_FLOOR["receive"])
     assert second.edge_shift == pytest.approx(second.max_step / 3)
 
 
+@pytest.mark.parametrize("reason", ["Error: measure  out_fall  when(WHEN) : out of interval",
+                                    "p2c did not settle before the next edge (1.19 V and 0 V)"])
+def test_a_point_that_did_not_settle_gets_a_longer_hold(reason):
+    point = decks.Point("p3", 2.4e-9, 0.24e-12, 8e-12, hold=3e-9)
+    longer, count = failed(point, reason)
+    assert count == 0
+    assert longer.hold == pytest.approx(2 * point.hold)
+    assert (longer.max_step, longer.edge_shift) == (point.max_step, point.edge_shift)
+
+
 def test_retry_deck_carries_step_and_edge(receive, corner, tmp_path):
-    point = retry_point(decks.Point("p0", 0.12e-9, 0.024e-12, decks.MAX_STEP["receive"]), 1)
+    point, _ = failed(decks.Point("p0", 0.12e-9, 0.024e-12, 4e-12, hold=1e-9), "timestep too small")
     deck = receive_deck(receive, corner, tmp_path / "sg13g2_io.sp", [point])
 
     tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.MULTILINE)
-    assert float(tran.group(1)) == pytest.approx(decks.MAX_STEP["receive"] / 2)
-    assert float(tran.group(3)) == pytest.approx(decks.MAX_STEP["receive"] / 2)
+    assert float(tran.group(1)) == pytest.approx(2e-12)
+    assert float(tran.group(3)) == pytest.approx(2e-12)
 
     wave = re.search(r"^alter @vin\[pwl\] = \[ (.*) \]$", deck, re.MULTILINE)
     rise_start = float(wave.group(1).split()[2])
-    assert rise_start == pytest.approx(decks.EDGE_START + decks.MAX_STEP["receive"] / 6)
+    assert rise_start == pytest.approx(decks.EDGE_START + 2e-12 / 3)
+
+
+# step and hold rules
+
+def test_step_is_the_floor_just_inside_its_limit_and_grows_just_past_it():
+    limit = decks.STEP_FLOOR["drive"] / decks.STEP_FACTOR
+    assert decks.point_step("drive", 0.99 * limit, 10e-9) == decks.STEP_FLOOR["drive"]
+    assert decks.point_step("drive", 1.01 * limit, 10e-9) == pytest.approx(1.01 * decks.STEP_FLOOR["drive"])
+
+
+def test_step_follows_the_smaller_time_scale_in_either_order():
+    # a slow ramp into a fast output, and a fast ramp into a slow output
+    assert decks.point_step("receive", 3.5e-9, 0.4e-9) == pytest.approx(decks.STEP_FACTOR * 0.4e-9)
+    assert decks.point_step("receive", 0.4e-9, 3.5e-9) == pytest.approx(decks.STEP_FACTOR * 0.4e-9)
+
+
+def test_hold_covers_a_delay_that_does_not_depend_on_load():
+    # a disable delay of 3.45 ns beside a 0.74 ns pad transition
+    hold = decks.point_hold(0.02e-9, 3.45e-9, 0.74e-9)
+    assert hold > 3.45e-9 + math.log(200) * 0.74e-9 / math.log(9)
+
+
+def test_expectation_is_linear_in_load_and_held_beyond_the_ends():
+    expectation = characterise.Expectation((1e-12, 15e-12), (1e-9, 3e-9), (0.4e-9, 3e-9), (0.5e-9, 3.2e-9))
+    assert expectation.at(8e-12) == pytest.approx((2e-9, 1.7e-9, 1.85e-9))
+    assert expectation.at(20e-12) == pytest.approx((3e-9, 3e-9, 3.2e-9))
+    point = expectation.point("drive", "p0", 2.5e-9, 8e-12)
+    assert point.max_step == pytest.approx(decks.STEP_FACTOR * 1.7e-9)
+    assert point.hold == pytest.approx(decks.point_hold(2.5e-9, 2e-9, 1.85e-9))
+
+
+def test_expectation_takes_the_slower_delay_and_both_transitions():
+    values = [{"cell_rise": 2e-9, "cell_fall": 1e-9, "rise_transition": 0.3e-9, "fall_transition": 0.6e-9},
+              {"cell_rise": 3e-9, "cell_fall": 4e-9, "rise_transition": 0.9e-9, "fall_transition": 0.7e-9}]
+    expectation = characterise.Expectation.from_values((1e-12, 2e-12), values)
+    assert expectation.delay == (2e-9, 4e-9)
+    assert expectation.fast == (0.3e-9, 0.7e-9)
+    assert expectation.slow == (0.6e-9, 0.9e-9)
+
+
+# split over decks
+
+def names(groups):
+    return [[point.name for point in group] for group in groups]
+
+
+def planned(count):
+    return [decks.Point(f"p{index}", 1e-10, 1e-12, 2e-12) for index in range(count)]
+
+
+def test_a_step_with_fewer_points_than_the_floor_stays_one_deck():
+    floor = characterise.DECK_FLOOR["receive"]
+    assert names(characterise.deck_groups(planned(floor - 1), 8, floor)) == [
+        [f"p{index}" for index in range(floor - 1)]]
+    assert len(characterise.deck_groups(planned(2 * floor - 1), 8, floor)) == 1
+    assert len(characterise.deck_groups(planned(2 * floor), 8, floor)) == 2
+
+
+def test_split_deals_points_in_turn_and_keeps_the_floor():
+    groups = characterise.deck_groups(planned(42), 8, 3)
+    assert len(groups) == 8
+    assert min(len(group) for group in groups) >= 3
+    assert names(groups)[0][:3] == ["p0", "p8", "p16"]
+    assert sorted(name for group in names(groups) for name in group) == sorted(f"p{index}" for index in range(42))
+    # the split depends on the points and the core count only
+    assert names(characterise.deck_groups(planned(42), 8, 3)) == names(groups)
+    assert len(characterise.deck_groups(planned(42), 4, 3)) == 4
+    assert len(characterise.deck_groups(planned(7), 8, 3)) == 2
+
+
+def garbling_run(garbled, seen):
+    """A stand-in for run_deck that prints every value, with one point's cell_fall garbled."""
+    def fake(deck, folder, seconds, expected, cache_dir=None):
+        seen.append(sorted(expected))
+        lines = []
+        for name, wanted in expected.items():
+            lines.append(f"trips point {name}")
+            for value_name in wanted:
+                value = "1.2" if "settled_high" in value_name else "0" if "settled_low" in value_name else "1e-10"
+                if name == garbled and value_name.endswith("cell_fall"):
+                    value = "1.0e-1O"
+                lines.append(f"{value_name} = {value}")
+        values, failures, failure = ngspice.parse_log("\n".join(lines), expected)
+        return ngspice.RunResult(Path(folder), "", values, failure, failures)
+    return fake
+
+
+def test_a_garbled_value_in_a_split_deck_fails_its_own_point_only(receive, corner, monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setitem(characterise.DECK_FLOOR, "receive", 3)
+    monkeypatch.setattr(characterise, "run_deck", garbling_run("p4", seen))
+    points = [decks.Point(f"p{index}", 1e-10 * (index + 1), 1e-13, 2e-12, hold=1e-9) for index in range(9)]
+    with pytest.raises(characterise.PointFailure) as failure:
+        simulate_points(receive, corner, "net.sp", (), points, tmp_path, None, Counter(), 3)
+    assert "does not parse" in failure.value.reason
+    assert failure.value.point == (points[4].slew, points[4].load)
+    # three decks of three on the first try, then the one point on its own twice
+    assert [len(names) for names in seen] == [3, 3, 3, 1, 1]
+    assert seen[3:] == [["p4"], ["p4"]]
+
+
+def test_a_missing_value_in_a_split_deck_fails_its_own_point_only(receive, corner, monkeypatch, tmp_path):
+    calls = []
+
+    def fake(deck, folder, seconds, expected, cache_dir=None):
+        calls.append(sorted(expected))
+        values = {name: {value_name: (1.2 if "settled_high" in value_name else 0.0 if "settled_low" in value_name
+                                      else 1e-10) for value_name in wanted}
+                  for name, wanted in expected.items()}
+        failures = {}
+        if "p7" in values and len(calls) <= 3:
+            del values["p7"]
+            failures["p7"] = "missing p7_cell_rise"
+        return ngspice.RunResult(Path(folder), "", values, None, failures)
+
+    monkeypatch.setitem(characterise.DECK_FLOOR, "receive", 3)
+    monkeypatch.setattr(characterise, "run_deck", fake)
+    points = [decks.Point(f"p{index}", 1e-10 * (index + 1), 1e-13, 2e-12, hold=1e-9) for index in range(9)]
+    counter = Counter()
+    results = simulate_points(receive, corner, "net.sp", (), points, tmp_path, None, counter, 3)
+    assert len(results) == 9
+    assert calls[3:] == [["p7"]]
+    assert (counter.points, counter.first_try, counter.retried_points) == (9, 8, 1)
+
+
+def test_split_and_unsplit_runs_agree(receive, corner, netlist, tmp_path, monkeypatch):
+    monkeypatch.setitem(characterise.DECK_FLOOR, "receive", 3)
+    expectation = characterise.Expectation((0.024e-12, 0.24e-12), (0.2e-9, 0.4e-9), (0.05e-9, 0.3e-9),
+                                           (0.06e-9, 0.32e-9))
+    points = [expectation.point("receive", f"p{index}", slew, load)
+              for index, (slew, load) in enumerate((slew, load) for slew in (0.12e-9, 0.6e-9, 3.5e-9)
+                                                   for load in (0.024e-12, 0.24e-12))]
+    ports = subckt_ports_cached(receive.cell)
+    whole = simulate_points(receive, corner, netlist, ports, points, tmp_path / "whole", None, Counter(), 1)
+    split = simulate_points(receive, corner, netlist, ports, points, tmp_path / "split", None, Counter(), 2)
+    assert len(list((tmp_path / "split" / "first").iterdir())) == 2
+    for key, values in whole.items():
+        for quantity in decks.QUANTITIES:
+            assert abs(values[quantity] - split[key][quantity]) <= 0.01e-12, (key, quantity)
 
 
 # stall guard through the arc
@@ -65,37 +221,66 @@ def test_stalled_arc_is_a_listed_miss(receive, corner, netlist, tmp_path, monkey
     slews, loads = (0.12e-9, 1.2e-9), (0.024e-12, 0.24e-12)
     counter = Counter()
     result = characterise_arc(receive, corner, netlist, subckt_ports_cached(receive.cell), (slews, loads),
-                              tmp_path, tmp_path / "cache", counter)
+                              tmp_path, tmp_path / "cache", counter, 2)
 
     assert result.table is None
     assert result.miss.startswith(f"no number at {(slews[0], loads[0])}: stall guard")
-    folder = tmp_path / "runs" / "nominal" / "sg13g2_IOPadIn" / "receive" / "step1" / "retry2"
+    folder = tmp_path / "runs" / "nominal" / "sg13g2_IOPadIn" / "receive" / "pilot" / "retry2" / "deck0"
     assert Path(result.folder) == folder
     assert (folder / "run.log").is_file()
     assert counter.ngspice_runs == 3
-    assert f"tran {decks.MAX_STEP['receive'] / 4} " in (folder / "deck.sp").read_text()
+    assert f"tran {decks.STEP_FLOOR['receive']} " in (folder / "deck.sp").read_text()
 
 
 # time step
 
-@pytest.mark.parametrize("family", ["drive", "receive"])
-def test_max_step_matches_fine_step(family, corner, netlist, tmp_path):
-    cell, slew, load = FASTEST[family]
+def step_points(family, corner, netlist, folder):
+    """The chosen points at the four corners and the middle of the family's kit grid."""
+    cell = FAMILY_CELLS[family]
     arc = make_arc(cell, family)
+    index_1, index_2 = kit.arc_grid(kit.read_kit_library(kit.kit_library_path(corner).path), arc)
     ports = subckt_ports_cached(cell)
-    reference = decks.Point("p0", slew, load, REFERENCE_STEP)
-    reference_deck = decks.transition_deck(arc, corner, netlist, ports, [reference])
-    reference_seconds = characterise.POINT_SECONDS[family] * decks.MAX_STEP[family] / REFERENCE_STEP
+    expectation = characterise.pilot(arc, corner, netlist, ports, (index_1, index_2), folder / "pilot", None,
+                                     Counter(), 2)
+    chosen = [(index_1[i], index_2[j]) for i in (0, -1) for j in (0, -1)]
+    chosen.append((index_1[len(index_1) // 2], index_2[len(index_2) // 2]))
+    return arc, ports, [expectation.point(family, f"p{index}", slew, load)
+                        for index, (slew, load) in enumerate(chosen)]
 
-    normal, fine = run_pool([
-        (simulate_points, (arc, corner, netlist, ports, [(slew, load)], tmp_path / "normal", None, Counter())),
-        (run_deck, (reference_deck, tmp_path / "reference", reference_seconds, expected([reference]))),
+
+@pytest.mark.parametrize("family", ["drive", "receive"])
+def test_chosen_step_matches_a_fifth_of_it(family, corner, netlist, tmp_path):
+    arc, ports, points = step_points(family, corner, netlist, tmp_path)
+    fine = [replace(point, max_step=point.max_step / 5) for point in points]
+    normal, reference = run_pool([
+        (simulate_points, (arc, corner, netlist, ports, points, tmp_path / "normal", None, Counter(), len(points))),
+        (simulate_points, (arc, corner, netlist, ports, fine, tmp_path / "fine", None, Counter(), len(points))),
     ], workers=2)
+    misses = {}
+    for point in points:
+        key = (point.slew, point.load)
+        for quantity in decks.QUANTITIES:
+            bound = max(STEP_SECONDS, STEP_SHARE * abs(reference[key][quantity]))
+            error = abs(normal[key][quantity] - reference[key][quantity])
+            if error > bound:
+                misses[(key, quantity)] = (error, bound)
+    assert misses == {}
 
-    assert fine.ok, fine.failure or fine.point_failures
-    deviations = {quantity: abs(normal[(slew, load)][quantity] - fine.values["p0"][f"p0_{quantity}"])
-                  for quantity in decks.QUANTITIES}
-    assert max(deviations.values()) <= STEP_TOLERANCE, deviations
+
+# settling at the burn-in corner
+
+def test_slow_corner_drive_point_settles_on_the_first_try(netlist, tmp_path):
+    # this point reached 2.983 V of 3.0 V before the falling edge with a hold fixed per family
+    corner = get_corner("burn-in")
+    arc = make_arc("sg13g2_IOPadOut16mA", "drive")
+    ports = subckt_ports_cached(arc.cell)
+    grid = kit.arc_grid(kit.read_kit_library(kit.kit_library_path(corner).path), arc)
+    expectation = characterise.pilot(arc, corner, netlist, ports, grid, tmp_path / "pilot", None, Counter(), 2)
+    point = expectation.point("drive", "p0", 0.1e-9, 12e-12)
+    counter = Counter()
+    values = simulate_points(arc, corner, netlist, ports, [point], tmp_path / "point", None, counter, 1)
+    assert (counter.first_try, counter.retried_points) == (1, 0)
+    assert set(values[(0.1e-9, 12e-12)]) == set(decks.QUANTITIES)
 
 
 # substrate tie
@@ -107,7 +292,7 @@ def substrate_logs(receive, corner, netlist, tmp_path_factory):
     assert " 0 rppd " in text and " sub! " not in text
     floating = folder / "floating.sp"
     floating.write_text(text.replace(" 0 rppd ", " sub! rppd "))
-    point = decks.Point("p0", 0.12e-9, 0.024e-12, decks.MAX_STEP["receive"])
+    point = decks.Point("p0", 0.12e-9, 0.024e-12, decks.STEP_FLOOR["receive"])
     seconds = characterise.POINT_SECONDS["receive"]
     tied_run, untied_run = run_pool([
         (run_deck, (receive_deck(receive, corner, netlist, [point]), folder / "tied", seconds, expected([point]))),
@@ -145,13 +330,13 @@ def test_stop_lies_a_quarter_step_past_the_last_corner():
     for _ in range(500):
         family = generator.choice(("drive", "receive"))
         point = decks.Point("p0", generator.uniform(0.02e-9, 3.5e-9), generator.uniform(0.02e-12, 15e-12),
-                            decks.MAX_STEP[family] / generator.choice((1, 2, 4)), generator.uniform(0, 2e-12))
+                            decks.STEP_FLOOR[family] / generator.choice((1, 2, 4)), generator.uniform(0, 2e-12))
         assert 0.2 < stop_phase(point, family) < 0.3
 
 
 def test_stop_that_ended_in_timestep_too_small(receive, corner, netlist, tmp_path):
     # with the stop half a step past a whole number of steps after the last corner, this point
     # ended with "timestep too small" at the stop time
-    point = decks.Point("p0", 0.400427e-9, 0.024e-12, decks.MAX_STEP["receive"])
+    point = decks.Point("p0", 0.400427e-9, 0.024e-12, decks.STEP_FLOOR["receive"])
     result = run_deck(receive_deck(receive, corner, netlist, [point]), tmp_path, 10, expected([point]))
     assert result.ok, result.failure or result.point_failures

@@ -1,3 +1,6 @@
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
 from trips import errata
@@ -43,3 +46,53 @@ def test_grids_come_from_the_kit():
     assert slews[0] == pytest.approx(0.02e-9) and loads[-1] == pytest.approx(15e-12)
     slews, loads = errata.grid(errata.RECEIVE)
     assert slews[-1] == pytest.approx(3.5e-9) and loads[0] == pytest.approx(0.024e-12)
+
+
+def fake_runs(monkeypatch, pairs):
+    """Stands in for the ngspice runs: pairs of (errata values, kit values), None for a failed run."""
+    results = []
+    for index, pair in enumerate(pairs):
+        for which, values in zip(("errata", "kit"), pair):
+            results.append(SimpleNamespace(ok=values is not None, values=values or {},
+                                           folder=Path(which) / f"point{index}", failure="timestep too small"))
+    monkeypatch.setattr(errata, "run_pool", lambda jobs, workers: results)
+    return [(errata.RECEIVE, 0.1e-9, 1e-12, ("rise",), None)] * len(pairs)
+
+
+def test_transition_difference_is_the_worst_in_both_orders(monkeypatch, tmp_path):
+    small = ({"rise_delay_s": 100.1e-12, "rise_slew_s": 50e-12}, {"rise_delay_s": 100e-12, "rise_slew_s": 50e-12})
+    large = ({"rise_delay_s": 100e-12, "rise_slew_s": 50.1e-12}, {"rise_delay_s": 100e-12, "rise_slew_s": 50e-12})
+    for pairs in ((small, large), (large, small)):
+        points = fake_runs(monkeypatch, pairs)
+        worst, compared, skipped = errata.figure_transitions(tmp_path, {"errata": "a", "kit": "b"}, points)
+        assert worst == pytest.approx(0.1 / 50)
+        assert compared == 4 and skipped == []
+
+
+def test_a_point_the_kit_cards_do_not_finish_is_listed(monkeypatch, tmp_path):
+    done = ({"rise_delay_s": 100.1e-12}, {"rise_delay_s": 100e-12})
+    points = fake_runs(monkeypatch, [done, ({"rise_delay_s": 1e-9}, None)])
+    worst, compared, skipped = errata.figure_transitions(tmp_path, {"errata": "a", "kit": "b"}, points)
+    assert worst == pytest.approx(1e-3)
+    assert compared == 1 and skipped == ["point1: timestep too small"]
+
+
+def test_no_transition_compared_gives_no_value(monkeypatch, tmp_path):
+    points = fake_runs(monkeypatch, [({"rise_delay_s": 1e-9}, None)])
+    worst, compared, skipped = errata.figure_transitions(tmp_path, {"errata": "a", "kit": "b"}, points)
+    assert worst is None and compared == 0
+
+
+def test_a_failed_errata_run_gives_no_value(monkeypatch, tmp_path):
+    points = fake_runs(monkeypatch, [(None, {"rise_delay_s": 1e-9})])
+    worst, compared, skipped = errata.figure_transitions(tmp_path, {"errata": "a", "kit": "b"}, points)
+    assert worst is None
+    assert "errata run failed" in skipped[0]
+
+
+def test_a_transition_without_a_number_fails(monkeypatch, tmp_path):
+    done = ({"rise_delay_s": 100e-12}, {"rise_delay_s": 100e-12})
+    garbled = ({"rise_delay_s": float("nan")}, {"rise_delay_s": 100e-12})
+    points = fake_runs(monkeypatch, [done, garbled])
+    worst, _, _ = errata.figure_transitions(tmp_path, {"errata": "a", "kit": "b"}, points)
+    assert not errata.report("transition_difference", worst, errata.DELAY_BOUND)

@@ -122,14 +122,18 @@ def test_a_table_that_still_misses_after_three_rounds_is_reported():
 def test_a_table_that_misses_is_left_out_and_listed(monkeypatch, tmp_path):
     table, simulate = step_table()
 
-    def fake_points(arc, corner, netlist, ports, coordinates, folder, cache_dir, counter):
-        return simulate(coordinates) | {}
+    def fake_points(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores):
+        return simulate([(point.slew, point.load) for point in points])
+
+    def fake_pilot(*arguments):
+        return characterise_module.Expectation((0.0, 1.0), (1e-9, 1e-9), (1e-10, 1e-10), (1e-10, 1e-10))
 
     monkeypatch.setattr(characterise_module, "simulate_points", fake_points)
+    monkeypatch.setattr(characterise_module, "pilot", fake_pilot)
     monkeypatch.setattr(characterise_module.decks, "QUANTITIES", ("cell_rise",))
     arc = make_arc("sg13g2_IOPadIn", "receive")
     result = characterise_arc(arc, get_corner("nominal"), tmp_path / "net.sp", (), ([0.0, 1.0], [0.0, 1.0]),
-                              tmp_path, None, Counter())
+                              tmp_path, None, Counter(), 1)
     assert result.table is None
     assert "cell_rise misses interpolation" in result.miss
     assert "after 3 rounds" in result.miss
@@ -229,3 +233,54 @@ def test_a_cell_whose_corners_changed_is_checked_again():
     table.points.update({(x, y): {"cell_rise": value(x, y)} for x in (0.25, 0.75) for y in (0.0, 1.0)})
     again = [point for point, *_ in check_points(table).values()]
     assert (0.5, 0.5) in again
+
+
+def test_bilinear_needs_two_points_on_the_second_axis():
+    with pytest.raises(ValueError):
+        bilinear(INDEX_1, [1.0], [[row[0]] for row in VALUES], 0.1, 1.0)
+
+
+def test_bilinear_extrapolates_below_the_first_points():
+    # before the first point of both axes the first interval's plane goes on
+    u, v = -1 / 3, -0.5
+    expected = (1 - u) * (1 - v) * 1.0 + u * (1 - v) * 3.0 + (1 - u) * v * 2.0 + u * v * 7.0
+    assert bilinear(INDEX_1, INDEX_2, VALUES, 0.0, 0.5) == pytest.approx(expected)
+
+
+def test_values_are_an_array_of_index_1_by_index_2():
+    points = {(x, y): {"cell_rise": VALUES[i][j]} for i, x in enumerate(INDEX_1) for j, y in enumerate(INDEX_2[:2])}
+    values = Table(INDEX_1, INDEX_2[:2], points, ("cell_rise",)).values("cell_rise")
+    assert values.shape == (3, 2)
+    assert values[2, 1] == 13.0
+
+
+def test_worst_breaks_an_exact_tie_by_the_larger_error():
+    # 100 ps on 1 ns and 200 ps on 2 ns are both 2.5 bounds out, exactly
+    small, large = miss(100e-12, 1e-9), miss(200e-12, 2e-9)
+    assert small.error / bound(small.measured) == large.error / bound(large.measured)
+    assert worst([small, large]) is large
+    assert worst([large, small]) is large
+
+
+def test_a_check_point_without_a_number_misses():
+    table, simulate = bump_table(0.0)
+    checks = check_points(table)
+    measured = {point: {"cell_rise": float("nan")} for point, *_ in checks.values()}
+    misses = judge(table, checks, measured)
+    assert [miss.point for miss in misses] == [(0.5, 0.5)]
+
+
+def test_inserted_lines_are_plain_floats_that_match_the_points():
+    def value(x, y):
+        return 100e-12 - 400e-12 * x + 3.8e-12 * 4 * x * (1 - x)
+
+    def simulate(points):
+        assert all(type(x) is float and type(y) is float for x, y in points)
+        return {(x, y): {"cell_rise": value(x, y)} for x, y in points}
+
+    points = {(x, y): {"cell_rise": value(x, y)} for x in (0.0, 1.0) for y in (0.0, 1.0)}
+    table = Table([0.0, 1.0], [0.0, 1.0], points, ("cell_rise",))
+    assert refine(table, simulate).ok
+    assert len(table.index_1) > 2
+    assert all(type(x) is float for x in table.index_1 + table.index_2)
+    assert not table.missing()

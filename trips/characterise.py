@@ -1,13 +1,22 @@
-from dataclasses import dataclass, field
+import threading
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+import numpy as np
+
 from trips import decks
-from trips.ngspice import run_deck
+from trips.ngspice import run_deck, run_pool
 from trips.tables import Table, refine, worst
 
 RETRIES = 2
-# expected CPU seconds per transient, for the stall guard
+HOLD_GROWTH = 2
+# fewest points in one deck, so that one model load (0.44 CPU s) is at most a quarter of a deck
+# at the family's mean transient (2.1 s drive, 0.28 s receive), from make bench
+DECK_FLOOR = {"drive": 1, "receive": 5}
+# expected CPU seconds per transient of 4000 maximum steps, for the stall guard
 POINT_SECONDS = {"drive": 3.0, "receive": 1.5}
+POINT_STEPS = 4000
+HOLD_REASONS = ("out of interval", "did not settle")
 
 
 class PointFailure(RuntimeError):
@@ -22,55 +31,104 @@ class Counter:
     ngspice_runs: int = 0
     cached_runs: int = 0
     retried_points: int = 0
+    points: int = 0
+    first_try: int = 0
+    lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
 
     def add(self, result, points):
-        if result.cached:
-            self.cached_runs += 1
-        else:
-            self.ngspice_runs += 1
-            self.transients += points
+        with self.lock:
+            if result.cached:
+                self.cached_runs += 1
+            else:
+                self.ngspice_runs += 1
+                self.transients += points
+
+    def attempted(self, points, failed):
+        with self.lock:
+            self.points += points
+            self.first_try += points - failed
+            self.retried_points += failed
 
 
-def retry_point(point, attempt):
-    """Attempt k halves the step k times and moves the edge by a third of the new step."""
-    if attempt == 0:
-        return point
-    step = point.max_step / 2 ** attempt
-    return decks.Point(point.name, point.slew, point.load, step, edge_shift=step / 3)
+def deck_groups(points, cores, floor):
+    """Splits points over at most cores decks of at least floor points, dealt in turn."""
+    count = max(1, min(cores, len(points) // floor))
+    return [points[start::count] for start in range(count)]
 
 
-def simulate_points(arc, corner, netlist, ports, coordinates, folder, cache_dir, counter):
-    """Runs the points of one deck, retrying failed points; {(slew, load): {quantity: value}}."""
-    points = [decks.Point(f"p{index}", x, y, decks.MAX_STEP[arc.family])
-              for index, (x, y) in enumerate(coordinates)]
-    by_name = {point.name: (point, coordinate) for point, coordinate in zip(points, coordinates)}
-    results = {}
-    pending = points
+def hold_failure(reason):
+    return any(text in reason for text in HOLD_REASONS)
+
+
+def retry_point(point, first, reason, step_retries, family):
+    """The next try of a failed point.
+
+    A point that did not settle or missed a crossing gets a longer hold. Any other failure is
+    rerun with the input edge moved by a third of the new step, first at half the point's own
+    step and then at the family's floor, where first-try completion was measured.
+    """
+    if hold_failure(reason):
+        return replace(point, hold=point.timing_hold(family) * HOLD_GROWTH), step_retries
+    step = first.max_step / 2 if step_retries == 0 else decks.STEP_FLOOR[family]
+    return replace(point, max_step=step, edge_shift=step / 3), step_retries + 1
+
+
+def expected_seconds(family, points):
+    return sum(POINT_SECONDS[family] * max(1.0, point.timing(family)["stop"] / point.max_step / POINT_STEPS)
+               for point in points)
+
+
+def run_group(arc, corner, netlist, ports, points, folder, cache_dir, counter):
+    deck = decks.transition_deck(arc, corner, netlist, ports, points)
+    expected = {point.name: decks.point_expected(point.name) for point in points}
+    result = run_deck(deck, folder, expected_seconds(arc.family, points), expected, cache_dir)
+    counter.add(result, len(points))
+    failures = dict(result.point_failures)
+    if result.failure and not failures:
+        failures = {point.name: result.failure for point in points}
+    values = {}
+    for name, printed in result.values.items():
+        if name in failures:
+            continue
+        reason = settle_failure(arc, corner, name, printed)
+        if reason:
+            failures[name] = reason
+            continue
+        values[name] = {quantity: printed[f"{name}_{quantity}"] for quantity in decks.QUANTITIES}
+    return values, failures
+
+
+def simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores):
+    """Runs points split over decks, retrying failed ones; {(slew, load): {quantity: value}}."""
+    first = {point.name: point for point in points}
+    order = [point.name for point in points]
+    tries = {point.name: (point, 0) for point in points}
+    results, failures, places = {}, {}, {}
+    pending = list(points)
     for attempt in range(RETRIES + 1):
         label = "first" if attempt == 0 else f"retry{attempt}"
-        tries = [retry_point(point, attempt) for point in pending]
-        deck = decks.transition_deck(arc, corner, netlist, ports, tries)
-        expected = {point.name: decks.point_expected(point.name) for point in tries}
-        run_folder = Path(folder) / label
-        result = run_deck(deck, run_folder, POINT_SECONDS[arc.family] * len(tries) * 2 ** attempt,
-                          expected, cache_dir)
-        counter.add(result, len(tries))
-        failures = dict(result.point_failures)
-        if result.failure and not failures:
-            failures = {point.name: result.failure for point in tries}
-        for name, values in result.values.items():
-            reason = settle_failure(arc, corner, name, values)
-            if reason:
-                failures[name] = reason
-                continue
-            results[by_name[name][1]] = {quantity: values[f"{name}_{quantity}"] for quantity in decks.QUANTITIES}
-        pending = [by_name[name][0] for name in sorted(failures)]
+        groups = deck_groups(pending, cores, DECK_FLOOR[arc.family])
+        folders = [Path(folder) / label / f"deck{index}" for index in range(len(groups))]
+        outcomes = run_pool([(run_group, (arc, corner, netlist, ports, group, deck_folder, cache_dir, counter))
+                             for group, deck_folder in zip(groups, folders)], workers=len(groups))
+        failures = {}
+        for group, deck_folder, (values, deck_failures) in zip(groups, folders, outcomes):
+            for name, quantities in values.items():
+                results[(first[name].slew, first[name].load)] = quantities
+            failures.update(deck_failures)
+            places.update({point.name: deck_folder for point in group})
         if attempt == 0:
-            counter.retried_points += len(pending)
-        if not pending:
+            counter.attempted(len(points), len(failures))
+        if not failures:
             return results
-    name = pending[0].name
-    raise PointFailure(by_name[name][1], failures[name], run_folder)
+        pending = []
+        for name in order:
+            if name in failures:
+                point, step_retries = tries[name]
+                tries[name] = retry_point(point, first[name], failures[name], step_retries, arc.family)
+                pending.append(tries[name][0])
+    name = next(name for name in order if name in failures)
+    raise PointFailure((first[name].slew, first[name].load), failures[name], places[name])
 
 
 def settle_failure(arc, corner, name, values):
@@ -79,6 +137,43 @@ def settle_failure(arc, corner, name, values):
     if abs(high - swing) > 0.005 * swing or abs(low) > 0.005 * swing:
         return f"{arc.pin} did not settle before the next edge ({high:.4g} V and {low:.4g} V)"
     return None
+
+
+@dataclass(frozen=True)
+class Expectation:
+    """Delay and transitions measured at the smallest slew and both end loads of the grid.
+
+    Each point's maximum step and hold are set from these, interpolated linearly in load.
+    """
+    loads: tuple
+    delay: tuple
+    fast: tuple
+    slow: tuple
+
+    @classmethod
+    def from_values(cls, loads, values):
+        delay = tuple(max(value["cell_rise"], value["cell_fall"]) for value in values)
+        fast = tuple(min(value["rise_transition"], value["fall_transition"]) for value in values)
+        slow = tuple(max(value["rise_transition"], value["fall_transition"]) for value in values)
+        return cls(tuple(loads), delay, fast, slow)
+
+    def at(self, load):
+        return tuple(float(np.interp(load, self.loads, series)) for series in (self.delay, self.fast, self.slow))
+
+    def point(self, family, name, slew, load):
+        delay, fast, slow = self.at(load)
+        return decks.Point(name, slew, load, decks.point_step(family, slew, fast),
+                           hold=decks.point_hold(slew, delay, slow))
+
+
+def pilot(arc, corner, netlist, ports, grid, folder, cache_dir, counter, cores):
+    """Simulates the smallest slew at both end loads at the family's floor step."""
+    slew, loads = grid[0][0], (grid[1][0], grid[1][-1])
+    points = [decks.Point(f"pilot{index}", slew, load, decks.STEP_FLOOR[arc.family],
+                          hold=decks.start_hold(arc.family, slew, load))
+              for index, load in enumerate(loads)]
+    measured = simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores)
+    return Expectation.from_values(loads, [measured[(slew, load)] for load in loads])
 
 
 @dataclass
@@ -90,27 +185,32 @@ class ArcResult:
     miss: str | None = None
     folder: str = ""
     worst_check: dict = field(default_factory=dict)
+    expectation: Expectation | None = None
 
 
-def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counter):
+def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counter, cores):
     """grid is (index_1, index_2) in seconds and farads."""
     folder = Path(build) / "runs" / corner.name / arc.cell / arc.family
     calls = {"count": 0}
+    expectation = None
 
     def simulate(coordinates):
         calls["count"] += 1
-        return simulate_points(arc, corner, netlist, ports, coordinates,
-                               folder / f"step{calls['count']}", cache_dir, counter)
+        points = [expectation.point(arc.family, f"p{index}", x, y) for index, (x, y) in enumerate(coordinates)]
+        return simulate_points(arc, corner, netlist, ports, points, folder / f"step{calls['count']}",
+                               cache_dir, counter, cores)
 
     index_1, index_2 = (list(axis) for axis in grid)
     try:
+        expectation = pilot(arc, corner, netlist, ports, grid, folder / "pilot", cache_dir, counter, cores)
         points = simulate([(x, y) for x in index_1 for y in index_2])
         table = Table(index_1, index_2, points, decks.QUANTITIES)
         refinement = refine(table, simulate)
     except PointFailure as failure:
         return ArcResult(arc, None, miss=f"no number at {failure.point}: {failure.reason}",
                          folder=str(failure.folder))
-    result = ArcResult(arc, table, refinement.rounds, refinement.checks, folder=str(folder))
+    result = ArcResult(arc, table, refinement.rounds, refinement.checks, folder=str(folder),
+                       expectation=expectation)
     if not refinement.ok:
         miss = worst(refinement.misses)
         result.table = None
@@ -128,7 +228,11 @@ def table_record(result):
               "miss": result.miss, "folder": result.folder}
     if result.table is not None:
         table = result.table
-        record["index_1"] = table.index_1
-        record["index_2"] = table.index_2
-        record["values"] = {quantity: table.values(quantity) for quantity in table.quantities}
+        record["index_1"] = np.asarray(table.index_1, dtype=float).tolist()
+        record["index_2"] = np.asarray(table.index_2, dtype=float).tolist()
+        record["values"] = {quantity: np.asarray(table.values(quantity), dtype=float).tolist()
+                            for quantity in table.quantities}
+    if result.expectation is not None:
+        record["pilot"] = {name: list(getattr(result.expectation, name))
+                           for name in ("loads", "delay", "fast", "slow")}
     return record

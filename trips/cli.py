@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -12,8 +13,7 @@ from trips.characterise import characterise_arc, table_record, Counter
 from trips.corners import get_corner
 from trips.liberty import write_library
 from trips.netlist import build_netlist
-from trips.ngspice import file_hash, processes_launched, run_pool
-from trips.units import unit_scale
+from trips.ngspice import file_hash, processes_launched, run_pool, set_slots
 
 BUILD = Path("build")
 
@@ -39,16 +39,22 @@ def library_command(corner):
     return f"trips characterise --corner {corner.name}"
 
 
-def characterise(corner_name, cells, build=BUILD, require_cache=False):
+def children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=None):
     started = time.monotonic()
+    cpu_started = children_cpu_seconds()
+    cores = cores or os.cpu_count() or 1
+    set_slots(cores)
     corner = get_corner(corner_name)
     build = Path(build).resolve()
     cache = build / "cache"
     netlist = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
     located = kit.kit_library_path(corner)
     kit_library = kit.read_kit_library(located.path)
-    time_scale = unit_scale(kit_library.units["time_unit"])
-    load_scale = unit_scale(kit_library.units["capacitive_load_unit"])
 
     arcs = [arc for arc in cell_table.built_arcs() if arc.cell in cells]
     unknown = set(cells) - set(cell_table.BUILT)
@@ -58,16 +64,15 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False):
     launched = processes_launched()
     jobs = []
     for arc in arcs:
-        index_1, index_2 = kit.cell_grid(kit_library, arc.cell, arc.related_pin, arc.pin)
-        grid = ([value * time_scale for value in index_1], [value * load_scale for value in index_2])
+        grid = kit.arc_grid(kit_library, arc)
         jobs.append((characterise_arc, (arc, corner, netlist, cell_table.subckt_ports_cached(arc.cell), grid,
-                                        build, cache, counter)))
+                                        build, cache, counter, cores)))
     pins = [(cell, pin) for cell in cells for pin in input_pins(kit_library, cell)]
     for cell, pin in pins:
         folder = build / "runs" / corner.name / cell / f"capacitance_{pin}"
         jobs.append((measure_pin_capacitance, (cell, pin, corner, netlist, folder,
                                                side_levels(cell, pin, corner), cache)))
-    results = run_pool(jobs)
+    results = run_pool(jobs, workers=len(jobs))
     arc_results, capacitances = results[:len(arcs)], results[len(arcs):]
 
     out = build / "trips" / corner.name
@@ -84,11 +89,13 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False):
 
     library = write_library(corner, build, library_command(corner))
     elapsed = time.monotonic() - started
+    cpu = children_cpu_seconds() - cpu_started
     runs = processes_launched() - launched
     print(f"corner {corner.name}: {len(arcs)} arcs, {len(pins)} pin capacitances, "
           f"{counter.transients} transients, {runs} ngspice runs, {counter.cached_runs} arc decks from the cache, "
-          f"{counter.retried_points} points retried, "
-          f"{elapsed:.1f} s on {os.cpu_count()} cores")
+          f"{counter.first_try} of {counter.points} points on the first try, "
+          f"{elapsed:.1f} s on {cores} cores, core use {cpu / (elapsed * cores):.2f} "
+          f"({cpu:.0f} ngspice CPU seconds)")
     for line in misses:
         print(f"miss: {line}")
     print(f"wrote {library}")
@@ -106,12 +113,17 @@ def main(argv=None):
     run.add_argument("--cells", nargs="+", default=list(cell_table.BUILT))
     run.add_argument("--build", default=str(BUILD))
     run.add_argument("--require-cache", action="store_true", help="fail if any deck has to run ngspice")
+    run.add_argument("--cores", type=int, default=os.cpu_count() or 1,
+                     help="ngspice runs at once; the points of a step are split over this many decks")
     write = commands.add_parser("liberty", help="write the library of a corner from build/trips again")
     write.add_argument("--corner", required=True)
     write.add_argument("--build", default=str(BUILD))
     arguments = parser.parse_args(argv)
     if arguments.command == "characterise":
-        return characterise(arguments.corner, arguments.cells, Path(arguments.build), arguments.require_cache)
+        if arguments.cores < 1:
+            parser.error("--cores must be at least 1")
+        return characterise(arguments.corner, arguments.cells, Path(arguments.build), arguments.require_cache,
+                            arguments.cores)
     corner = get_corner(arguments.corner)
     print(f"wrote {write_library(corner, Path(arguments.build).resolve(), library_command(corner))}")
     return 0

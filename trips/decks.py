@@ -8,19 +8,42 @@ from trips.kit import kit_root
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SETTLE_NAMES = ("settled_high", "settled_low")
 
-# measured maximum step per family ("Measurement method", section Time step)
-MAX_STEP = {
+# the floor of the maximum step per family, at which first-try completion and accuracy were
+# measured ("Measurement method", section Time step)
+STEP_FLOOR = {
     "drive": 5e-12,
     "receive": 2e-12,
 }
+# maximum step over the smaller of the input slew and the expected output transition; 0.025
+# missed the one-fifth step check on the slowest drive point, 0.015 passed all ten
+STEP_FACTOR = 0.015
 
-# time the output is given to settle after each input edge: base plus a share per farad of load
+# starting hold of the pilot points: base plus a share per farad of load plus one ramp
 SETTLE = {
     "drive": (3e-9, 0.6e3),
     "receive": (2e-9, 4e3),
 }
+# time constants of settle after the expected delay; 4.6 reach 0.5 % of the swing
+SETTLE_TAUS = 9.2
 EDGE_START = 0.1e-9
 STOP_PHASE = 0.25
+
+
+def point_step(family, slew, transition):
+    """Maximum step of a point, never below the family's floor."""
+    return max(STEP_FLOOR[family], STEP_FACTOR * min(slew, transition))
+
+
+def point_hold(slew, delay, transition):
+    """Hold after each input ramp: one ramp, the expected delay and the settle of the slower edge."""
+    tau = transition / math.log(9)
+    return slew / 0.8 + max(delay, 0.0) + SETTLE_TAUS * tau
+
+
+def start_hold(family, slew, load):
+    base, per_farad = SETTLE[family]
+    return base + per_farad * load + slew / 0.8
+
 
 def spice_number(value):
     """Nine digits, so a time is written as 2.17927e-08 and not as 2.1792700000000002e-08."""
@@ -57,11 +80,14 @@ class Point:
     load: float
     max_step: float
     edge_shift: float = 0.0
+    hold: float | None = None
+
+    def timing_hold(self, family):
+        return self.hold if self.hold is not None else start_hold(family, self.slew, self.load)
 
     def timing(self, family):
-        base, per_farad = SETTLE[family]
         ramp = self.slew / 0.8
-        hold = base + per_farad * self.load + ramp
+        hold = self.timing_hold(family)
         rise_start = EDGE_START + self.edge_shift
         rise_end = rise_start + ramp
         fall_start = rise_end + hold

@@ -2,14 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from trips import kit
 from trips.cells import make_arc, subckt_ports_cached
 from trips.characterise import POINT_SECONDS
 from trips.corners import get_corner
-from trips.decks import EDGE_START, MAX_STEP, SETTLE, model_lines, swing
+from trips.decks import EDGE_START, SETTLE, STEP_FLOOR, model_lines, swing
 from trips.netlist import build_netlist
 from trips.ngspice import run_deck, run_pool
-from trips.units import unit_scale
 
 CORNER = get_corner("nominal")
 VDD = CORNER.vdd
@@ -28,10 +29,7 @@ DRIVE_WINDOW = 1.7e-9
 
 def grid(arc):
     """The kit's grid of an arc at the corner, in seconds and farads."""
-    library = kit.read_kit_library(kit.kit_library_path(CORNER).path)
-    index_1, index_2 = kit.cell_grid(library, arc.cell, arc.related_pin, arc.pin)
-    return ([value * unit_scale(library.units["time_unit"]) for value in index_1],
-            [value * unit_scale(library.units["capacitive_load_unit"]) for value in index_2])
+    return kit.arc_grid(kit.read_kit_library(kit.kit_library_path(CORNER).path), arc)
 
 
 DRIVE = make_arc("sg13g2_IOPadOut16mA", "drive")
@@ -75,7 +73,7 @@ def transition_deck(arc, netlist, slew, load, edges=("rise", "fall"), window=Non
     if window is not None:
         hold = window
     high = swing(CORNER, arc.related_pin)
-    max_step = MAX_STEP[arc.family]
+    max_step = STEP_FLOOR[arc.family]
     if edges == ("rise",):
         wave = f"0 0 {rise:.6g} 0 {rise + ramp:.6g} {high}"
         stop = rise + ramp + hold
@@ -142,8 +140,7 @@ def capacitance_deck(cell, netlist, c2p=None):
 
 def mean_capacitance(values):
     caps = [values[f"cap_{index:02d}"] for index in range(len(bias_points()))]
-    area = sum((left + right) / 2 * BIAS_STEP for left, right in zip(caps, caps[1:]))
-    return area / IOVDD
+    return float(np.trapezoid(caps, dx=BIAS_STEP)) / IOVDD
 
 
 def run_capacitance(folder, cell, netlist, c2p=None):
@@ -165,19 +162,21 @@ def figure_transitions(folder, netlists, points):
         for which, netlist in netlists.items():
             jobs.append((run_transition, (Path(folder) / which, arc, netlist, slew, load, edges, window)))
     results = run_pool(jobs, WORKERS)
-    worst, compared, skipped = 0.0, 0, []
+    errata_values, kit_values, skipped = [], [], []
     for index in range(len(points)):
         errata, original = results[2 * index], results[2 * index + 1]
         if not errata.ok:
-            return None, compared, [f"errata run failed: {errata.folder}: {errata.failure}"]
+            return None, len(errata_values), [f"errata run failed: {errata.folder}: {errata.failure}"]
         if not original.ok:
             skipped.append(f"{original.folder.name}: {original.failure}")
             continue
         for key, value in errata.values.items():
             if key.endswith("_s"):
-                worst = max(worst, relative(value, original.values[key]))
-                compared += 1
-    return worst, compared, skipped
+                errata_values.append(value)
+                kit_values.append(original.values[key])
+    if not errata_values:
+        return None, 0, skipped
+    return float(np.max(relative(np.array(errata_values), np.array(kit_values)))), len(errata_values), skipped
 
 
 def figure_capacitance(folder, netlists, cases):

@@ -10,6 +10,8 @@ from typing import NamedTuple
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from trips.units import unit_scale
+
 KIT = "ihp-sg13g2"
 CELLS = (
     "sg13g2_IOPadIn",
@@ -471,6 +473,14 @@ def cell_grid(kit_library, cell, related_pin, pin):
         listing = ", ".join(f"{' '.join(tables)} on {grid}" for grid, tables in grids.items())
         raise KitError(f"{place} tables disagree in grid: {listing}")
     return next(iter(grids))
+
+
+def arc_grid(kit_library, arc):
+    """The kit's grid of an arc in seconds and farads."""
+    index_1, index_2 = cell_grid(kit_library, arc.cell, arc.related_pin, arc.pin)
+    time_scale = unit_scale(kit_library.units["time_unit"])
+    load_scale = unit_scale(kit_library.units["capacitive_load_unit"])
+    return [value * time_scale for value in index_1], [value * load_scale for value in index_2]
 
 
 # layout

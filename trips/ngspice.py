@@ -28,6 +28,13 @@ POINT_MARK = re.compile(r"^\s*trips point (\S+)\s*$")
 
 _launched = []
 _launch_lock = threading.Lock()
+# one ngspice process per slot; characterise sets as many slots as cores
+_slots = threading.BoundedSemaphore(os.cpu_count() or 1)
+
+
+def set_slots(count):
+    global _slots
+    _slots = threading.BoundedSemaphore(count)
 
 
 def processes_launched():
@@ -241,7 +248,12 @@ def process_cpu_seconds(pid):
 
 
 def run_ngspice(deck_path, expected_cpu_s, stall_factor=STALL_FACTOR):
-    """Runs one deck; returns (log, cpu seconds, stall message or None)."""
+    """Runs one deck in a free slot; returns (log, cpu seconds, stall message or None)."""
+    with _slots:
+        return _run_ngspice(deck_path, expected_cpu_s, stall_factor)
+
+
+def _run_ngspice(deck_path, expected_cpu_s, stall_factor):
     folder = deck_path.parent
     shutil.copy(spiceinit_path(), folder / ".spiceinit")
     log_path = folder / "run.log"
@@ -255,7 +267,13 @@ def run_ngspice(deck_path, expected_cpu_s, stall_factor=STALL_FACTOR):
             ["stdbuf", "-oL", "-eL", "ngspice", "-b", deck_path.name],
             cwd=folder, env=ngspice_env(), stdout=log_file, stderr=subprocess.STDOUT,
             start_new_session=True)
-        while process.poll() is None:
+        # the process is reaped with wait4, so its CPU time is exact and not the last poll's
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                process.returncode = os.waitstatus_to_exitcode(status)
+                cpu = usage.ru_utime + usage.ru_stime
+                break
             measured = process_cpu_seconds(process.pid)
             if measured is not None:
                 cpu = measured
@@ -319,8 +337,10 @@ def parse_free(log):
 
 
 def run_pool(jobs, workers=None):
-    """Runs (callable, args) jobs on a pool of as many workers as cores."""
+    """Runs (callable, args) jobs on a pool of threads, as many as cores unless given."""
     workers = workers or os.cpu_count() or 1
+    if not jobs:
+        return []
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(function, *args) for function, args in jobs]
         return [future.result() for future in futures]
