@@ -19,7 +19,7 @@ test-venv: venv
 
 # the main job: characterise, sign off, then publish the library
 run: venv
-	$(BIN)/trips characterise --corner $(CI_CORNER)
+	$(BIN)/trips characterise --corner $(CI_CORNER) --cores $(CORES)
 	signoff run signoff/trips.toml -j $(CORES)
 	$(BIN)/python -m trips.checks.pending --config signoff/trips.toml --misses build/trips/*/misses.txt
 	mkdir -p liberty
@@ -30,9 +30,9 @@ test: test-venv
 	@echo "cores: $(CORES)"
 	@start=$$(date +%s); $(BIN)/python -m pytest -q; status=$$?; \
 	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); $(BIN)/trips characterise --corner $(CI_CORNER); status=$$?; \
+	@start=$$(date +%s); $(BIN)/trips characterise --corner $(CI_CORNER) --cores $(CORES); status=$$?; \
 	  echo "stage characterise: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); $(BIN)/trips characterise --corner $(CI_CORNER) --require-cache; status=$$?; \
+	@start=$$(date +%s); $(BIN)/trips characterise --corner $(CI_CORNER) --cores $(CORES) --require-cache; status=$$?; \
 	  echo "stage characterise again, warm cache: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/trips.toml -j $(CORES); status=$$?; \
 	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; \

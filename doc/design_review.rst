@@ -183,3 +183,48 @@ The plan was changed before this release to split the points of a step over seve
      - medium
      - The budget was restated as 25 minutes for ``make run`` and 12 for characterisation on 8 cores. This release characterises two cells at one corner, so the full budget cannot be measured yet. ``make bench`` measures what the step per point and the split decks buy on the two built cells.
      - ``make bench`` (figures in section Benchmark of "Measurement method") and the stage times of ``make test``. The budget of six cells at three corners is not measured, because those cells and corners are not built (pending rows corner:burn-in, corner:cold-start and config:release).
+
+Review of the step per point and split decks
+--------------------------------------------
+
+A reviewer given only the architecture and this change (the pilot, the step and hold per point, the retries and the split over decks) hunted faults in it. The reviewer ran the two built cells at burn-in and cold-start on 4 cores, the pilot of the drive arc of sg13g2_IOPadTriOut4mA at nominal and burn-in, the one-fifth step check at burn-in and cold-start, and reruns at other core counts, and read the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - The pilot starts from a hold fixed per family and could double it only twice. The drive pilot of sg13g2_IOPadTriOut4mA at 10 pF (starting hold 9.03 ns) got a number only on its second retry at nominal and at burn-in, where the hold rule of the change itself asks for about 67 ns. One more failure would have left the arc out. At burn-in the pilot of sg13g2_IOPadOut16mA at 15 pF also missed its first try.
+     - high
+     - A pilot point is rerun up to four times, doubling its hold each time it did not settle, so it reaches 16 times the starting hold. A slow start of the pilot costs time and no number.
+     - ``tests/test_characterise.py::test_weak_driver_pilot_at_the_slow_corner_gets_its_expectation``
+   * - R2
+     - The split depends on the core count, so a cache made with ``--cores 4`` serves nothing to ``--cores 3``. A copied build folder keeps its cache only when the count stays the same. The reviewer's rerun at 3 cores ran 186 of 188 transients again.
+     - medium
+     - No fix. The split is meant to follow the core count so that the pool stays full, and a rerun with the same count finds every deck in the cache, as ``make test`` requires of its second characterisation. A cache per point would remove the limit and is not built.
+     - ``tests/test_characterise.py::test_split_deals_points_in_turn_and_keeps_the_floor`` (the same points and count give the same decks), and the warm characterisation of ``make test`` with ``--require-cache``
+   * - R3
+     - The default core count was ``os.cpu_count()``, which ignores a cpuset or taskset. Under ``taskset -c 0-1`` the run started 8 ngspice processes on 2 CPUs and printed a core use of 0.23 where it was 0.90.
+     - low
+     - The default is the count of cores the process may run on, and the Makefile passes ``--cores $(CORES)`` from nproc.
+     - ``tests/test_characterise.py::test_default_cores_follow_the_affinity``
+   * - R4
+     - The settle check accepted 0.5 % of the swing, while the step is held to 0.1 %. With 4.6 time constants of hold, sg13g2_IOPadTriOut4mA at burn-in, 0.02 ns and 10 pF kept 0.078 % of its swing, which moved cell_fall by 6.95 ps (0.083 %). A residue near 0.5 % would move a delay by about 0.5 % and pass. At burn-in the pilot points of sg13g2_IOPadOut16mA passed with residues of 0.14 % and 0.35 %, while every grid point of both cells at burn-in and cold-start kept at most 0.0003 %.
+     - low
+     - The settle level is 0.1 % of the swing, and the hold stays at 9.2 time constants, which the run above showed is needed. The nominal grid points of the CI run keep at most 0.011 % of the swing.
+     - ``tests/test_characterise.py::test_settle_level_just_inside_and_just_past``, and the nominal characterisation of the CI run, in which every point settles on its first try
+   * - R5
+     - The tables per family (floor step, starting hold, expected CPU) have no enable or disable entry, and the settle check reads a voltage, so a disable pilot on a pad held at half the supply would fail as unsettled and be retried with longer holds.
+     - medium
+     - No fix in this release, because the enable and disable arcs are not built. Their floor steps, starting holds and expected CPU are to be measured with them, and the disable settle check must read the driver current. The rows arc:three_state_enable and arc:three_state_disable of ``signoff/pending`` carry this.
+     - none yet
+   * - R6
+     - The pilot runs before the grid and its two points are simulated again as grid points. At burn-in the drive pilot took 11.6 s of an 85 s run.
+     - low
+     - No fix. Reusing the pilot's values would write numbers from a different hold into the table, and the pilot costs two to a few transients per arc.
+     - the summary line of ``trips characterise``, whose transient count includes the pilot points

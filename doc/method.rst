@@ -32,7 +32,7 @@ TRIPS characterises the pad cells of the kit library sg13g2_io (kit ihp-sg13g2) 
      - the library and the netlist the sign-off simulates
      - ``build/signoff/trips/report.json``
 
-``trips characterise --corner NAME`` runs every stage for the built cells. Every ngspice process is single-threaded, and at most as many run at once as there are cores (``--cores N``, by default the machine's count). The command ends with one line giving the number of arcs, pin capacitances, transients, ngspice runs, decks served from the cache, the points that gave a number on their first try, the wall time, the core count and the core use. The core use is the CPU time of all ngspice processes over the wall time times the cores. ``trips liberty --corner NAME`` writes the library again from ``build/trips``.
+``trips characterise --corner NAME`` runs every stage for the built cells. Every ngspice process is single-threaded, and at most as many run at once as there are cores (``--cores N``, by default the cores the process may run on, which a cpuset or taskset can make fewer than the machine's). The command ends with one line giving the number of arcs, pin capacitances, transients, ngspice runs, decks served from the cache, the points that gave a number on their first try, the wall time, the core count and the core use. The core use is the CPU time of all ngspice processes over the wall time times the cores. ``trips liberty --corner NAME`` writes the library again from ``build/trips``.
 
 The netlist characterised is the kit's ``sg13g2_io.spi`` with the antenna diode errata described in "Model errata". Its SHA-256 is stored in ``build/trips/CORNER/netlist.json`` and in the library header.
 
@@ -102,7 +102,7 @@ One transient measures both edges of a grid point. The input is a straight ramp 
 
 Before the grid of an arc is simulated, a pilot simulates two points at the smallest index_1 and the smallest and largest index_2 of the grid, at the family's floor step (see Time step). From the pilot, each load is given an expected delay (the larger of cell_rise and cell_fall), an expected fast transition (the smaller of rise_transition and fall_transition) and an expected slow transition (the larger), interpolated linearly in load and held constant beyond the two loads. The pilot is rerun at every corner, so the hold follows the pad's time constant there.
 
-The hold of a point is one input ramp, plus the expected delay where it is positive, plus 9.2 time constants of the slow transition, where a time constant is the 10 % to 90 % time over ln 9. Settling to 0.5 % of the swing takes 4.6 time constants, and the rest is margin for tails that are slower than one time constant. The expected delay is added because some delays do not depend on the load, such as the kit's disable delays of sg13g2_IOPadTriOut30mA at burn-in (3.45 ns to 3.90 ns at every load, against 0.74 ns for the pad's transition at 1 pF). The pilot points themselves start with a hold of a base plus a share per unit of load plus one ramp, and their retries lengthen it as for any point.
+The hold of a point is one input ramp, plus the expected delay where it is positive, plus 9.2 time constants of the slow transition, where a time constant is the 10 % to 90 % time over ln 9. A single pole settles to 0.1 % of the swing in 6.9 time constants. With 4.6 time constants, sg13g2_IOPadTriOut4mA at burn-in, 0.02 ns and 10 pF kept 0.078 % of its swing before the falling edge, which moved cell_fall by 6.95 ps (0.083 %), in a run of the review of this change (finding R4 of "Design review findings"). The expected delay is added because some delays do not depend on the load, such as the kit's disable delays of sg13g2_IOPadTriOut30mA at burn-in (3.45 ns to 3.90 ns at every load, against 0.74 ns for the pad's transition at 1 pF). The pilot points themselves start with a hold of a base plus a share per unit of load plus one ramp, and are rerun up to four times, each time with the hold doubled if they did not settle, because a weak driver at a slow corner can need several times that hold.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ Each pin is measured against its own swing, which is iovdd for pad and vdd for e
    * - settled low
      - output at 99 % of the last hold
 
-The output must have settled within 0.5 % of its swing before the next edge, that is at its high rail when the input starts to fall and at 0 V near the end of the run. A point that misses either level, or whose output crossing lies outside the run, gives no number and is retried with a longer hold (see Failed points and retries). The thresholds of 50 %, 10 % and 90 % are fixed in the deck. The kit's nominal library states the same thresholds and slew_derate_from_library 1.0, and the writer copies the kit's values into the header.
+The output must have settled within 0.1 % of its swing before the next edge, that is at its high rail when the input starts to fall and at 0 V near the end of the run. A residue before an edge moves that edge's crossing by about the same share of its transition, so the level is that of the step check (see Time step). A point that misses either level, or whose output crossing lies outside the run, gives no number and is retried with a longer hold (see Failed points and retries). The thresholds of 50 %, 10 % and 90 % are fixed in the deck. The kit's nominal library states the same thresholds and slew_derate_from_library 1.0, and the writer copies the kit's values into the header.
 
 Pin capacitance
 ---------------
@@ -242,7 +242,7 @@ Every point echoes a mark before its transient, and the log is cut into one sect
 
 The stall guard reads the CPU time of the ngspice process every 0.1 s and kills its process group beyond 50 times the expected CPU time. The expected time of a point is the family's time per transient, scaled up where the run holds more than 4000 maximum steps, and a deck expects the sum over its points. The CPU time of a finished process is read when it is reaped.
 
-Failed points are rerun together, split over decks as on the first try, at most twice. A point that did not settle, or whose output crossing is missing from the run ("out of interval" from a measurement), is rerun with its hold doubled and the same step, because a shorter step cannot help it. Any other failure comes from a breakpoint rather than from tolerance, so the point is rerun with the input edge moved later by a third of the new step, the first time at half the point's own step and the second time at the family's floor, where first-try completion was shown. A point that still fails leaves its arc out of the library. The arc is then written to ``misses.txt`` as ``CELL/RELATED->PIN/CORNER`` with the reason and the run folder of the last attempt. A failed pilot point leaves its arc out in the same way.
+Failed points are rerun together, split over decks as on the first try, at most twice, and pilot points at most four times. A point that did not settle, or whose output crossing is missing from the run ("out of interval" from a measurement), is rerun with its hold doubled and the same step, because a shorter step cannot help it. Any other failure comes from a breakpoint rather than from tolerance, so the point is rerun with the input edge moved later by a third of the new step, the first time at half the point's own step and the second time at the family's floor, where first-try completion was shown. A point that still fails leaves its arc out of the library. The arc is then written to ``misses.txt`` as ``CELL/RELATED->PIN/CORNER`` with the reason and the run folder of the last attempt. A failed pilot point leaves its arc out in the same way.
 
 Run cache
 ---------
@@ -377,10 +377,7 @@ The MOS section is used for both cornerMOSlv.lib and cornerMOShv.lib. The kit li
 Results at nominal
 ------------------
 
-The results below come from ``trips characterise --corner nominal`` at the
-commit that placed the stop time after the last input corner, 298 transients with no point
-retried, and the sign-off run that followed it
-(``signoff run signoff/trips.toml``). No arc was left out.
+The results below come from ``trips characterise --corner nominal`` at commit 98d7587 on 8 cores, and the sign-off run that followed it (``signoff run signoff/trips.toml -j 8``). The run made 302 transients in 53 ngspice runs, 4 of them pilot points, and every one of the 302 points gave a number on its first try. It took 43 s at a core use of 0.78 (270 ngspice CPU seconds), against 166 s for the 298 transients of the same corner with one deck per arc family and the floor step for every point. No arc was left out. At each of the kit's grid points every value lies within 0.5 ps or 0.1 % of the library made before the step per point (at most 0.52 of that bound).
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +392,7 @@ retried, and the sign-off run that followed it
      - 0
      - 30
    * - sg13g2_IOPadIn pad to p2c
-     - 14 by 7, index_1 lines at 0.6752, 0.7513, 0.8277, 0.9, 0.9008, 0.9739 and 1.0458 ns and an index_2 line at 0.1197 pF added
+     - 14 by 7, index_1 lines at 0.6752, 0.7513, 0.8277, 0.9, 0.9009, 0.9739 and 1.0459 ns and an index_2 line at 0.1197 pF added
      - 1
      - 128
 

@@ -113,6 +113,30 @@ def test_expectation_takes_the_slower_delay_and_both_transitions():
     assert expectation.slow == (0.6e-9, 0.9e-9)
 
 
+# settle level
+
+@pytest.mark.parametrize("share, settled", [(0.99e-3, True), (1.01e-3, False)])
+def test_settle_level_just_inside_and_just_past(receive, corner, share, settled):
+    swing = corner.vdd
+    for values in ({"p0_settled_high": swing * (1 - share), "p0_settled_low": 0.0},
+                   {"p0_settled_high": swing, "p0_settled_low": swing * share}):
+        reason = characterise.settle_failure(receive, corner, "p0", values)
+        assert (reason is None) == settled
+        assert settled or characterise.hold_failure(reason)
+
+
+def test_settle_check_needs_both_levels(receive, corner):
+    with pytest.raises(KeyError):
+        characterise.settle_failure(receive, corner, "p0", {"p0_settled_high": corner.vdd})
+
+
+# cores
+
+def test_default_cores_follow_the_affinity(monkeypatch):
+    monkeypatch.setattr(ngspice.os, "sched_getaffinity", lambda pid: {0, 3})
+    assert ngspice.available_cores() == 2
+
+
 # split over decks
 
 def names(groups):
@@ -225,10 +249,11 @@ def test_stalled_arc_is_a_listed_miss(receive, corner, netlist, tmp_path, monkey
 
     assert result.table is None
     assert result.miss.startswith(f"no number at {(slews[0], loads[0])}: stall guard")
-    folder = tmp_path / "runs" / "nominal" / "sg13g2_IOPadIn" / "receive" / "pilot" / "retry2" / "deck0"
+    last = f"retry{characterise.PILOT_RETRIES}"
+    folder = tmp_path / "runs" / "nominal" / "sg13g2_IOPadIn" / "receive" / "pilot" / last / "deck0"
     assert Path(result.folder) == folder
     assert (folder / "run.log").is_file()
-    assert counter.ngspice_runs == 3
+    assert counter.ngspice_runs == characterise.PILOT_RETRIES + 1
     assert f"tran {decks.STEP_FLOOR['receive']} " in (folder / "deck.sp").read_text()
 
 
@@ -268,6 +293,18 @@ def test_chosen_step_matches_a_fifth_of_it(family, corner, netlist, tmp_path):
 
 
 # settling at the burn-in corner
+
+def test_weak_driver_pilot_at_the_slow_corner_gets_its_expectation(netlist, tmp_path):
+    # the pilot's starting hold of 9 ns at 10 pF is far short for this driver at burn-in
+    corner = get_corner("burn-in")
+    arc = make_arc("sg13g2_IOPadTriOut4mA", "drive")
+    grid = kit.arc_grid(kit.read_kit_library(kit.kit_library_path(corner).path), arc)
+    counter = Counter()
+    expectation = characterise.pilot(arc, corner, netlist, subckt_ports_cached(arc.cell), grid, tmp_path, None,
+                                     counter, 2)
+    assert counter.retried_points >= 1
+    assert expectation.slow[1] > expectation.slow[0] > 0
+
 
 def test_slow_corner_drive_point_settles_on_the_first_try(netlist, tmp_path):
     # this point reached 2.983 V of 3.0 V before the falling edge with a hold fixed per family

@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 import time
 from dataclasses import replace
@@ -10,7 +9,7 @@ import numpy as np
 from trips import cells, characterise, decks, kit
 from trips.corners import get_corner
 from trips.netlist import build_netlist
-from trips.ngspice import run_deck, run_pool, set_slots
+from trips.ngspice import available_cores, run_deck, run_pool, set_slots
 
 BUILD = Path("build") / "bench"
 CORNER = "nominal"
@@ -170,7 +169,7 @@ def bench(cores, build):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m trips.bench")
-    parser.add_argument("--cores", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    parser.add_argument("--cores", type=int, default=available_cores(), help="ngspice runs at once")
     parser.add_argument("--build", default=str(BUILD), help="folder of the bench runs")
     arguments = parser.parse_args(argv)
     if arguments.cores < 1:

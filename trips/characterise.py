@@ -9,7 +9,13 @@ from trips.ngspice import run_deck, run_pool
 from trips.tables import Table, refine, worst
 
 RETRIES = 2
+# the pilot starts from a hold fixed per family, which a weak driver at a slow corner can
+# outlast several times (sg13g2_IOPadTriOut4mA at burn-in and 10 pF needs about 67 ns)
+PILOT_RETRIES = 4
 HOLD_GROWTH = 2
+# a residue of the swing before the next edge moves that edge's crossing by about the same
+# share of its transition, so the output must settle to the 0.1 % of the step check
+SETTLE_LEVEL = 1e-3
 # fewest points in one deck, so that one model load (0.44 CPU s) is at most a quarter of a deck
 # at the family's mean transient (2.1 s drive, 0.28 s receive), from make bench
 DECK_FLOOR = {"drive": 1, "receive": 5}
@@ -98,14 +104,14 @@ def run_group(arc, corner, netlist, ports, points, folder, cache_dir, counter):
     return values, failures
 
 
-def simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores):
+def simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores, retries=RETRIES):
     """Runs points split over decks, retrying failed ones; {(slew, load): {quantity: value}}."""
     first = {point.name: point for point in points}
     order = [point.name for point in points]
     tries = {point.name: (point, 0) for point in points}
     results, failures, places = {}, {}, {}
     pending = list(points)
-    for attempt in range(RETRIES + 1):
+    for attempt in range(retries + 1):
         label = "first" if attempt == 0 else f"retry{attempt}"
         groups = deck_groups(pending, cores, DECK_FLOOR[arc.family])
         folders = [Path(folder) / label / f"deck{index}" for index in range(len(groups))]
@@ -134,7 +140,7 @@ def simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, coun
 def settle_failure(arc, corner, name, values):
     swing = decks.swing(corner, arc.pin)
     high, low = values[f"{name}_settled_high"], values[f"{name}_settled_low"]
-    if abs(high - swing) > 0.005 * swing or abs(low) > 0.005 * swing:
+    if abs(high - swing) > SETTLE_LEVEL * swing or abs(low) > SETTLE_LEVEL * swing:
         return f"{arc.pin} did not settle before the next edge ({high:.4g} V and {low:.4g} V)"
     return None
 
@@ -172,7 +178,8 @@ def pilot(arc, corner, netlist, ports, grid, folder, cache_dir, counter, cores):
     points = [decks.Point(f"pilot{index}", slew, load, decks.STEP_FLOOR[arc.family],
                           hold=decks.start_hold(arc.family, slew, load))
               for index, load in enumerate(loads)]
-    measured = simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores)
+    measured = simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores,
+                               PILOT_RETRIES)
     return Expectation.from_values(loads, [measured[(slew, load)] for load in loads])
 
 

@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import resource
 import sys
 import time
@@ -13,7 +12,7 @@ from trips.characterise import characterise_arc, table_record, Counter
 from trips.corners import get_corner
 from trips.liberty import write_library
 from trips.netlist import build_netlist
-from trips.ngspice import file_hash, processes_launched, run_pool, set_slots
+from trips.ngspice import available_cores, file_hash, processes_launched, run_pool, set_slots
 
 BUILD = Path("build")
 
@@ -47,7 +46,7 @@ def children_cpu_seconds():
 def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=None):
     started = time.monotonic()
     cpu_started = children_cpu_seconds()
-    cores = cores or os.cpu_count() or 1
+    cores = cores or available_cores()
     set_slots(cores)
     corner = get_corner(corner_name)
     build = Path(build).resolve()
@@ -113,7 +112,7 @@ def main(argv=None):
     run.add_argument("--cells", nargs="+", default=list(cell_table.BUILT))
     run.add_argument("--build", default=str(BUILD))
     run.add_argument("--require-cache", action="store_true", help="fail if any deck has to run ngspice")
-    run.add_argument("--cores", type=int, default=os.cpu_count() or 1,
+    run.add_argument("--cores", type=int, default=available_cores(),
                      help="ngspice runs at once; the points of a step are split over this many decks")
     write = commands.add_parser("liberty", help="write the library of a corner from build/trips again")
     write.add_argument("--corner", required=True)

@@ -26,10 +26,15 @@ VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 POINT_MARK = re.compile(r"^\s*trips point (\S+)\s*$")
 
 
+def available_cores():
+    """Cores this process may run on, which a cpuset or taskset can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0))
+
+
 _launched = []
 _launch_lock = threading.Lock()
 # one ngspice process per slot; characterise sets as many slots as cores
-_slots = threading.BoundedSemaphore(os.cpu_count() or 1)
+_slots = threading.BoundedSemaphore(available_cores())
 
 
 def set_slots(count):
@@ -338,7 +343,7 @@ def parse_free(log):
 
 def run_pool(jobs, workers=None):
     """Runs (callable, args) jobs on a pool of threads, as many as cores unless given."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or available_cores()
     if not jobs:
         return []
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -16,7 +16,8 @@ This release characterises sg13g2_IOPadOut16mA (drive arc c2p to pad) and sg13g2
 |---|---|
 | `make run` | creates .venv, installs TRIPS, characterises the nominal corner, runs the sign-off and copies the library to liberty/ only if the sign-off fails nothing outside signoff/pending |
 | `make test` | creates .venv with the test extras, runs pytest, characterises the CI sample twice (the second run must come from the cache), runs `signoff run signoff/trips.toml` and prints signoff/pending, with the time of each stage |
-| `trips characterise --corner NAME --cells ...` | one corner, chosen cells |
+| `make bench` | with the cache off, at nominal, compares the fixed step with the step per point, split decks with one deck per family, and a looped deck with single runs (not part of `make test`) |
+| `trips characterise --corner NAME --cells ... --cores N` | one corner, chosen cells, at most N ngspice runs at once; the summary line gives the core use and the points that gave a number on their first try |
 | `trips liberty --corner NAME` | writes the library of a corner again from build/trips |
 
 CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
