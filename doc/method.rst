@@ -39,7 +39,7 @@ The netlist characterised is the kit's ``sg13g2_io.spi`` with the antenna diode 
 Cells and arcs
 --------------
 
-A deck holds points of one cell, arc family and corner and steps through them in a ``.control`` loop, so the models are loaded once per deck. The points of one step (the grid, or the check points of a refinement round) are dealt in turn over as many decks as there are cores, with no deck holding fewer than 3 points. A step of fewer than 3 points is one deck. The split depends only on the point list and the core count, so a rerun with the same count finds every deck in the cache.
+A deck holds points of one cell, arc family and corner and steps through them in a ``.control`` loop, so the models are loaded once per deck. The points of one step (the grid, or the check points of a refinement round) are dealt in turn over as many decks as there are cores, with no deck holding fewer points than the family's floor, 1 for drive and 7 for receive. A step with fewer points than the floor is one deck. The floor keeps one model load to about a quarter of a deck's CPU time or less (see Benchmark). The split depends only on the point list and the core count, so a rerun with the same count finds every deck in the cache.
 
 .. list-table::
    :header-rows: 1
@@ -377,7 +377,7 @@ The MOS section is used for both cornerMOSlv.lib and cornerMOShv.lib. The kit li
 Results at nominal
 ------------------
 
-The results below come from ``trips characterise --corner nominal`` at commit 98d7587 on 8 cores, and the sign-off run that followed it (``signoff run signoff/trips.toml -j 8``). The run made 302 transients in 53 ngspice runs, 4 of them pilot points, and every one of the 302 points gave a number on its first try. It took 43 s at a core use of 0.78 (270 ngspice CPU seconds), against 166 s for the 298 transients of the same corner with one deck per arc family and the floor step for every point. No arc was left out. At each of the kit's grid points every value lies within 0.5 ps or 0.1 % of the library made before the step per point (at most 0.52 of that bound).
+The results below come from ``trips characterise --corner nominal --cores 8`` at commit 3416df7 with an empty cache, and the sign-off run of the same tables (``signoff run signoff/trips.toml -j 8``). The run made 302 transients in 49 ngspice runs, 4 of them pilot points, and every one of the 302 points gave a number on its first try. It took 40.8 s at a core use of 0.80 (260 ngspice CPU seconds), against 166 s for the 298 transients of the same corner at commit b0d6d14, with one deck per arc family and the floor step for every point. No arc was left out. At each of the kit's grid points every value lies within 0.5 ps or 0.1 % of the library made before the step per point (at most 0.52 of that bound).
 
 .. list-table::
    :header-rows: 1
@@ -433,6 +433,42 @@ The receive delay class pools cell_rise and cell_fall. The kit's p2c cell_rise t
 change along index_1 (0.083 ns at 24 fF for every input transition), while the measured rise
 delay falls through zero to -0.79 ns at 3.5 ns, so that table alone differs far more than the
 class median shows.
+
+Benchmark
+---------
+
+``make bench`` runs the grids of both built arcs at nominal with the cache off, after a pilot per arc that is not counted. The figures below come from one run at commit 3416df7 on 8 cores (``make bench``, 177 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Reference
+     - Measured
+     - Gain
+   * - transients per core-second, receive
+     - 2.045 at the floor step
+     - 2.594 at the step per point
+     - 1.27
+   * - transients per core-second, drive
+     - 0.263 at the floor step
+     - 0.414 at the step per point
+     - 1.58
+   * - transients per core-second, both arcs
+     - 0.466 at the floor step
+     - 0.715 at the step per point
+     - 1.53
+   * - core use
+     - 0.144, one deck per family
+     - 0.686, 14 split decks
+     - 4.75
+   * - CPU seconds of 8 drive points
+     - 23.24 in 8 single runs
+     - 18.33 in one looped deck
+     - 0.70 s per launch
+
+The step per point gains less than the hold would suggest, because most points have a fast output transition and run at or near the floor. Most of the gain in wall time comes from the split. A launch (the model load) costs 0.70 CPU s against a mean transient of 2.28 s for drive and 0.29 s for receive, so a load is 24 % of a one-point drive deck and 26 % of a seven-point receive deck. The CPU times were taken with 8 ngspice processes at once, which makes each slower than alone.
 
 Not built yet
 -------------
