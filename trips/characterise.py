@@ -14,10 +14,10 @@ RETRIES = 2
 PILOT_RETRIES = 4
 HOLD_GROWTH = 2
 # a residue of the swing before the next edge moves that edge's crossing by about the same
-# share of its transition, so the output must settle to the 0.1 % of the step check
+# share of its transition, so the output must settle to 0.1 %, the bound of the step check
 SETTLE_LEVEL = 1e-3
-# fewest points in one deck, so that one model load (0.66 CPU s) is at most a quarter of a deck
-# at the family's mean transient (2.7 s drive, 0.30 s receive), from make bench on 8 cores
+# fewest points in one deck, so that a model load stays near a quarter of a deck's CPU time or
+# less (make bench on 8 cores: a load 0.70 s, a mean transient 2.3 s drive and 0.29 s receive)
 DECK_FLOOR = {"drive": 1, "receive": 7}
 # expected CPU seconds per transient of 4000 maximum steps, for the stall guard
 POINT_SECONDS = {"drive": 3.0, "receive": 1.5}
