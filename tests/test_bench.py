@@ -86,7 +86,7 @@ def fake_pilot(arc, corner, netlist, ports, grid, folder, cache_dir, counter, co
 
 
 def test_bench_prints_figures_of_fake_runs(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(bench, "run_deck", fake_runs())
+    monkeypatch.setattr(characterise, "run_deck", fake_runs())
     monkeypatch.setattr(characterise, "pilot", fake_pilot)
 
     assert bench.main(["--cores", "4", "--build", str(tmp_path)]) == 0
@@ -99,7 +99,7 @@ def test_bench_prints_figures_of_fake_runs(monkeypatch, tmp_path, capsys):
 
 @pytest.mark.parametrize("failing", ["deck3", "whole", "loop", "single7"])
 def test_bench_fails_on_a_failed_run(monkeypatch, tmp_path, capsys, failing):
-    monkeypatch.setattr(bench, "run_deck", fake_runs(failing))
+    monkeypatch.setattr(characterise, "run_deck", fake_runs(failing))
     monkeypatch.setattr(characterise, "pilot", fake_pilot)
 
     assert bench.main(["--cores", "4", "--build", str(tmp_path)]) == 1

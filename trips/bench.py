@@ -9,7 +9,7 @@ import numpy as np
 from trips import cells, characterise, decks, kit
 from trips.corners import get_corner
 from trips.netlist import build_netlist
-from trips.ngspice import available_cores, run_deck, run_pool, set_slots
+from trips.ngspice import available_cores, run_pool, set_slots
 
 BUILD = Path("build") / "bench"
 CORNER = "nominal"
@@ -51,11 +51,7 @@ def load_share(overhead, transient_seconds, floor):
 def checked(arc, corner, result):
     if result.failure:
         raise BenchFailure(f"run in {result.folder} failed: {result.failure}")
-    failures = dict(result.point_failures)
-    for name, values in result.values.items():
-        reason = characterise.settle_failure(arc, corner, name, values)
-        if reason:
-            failures[name] = reason
+    _, failures = characterise.point_values(arc, corner, list(result.values), result)
     if failures:
         name = sorted(failures)[0]
         raise BenchFailure(f"point {name} in {result.folder} failed: {failures[name]}")
@@ -63,9 +59,8 @@ def checked(arc, corner, result):
 
 
 def run_checked(arc, corner, netlist, points, folder):
-    deck = decks.transition_deck(arc, corner, netlist, cells.subckt_ports_cached(arc.cell), points)
-    expected = {point.name: decks.point_expected(point.name) for point in points}
-    result = run_deck(deck, folder, characterise.expected_seconds(arc.family, points), expected, cache_dir=None)
+    result = characterise.run_points(arc, corner, netlist, cells.subckt_ports_cached(arc.cell), points, folder,
+                                     None)
     return checked(arc, corner, result)
 
 

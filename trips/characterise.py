@@ -84,14 +84,17 @@ def expected_seconds(family, points):
                for point in points)
 
 
-def run_group(arc, corner, netlist, ports, points, folder, cache_dir, counter):
+def run_points(arc, corner, netlist, ports, points, folder, cache_dir):
     deck = decks.transition_deck(arc, corner, netlist, ports, points)
     expected = {point.name: decks.point_expected(point.name) for point in points}
-    result = run_deck(deck, folder, expected_seconds(arc.family, points), expected, cache_dir)
-    counter.add(result, len(points))
+    return run_deck(deck, folder, expected_seconds(arc.family, points), expected, cache_dir)
+
+
+def point_values(arc, corner, names, result):
+    """Values of the points of a run that gave a number and settled, and the reasons of the rest."""
     failures = dict(result.point_failures)
     if result.failure and not failures:
-        failures = {point.name: result.failure for point in points}
+        failures = {name: result.failure for name in names}
     values = {}
     for name, printed in result.values.items():
         if name in failures:
@@ -102,6 +105,12 @@ def run_group(arc, corner, netlist, ports, points, folder, cache_dir, counter):
             continue
         values[name] = {quantity: printed[f"{name}_{quantity}"] for quantity in decks.QUANTITIES}
     return values, failures
+
+
+def run_group(arc, corner, netlist, ports, points, folder, cache_dir, counter):
+    result = run_points(arc, corner, netlist, ports, points, folder, cache_dir)
+    counter.add(result, len(points))
+    return point_values(arc, corner, [point.name for point in points], result)
 
 
 def simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores, retries=RETRIES):

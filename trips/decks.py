@@ -23,7 +23,8 @@ SETTLE = {
     "drive": (3e-9, 0.6e3),
     "receive": (2e-9, 4e3),
 }
-# time constants of settle after the expected delay; 4.6 reach 0.5 % of the swing
+# time constants of settle after the expected delay; a single pole needs 6.9 to reach 0.1 %, and
+# 4.6 left 0.078 % of the swing that moved a delay by 0.083 % ("Design review findings", R4)
 SETTLE_TAUS = 9.2
 EDGE_START = 0.1e-9
 STOP_PHASE = 0.25
