@@ -122,8 +122,8 @@ def test_point_that_did_not_settle_fails_the_run(tmp_path):
     arc = make_arc("sg13g2_IOPadIn", "receive")
     corner = bench.get_corner(bench.CORNER)
     deck_text = "* trips sg13g2_IOPadIn receive pad to p2c at nominal"
-    values = printed(deck_text, {"p0": decks.point_expected("p0")})
-    values.update(printed(deck_text, {"p1": decks.point_expected("p1")}, settled_low=0.1 * corner.vdd))
+    values = printed(deck_text, {"p0": decks.point_expected("p0", "receive")})
+    values.update(printed(deck_text, {"p1": decks.point_expected("p1", "receive")}, settled_low=0.1 * corner.vdd))
     result = RunResult(tmp_path, "", values=values, cpu_seconds=1.0)
 
     with pytest.raises(bench.BenchFailure, match="point p1 .* did not settle"):

@@ -3,8 +3,10 @@ import re
 import pytest
 
 from trips.capacitance import (
+    BALANCE_LIMIT,
     CapacitanceError,
     capacitance_deck,
+    judged_charges,
     measure_instance,
     measure_pin_capacitance,
     run_capacitance,
@@ -60,3 +62,29 @@ def test_release_pins(corner, netlist, tmp_path, cell, pin):
 
     # the pin returns to its starting state, so both edges move the same charge
     assert measured.rise == pytest.approx(measured.fall, rel=0.01)
+
+
+# edge balance
+
+def balanced(rise, fall):
+    """Printed values of a run with no leakage whose edges move the given charges."""
+    return {"steady_low": 0.0, "steady_high": 0.0, "end_low": 0.0, "rise_integral": rise, "fall_integral": -fall}
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-15, 95.2e-15), (95.2e-15, 100e-15)])
+def test_edges_just_inside_the_balance_limit(rise, fall):
+    assert judged_charges(balanced(rise, fall), "run") == pytest.approx((rise, fall))
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-15, 94.9e-15), (94.9e-15, 100e-15)])
+def test_edges_just_past_the_balance_limit(rise, fall):
+    with pytest.raises(CapacitanceError, match="differ"):
+        judged_charges(balanced(rise, fall), "run")
+
+
+def test_stacked_gate_pin_passes_the_balance_limit(corner, netlist, tmp_path):
+    # the inner node of the decoder's gates keeps its charge with the enable off, so the two
+    # edges of c2p differ by about 1.3 %
+    measured = measure_pin_capacitance("sg13g2_IOPadTriOut30mA", "c2p", corner, netlist, tmp_path,
+                                       side_pins={"c2p_en": 0})
+    assert 0.005 < abs(measured.rise - measured.fall) / measured.mean < BALANCE_LIMIT

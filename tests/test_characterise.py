@@ -15,7 +15,9 @@ from trips.ngspice import run_deck, run_pool
 # the chosen step must agree with a fifth of it within 0.5 ps or 0.1 %, whichever is larger
 STEP_SECONDS = 0.5e-12
 STEP_SHARE = 1e-3
-FAMILY_CELLS = {"drive": "sg13g2_IOPadOut16mA", "receive": "sg13g2_IOPadIn"}
+FAMILY_CELLS = {"drive": "sg13g2_IOPadOut16mA", "receive": "sg13g2_IOPadIn", "enable": "sg13g2_IOPadTriOut30mA",
+                "disable": "sg13g2_IOPadTriOut30mA"}
+ACTIVE_HIGH = "c2p_en'"
 
 
 @pytest.fixture(scope="module")
@@ -27,8 +29,8 @@ def receive_deck(arc, corner, netlist, points):
     return decks.transition_deck(arc, corner, netlist, subckt_ports_cached(arc.cell), points)
 
 
-def expected(points):
-    return {point.name: decks.point_expected(point.name) for point in points}
+def expected(points, family="receive"):
+    return {point.name: decks.point_expected(point.name, family) for point in points}
 
 
 # retries
@@ -123,6 +125,133 @@ def test_settle_level_just_inside_and_just_past(receive, corner, share, settled)
         reason = characterise.settle_failure(receive, corner, "p0", values)
         assert (reason is None) == settled
         assert settled or characterise.hold_failure(reason)
+
+
+# enable and disable windows
+
+def enable_levels(corner, floated_low=-0.06, settled_high=None, floated_high=None, settled_low=0.0,
+                  drift_low=0.0, drift_high=0.0):
+    swing = corner.iovdd
+    return {"p0_floated_low": floated_low, "p0_settled_high": swing if settled_high is None else settled_high,
+            "p0_floated_high": swing + 0.08 if floated_high is None else floated_high, "p0_settled_low": settled_low,
+            "p0_drift_low": drift_low, "p0_drift_high": drift_high}
+
+
+def test_pad_beyond_the_rail_after_release_floats(corner):
+    arc = make_arc("sg13g2_IOPadTriOut30mA", "enable", ACTIVE_HIGH)
+    assert characterise.settle_failure(arc, corner, "p0", enable_levels(corner)) is None
+
+
+@pytest.mark.parametrize("share, floated", [(0.99e-3, True), (1.01e-3, False)])
+def test_float_level_just_inside_and_just_past(corner, share, floated):
+    arc = make_arc("sg13g2_IOPadTriOut30mA", "enable", ACTIVE_HIGH)
+    swing = corner.iovdd
+    for values in (enable_levels(corner, floated_low=share * swing),
+                   enable_levels(corner, floated_high=(1 - share) * swing)):
+        reason = characterise.settle_failure(arc, corner, "p0", values)
+        assert (reason is None) == floated
+        assert floated or (characterise.release_failure(reason) and not characterise.hold_failure(reason))
+
+
+@pytest.mark.parametrize("share, still", [(0.99e-3, True), (1.01e-3, False)])
+def test_pad_still_moving_before_the_edge_did_not_float(corner, share, still):
+    # at burn-in sg13g2_IOPadTriOut30mA kept rising from 3.028 V to 3.069 V after 4 ns of release
+    arc = make_arc("sg13g2_IOPadTriOut30mA", "enable", ACTIVE_HIGH)
+    swing = corner.iovdd
+    for values in (enable_levels(corner, drift_low=-share * swing), enable_levels(corner, drift_high=share * swing)):
+        reason = characterise.settle_failure(arc, corner, "p0", values)
+        assert (reason is None) == still
+        assert still or characterise.release_failure(reason)
+
+
+def test_unsettled_pad_is_a_hold_failure_before_a_float_failure(corner):
+    # a pad that never reached the rail cannot float there either; the hold must grow first
+    arc = make_arc("sg13g2_IOPadTriOut4mA", "enable", ACTIVE_HIGH)
+    values = enable_levels(corner, settled_high=3.29, floated_high=3.29)
+    reason = characterise.settle_failure(arc, corner, "p0", values)
+    assert characterise.hold_failure(reason) and not characterise.release_failure(reason)
+
+
+def disable_levels(high=1e-9, steady=0.0, low=-1e-9):
+    return {"p0_released_high": high, "p0_steady_low": steady, "p0_released_low": low}
+
+
+@pytest.mark.parametrize("share, released", [(0.99e-2, True), (1.01e-2, False)])
+def test_driver_current_just_inside_and_just_past_one_percent(corner, share, released):
+    arc = make_arc("sg13g2_IOPadTriOut30mA", "disable", ACTIVE_HIGH)
+    for values in (disable_levels(high=share), disable_levels(low=-share), disable_levels(low=share)):
+        reason = characterise.settle_failure(arc, corner, "p0", values)
+        assert (reason is None) == released
+        assert released or characterise.hold_failure(reason)
+
+
+@pytest.mark.parametrize("share, steady", [(0.99e-3, True), (1.01e-3, False), (-1.01e-3, False)])
+def test_driver_current_steady_before_the_edge(corner, share, steady):
+    arc = make_arc("sg13g2_IOPadTriOut30mA", "disable", ACTIVE_HIGH)
+    reason = characterise.settle_failure(arc, corner, "p0", disable_levels(steady=share))
+    assert (reason is None) == steady
+    assert steady or characterise.release_failure(reason)
+
+
+def test_release_failure_doubles_the_release_only():
+    point = decks.Point("p3", 0.17e-9, 1e-12, 8e-12, hold=3e-9)
+    longer, count = retry_point(point, point, "pad did not float at the opposite rail", 0, "enable")
+    assert count == 0
+    assert longer.release == pytest.approx(2 * decks.RELEASE)
+    assert characterise.release_failure("pad did not float still before c2p_en rose")
+    assert (longer.hold, longer.max_step, longer.edge_shift) == (point.hold, point.max_step, point.edge_shift)
+    again, _ = retry_point(longer, point, "driver current was not steady", 0, "disable")
+    assert again.release == pytest.approx(4 * decks.RELEASE)
+
+
+@pytest.mark.parametrize("family", ["enable", "disable"])
+def test_measured_edges_follow_their_windows(family):
+    point = decks.Point("p0", 0.64e-9, 3e-12, 10e-12, hold=4e-9, release=5e-9)
+    timing = point.timing(family)
+    ramp = 0.64e-9 / 0.8
+    assert timing["first_end"] - timing["first_start"] == pytest.approx(ramp)
+    assert timing["second_end"] - timing["second_start"] == pytest.approx(ramp)
+    if family == "enable":
+        assert timing["first_start"] - timing["first_off"] == pytest.approx(5e-9)
+        assert timing["second_off"] - timing["first_end"] == pytest.approx(4e-9)
+        assert timing["second_start"] - timing["second_off"] == pytest.approx(5e-9)
+        assert timing["first_off"] < timing["first_data"] < timing["first_start"]
+        assert timing["second_off"] < timing["second_data"] < timing["second_start"]
+    else:
+        assert timing["data"] - timing["first_end"] == pytest.approx(4e-9)
+        assert timing["second_start"] - timing["second_on"] == pytest.approx(5e-9)
+        assert timing["second_on"] < timing["steady_check"] < timing["second_start"]
+    assert timing["settle_check"] - timing["second_end"] == pytest.approx(0.99 * 4e-9)
+
+
+def test_disable_deck_senses_the_termination_current(corner, tmp_path):
+    arc = make_arc("sg13g2_IOPadTriOut30mA", "disable", ACTIVE_HIGH)
+    point = decks.Point("p0", 0.1e-9, 2e-12, 10e-12, hold=4e-9)
+    deck = decks.transition_deck(arc, corner, tmp_path / "sg13g2_io.sp", subckt_ports_cached(arc.cell), [point])
+    assert f"vterm pad 0 {decks.spice_number(corner.iovdd / 2)}" in deck
+    assert "let drive = i(vterm)" in deck
+    assert "let cell_fall = high_ten - in_fall" in deck and "let cell_rise = low_ten - in_rise" in deck
+
+
+def test_disable_runs_each_slew_once_and_writes_it_at_every_load(monkeypatch, corner, tmp_path):
+    arc = make_arc("sg13g2_IOPadTriOut30mA", "disable", ACTIVE_HIGH)
+    runs = []
+
+    def fake(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores, retries=2):
+        runs.append([(point.slew, point.load) for point in points])
+        return {(point.slew, point.load): {"cell_rise": point.slew + 1e-9, "rise_transition": 0.5e-9,
+                                           "cell_fall": point.slew + 2e-9, "fall_transition": 1e-9}
+                for point in points}
+
+    monkeypatch.setattr(characterise, "simulate_points", fake)
+    grid = ([0.02e-9, 0.5e-9, 2.5e-9], [1e-12, 4e-12, 10e-12])
+    result = characterise_arc(arc, corner, tmp_path / "sg13g2_io.sp", ("vss",), grid, tmp_path, None, Counter(), 4)
+    assert result.miss is None
+    assert runs[0] == [(0.02e-9, 1e-12)]
+    assert runs[1] == [(0.02e-9, 1e-12), (0.5e-9, 1e-12), (2.5e-9, 1e-12)]
+    assert all(load == 1e-12 for run in runs for _, load in run)
+    for row in result.table.values("cell_fall"):
+        assert len(set(row)) == 1
 
 
 def test_settle_check_needs_both_levels(receive, corner):
@@ -262,7 +391,7 @@ def test_stalled_arc_is_a_listed_miss(receive, corner, netlist, tmp_path, monkey
 def step_points(family, corner, netlist, folder):
     """The chosen points at the four corners and the middle of the family's kit grid."""
     cell = FAMILY_CELLS[family]
-    arc = make_arc(cell, family)
+    arc = make_arc(cell, family, ACTIVE_HIGH)
     index_1, index_2 = kit.arc_grid(kit.read_kit_library(kit.kit_library_path(corner).path), arc)
     ports = subckt_ports_cached(cell)
     expectation = characterise.pilot(arc, corner, netlist, ports, (index_1, index_2), folder / "pilot", None,
@@ -273,7 +402,7 @@ def step_points(family, corner, netlist, folder):
                         for index, (slew, load) in enumerate(chosen)]
 
 
-@pytest.mark.parametrize("family", ["drive", "receive"])
+@pytest.mark.parametrize("family", ["drive", "receive", "enable", "disable"])
 def test_chosen_step_matches_a_fifth_of_it(family, corner, netlist, tmp_path):
     arc, ports, points = step_points(family, corner, netlist, tmp_path)
     fine = [replace(point, max_step=point.max_step / 5) for point in points]
@@ -358,14 +487,14 @@ def test_untied_substrate_needs_gmin_stepping(substrate_logs):
 def stop_phase(point, family):
     timing = point.timing(family)
     stop = float(decks.spice_number(timing["stop"]))
-    fall_end = float(decks.spice_number(timing["fall_end"]))
+    fall_end = float(decks.spice_number(timing["last_corner"]))
     return ((stop - fall_end) / point.max_step) % 1
 
 
 def test_stop_lies_a_quarter_step_past_the_last_corner():
     generator = random.Random(1)
     for _ in range(500):
-        family = generator.choice(("drive", "receive"))
+        family = generator.choice(("drive", "receive", "enable", "disable"))
         point = decks.Point("p0", generator.uniform(0.02e-9, 3.5e-9), generator.uniform(0.02e-12, 15e-12),
                             decks.STEP_FLOOR[family] / generator.choice((1, 2, 4)), generator.uniform(0, 2e-12))
         assert 0.2 < stop_phase(point, family) < 0.3
@@ -377,3 +506,44 @@ def test_stop_that_ended_in_timestep_too_small(receive, corner, netlist, tmp_pat
     point = decks.Point("p0", 0.400427e-9, 0.024e-12, decks.STEP_FLOOR["receive"])
     result = run_deck(receive_deck(receive, corner, netlist, [point]), tmp_path, 10, expected([point]))
     assert result.ok, result.failure or result.point_failures
+
+
+def test_slow_corner_disable_point_gets_a_number_on_the_first_try(netlist, tmp_path):
+    # the kit's 1Z delay of this point is 3.45 ns at every load against a 0.74 ns pad transition,
+    # so a window from the pad's time constant alone ends before the driver has let go
+    corner = get_corner("burn-in")
+    arc = make_arc("sg13g2_IOPadTriOut30mA", "disable", ACTIVE_HIGH)
+    ports = subckt_ports_cached(arc.cell)
+    grid = kit.arc_grid(kit.read_kit_library(kit.kit_library_path(corner).path), arc)
+    expectation = characterise.pilot(arc, corner, netlist, ports, grid, tmp_path / "pilot", None, Counter(), 1)
+    point = expectation.point("disable", "p0", 0.02e-9, 1e-12)
+    counter = Counter()
+    values = simulate_points(arc, corner, netlist, ports, [point], tmp_path / "point", None, counter, 1)
+    assert (counter.first_try, counter.retried_points) == (1, 0)
+    assert values[(0.02e-9, 1e-12)]["cell_fall"] > 1e-9
+
+
+def test_floor_step_matches_one_picosecond_at_the_fastest_point(corner, netlist, tmp_path):
+    # the fastest point of each family, 0.02 ns or 0.12 ns into the smallest load, with a hold
+    # long enough for every family at nominal
+    jobs, keys = [], []
+    for family, cell in FAMILY_CELLS.items():
+        arc = make_arc(cell, family, ACTIVE_HIGH)
+        index_1, index_2 = kit.arc_grid(kit.read_kit_library(kit.kit_library_path(corner).path), arc)
+        for step in (decks.STEP_FLOOR[family], 1e-12):
+            point = decks.Point("p0", index_1[0], index_2[0], step, hold=8e-9)
+            jobs.append((characterise.run_points, (arc, corner, netlist, subckt_ports_cached(cell), [point],
+                                                   tmp_path / f"{family}_{step * 1e12:.0f}ps", None)))
+            keys.append((family, arc))
+    results = run_pool(jobs, workers=len(jobs))
+    misses = {}
+    for index in range(0, len(results), 2):
+        family, arc = keys[index]
+        floor, reference = (characterise.point_values(arc, corner, ["p0"], results[index + offset])
+                            for offset in (0, 1))
+        assert floor[1] == {} and reference[1] == {}, (family, floor[1], reference[1])
+        for quantity in decks.QUANTITIES:
+            error = abs(floor[0]["p0"][quantity] - reference[0]["p0"][quantity])
+            if error > STEP_SECONDS:
+                misses[(family, quantity)] = error
+    assert misses == {}

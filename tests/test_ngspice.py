@@ -51,7 +51,7 @@ quit
 
 
 def expected(*points):
-    return {point: point_expected(point) for point in points}
+    return {point: point_expected(point, "drive") for point in points}
 
 
 def case(name):

@@ -14,6 +14,8 @@ from trips.ngspice import available_cores, run_pool, set_slots
 BUILD = Path("build") / "bench"
 CORNER = "nominal"
 LOOP_POINTS = 8
+# the arcs whose figures are kept from one bench to the next
+ARCS = (("sg13g2_IOPadOut16mA", "drive"), ("sg13g2_IOPadIn", "receive"))
 
 
 class BenchFailure(RuntimeError):
@@ -95,7 +97,7 @@ def bench(cores, build):
     netlist = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
     kit_library = kit.read_kit_library(kit.kit_library_path(corner).path)
 
-    arcs = cells.built_arcs()
+    arcs = [arc for arc in cells.built_arcs(kit_library) if (arc.cell, arc.family) in ARCS]
     grids = {arc: kit.arc_grid(kit_library, arc) for arc in arcs}
     expectations = run_pool([(expect, (arc, corner, netlist, grids[arc], build / arc.family / "pilot", cores))
                              for arc in arcs], workers=len(arcs))

@@ -13,7 +13,9 @@ STEADY_WINDOW = 0.5e-9
 MAX_STEP = 10e-12
 EXPECTED_CPU_S = 2.0
 SETTLE_LIMIT = 1e-3
-BALANCE_LIMIT = 1e-2
+# the inner node of a stacked gate floats after the falling edge with the enable off, so c2p of
+# sg13g2_IOPadTriOut30mA gives 1.3 % less charge back than it took at nominal
+BALANCE_LIMIT = 5e-2
 
 QUANTITIES = ("steady_low", "steady_high", "end_low", "rise_integral", "fall_integral")
 SUPPLIES = ("vss", "vdd", "iovss", "iovdd")
@@ -84,17 +86,23 @@ def run_capacitance(deck, name, level, folder, cache_dir=None):
         raise CapacitanceError(f"capacitance run in {folder} failed: {'; '.join(problems)}")
 
     values = {quantity: result.values[name][f"{name}_{quantity}"] for quantity in QUANTITIES}
+    rise, fall = judged_charges(values, folder)
+    return PinCapacitance.from_edges(rise / level, fall / level)
+
+
+def judged_charges(values, folder):
+    """Edge charges of a run, refused where they cannot be a capacitance."""
     rise, fall, drift = edge_charges(values)
     if rise <= 0 or fall <= 0:
         raise CapacitanceError(f"capacitance run in {folder} gave charges {rise:.4g} C and {fall:.4g} C")
     if drift > SETTLE_LIMIT * fall:
         raise CapacitanceError(f"pin current in {folder} has not returned to its leakage after the falling edge")
 
-    # ngspice reports an integral of 0 for a window outside the run instead of failing, and the
-    # pin ends where it started, so unequal edge charges mean a broken measurement
+    # ngspice reports an integral of 0 for a window outside the run instead of failing, so edge
+    # charges far apart mean a broken measurement
     if abs(rise - fall) > BALANCE_LIMIT * (rise + fall) / 2:
         raise CapacitanceError(f"edge charges in {folder} differ: {rise:.4g} C rising, {fall:.4g} C falling")
-    return PinCapacitance.from_edges(rise / level, fall / level)
+    return rise, fall
 
 
 def measure_instance(instance, pin, level, corner, netlist, folder, side_pins=None, cache_dir=None,

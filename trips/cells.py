@@ -20,7 +20,13 @@ CELL_FAMILIES = {
 BUILT = {
     "sg13g2_IOPadIn": ("receive",),
     "sg13g2_IOPadOut16mA": ("drive",),
+    "sg13g2_IOPadTriOut4mA": ("drive", "enable", "disable"),
+    "sg13g2_IOPadTriOut30mA": ("drive", "enable", "disable"),
 }
+
+THREE_STATE_TYPES = {"enable": "three_state_enable", "disable": "three_state_disable"}
+# a single pin, inverted by a trailing quote or a leading ! as Liberty writes it
+THREE_STATE = re.compile(r"^\s*(?P<bang>!)?\s*(?P<pin>[A-Za-z_]\w*)\s*(?P<quote>')?\s*$")
 
 ARC_PINS = {
     "drive": ("c2p", "pad"),
@@ -45,14 +51,38 @@ class Arc:
         return f"{self.cell}/{self.related_pin}->{self.pin}"
 
 
-def make_arc(cell, family):
+class ThreeStateError(ValueError):
+    pass
+
+
+def enable_active_high(three_state, related_pin):
+    """True when the pin is in Z while related_pin is low, as three_state "c2p_en'" says."""
+    if three_state is None:
+        raise ThreeStateError(f"the pin has no three_state string, so {related_pin} enables nothing")
+    match = THREE_STATE.match(three_state)
+    if match is None or (match.group("bang") and match.group("quote")):
+        raise ThreeStateError(f'three_state "{three_state}" is not a single pin, plain or inverted')
+    if match.group("pin") != related_pin:
+        raise ThreeStateError(f'three_state "{three_state}" does not depend on {related_pin}')
+    return bool(match.group("bang") or match.group("quote"))
+
+
+def three_state_sense(family, three_state, related_pin):
+    """Enable follows the enable pin's sense and disable opposes it (Liberty timing-type table)."""
+    active_high = enable_active_high(three_state, related_pin)
+    follows = active_high if family == "enable" else not active_high
+    return "positive_unate" if follows else "negative_unate"
+
+
+def make_arc(cell, family, three_state=None):
     related_pin, pin = ARC_PINS[family]
     when = None
     if family == "receive" and "c2p_en" in subckt_ports_cached(cell):
         when = "!c2p_en"
     if family in ("drive", "receive"):
         return Arc(cell, family, related_pin, pin, "combinational", "positive_unate", when)
-    raise NotImplementedError(f"the {family} family of {cell} is not built yet")
+    return Arc(cell, family, related_pin, pin, THREE_STATE_TYPES[family],
+               three_state_sense(family, three_state, related_pin))
 
 
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
@@ -74,5 +104,11 @@ def subckt_ports_cached(cell):
     return _ports[cell]
 
 
-def built_arcs():
-    return [make_arc(cell, family) for cell, families in BUILT.items() for family in families]
+def built_arcs(kit_library):
+    """Arcs of the built cells; enable and disable take their sense from the kit's three_state."""
+    arcs = []
+    for cell, families in BUILT.items():
+        for family in families:
+            pin = ARC_PINS[family][1]
+            arcs.append(make_arc(cell, family, kit_library.cells[cell].pins[pin].three_state))
+    return arcs

@@ -16,13 +16,18 @@ HOLD_GROWTH = 2
 # a residue of the swing before the next edge moves that edge's crossing by about the same
 # share of its transition, so the output must settle to 0.1 %, the bound of the step check
 SETTLE_LEVEL = 1e-3
+# the disable window ends when the driver current is below this share of its value before the edge
+RELEASE_LEVEL = 1e-2
 # fewest points in one deck, so that a model load stays near a quarter of a deck's CPU time or
 # less (make bench on 8 cores: a load 0.70 s, a mean transient 2.3 s drive and 0.29 s receive)
-DECK_FLOOR = {"drive": 1, "receive": 7}
+DECK_FLOOR = {"drive": 1, "receive": 7, "enable": 1, "disable": 1}
 # expected CPU seconds per transient of 4000 maximum steps, for the stall guard
-POINT_SECONDS = {"drive": 3.0, "receive": 1.5}
+POINT_SECONDS = {"drive": 3.0, "receive": 1.5, "enable": 3.0, "disable": 3.0}
 POINT_STEPS = 4000
 HOLD_REASONS = ("out of interval", "did not settle")
+# families whose pad is held by an ideal source, so that the load carries no current
+LOAD_FREE = ("disable",)
+RELEASE_REASONS = ("did not float", "not steady")
 
 
 class PointFailure(RuntimeError):
@@ -39,6 +44,8 @@ class Counter:
     retried_points: int = 0
     points: int = 0
     first_try: int = 0
+    # first tries that completed but needed a longer hold or release
+    window_retries: int = 0
     lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
 
     def add(self, result, points):
@@ -49,11 +56,13 @@ class Counter:
                 self.ngspice_runs += 1
                 self.transients += points
 
-    def attempted(self, points, failed):
+    def attempted(self, points, failures):
+        window = sum(1 for reason in failures.values() if hold_failure(reason) or release_failure(reason))
         with self.lock:
             self.points += points
-            self.first_try += points - failed
-            self.retried_points += failed
+            self.first_try += points - len(failures)
+            self.retried_points += len(failures)
+            self.window_retries += window
 
 
 def deck_groups(points, cores, floor):
@@ -66,13 +75,20 @@ def hold_failure(reason):
     return any(text in reason for text in HOLD_REASONS)
 
 
+def release_failure(reason):
+    return any(text in reason for text in RELEASE_REASONS)
+
+
 def retry_point(point, first, reason, step_retries, family):
     """The next try of a failed point.
 
-    A point that did not settle or missed a crossing gets a longer hold. Any other failure is
-    rerun with the input edge moved by a third of the new step, first at half the point's own
+    A point that did not settle or missed a crossing gets a longer hold, and one whose pad did not
+    float or whose driver current was not steady before the edge a longer release. Any other failure
+    is rerun with the input edge moved by a third of the new step, first at half the point's own
     step and then at the family's floor, where first-try completion was measured.
     """
+    if release_failure(reason):
+        return replace(point, release=point.timing_release() * HOLD_GROWTH), step_retries
     if hold_failure(reason):
         return replace(point, hold=point.timing_hold(family) * HOLD_GROWTH), step_retries
     step = first.max_step / 2 if step_retries == 0 else decks.STEP_FLOOR[family]
@@ -86,7 +102,7 @@ def expected_seconds(family, points):
 
 def run_points(arc, corner, netlist, ports, points, folder, cache_dir):
     deck = decks.transition_deck(arc, corner, netlist, ports, points)
-    expected = {point.name: decks.point_expected(point.name) for point in points}
+    expected = {point.name: decks.point_expected(point.name, arc.family) for point in points}
     return run_deck(deck, folder, expected_seconds(arc.family, points), expected, cache_dir)
 
 
@@ -133,7 +149,7 @@ def simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, coun
             failures.update(deck_failures)
             places.update({point.name: deck_folder for point in group})
         if attempt == 0:
-            counter.attempted(len(points), len(failures))
+            counter.attempted(len(points), failures)
         if not failures:
             return results
         pending = []
@@ -147,10 +163,35 @@ def simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, coun
 
 
 def settle_failure(arc, corner, name, values):
+    printed = {check: values[f"{name}_{check}"] for check in decks.CHECKS[arc.family]}
+    if arc.family == "disable":
+        return release_check(arc, printed)
     swing = decks.swing(corner, arc.pin)
-    high, low = values[f"{name}_settled_high"], values[f"{name}_settled_low"]
-    if abs(high - swing) > SETTLE_LEVEL * swing or abs(low) > SETTLE_LEVEL * swing:
+    level = SETTLE_LEVEL * swing
+    high, low = printed["settled_high"], printed["settled_low"]
+    if abs(high - swing) > level or abs(low) > level:
         return f"{arc.pin} did not settle before the next edge ({high:.4g} V and {low:.4g} V)"
+    if arc.family == "enable":
+        low, high = printed["floated_low"], printed["floated_high"]
+        # coupling from the gates as the driver lets go leaves pad slightly beyond the rail
+        if low > level or high < swing - level:
+            return (f"{arc.pin} did not float at the opposite rail before {arc.related_pin} rose "
+                    f"({low:.4g} V and {high:.4g} V)")
+        drift = max(abs(printed["drift_low"]), abs(printed["drift_high"]))
+        if drift > level:
+            return (f"{arc.pin} did not float still before {arc.related_pin} rose "
+                    f"(moved by {drift:.4g} V in the last quarter of the release)")
+    return None
+
+
+def release_check(arc, printed):
+    if abs(printed["steady_low"]) > SETTLE_LEVEL:
+        return (f"driver current was not steady before {arc.related_pin} fell "
+                f"(moved by {printed['steady_low']:.3g} of its value)")
+    high, low = printed["released_high"], printed["released_low"]
+    if abs(high) > RELEASE_LEVEL or abs(low) > RELEASE_LEVEL:
+        return (f"driver current did not settle below {RELEASE_LEVEL:.0%} of its value before the edge "
+                f"({high:.3g} and {low:.3g})")
     return None
 
 
@@ -184,6 +225,8 @@ class Expectation:
 def pilot(arc, corner, netlist, ports, grid, folder, cache_dir, counter, cores):
     """Simulates the smallest slew at both end loads at the family's floor step."""
     slew, loads = grid[0][0], (grid[1][0], grid[1][-1])
+    if arc.family in LOAD_FREE:
+        loads = loads[:1]
     points = [decks.Point(f"pilot{index}", slew, load, decks.STEP_FLOOR[arc.family],
                           hold=decks.start_hold(arc.family, slew, load))
               for index, load in enumerate(loads)]
@@ -212,6 +255,13 @@ def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counte
 
     def simulate(coordinates):
         calls["count"] += 1
+        if arc.family in LOAD_FREE:
+            # each slew runs once at the first load and its values stand at every load
+            slews = sorted({x for x, _ in coordinates})
+            points = [expectation.point(arc.family, f"p{index}", x, index_2[0]) for index, x in enumerate(slews)]
+            measured = simulate_points(arc, corner, netlist, ports, points, folder / f"step{calls['count']}",
+                                       cache_dir, counter, cores)
+            return {(x, y): measured[(x, index_2[0])] for x, y in coordinates}
         points = [expectation.point(arc.family, f"p{index}", x, y) for index, (x, y) in enumerate(coordinates)]
         return simulate_points(arc, corner, netlist, ports, points, folder / f"step{calls['count']}",
                                cache_dir, counter, cores)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from trips import cells as cell_table
 from trips import kit
-from trips.capacitance import measure_pin_capacitance
+from trips.capacitance import CapacitanceError, measure_pin_capacitance
 from trips.characterise import characterise_arc, table_record, Counter
 from trips.corners import get_corner
 from trips.liberty import write_library
@@ -17,21 +17,34 @@ from trips.ngspice import available_cores, file_hash, processes_launched, run_po
 BUILD = Path("build")
 
 
-def input_pins(kit_library, cell):
-    """Pins that carry a capacitance: inputs and inouts."""
+def capacitance_pins(kit_library, cell):
+    """Pins that carry a capacitance: inputs, inouts and three-state outputs."""
     pins = kit_library.cells[cell].pins
-    return [pin.name for pin in pins.values() if pin.direction in ("input", "inout")]
+    return [pin.name for pin in pins.values()
+            if pin.direction in ("input", "inout") or (pin.direction == "output" and pin.three_state)]
 
 
 def side_levels(cell, pin, corner):
-    """Levels of the other inputs while a pin's capacitance is measured."""
+    """Levels of the other inputs while a pin's capacitance is measured, one set per case."""
     ports = cell_table.subckt_ports_cached(cell)
+    if pin == "pad" and "c2p_en" in ports:
+        return pad_levels(corner)
     levels = {}
     if "c2p_en" in ports and pin != "c2p_en":
         levels["c2p_en"] = 0
     if "c2p" in ports and pin != "c2p":
         levels["c2p"] = 0
-    return levels
+    return {"": levels}
+
+
+def pad_levels(corner):
+    """Driver off, with c2p at both levels."""
+    return {"c2p_low": {"c2p_en": 0, "c2p": 0}, "c2p_high": {"c2p_en": 0, "c2p": corner.vdd}}
+
+
+def larger(cases):
+    """The case with the larger mean capacitance, the first of equal ones."""
+    return max(cases.items(), key=lambda item: item[1].mean)
 
 
 def library_command(corner):
@@ -55,7 +68,7 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
     located = kit.kit_library_path(corner)
     kit_library = kit.read_kit_library(located.path)
 
-    arcs = [arc for arc in cell_table.built_arcs() if arc.cell in cells]
+    arcs = [arc for arc in cell_table.built_arcs(kit_library) if arc.cell in cells]
     unknown = set(cells) - set(cell_table.BUILT)
     if unknown:
         raise SystemExit(f"not built yet: {', '.join(sorted(unknown))}")
@@ -66,20 +79,29 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
         grid = kit.arc_grid(kit_library, arc)
         jobs.append((characterise_arc, (arc, corner, netlist, cell_table.subckt_ports_cached(arc.cell), grid,
                                         build, cache, counter, cores)))
-    pins = [(cell, pin) for cell in cells for pin in input_pins(kit_library, cell)]
-    for cell, pin in pins:
-        folder = build / "runs" / corner.name / cell / f"capacitance_{pin}"
-        jobs.append((measure_pin_capacitance, (cell, pin, corner, netlist, folder,
-                                               side_levels(cell, pin, corner), cache)))
+    cases = [(cell, pin, label, levels) for cell in cells for pin in capacitance_pins(kit_library, cell)
+             for label, levels in side_levels(cell, pin, corner).items()]
+    for cell, pin, label, levels in cases:
+        folder = build / "runs" / corner.name / cell / "_".join(filter(None, ("capacitance", pin, label)))
+        jobs.append((measure_pin_capacitance, (cell, pin, corner, netlist, folder, levels, cache)))
     results = run_pool(jobs, workers=len(jobs))
-    arc_results, capacitances = results[:len(arcs)], results[len(arcs):]
+    arc_results = results[:len(arcs)]
+    pins = {}
+    for (cell, pin, label, _), value in zip(cases, results[len(arcs):]):
+        pins.setdefault((cell, pin), {})[label] = value
 
     out = build / "trips" / corner.name
     out.mkdir(parents=True, exist_ok=True)
     (out / "arcs.json").write_text(json.dumps([table_record(result) for result in arc_results], indent=1))
     measured = {}
-    for (cell, pin), value in zip(pins, capacitances):
-        measured.setdefault(cell, {})[pin] = {"rise": value.rise, "fall": value.fall, "mean": value.mean}
+    for (cell, pin), found in pins.items():
+        label, value = larger(found)
+        record = {"rise": value.rise, "fall": value.fall, "mean": value.mean}
+        if len(found) > 1:
+            record["written"] = label
+            record["cases"] = {name: {"rise": case.rise, "fall": case.fall, "mean": case.mean}
+                               for name, case in found.items()}
+        measured.setdefault(cell, {})[pin] = record
     (out / "capacitance.json").write_text(json.dumps(measured, indent=1))
     (out / "netlist.json").write_text(json.dumps({"path": str(netlist), "sha256": file_hash(netlist)}, indent=1))
     misses = [f"{result.arc.name}/{corner.name}  {result.miss} (runs in {result.folder})"
@@ -92,9 +114,16 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
     runs = processes_launched() - launched
     print(f"corner {corner.name}: {len(arcs)} arcs, {len(pins)} pin capacitances, "
           f"{counter.transients} transients, {runs} ngspice runs, {counter.cached_runs} arc decks from the cache, "
-          f"{counter.first_try} of {counter.points} points on the first try, "
+          f"{counter.first_try} of {counter.points} points on the first try "
+          f"({counter.window_retries} of the rest rerun for a longer hold or release), "
           f"{elapsed:.1f} s on {cores} cores, core use {cpu / (elapsed * cores):.2f} "
           f"({cpu:.0f} ngspice CPU seconds)")
+    for cell, cell_pins in measured.items():
+        for pin, record in cell_pins.items():
+            if "cases" in record:
+                shown = ", ".join(f"{case['mean'] * 1e15:.1f} fF with {name.replace('_', ' ')}"
+                                  for name, case in record["cases"].items())
+                print(f"{cell}/{pin} capacitance: {shown}; wrote {record['written'].replace('_', ' ')}")
     for line in misses:
         print(f"miss: {line}")
     print(f"wrote {library}")
@@ -114,6 +143,11 @@ def main(argv=None):
     run.add_argument("--require-cache", action="store_true", help="fail if any deck has to run ngspice")
     run.add_argument("--cores", type=int, default=available_cores(),
                      help="ngspice runs at once; the points of a step are split over this many decks")
+    pin = commands.add_parser("capacitance", help="one pin's capacitance in each of its side states")
+    pin.add_argument("--corner", required=True)
+    pin.add_argument("--cell", required=True)
+    pin.add_argument("--pin", required=True)
+    pin.add_argument("--build", default=str(BUILD))
     write = commands.add_parser("liberty", help="write the library of a corner from build/trips again")
     write.add_argument("--corner", required=True)
     write.add_argument("--build", default=str(BUILD))
@@ -123,8 +157,30 @@ def main(argv=None):
             parser.error("--cores must be at least 1")
         return characterise(arguments.corner, arguments.cells, Path(arguments.build), arguments.require_cache,
                             arguments.cores)
+    if arguments.command == "capacitance":
+        return pin_capacitance(arguments.corner, arguments.cell, arguments.pin, Path(arguments.build))
     corner = get_corner(arguments.corner)
     print(f"wrote {write_library(corner, Path(arguments.build).resolve(), library_command(corner))}")
+    return 0
+
+
+def pin_capacitance(corner_name, cell, pin, build):
+    corner = get_corner(corner_name)
+    build = build.resolve()
+    netlist = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
+    cases = side_levels(cell, pin, corner)
+    jobs = [(measure_pin_capacitance, (cell, pin, corner, netlist,
+                                       build / "runs" / corner.name / cell / "_".join(filter(None, ("capacitance", pin, label))),
+                                       levels, build / "cache"))
+            for label, levels in cases.items()]
+    try:
+        found = dict(zip(cases, run_pool(jobs, workers=len(jobs))))
+    except CapacitanceError as error:
+        print(f"{cell}/{pin}: {error}", file=sys.stderr)
+        return 1
+    for label, value in found.items():
+        print(f"{cell}/{pin} {label.replace('_', ' ') or 'capacitance'}: rise {value.rise * 1e15:.2f} fF, "
+              f"fall {value.fall * 1e15:.2f} fF, mean {value.mean * 1e15:.2f} fF")
     return 0
 
 

@@ -6,13 +6,21 @@ from jinja2 import Environment, PackageLoader, StrictUndefined
 from trips.kit import kit_root
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-SETTLE_NAMES = ("settled_high", "settled_low")
+# levels printed per point for the settle checks, and the state each must show
+CHECKS = {
+    "drive": ("settled_high", "settled_low"),
+    "receive": ("settled_high", "settled_low"),
+    "enable": ("floated_low", "settled_high", "floated_high", "settled_low", "drift_low", "drift_high"),
+    "disable": ("released_high", "steady_low", "released_low"),
+}
 
 # the floor of the maximum step per family, at which first-try completion and accuracy were
 # measured ("Measurement method", section Time step)
 STEP_FLOOR = {
     "drive": 5e-12,
     "receive": 2e-12,
+    "enable": 5e-12,
+    "disable": 5e-12,
 }
 # maximum step over the smaller of the input slew and the expected output transition; 0.025
 # missed the one-fifth step check on the slowest drive point, 0.015 passed all ten
@@ -22,7 +30,17 @@ STEP_FACTOR = 0.015
 SETTLE = {
     "drive": (3e-9, 0.6e3),
     "receive": (2e-9, 4e3),
+    "enable": (3e-9, 2e3),
+    "disable": (4e-9, 0.0),
 }
+# wait between an unmeasured edge of c2p_en and the next measured one, in which the driver lets
+# go of the pad or turns on into the termination; at burn-in the current of
+# sg13g2_IOPadTriOut30mA into the termination still moved by 0.28 % over the last quarter of 6 ns
+RELEASE = 8e-9
+# c2p changes this long after c2p_en has fallen; the gate decoder blocks it once en is low
+SETUP = 0.5e-9
+# full ramp of the edges that only set a state up
+SETUP_RAMP = 25e-12
 # time constants of settle after the expected delay; a single pole needs 6.9 to reach 0.1 %, and
 # 4.6 left 0.078 % of the swing that moved a delay by 0.083 % ("Design review findings", R4)
 SETTLE_TAUS = 9.2
@@ -82,36 +100,102 @@ class Point:
     max_step: float
     edge_shift: float = 0.0
     hold: float | None = None
+    release: float | None = None
 
     def timing_hold(self, family):
         return self.hold if self.hold is not None else start_hold(family, self.slew, self.load)
 
+    def timing_release(self):
+        return self.release if self.release is not None else RELEASE
+
+    def stop(self, last_corner, hold):
+        # ngspice stops with "timestep too small" at the stop time when the stop lies a whole number
+        # of maximum steps and a half after the last input corner, so it is placed a quarter past
+        return last_corner + (math.floor(hold / self.max_step) + STOP_PHASE) * self.max_step
+
     def timing(self, family):
+        if family == "enable":
+            return self.enable_timing()
+        if family == "disable":
+            return self.disable_timing()
         ramp = self.slew / 0.8
         hold = self.timing_hold(family)
         rise_start = EDGE_START + self.edge_shift
         rise_end = rise_start + ramp
         fall_start = rise_end + hold
         fall_end = float(spice_number(fall_start + ramp))
-        # ngspice stops with "timestep too small" at the stop time when the stop lies a whole number
-        # of maximum steps and a half after the last input corner, so it is placed a quarter past
-        stop = fall_end + (math.floor(hold / self.max_step) + STOP_PHASE) * self.max_step
         return {
             "rise_start": rise_start,
             "rise_end": rise_end,
             "fall_start": fall_start,
             "fall_end": fall_end,
             "settle_check": fall_end + 0.99 * hold,
-            "stop": stop,
+            "last_corner": fall_end,
+            "stop": self.stop(fall_end, hold),
+        }
+
+    def enable_timing(self):
+        """Z1 then Z0: each time the driver is disabled, c2p is set, and c2p_en rises with the slew."""
+        ramp, hold, release = self.slew / 0.8, self.timing_hold("enable"), self.timing_release()
+        first_off = EDGE_START + self.edge_shift
+        first_start = first_off + release
+        first_end = first_start + ramp
+        second_off = first_end + hold
+        second_start = second_off + release
+        second_end = float(spice_number(second_start + ramp))
+        return {
+            "first_off": first_off,
+            "first_data": first_off + SETUP,
+            "first_start": first_start,
+            "first_early": first_start - release / 4,
+            "first_end": first_end,
+            "second_off": second_off,
+            "second_data": second_off + SETUP,
+            "second_early": second_start - release / 4,
+            "second_start": second_start,
+            "second_end": second_end,
+            "settle_check": second_end + 0.99 * hold,
+            "last_corner": second_end,
+            "stop": self.stop(second_end, hold),
+        }
+
+    def disable_timing(self):
+        """1Z then 0Z: c2p_en falls with the slew, c2p changes, and the driver is enabled again."""
+        ramp, hold, release = self.slew / 0.8, self.timing_hold("disable"), self.timing_release()
+        first_start = EDGE_START + self.edge_shift
+        first_end = first_start + ramp
+        data = first_end + hold
+        second_on = data + SETUP
+        second_start = second_on + release
+        second_end = float(spice_number(second_start + ramp))
+        return {
+            "first_start": first_start,
+            "first_end": first_end,
+            "data": data,
+            "second_on": second_on,
+            "steady_check": second_start - release / 4,
+            "second_start": second_start,
+            "second_end": second_end,
+            "settle_check": second_end + 0.99 * hold,
+            "last_corner": second_end,
+            "stop": self.stop(second_end, hold),
         }
 
 
-def point_expected(point_name):
-    return [f"{point_name}_{name}" for name in QUANTITIES + SETTLE_NAMES]
+def point_expected(point_name, family):
+    return [f"{point_name}_{name}" for name in QUANTITIES + CHECKS[family]]
 
 
 def swing(corner, pin):
     return corner.iovdd if pin == "pad" else corner.vdd
+
+
+TEMPLATES = {
+    "drive": "transition.sp.j2",
+    "receive": "transition.sp.j2",
+    "enable": "enable.sp.j2",
+    "disable": "disable.sp.j2",
+}
 
 
 def transition_deck(arc, corner, netlist, ports, points):
@@ -128,9 +212,10 @@ def transition_deck(arc, corner, netlist, ports, points):
         timing = point.timing(arc.family)
         rendered.append({"name": point.name, "load": point.load, "max_step": point.max_step,
                          **timing})
-    template = environment.get_template("transition.sp.j2")
+    template = environment.get_template(TEMPLATES[arc.family])
     return template.render(
         cell=arc.cell, family=arc.family, related_pin=arc.related_pin, pin=arc.pin,
         corner=corner, model_lines=model_lines(corner), netlist=netlist, ports=ports,
         side_pins=side_pins, in_swing=swing(corner, arc.related_pin),
-        out_swing=swing(corner, arc.pin), points=rendered)
+        out_swing=swing(corner, arc.pin), points=rendered, data_pin="c2p", setup_ramp=SETUP_RAMP,
+        quantities=QUANTITIES + CHECKS[arc.family])

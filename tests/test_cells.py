@@ -1,0 +1,49 @@
+from pathlib import Path
+
+import pytest
+
+from trips import kit
+from trips.cells import ThreeStateError, built_arcs, make_arc, three_state_sense
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("three_state", ["c2p_en'", "!c2p_en", " c2p_en ' "])
+def test_active_high_enable(three_state):
+    assert three_state_sense("enable", three_state, "c2p_en") == "positive_unate"
+    assert three_state_sense("disable", three_state, "c2p_en") == "negative_unate"
+
+
+def test_active_low_enable():
+    assert three_state_sense("enable", "c2p_en", "c2p_en") == "negative_unate"
+    assert three_state_sense("disable", "c2p_en", "c2p_en") == "positive_unate"
+
+
+def test_active_low_case_file_inverts_both_senses():
+    library = kit.read_kit_library(CASES / "kit_active_low_enable.lib")
+    three_state = library.cells["active_low_pad"].pins["pad"].three_state
+    enable = make_arc("sg13g2_IOPadTriOut4mA", "enable", three_state)
+    disable = make_arc("sg13g2_IOPadTriOut4mA", "disable", three_state)
+    assert (enable.timing_type, enable.timing_sense) == ("three_state_enable", "negative_unate")
+    assert (disable.timing_type, disable.timing_sense) == ("three_state_disable", "positive_unate")
+
+
+@pytest.mark.parametrize("three_state, message", [
+    (None, "no three_state"),
+    ("c2p_en & c2p", "not a single pin"),
+    ("!c2p_en'", "not a single pin"),
+    ("", "not a single pin"),
+    ("c2p'", "does not depend on c2p_en"),
+])
+def test_three_state_that_gives_no_sense(three_state, message):
+    with pytest.raises(ThreeStateError, match=message):
+        make_arc("sg13g2_IOPadTriOut30mA", "enable", three_state)
+
+
+def test_kit_three_state_cells_are_active_high(corner):
+    library = kit.read_kit_library(kit.kit_library_path(corner).path)
+    senses = {(arc.cell, arc.family): arc.timing_sense for arc in built_arcs(library)}
+    for cell in ("sg13g2_IOPadTriOut4mA", "sg13g2_IOPadTriOut30mA"):
+        assert senses[(cell, "drive")] == "positive_unate"
+        assert senses[(cell, "enable")] == "positive_unate"
+        assert senses[(cell, "disable")] == "negative_unate"
