@@ -12,13 +12,14 @@ KIT_VALUES = {
 }
 
 
-def library(values, index_1="0.02, 2.5", index_2="1, 15", header="", cell="sg13g2_IOPadOut16mA"):
+def library(values, index_1="0.02, 2.5", index_2="1, 15", header="", cell="sg13g2_IOPadOut16mA",
+            related_pin="c2p", timing_type="combinational"):
     tables = []
     for name, rows in values.items():
         body = ", ".join('"' + ", ".join(str(value) for value in row) + '"' for row in rows)
         tables.append(f'{name} (t) {{ index_1 ("{index_1}"); index_2 ("{index_2}"); values ({body}); }}')
     return (f"/* {header} */ library (test) {{ time_unit : \"1ns\"; cell ({cell}) {{ pin (pad) {{ "
-            f"direction : output; timing () {{ related_pin : \"c2p\"; timing_type : combinational; "
+            f"direction : output; timing () {{ related_pin : \"{related_pin}\"; timing_type : {timing_type}; "
             f"{' '.join(tables)} }} }} }} }}")
 
 
@@ -139,3 +140,36 @@ def test_rows_shorter_than_index_2_fail():
     values = {name: [row[:1] for row in rows] for name, rows in KIT_VALUES.items()}
     with pytest.raises(KitCompareError, match="do not match"):
         compare(library(KIT_VALUES), library(values))
+
+
+# three-state classes
+
+DISABLE_VALUES = {
+    "cell_rise": [[1.0, 1.0], [2.0, 2.0]],
+    "cell_fall": [[1.5, 1.5], [2.5, 2.5]],
+    "rise_transition": [[1.0, 1.0], [2.0, 2.0]],
+    "fall_transition": [[1.5, 1.5], [2.5, 2.5]],
+}
+
+
+def three_state(values, timing_type):
+    return library(values, cell="sg13g2_IOPadTriOut30mA", related_pin="c2p_en", timing_type=timing_type)
+
+
+def test_enable_arcs_form_their_own_classes():
+    medians = compare(three_state(scaled([[1.1, 1.2], [1.3, 1.4]]), "three_state_enable"),
+                      three_state(KIT_VALUES, "three_state_enable"))
+    assert medians == {"enable_delay": pytest.approx(5.0), "enable_slew": 0.0}
+
+
+def test_disable_slews_are_not_compared():
+    ours = {name: [[value * 1.1 for value in row] for row in rows] for name, rows in DISABLE_VALUES.items()}
+    ours["rise_transition"] = [[9.0, 9.0], [9.0, 9.0]]
+    medians = compare(three_state(ours, "three_state_disable"), three_state(DISABLE_VALUES, "three_state_disable"))
+    assert medians == {"disable_delay": pytest.approx(10.0)}
+
+
+def test_a_kit_disable_transition_unlike_its_delay_fails():
+    kit_values = dict(DISABLE_VALUES, fall_transition=[[1.5, 1.5], [2.5, 2.6]])
+    with pytest.raises(KitCompareError, match="fall_transition table that differs from its cell_fall"):
+        compare(three_state(DISABLE_VALUES, "three_state_disable"), three_state(kit_values, "three_state_disable"))

@@ -8,6 +8,10 @@ kind = "models"
 name = "kit_drive_delay"
 figure = "kit.drive_delay_median_pct"
 max = 25
+[[spec]]
+name = "z_state_distance"
+figure = "z_state.worst_distance"
+max = 0.1
 """
 
 
@@ -55,6 +59,11 @@ def test_a_spec_row_that_exists_is_refused(config):
     assert accuracy_rows({"trips:spec:kit_drive_delay": "x"}, [config]) == ["trips:spec:kit_drive_delay"]
     assert accuracy_rows({"trips:spec:kit_*": "x"}, [config]) == ["trips:spec:kit_*"]
     assert accuracy_rows({"check:timed_path": "not built yet"}, [config]) == []
+
+
+def test_the_z_state_row_may_stand_open(config):
+    assert accuracy_rows({"trips:spec:z_state_distance": "misses by 0.0002"}, [config]) == []
+    assert accuracy_rows({"trips:spec:*": "x"}, [config]) == ["trips:spec:*"]
 
 
 def test_rows_of_another_configuration_are_not_judged_here(config):

@@ -97,6 +97,20 @@ def relative_errors(ours, theirs, place):
     return (np.abs(interpolated - kit_values) / np.abs(kit_values)).ravel()
 
 
+NOT_COMPARED = ("disable_slew: not compared, because the kit's disable transition tables equal its disable "
+                "delay tables value for value")
+
+
+def kit_copies_delays(timing, place):
+    """The reason the disable slew class is not compared must hold for every kit arc."""
+    for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        delays = table(timing, delay, f"kit {place}")
+        transitions = table(timing, transition, f"kit {place}")
+        if not all(np.array_equal(np.asarray(a), np.asarray(b)) for a, b in zip(delays, transitions)):
+            raise KitCompareError(f"kit {place} has a {transition} table that differs from its {delay}, "
+                                  f"so its disable slews must be compared")
+
+
 def compare(library_text, kit_text, per_table=False):
     """Median relative error in percent per arc class, such as drive_delay.
 
@@ -115,6 +129,7 @@ def compare(library_text, kit_text, per_table=False):
         place = "/".join(key[:3])
         for kind, names in CLASSES.items():
             if arc_class == "disable" and kind == "slew":
+                kit_copies_delays(theirs[key], place)
                 continue
             for name in names:
                 found = relative_errors(table(timing, name, place), table(theirs[key], name, f"kit {place}"), place)
@@ -141,6 +156,8 @@ def main(argv=None):
     medians = compare(library_text, located.path.read_text(), per_table=True)
     for name, value in medians.items():
         print(f"{name}_median_pct = {value:.3f}")
+    if any(name.startswith("disable_") for name in medians):
+        print(NOT_COMPARED)
     return 0
 
 

@@ -1,0 +1,14 @@
+/* Made-up values for the tests of the pin capacitance check; no number comes from a simulation or the kit. */
+library (pin_capacitance_unclassed_pin) {
+  capacitive_load_unit (1, pf);
+  cell (sg13g2_IOPadIn) {
+    pin (p2c) {
+      direction : output;
+      capacitance : 0.01;
+    }
+    pin (pad) {
+      direction : input;
+      capacitance : 0.25;
+    }
+  }
+}

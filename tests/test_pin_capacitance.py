@@ -1,0 +1,206 @@
+import hashlib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from trips.capacitance import measure_pin_capacitance
+from trips.checks.pin_capacitance import (
+    LibraryPin,
+    PinCapacitanceError,
+    Result,
+    ac_deck,
+    bias_points,
+    cell_ports,
+    error_ratio,
+    judge,
+    library_pins,
+    main,
+    mean_capacitance,
+    measure_ac,
+    run_ac,
+    side_settings,
+    worst_ratios,
+)
+
+CASES = Path(__file__).parent / "cases"
+FEMTO = 1e-15
+
+
+def case(name):
+    return (CASES / f"pin_capacitance_{name}.lib").read_text()
+
+
+def pin(pin_class="core_input", capacitance=10 * FEMTO, name="c2p", cell="sg13g2_IOPadTriOut4mA"):
+    return LibraryPin(cell, name, pin_class, capacitance)
+
+
+def result(pin_class, ratio, name):
+    return Result(pin(pin_class, name=name), {None: 1 * FEMTO}, 1 * FEMTO, ratio)
+
+
+# library
+
+def test_pins_classes_and_units():
+    found = {(item.cell, item.pin): item for item in library_pins(case("cells"))}
+    assert set(found) == {("sg13g2_IOPadIn", "pad"), ("sg13g2_IOPadTriOut4mA", "pad"),
+                          ("sg13g2_IOPadTriOut4mA", "c2p"), ("sg13g2_IOPadTriOut4mA", "c2p_en")}
+    assert found["sg13g2_IOPadIn", "pad"].pin_class == "pad_input"
+    assert found["sg13g2_IOPadTriOut4mA", "pad"].pin_class == "three_state_pad"
+    assert found["sg13g2_IOPadTriOut4mA", "c2p_en"].pin_class == "core_input"
+    assert found["sg13g2_IOPadIn", "pad"].capacitance == pytest.approx(250 * FEMTO)
+    assert found["sg13g2_IOPadTriOut4mA", "c2p"].capacitance == pytest.approx(20 * FEMTO)
+
+
+def test_a_femtofarad_unit_is_read():
+    (only,) = library_pins(case("femtofarad"))
+    assert only.capacitance == pytest.approx(250 * FEMTO)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_capacitance", "no pin with a capacitance"),
+    ("garbled_capacitance", "not a number"),
+    ("quoted_capacitance", "not a number"),
+    ("twice", "2 capacitance attributes"),
+    ("no_unit", "0 capacitive_load_unit"),
+    ("garbled_unit", "is not"),
+    ("unclassed_pin", "p2c has a capacitance"),
+])
+def test_a_bad_library_fails(name, message):
+    with pytest.raises(PinCapacitanceError, match=message):
+        library_pins(case(name))
+
+
+# comparison
+
+@pytest.mark.parametrize("library, passes", [
+    (10.499, True), (10.501, False), (9.501, True), (9.499, False),
+])
+def test_five_percent_of_the_ac_value(library, passes):
+    ratio = error_ratio(library * FEMTO, 10 * FEMTO)
+    assert (ratio <= 1) is passes
+    assert ratio == pytest.approx(abs(library - 10) / 0.5)
+
+
+@pytest.mark.parametrize("library, passes", [
+    (0.5499, True), (0.5501, False), (0.4501, True), (0.4499, False),
+])
+def test_the_floor_of_a_twentieth_of_a_femtofarad(library, passes):
+    ratio = error_ratio(library * FEMTO, 0.5 * FEMTO)
+    assert (ratio <= 1) is passes
+    assert ratio == pytest.approx(abs(library - 0.5) / 0.05)
+
+
+def test_the_floor_applies_where_five_percent_is_smaller():
+    # at 0.9 fF five percent is 0.045 fF, so a 0.048 fF error is inside the floor
+    assert error_ratio(0.948 * FEMTO, 0.9 * FEMTO) == pytest.approx(0.96)
+
+
+@pytest.mark.parametrize("ratios", [(0.2, 0.7), (0.7, 0.2)])
+def test_the_worst_ratio_of_a_class(ratios):
+    results = [result("core_input", ratios[0], "c2p"), result("core_input", ratios[1], "c2p_en"),
+               result("pad_input", 0.1, "pad")]
+    assert worst_ratios(results) == {"core_input": 0.7, "pad_input": 0.1}
+
+
+@pytest.mark.parametrize("means", [(100, 120), (120, 100)])
+def test_the_larger_of_the_two_c2p_levels(means):
+    judged = judge(pin("three_state_pad", 120 * FEMTO, "pad"), {0.0: means[0] * FEMTO, 1.2: means[1] * FEMTO})
+    assert judged.ac == pytest.approx(120 * FEMTO)
+    assert judged.ratio == pytest.approx(0.0)
+
+
+def test_no_ac_result_fails():
+    with pytest.raises(PinCapacitanceError, match="no AC result"):
+        judge(pin(), {})
+
+
+# deck
+
+@pytest.mark.parametrize("level", [3.3, 1.2, 1.08, 3.6])
+def test_bias_points_cover_the_swing(level):
+    points = bias_points(level)
+    assert points[0] == 0 and points[-1] == pytest.approx(level)
+    assert np.max(np.diff(points)) <= 0.1 + 1e-12
+
+
+def test_the_mean_of_a_linear_capacitance():
+    biases = bias_points(3.3)
+    assert mean_capacitance(biases, 100 + 10 * biases) == pytest.approx(100 + 10 * 3.3 / 2)
+
+
+def test_side_levels(corner):
+    ports = ("vss", "vdd", "iovss", "iovdd", "c2p", "c2p_en", "pad")
+    assert side_settings(pin(name="c2p"), ports, corner) == [{"c2p_en": 0.0}]
+    assert side_settings(pin(name="c2p_en"), ports, corner) == [{"c2p": 0.0}]
+    assert side_settings(pin("three_state_pad", name="pad"), ports, corner) == [
+        {"c2p_en": 0.0, "c2p": 0.0}, {"c2p_en": 0.0, "c2p": corner.vdd}]
+    ports_in = ("vss", "vdd", "iovss", "iovdd", "p2c", "pad")
+    assert side_settings(pin("pad_input", name="pad", cell="sg13g2_IOPadIn"), ports_in, corner) == [{}]
+    with pytest.raises(PinCapacitanceError, match="no port c2p"):
+        side_settings(pin(cell="sg13g2_IOPadIn"), ports_in, corner)
+    with pytest.raises(PinCapacitanceError, match="not both"):
+        side_settings(pin("three_state_pad", name="pad", cell="sg13g2_IOPadIn"), ports_in, corner)
+
+
+def test_ports_are_found_through_an_include(netlist, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{netlist}"\n')
+    assert cell_ports(cells, "sg13g2_IOPadTriOut30mA") == ("vss", "vdd", "iovss", "iovdd", "c2p", "c2p_en", "pad")
+    with pytest.raises(PinCapacitanceError, match="defines nokit_IOPadIn"):
+        cell_ports(cells, "nokit_IOPadIn")
+    cells.write_text(f'* cells\n.include "{tmp_path / "missing.sp"}"\n')
+    with pytest.raises(PinCapacitanceError, match="missing"):
+        cell_ports(cells, "sg13g2_IOPadIn")
+
+
+def test_a_library_without_the_netlist_hash_fails(netlist, tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{netlist}"\n')
+    code = main(["--corner", "nominal", "--lib", str(CASES / "pin_capacitance_cells.lib"),
+                 "--netlist", str(cells), "--out", str(tmp_path / "runs")])
+    assert code == 1
+    assert " = " not in capsys.readouterr().out
+
+
+# ngspice
+
+def test_ac_mean_agrees_with_charge_over_swing(corner, netlist, tmp_path):
+    ac = measure_ac("sg13g2_IOPadIn", "pad", corner, netlist, tmp_path / "ac", {})
+    charge = measure_pin_capacitance("sg13g2_IOPadIn", "pad", corner, netlist, tmp_path / "charge")
+    assert error_ratio(charge.mean, ac) <= 1
+
+
+def test_a_missing_bias_value_fails(corner, netlist, tmp_path):
+    deck = ac_deck("sg13g2_IOPadIn", "pad", cell_ports(netlist, "sg13g2_IOPadIn"), {}, corner, netlist)
+    marker = 'echo "cap = $&cap"\n'
+    assert deck.count(marker) == len(bias_points(corner.iovdd))
+    with pytest.raises(PinCapacitanceError, match="bias_00: missing cap"):
+        run_ac(deck.replace(marker, "", 1), corner.iovdd, tmp_path)
+
+
+def test_a_negative_capacitance_fails(corner, netlist, tmp_path):
+    deck = ac_deck("sg13g2_IOPadIn", "pad", cell_ports(netlist, "sg13g2_IOPadIn"), {}, corner, netlist)
+    flipped = deck.replace("let cap = -imag(", "let cap = imag(")
+    assert flipped != deck
+    with pytest.raises(PinCapacitanceError, match="at 0 V"):
+        run_ac(flipped, corner.iovdd, tmp_path)
+
+
+def test_the_check_prints_only_the_classes_it_has(netlist, tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{netlist}"\n')
+    library = tmp_path / "femtofarad.lib"
+    library.write_text(f"/* SHA-256 {hashlib.sha256(netlist.read_bytes()).hexdigest()} */\n" + case("femtofarad"))
+    code = main(["--corner", "nominal", "--lib", str(library), "--netlist", str(cells),
+                 "--out", str(tmp_path / "runs")])
+    assert code == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert list(figures) == ["pad_input_worst_ratio"]
+
+    # the made-up 250 fF lies far from the pad's own capacitance
+    assert float(figures["pad_input_worst_ratio"]) > 1
+    assert any(line.startswith("sg13g2_IOPadIn pad (pad_input): library 250.000 fF") for line in lines)

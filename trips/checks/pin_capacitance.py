@@ -1,0 +1,293 @@
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, text
+from trips.corners import get_corner
+from trips.decks import environment, model_lines, spice_number, swing
+from trips.ngspice import run_deck, run_pool
+
+FREQUENCY = 1e6
+MAX_BIAS_STEP = 0.1
+
+# the specification's bound on a library pin capacitance against the AC mean
+RELATIVE_BOUND = 0.05
+FLOOR = 0.05e-15
+
+# the pad of sg13g2_IOPadTriOut30mA with c2p high took 7 s of CPU at nominal, with gmin stepping
+# at every bias point
+EXPECTED_CPU_S = 5.0
+
+UNITS = {"pf": 1e-12, "ff": 1e-15}
+CORE_INPUTS = ("c2p", "c2p_en")
+CLASSES = ("core_input", "pad_input", "three_state_pad")
+DEFAULT_OUT = Path("build/checks/pin_capacitance")
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+
+
+class PinCapacitanceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class LibraryPin:
+    cell: str
+    pin: str
+    pin_class: str
+    capacitance: float
+
+
+@dataclass(frozen=True)
+class Result:
+    pin: LibraryPin
+    ac_by_c2p: dict
+    ac: float
+    ratio: float
+
+
+# library
+
+def number(value, place):
+    """A Liberty number. A quoted, named or non-finite value is refused."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise PinCapacitanceError(f"{place} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise PinCapacitanceError(f"{place} is {value}")
+    return float(value)
+
+
+def load_unit(library):
+    """Farads per library capacitance unit, from capacitive_load_unit."""
+    found = library.get_attributes("capacitive_load_unit")
+    if len(found) != 1:
+        raise PinCapacitanceError(f"the library has {len(found)} capacitive_load_unit attributes, not one")
+    unit = found[0]
+    if not isinstance(unit, list) or len(unit) != 2:
+        raise PinCapacitanceError(f"capacitive_load_unit {unit!r} is not (number, pf) or (number, ff)")
+    scale = number(unit[0], "the capacitive_load_unit scale")
+    name = str(unit[1]).strip('"').lower()
+    if scale <= 0 or name not in UNITS:
+        raise PinCapacitanceError(f"capacitive_load_unit {unit!r} is not (number, pf) or (number, ff)")
+    return scale * UNITS[name]
+
+
+def pin_class(cell, pin):
+    name = text(pin.args[0])
+    if name in CORE_INPUTS:
+        return "core_input"
+    if name == "pad" and pin.get_attributes("three_state"):
+        return "three_state_pad"
+    if name == "pad" and text(pin["direction"]) == "input":
+        return "pad_input"
+    raise PinCapacitanceError(f"{cell} pin {name} has a capacitance but is no core input, input pad or three-state pad")
+
+
+def library_pins(library_text):
+    library = parse_liberty(library_text)
+    unit = load_unit(library)
+    pins = []
+    for cell in library.get_groups("cell"):
+        cell_name = text(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            found = pin.get_attributes("capacitance")
+            if not found:
+                continue
+            place = f"{cell_name} pin {text(pin.args[0])}"
+            if len(found) != 1:
+                raise PinCapacitanceError(f"{place} has {len(found)} capacitance attributes")
+            value = number(found[0], f"the capacitance of {place}") * unit
+            if value <= 0:
+                raise PinCapacitanceError(f"the capacitance of {place} is {found[0]}")
+            if any((known.cell, known.pin) == (cell_name, text(pin.args[0])) for known in pins):
+                raise PinCapacitanceError(f"{place} is given twice")
+            pins.append(LibraryPin(cell_name, text(pin.args[0]), pin_class(cell_name, pin), value))
+    if not pins:
+        raise PinCapacitanceError("the library has no pin with a capacitance")
+    return pins
+
+
+# netlist
+
+def netlist_files(netlist, seen=None):
+    """The netlist and every file it includes, in the order ngspice reads them."""
+    seen = seen if seen is not None else []
+    path = Path(netlist).resolve()
+    if not path.is_file():
+        raise PinCapacitanceError(f"netlist {path} is missing")
+    if path in seen:
+        return seen
+    seen.append(path)
+    for name in INCLUDE.findall(path.read_text()):
+        netlist_files(path.parent / Path(os.path.expandvars(name)), seen)
+    return seen
+
+
+def cell_ports(netlist, cell):
+    for path in netlist_files(netlist):
+        for line in path.read_text().splitlines():
+            match = SUBCKT_LINE.match(line)
+            if match and match.group(1) == cell:
+                return tuple(match.group(2).split())
+    raise PinCapacitanceError(f"no file read from {netlist} defines {cell}")
+
+
+def side_settings(pin, ports, corner):
+    """Levels of the other core inputs, one setting per AC run.
+
+    The pad of a three-state cell is measured with the driver off (c2p_en low) at both levels of
+    c2p, as the library writer does, and the larger mean is compared.
+    """
+    if pin.pin not in ports:
+        raise PinCapacitanceError(f"{pin.cell} has no port {pin.pin} in the netlist")
+    held = {name: 0.0 for name in CORE_INPUTS if name in ports and name != pin.pin}
+    if pin.pin_class != "three_state_pad":
+        return [held]
+    if set(CORE_INPUTS) - set(ports):
+        raise PinCapacitanceError(f"{pin.cell} has a three-state pad but not both of {', '.join(CORE_INPUTS)}")
+    return [{**held, "c2p": 0.0}, {**held, "c2p": corner.vdd}]
+
+
+# AC measurement
+
+def bias_points(level):
+    """Bias points from 0 V to level inclusive, no more than MAX_BIAS_STEP apart."""
+    count = math.ceil(round(level / MAX_BIAS_STEP, 9))
+    return np.linspace(0.0, level, count + 1)
+
+
+def ac_deck(cell, pin, ports, side_pins, corner, netlist):
+    points = [{"name": f"bias_{index:02d}", "bias": float(bias)}
+              for index, bias in enumerate(bias_points(swing(corner, pin)))]
+    template = environment.get_template("pin_capacitance_ac.sp.j2")
+    return template.render(
+        cell=cell, pin=pin, ports=ports, side_pins=side_pins, corner=corner,
+        model_lines=model_lines(corner), netlist=Path(netlist).resolve(), points=points,
+        frequency=FREQUENCY)
+
+
+def mean_capacitance(biases, capacitances):
+    """C(V) averaged over the swing by the trapezoidal rule."""
+    return float(np.trapezoid(capacitances, biases)) / float(biases[-1])
+
+
+def run_ac(deck, level, folder):
+    biases = bias_points(level)
+    expected = {f"bias_{index:02d}": ["cap"] for index in range(len(biases))}
+    result = run_deck(deck, folder, EXPECTED_CPU_S, expected)
+    if not result.ok:
+        problems = [result.failure] if result.failure else []
+        problems += [f"{point}: {message}" for point, message in sorted(result.point_failures.items())]
+        raise PinCapacitanceError(f"AC run in {folder} failed: {'; '.join(problems)}")
+    capacitances = np.array([result.values[point]["cap"] for point in expected])
+
+    # a wrong current sign, or a level shifter that the operating point leaves between its states,
+    # reads as C <= 0 and would drag the mean down, so it fails the run
+    negative = np.flatnonzero(capacitances <= 0)
+    if negative.size:
+        bias = biases[negative[0]]
+        raise PinCapacitanceError(f"AC run in {folder} gave {capacitances[negative[0]]:.4g} F at {bias:.4g} V")
+    return mean_capacitance(biases, capacitances)
+
+
+def measure_ac(cell, pin, corner, netlist, folder, side_pins):
+    ports = cell_ports(netlist, cell)
+    deck = ac_deck(cell, pin, ports, side_pins, corner, netlist)
+    return run_ac(deck, swing(corner, pin), folder)
+
+
+# comparison
+
+def allowed_error(ac):
+    return max(RELATIVE_BOUND * ac, FLOOR)
+
+
+def error_ratio(library, ac):
+    return abs(library - ac) / allowed_error(ac)
+
+
+def judge(pin, ac_by_c2p):
+    """The larger AC mean over the c2p levels against the library value."""
+    if not ac_by_c2p:
+        raise PinCapacitanceError(f"{pin.cell} pin {pin.pin} has no AC result")
+    ac = max(ac_by_c2p.values())
+    return Result(pin, dict(ac_by_c2p), ac, error_ratio(pin.capacitance, ac))
+
+
+def worst_ratios(results):
+    """The greatest ratio per pin class, for the classes the library has."""
+    by_class = {}
+    for result in results:
+        by_class.setdefault(result.pin.pin_class, []).append(result.ratio)
+    return {name: float(np.max(by_class[name])) for name in CLASSES if name in by_class}
+
+
+def run_folder(pin, side_pins):
+    name = f"{pin.cell}_{pin.pin}"
+    if pin.pin_class == "three_state_pad":
+        name += f"_c2p_{spice_number(side_pins['c2p'])}"
+    return name
+
+
+def check(library_text, corner, netlist, out):
+    pins = library_pins(library_text)
+    jobs, owners = [], []
+    for pin in pins:
+        ports = cell_ports(netlist, pin.cell)
+        for side_pins in side_settings(pin, ports, corner):
+            jobs.append((measure_ac, (pin.cell, pin.pin, corner, netlist, Path(out) / run_folder(pin, side_pins),
+                                      side_pins)))
+            owners.append((pin, side_pins.get("c2p")))
+    means = run_pool(jobs)
+    by_pin = {}
+    for (pin, c2p), mean in zip(owners, means):
+        by_pin.setdefault(pin, {})[c2p] = mean
+    return [judge(pin, by_pin[pin]) for pin in pins]
+
+
+def describe(result):
+    pin = result.pin
+    femto = 1e15
+    line = (f"{pin.cell} {pin.pin} ({pin.pin_class}): library {pin.capacitance * femto:.3f} fF, "
+            f"AC {result.ac * femto:.3f} fF, error {100 * abs(pin.capacitance - result.ac) / result.ac:.2f} %, "
+            f"{result.ratio:.3f} of the bound")
+    if pin.pin_class == "three_state_pad":
+        levels = ", ".join(f"{result.ac_by_c2p[c2p] * femto:.3f} fF with c2p at {c2p:g} V"
+                           for c2p in sorted(result.ac_by_c2p))
+        line += f" ({levels})"
+    return line
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="trips-pin-capacitance")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--lib", required=True)
+    parser.add_argument("--netlist", required=True, help="the sign-off's cells file ($SIGNOFF_NETLIST)")
+    parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="run folder when SIGNOFF_DIR is not set")
+    arguments = parser.parse_args(argv)
+    corner = get_corner(arguments.corner)
+    out = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else arguments.out / corner.name
+
+    try:
+        library_text = Path(arguments.lib).read_text()
+        same_circuit(library_text, Path(arguments.netlist).read_text())
+        results = check(library_text, corner, arguments.netlist, out)
+    except (PinCapacitanceError, KitCompareError, OSError) as error:
+        print(f"pin capacitance check failed: {error}", file=sys.stderr)
+        return 1
+
+    for result in results:
+        print(describe(result))
+    for name, ratio in worst_ratios(results).items():
+        print(f"{name}_worst_ratio = {ratio!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
