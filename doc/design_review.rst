@@ -20,13 +20,13 @@ The design review of the plan was held before any design work and found the twel
    * - 2
      - The sign-off never simulates the receive arcs of the InOut cells again, because it treats an inout pin with a function as an output.
      - high
-     - Not built yet. An own check will compare the tables with direct runs at off-grid points with c2p_en low.
-     - The own off-grid check, pending as arc:inout_receive and check:disable_offgrid.
+     - Not built yet for the InOut receive arcs. An own check will compare their tables with direct runs at off-grid points with c2p_en low. The disable arcs, which the sign-off does not simulate either, have theirs (bench offgrid, section Checks).
+     - For disable, the spec row disable_offgrid and ``tests/test_offgrid.py``. For the InOut receive arcs, pending as arc:inout_receive and check:inout_receive_offgrid.
    * - 3
      - A floating pad cannot follow the pull of the sign-off's logic check, which is sized for about 22 fF. With 0.24 pF the pad reaches only 2.81 V and 0.94 V.
      - high
-     - Not built yet. The sign-off's floating-pad items will get 'tool:' rows, and an own Z check will stand in for them.
-     - The own Z check, pending as check:z_state.
+     - The sign-off's floating-pad items of both TriOut cells stand as 'tool:' rows in ``signoff/pending`` with what was seen (3.098 V and 0.377 V after 4.05 ns for sg13g2_IOPadTriOut4mA, 2.850 V and 0.948 V after 11.7 ns for sg13g2_IOPadTriOut30mA). Pin levels are unchanged. The own Z check stands in (bench z_state, section Checks). It misses its bound by 0.0002 of the swing on the rising pull of sg13g2_IOPadTriOut30mA, because the pad's capacitance near iovdd is larger than its charge-over-swing value, and that row stands in ``signoff/pending`` as trips:spec:z_state_distance.
+     - The spec row z_state_distance and ``tests/test_z_state.py``, where a pad with its capacitance halved and a driver left on both fail.
    * - 4
      - Libraries of a corner hold only some of the cells, and corners are written that no configuration signs off.
      - high
@@ -41,12 +41,12 @@ The design review of the plan was held before any design work and found the twel
      - Runs fail for reasons other than the diodes, with "timestep too small" at the stop time and at a source breakpoint.
      - medium
      - Fixed option set, measured maximum step, and retries that halve the step and move the input edge by a third of the new step. "Model errata" describes the diode cause.
-     - ``tests/test_characterise.py::test_retry_halves_step_and_moves_edge`` and ``test_retry_deck_carries_step_and_edge``. Completion of the nominal characterisation on the first try is not met. In the stored run of ``trips characterise --corner nominal``, 17 points stopped with "timestep too small" at the stop time and gave numbers on the first retry. That run predates the present decks.
+     - ``tests/test_characterise.py::test_retry_halves_the_point_step_then_falls_to_the_floor`` and ``test_retry_deck_carries_step_and_edge``. Completion of the nominal characterisation on the first try is not met. In the stored run of ``trips characterise --corner nominal``, 17 points stopped with "timestep too small" at the stop time and gave numbers on the first retry. That run predates the present decks.
    * - 7
      - The time step eats the specification's 2 ps. At a maximum step of 100 ps the p2c rise slew of sg13g2_IOPadInOut30mA at 0.12 ns and 24 fF was 67.8 ps against 56.5 ps.
      - medium
      - A maximum step measured per family, 5 ps for drive and 2 ps for receive (section Time step).
-     - ``tests/test_characterise.py::test_max_step_matches_fine_step``.
+     - ``tests/test_characterise.py::test_floor_step_matches_one_picosecond_at_the_fastest_point``, at the fastest point of each of the four families.
    * - 8
      - The cache key misses model code, such as an edit of psp103.osdi or sg13g2_moshv_parm.lib.
      - medium
@@ -88,8 +88,8 @@ A second review of the plan, by reading only, found three more cases.
      - Test or run
    * - 1
      - No independent check would catch the 0Z and 1Z disable arcs swapped, or a factor of 2 in the disable transition.
-     - Not built yet. The rule is written into the arc:three_state_disable row of ``signoff/pending``. The check will compare delay and transition of 0Z and 1Z separately with an independently written ngspice deck at one grid point, within 10 %, on the cell whose two edges differ most, and must catch a planted swap.
-     - The own check of the disable arcs, pending as arc:three_state_disable.
+     - Fixed for the TriOut cells. The bench disable_deck compares delay and transition of 0Z and 1Z separately with a deck written apart from the template, at 0.17 ns and 1 pF, within 10 %, on the cell whose two disable delays differ most (sg13g2_IOPadTriOut30mA, 43 % apart at nominal, against 1.4 % for sg13g2_IOPadTriOut4mA). At nominal the worst of the four errors is 0.015 %. The planted fault disable_edges_exchanged raises it to 136 %.
+     - The spec row disable_deck_worst, the [[fault]] entry disable_edges_exchanged, and ``tests/test_disable_deck.py``, whose exchanged library exceeds 10 % on a real run.
    * - 2
      - Midpoint refinement accepts receive tables that miss the specification's 2 ps where the delay crosses zero.
      - Fixed. Refinement also simulates the interpolated zero crossing of every delay along every grid line and along the two middle lines of every cell, and holds it to 1.5 ps there (section Grid refinement). In the nominal run it inserted index_1 lines at three crossings of the sg13g2_IOPadIn cell_rise table, where the kit's grid would have missed by up to 3 ps. The own off-grid check of the InOut receive arcs, not built yet, must use such crossings and points that refinement did not use.
@@ -166,8 +166,8 @@ The plan was changed before this release to split the points of a step over seve
    * - 14
      - A hold made from the pad's time constant alone is too short where the delay does not depend on the load. The kit's 1Z disable delay of sg13g2_IOPadTriOut30mA at burn-in is 3.45 ns at every load, while the pad's 10 % to 90 % time at 1 pF is 0.74 ns. The settle check would pass on a pad pinned at half the supply, the 10 % crossing would be missing, and two half-step retries would drop the arc.
      - high
-     - The hold is one ramp, plus the expected delay from the pilot, plus 9.2 time constants of the expected slow transition (section Transition measurement). A point that did not settle or whose crossing is missing is rerun with its hold doubled, not with a shorter step (section Failed points and retries). The disable arcs are not built yet, and their 1 % current criterion comes with them (pending row arc:three_state_disable).
-     - ``tests/test_characterise.py::test_hold_covers_a_delay_that_does_not_depend_on_load``, ``test_a_point_that_did_not_settle_gets_a_longer_hold`` and ``test_slow_corner_drive_point_settles_on_the_first_try``, which runs sg13g2_IOPadOut16mA at burn-in, 0.1 ns and 12 pF, the point that had reached only 2.983 V of 3.0 V with a hold fixed per family
+     - The hold is one ramp, plus the expected delay from the pilot, plus 9.2 time constants of the expected slow transition (section Transition measurement). A point that did not settle or whose crossing is missing is rerun with its hold doubled, not with a shorter step (section Failed points and retries). A disable point must also see the driver current fall below 1 % of its value before the edge within the hold, and a missing 10 % crossing or a current above 1 % is retried with a longer hold (section Enable and disable measurement).
+     - ``tests/test_characterise.py::test_hold_covers_a_delay_that_does_not_depend_on_load``, ``test_a_point_that_did_not_settle_gets_a_longer_hold``, ``test_driver_current_just_inside_and_just_past_one_percent``, ``test_slow_corner_drive_point_settles_on_the_first_try``, which runs sg13g2_IOPadOut16mA at burn-in, 0.1 ns and 12 pF, the point that had reached only 2.983 V of 3.0 V with a hold fixed per family, and ``test_slow_corner_disable_point_gets_a_number_on_the_first_try``, which runs the disable arc of sg13g2_IOPadTriOut30mA at burn-in, 0.02 ns and 1 pF after its pilot and needs a number on the first try
    * - 15
      - A step set per point removes the step at which first-try completion was shown. sg13g2_IOPadTriOut4mA at burn-in and 10 pF (kit transition 14.2 ns) would get a step of over 100 ps, and retries at a half and a quarter of it would never reach the floor.
      - medium

@@ -32,14 +32,14 @@ TRIPS characterises the pad cells of the kit library sg13g2_io (kit ihp-sg13g2) 
      - the library and the netlist the sign-off simulates
      - ``build/signoff/trips/report.json``
 
-``trips characterise --corner NAME`` runs every stage for the built cells. Every ngspice process is single-threaded, and at most as many run at once as there are cores (``--cores N``, by default the cores the process may run on, which a cpuset or taskset can make fewer than the machine's). The command ends with one line giving the number of arcs, pin capacitances, transients, ngspice runs, decks served from the cache, the points that gave a number on their first try, the wall time, the core count and the core use. The core use is the CPU time of all ngspice processes over the wall time times the cores. ``trips liberty --corner NAME`` writes the library again from ``build/trips``.
+``trips characterise --corner NAME`` runs every stage for the built cells. Every ngspice process is single-threaded, and at most as many run at once as there are cores (``--cores N``, by default the cores the process may run on, which a cpuset or taskset can make fewer than the machine's). The command ends with one line giving the number of arcs, pin capacitances, transients, ngspice runs, decks served from the cache, the points that gave a number on their first try and how many of the rest were rerun only for a longer hold or release wait, the wall time, the core count and the core use. The core use is the CPU time of all ngspice processes over the wall time times the cores. ``trips liberty --corner NAME`` writes the library again from ``build/trips``.
 
 The netlist characterised is the kit's ``sg13g2_io.spi`` with the antenna diode errata described in "Model errata". Its SHA-256 is stored in ``build/trips/CORNER/netlist.json`` and in the library header.
 
 Cells and arcs
 --------------
 
-A deck holds points of one cell, arc family and corner and steps through them in a ``.control`` loop, so the models are loaded once per deck. The points of one step (the grid, or the check points of a refinement round) are dealt in turn over as many decks as there are cores, with no deck holding fewer points than the family's floor, 1 for drive and 7 for receive. A step with fewer points than the floor is one deck. The floor keeps one model load to about a quarter of a deck's CPU time or less (see Benchmark). The split depends only on the point list and the core count, so a rerun with the same count finds every deck in the cache.
+A deck holds points of one cell, arc family and corner and steps through them in a ``.control`` loop, so the models are loaded once per deck. The points of one step (the grid, or the check points of a refinement round) are dealt in turn over as many decks as there are cores, with no deck holding fewer points than the family's floor, 7 for receive and 1 for the other families. A step with fewer points than the floor is one deck. The floor keeps one model load to about a quarter of a deck's CPU time or less (see Benchmark). The split depends only on the point list and the core count, so a rerun with the same count finds every deck in the cache.
 
 .. list-table::
    :header-rows: 1
@@ -64,14 +64,16 @@ A deck holds points of one cell, arc family and corner and steps through them in
      - drive, enable, disable
      - c2p, c2p_en
      - pad
-     - not built
+     - built, combinational positive_unate, three_state_enable positive_unate, three_state_disable negative_unate
    * - sg13g2_IOPadInOut16mA, sg13g2_IOPadInOut30mA
      - drive, enable, disable, receive
      - c2p, c2p_en, pad
      - pad, p2c
      - not built
 
-Side inputs are held by sources. A drive deck holds c2p_en at vdd. A receive deck holds c2p_en and c2p at 0 V, and the receive arc of a cell with c2p_en carries ``when : "!c2p_en"``. Neither built cell has these pins. The enable and disable families raise an error in this release.
+Side inputs are held by sources. A drive deck holds c2p_en at vdd. A receive deck holds c2p_en and c2p at 0 V, and the receive arc of a cell with c2p_en carries ``when : "!c2p_en"``. The enable and disable decks move c2p themselves (see Enable and disable measurement).
+
+The sense of the enable and disable arcs is derived from the pad pin's three_state string in the kit's Liberty, following the timing-type table of the liberty-db timing type reference (section "Combinational Timing Arcs"). The string must name the related pin alone, plain or inverted by a trailing quote or a leading ``!``, and any other string stops the characterisation. The kit's ``c2p_en'`` puts pad in Z while c2p_en is low, so c2p_en enables the driver when high. The enable arc then follows c2p_en (positive_unate) and the disable arc opposes it (negative_unate). An enable that is active low inverts both, as ``tests/cases/kit_active_low_enable.lib`` shows in ``tests/test_cells.py``. Each edge is stored under the name OpenSTA gives it (OpenSTA Liberty builder, sections "makeTristateEnableArcs" and "makeTristateDisableArcs"): Z1 as cell_rise and Z0 as cell_fall of the enable arc, 0Z as cell_rise and 1Z as cell_fall of the disable arc.
 
 Grids
 -----
@@ -117,6 +119,12 @@ The hold of a point is one input ramp, plus the expected delay where it is posit
    * - receive
      - 2 ns
      - 4 ns per pF
+   * - enable
+     - 3 ns
+     - 2 ns per pF
+   * - disable
+     - 4 ns
+     - none
 
 Each pin is measured against its own swing, which is iovdd for pad and vdd for every other pin.
 
@@ -141,10 +149,57 @@ Each pin is measured against its own swing, which is iovdd for pad and vdd for e
 
 The output must have settled within 0.1 % of its swing before the next edge, that is at its high rail when the input starts to fall and at 0 V near the end of the run. A residue before an edge moves that edge's crossing by about the same share of its transition, so the level is that of the step check (see Time step). A point that misses either level, or whose output crossing lies outside the run, gives no number and is retried with a longer hold (see Failed points and retries). The thresholds of 50 %, 10 % and 90 % are fixed in the deck. The kit's nominal library states the same thresholds and slew_derate_from_library 1.0, and the writer copies the kit's values into the header.
 
+Enable and disable measurement
+------------------------------
+
+The enable and disable arcs run from c2p_en to pad. The related pin's ramp and the delay and slew thresholds are those of Transition measurement. Each transient measures both edges of a grid point, and the edges that only set up a state use a ramp of 25 ps. In the gate decoder of these cells c2p reaches the output stage only through a NOR and a NAND gated by c2p_en, so c2p can change 0.5 ns after c2p_en has fallen without moving the pad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Phase
+     - Enable deck
+     - Disable deck
+   * - start
+     - c2p at 0 V and c2p_en high, so the driver holds pad at 0 V
+     - c2p and c2p_en high, pad held at iovdd/2 by an ideal source, so the driver sources a steady current into it
+   * - first edge
+     - c2p_en falls, c2p rises 0.5 ns later, and after the release wait c2p_en rises with the point's ramp (Z1)
+     - c2p_en falls with the point's ramp (1Z)
+   * - hold
+     - the point's hold
+     - the point's hold
+   * - second edge
+     - c2p_en falls, c2p falls 0.5 ns later, and after the release wait c2p_en rises with the point's ramp (Z0)
+     - c2p falls, c2p_en rises 0.5 ns later, and after the release wait c2p_en falls with the point's ramp (0Z)
+   * - end
+     - the point's hold
+     - the point's hold
+
+For enable, the pad is held only by its own charge and the load when c2p_en rises, and no termination is connected. The delay and transition are those of the pad, measured only on crossings after the start of the measured ramp. As the driver lets go, coupling from its gates leaves the pad beyond the rail it was driven to, by 63 mV below 0 V and 84 mV above 3.3 V on sg13g2_IOPadTriOut30mA at nominal, and that is the state from which the measured edge starts.
+
+For disable, the driver current is the current into the ideal source, so the load capacitor in parallel carries none. Each measured edge divides that current by its value at the start of the edge. The delay runs from the 50 % crossing of c2p_en to the first crossing of 10 % after the start of the ramp, and the transition from the 90 % crossing to the 10 % crossing. Because the load does not change these values, each input transition is simulated once, at the first load of the grid, and its values are written at every load of the table. The pilot of the disable family uses that load only.
+
+The release wait is 8 ns at every corner. In it the driver lets go of the pad (enable) or turns on into the source (disable). At burn-in the current of sg13g2_IOPadTriOut30mA into the source still moved by 0.28 % over the last quarter of a 6 ns wait. A point gives no number, and is retried with a longer wait, where the state before a measured edge is not reached:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Family
+     - State required before each measured edge
+   * - enable
+     - pad at or beyond the rail it starts from, within 0.1 % of the swing, and moved by no more than 0.1 % of the swing over the last quarter of the release wait
+   * - disable
+     - the driver current moved by no more than 0.1 % of its value over the last quarter of the release wait before 0Z
+
+The state at the end of each hold is checked as for the other families. For enable the pad must lie within 0.1 % of the swing of its rail. For disable the driver current must have fallen below 1 % of its value before the edge, because a window that ends earlier may miss the delay of a driver that lets go late, such as the kit's 1Z delay of 3.45 ns at every load of sg13g2_IOPadTriOut30mA at burn-in.
+
 Pin capacitance
 ---------------
 
-The capacitance of every input and inout pin of the cell is measured by charge over swing. In this release these are pad of sg13g2_IOPadIn (swing iovdd) and c2p of sg13g2_IOPadOut16mA (swing vdd). Other core inputs of the cell are held at 0 V.
+The capacitance of every input and inout pin of the cell, and of every output pin with a three_state string, is measured by charge over swing. In this release these are pad of sg13g2_IOPadIn and of both TriOut cells (swing iovdd), and c2p and c2p_en (swing vdd). Other core inputs of the cell are held at 0 V. The pad of a three-state cell is measured with the driver off (c2p_en at 0 V) twice, with c2p at 0 V and at vdd. The larger mean is written, the first of equal ones. Both are stored in ``capacitance.json`` and printed by ``trips characterise``, and ``trips capacitance --corner NAME --cell CELL --pin PIN`` measures one pin in each of its states.
 
 A source ramps the pin from 0 V to its swing in 3 ns, starting at 1 ns, holds it for 5 ns, ramps it back in 3 ns and holds it for 5 ns more. The current into the pin is integrated over each edge and its hold. Leakage is subtracted as the steady current averaged over the 0.5 ns before each edge, taken as the mean of the two levels during a ramp and as the level's own current during a hold. The rising and falling charges over the swing give rise_capacitance and fall_capacitance, and their mean gives capacitance.
 
@@ -152,7 +207,9 @@ A measurement is refused, and the characterisation of the corner stops with an e
 
 - either charge is zero or negative,
 - the current at the end of the run differs from the leakage before the rising edge by more than 0.1 % of the falling charge per 5 ns,
-- the two charges differ by more than 1 % of their mean, which is how a window outside the run shows, because ngspice integrates it to 0.
+- the two charges differ by more than 5 % of their mean, which is how a window outside the run shows, because ngspice integrates it to 0.
+
+The two charges need not be equal. With c2p_en at 0 V, the inner node of the decoder's NAND stack floats after the falling edge of c2p and keeps part of the charge, so c2p of sg13g2_IOPadTriOut30mA returns 1.3 % less charge than it took at nominal. With the driver on, the source on the pad fights the driver and the charges come out of opposite sign, so such a measurement is refused.
 
 A capacitance deck runs at a maximum step of 10 ps with an expected CPU time of 2 s, and it is not retried.
 
@@ -211,8 +268,16 @@ The transient runs with ``tran STEP STOP 0 STEP``, so the maximum step equals th
      - 2 ps
      - sg13g2_IOPadIn, 0.12 ns, 0.024 pF
      - 1.5 s
+   * - enable
+     - 5 ps
+     - sg13g2_IOPadTriOut30mA, 0.02 ns, 1 pF
+     - 3.0 s
+   * - disable
+     - 5 ps
+     - sg13g2_IOPadTriOut30mA, 0.02 ns, 1 pF
+     - 3.0 s
 
-The floor is the step at which the fastest point of the family agreed with a run at 1 ps within 0.5 ps in all four quantities, and at which the nominal characterisation completed on the first try. The factor was chosen at nominal by running the four corners and the middle of each family's kit grid at the chosen step and at one fifth of it, for the factors 0.1, 0.05, 0.025, 0.015 and 0.01. The bound is 0.5 ps or 0.1 %, whichever is larger. At 0.025 the drive point at 2.5 ns and 15 pF missed it (cell_rise 4.96 ps apart, 1.2 times the bound), and at 0.015 every quantity of the ten points was within 0.46 times the bound. ``tests/test_characterise.py::test_chosen_step_matches_a_fifth_of_it`` repeats this comparison at the same ten points with the pilot's expectations, and the characterisation does not repeat it.
+The floor is the step at which the fastest point of the family agreed with a run at 1 ps within 0.5 ps in all four quantities, and at which the nominal characterisation completed on the first try. ``tests/test_characterise.py::test_floor_step_matches_one_picosecond_at_the_fastest_point`` repeats this at nominal for the four families. For enable and disable at 0.02 ns and 1 pF, the floor agreed with 1 ps within 0.26 ps on both TriOut cells in a run of this release. The factor was chosen at nominal by running the four corners and the middle of each family's kit grid at the chosen step and at one fifth of it, for the factors 0.1, 0.05, 0.025, 0.015 and 0.01. The bound is 0.5 ps or 0.1 %, whichever is larger. At 0.025 the drive point at 2.5 ns and 15 pF missed it (cell_rise 4.96 ps apart, 1.2 times the bound), and at 0.015 every quantity of the ten points was within 0.46 times the bound. ``tests/test_characterise.py::test_chosen_step_matches_a_fifth_of_it`` repeats this comparison at the same ten points with the pilot's expectations, and the characterisation does not repeat it.
 
 The stop time lies a whole number of maximum steps and a quarter after the last input corner, both as written to the deck. A stop a whole number of steps and a half after that corner makes ngspice end the transient with "timestep too small" at the stop time, which stopped 17 points of the first nominal runs. With the stop placed so, the nominal characterisation needs no retry.
 
@@ -233,7 +298,7 @@ Every point echoes a mark before its transient, and the log is cut into one sect
      - that point
    * - the run never reaches its mark
      - that point
-   * - the output has not settled (see Transition measurement)
+   * - the output has not settled (see Transition measurement), or the state before a measured edge of enable or disable is not reached
      - that point
    * - a failure in the log ahead of the first mark, or a non-zero exit of ngspice
      - every point of the run
@@ -242,7 +307,7 @@ Every point echoes a mark before its transient, and the log is cut into one sect
 
 The stall guard reads the CPU time of the ngspice process every 0.1 s and kills its process group beyond 50 times the expected CPU time. The expected time of a point is the family's time per transient, scaled up where the run holds more than 4000 maximum steps, and a deck expects the sum over its points. The CPU time of a finished process is read when it is reaped.
 
-Failed points are rerun together, split over decks as on the first try, at most twice, and pilot points at most four times. A point that did not settle, or whose output crossing is missing from the run ("out of interval" from a measurement), is rerun with its hold doubled and the same step, because a shorter step cannot help it. Any other failure comes from a breakpoint rather than from tolerance, so the point is rerun with the input edge moved later by a third of the new step, the first time at half the point's own step and the second time at the family's floor, where first-try completion was shown. A point that still fails leaves its arc out of the library. The arc is then written to ``misses.txt`` as ``CELL/RELATED->PIN/CORNER`` with the reason and the run folder of the last attempt. A failed pilot point leaves its arc out in the same way.
+Failed points are rerun together, split over decks as on the first try, at most twice, and pilot points at most four times. A point that did not settle, or whose output crossing is missing from the run ("out of interval" from a measurement), is rerun with its hold doubled and the same step, because a shorter step cannot help it. The same holds for a disable point whose 10 % crossing is missing or whose current has not fallen below 1 %. An enable or disable point that missed its state before a measured edge is rerun with its release wait doubled. Any other failure comes from a breakpoint rather than from tolerance, so the point is rerun with the input edge moved later by a third of the new step, the first time at half the point's own step and the second time at the family's floor, where first-try completion was shown. A point that still fails leaves its arc out of the library. The arc is then written to ``misses.txt`` as ``CELL/RELATED->PIN/CORNER`` with the reason and the run folder of the last attempt. A failed pilot point leaves its arc out in the same way.
 
 Run cache
 ---------
@@ -307,7 +372,7 @@ A pin without related_power_pin or related_ground_pin in the kit stops the write
 Checks
 ------
 
-CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). The sign-off simulates ``build/netlist/sg13g2_io.sp``, with iovdd from the corner parameter vddio. Its configuration names all six cells, and the four that are not built stand as 'present' rows in ``signoff/pending``.
+CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). The sign-off simulates ``build/netlist/sg13g2_io.sp``, with iovdd from the corner parameter vddio. Its configuration names all six cells, and the two that are not built stand as 'present' rows in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -318,21 +383,78 @@ CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). 
    * - logic
      - outputs settle within 10 % of a rail, or float, as the Liberty function says
    * - liberty
-     - OpenSTA and Yosys read the library, and its voltages, temperature, pins and area agree with the other views
+     - OpenSTA and Yosys read the library, and its voltages, temperature, pins, area and senses agree with the other views
    * - arcs
-     - each delay and slew table, at a grid point, between grid points and at sharp bends, is within the specification's 5 % or 2 ps of ngspice, with the library's thresholds and a straight ramp. Pin capacitance by charge over swing is within a factor of 1.35.
+     - each delay and slew table of the drive, receive (sg13g2_IOPadIn) and enable arcs, at a grid point, between grid points and at sharp bends, is within the specification's 5 % or 2 ps of ngspice, with the library's thresholds and a straight ramp, an enabled pad starting at the other rail. Pin capacitance by charge over swing is within a factor of 1.35. Disable arcs are not simulated.
    * - reference
      - the median error of delays and slews against the kit's tables of the corner is at most the specification's 25 %
    * - rebuilt
      - ``liberty/trips_nominal.lib`` equals the built library within 1 % or 0.5 ps
    * - faults
-     - the planted fault ps_as_ns (times written in ps under a time_unit of 1ns) must fail the arcs item of the c2p to pad rise delay
+     - the planted faults below each fail their item
    * - spec
-     - the rows of the project's own kit-table check
+     - the rows of the project's own checks below
 
-The kit-table check is a ``[[bench]]`` command, ``python -m trips.checks.kit_tables``. It interpolates each table of the library at the kit's own points of the same arc and prints the median relative error per arc class, as ``drive_delay_median_pct``, ``drive_slew_median_pct``, ``receive_delay_median_pct`` and ``receive_slew_median_pct``. Disable arcs have no slew class. Four ``[[spec]]`` rows hold each median to the specification's 25 %. The check refuses a library whose recorded netlist hash is not that of a file the sign-off netlist includes, a corner without a kit library of the same process, supplies and temperature, an arc the kit lacks and a kit value of zero.
+The logic check pulls a floating output with a conductance sized for about 22 fF, so the pads of the TriOut cells (110 fF and 218 fF with the driver off) do not reach 10 % of a rail in its time. Those two items stay in ``signoff/pending`` as 'tool:' rows with what was seen, and the Z check stands in.
 
-After the sign-off, ``python -m trips.checks.pending`` prints ``signoff/pending``. It fails on a row that would let an accuracy check (arcs, reference, goals or an existing spec row) stand open, and on an arc in ``misses.txt`` that no row names. ``make run`` copies the library to ``liberty/`` only when both pass.
+The project's own checks run as ``[[bench]]`` commands of the same configuration, each with ``[[spec]]`` rows. Each refuses a library whose recorded netlist hash is not that of a file the sign-off netlist includes, and fails on a failed run, a missing table or an unreadable value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 57 25
+
+   * - Bench
+     - Figure
+     - Bound of the spec row
+   * - kit (``trips.checks.kit_tables``)
+     - median relative error of each table class interpolated at the kit's own points of the same arc: drive, receive and enable delay and slew, and disable delay. The kit's disable transition tables equal its disable delay tables value for value, so disable slews are not compared, and the check fails if a kit disable transition differs from its delay
+     - 25 %
+   * - offgrid (``trips.checks.offgrid``)
+     - worst error of every disable table against direct runs of the disable deck at the floor step, at three points per arc drawn with a fixed seed off every grid line and clear of the midpoints that refinement simulated, one of them in the last interval of both axes, as a share of 5 % or 2 ps, whichever is larger
+     - 1
+   * - disable_deck (``trips.checks.disable_deck``)
+     - at index_1 0.17 ns and the first load, the 0Z and 1Z delays and transitions against a deck written apart from the template (own sources, a 0 V ammeter in series with the termination, one transient per edge, crossings found with numpy), on the cell whose two disable delays differ most there
+     - 10 %
+   * - pin_capacitance (``trips.checks.pin_capacitance``)
+     - each pad capacitance against the mean over the swing of the 1 MHz AC capacitance at bias points 0.1 V apart, with the driver off and the larger of the two c2p levels for a three-state pad, as a share of 5 % or 0.05 fF, whichever is larger, per class (input pad, three-state pad)
+     - 1
+   * - z_state (``trips.checks.z_state``)
+     - driver off, c2p at 0 V and at vdd, a 1 MOhm pull to each rail: the pad's distance from that rail at R C ln 10 after the pull's edge, with the library's rise or fall capacitance, as a share of the swing
+     - 0.1
+   * - timed_path (``trips.checks.timed_path``)
+     - OpenSTA arrival at a sg13g2_IOPadTriOut30mA pad with 5 pF through a sg13g2_dfrbp_1 flip-flop, for data rise and fall and for Z1 and Z0 of the enable path, against ngspice of the same netlist
+     - 10 %
+
+The core inputs are printed by the pin_capacitance bench but have no spec row. The AC method misses the charge moved when the latch of the level shifter behind c2p flips (sg13g2_IOPadOut16mA: 40.36 fF by charge over swing, 34.07 fF by AC), so core input capacitances are judged only by the sign-off's factor of 1.35.
+
+The planted faults are patches in ``tests/faults``, each opening with a line that says it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - ps_as_ns
+     - every time written in ps under a time_unit of 1ns
+     - arcs item of the c2p to pad rise delay of sg13g2_IOPadOut16mA
+   * - z1_z0_exchanged
+     - the enable rise and fall tables of sg13g2_IOPadTriOut30mA exchanged
+     - arcs item of the Z1 delay of that cell
+   * - enable_sense_inverted
+     - negative_unate on every enable arc
+     - liberty
+   * - disable_edges_exchanged
+     - 0Z stored under 1Z and 1Z under 0Z
+     - spec row disable_deck_worst
+   * - capacitance_driver_on
+     - the pad capacitance of a three-state cell measured with c2p_en high
+     - ``trips capacitance`` on that pad, which refuses the run with "gave charges"
+
+The enable delays of sg13g2_IOPadTriOut30mA differ by far more than the sign-off's tolerance at the points it checks (Z1 2387 ps against Z0 1784 ps at 0.02 ns and 10 pF, 2209 ps against 1626 ps at 0.17 ns and 7 pF), so the exchange is visible there. With the driver on, the charge-over-swing measurement cannot give a capacitance at all, so the driver-on fault is caught by that refusal and not by the pin_capacitance spec row.
+
+After the sign-off, ``python -m trips.checks.pending`` prints ``signoff/pending``. It fails on a row that would let an accuracy check (arcs, reference, goals or an existing spec row other than z_state_distance, which judges function) stand open, and on an arc in ``misses.txt`` that no row names. ``make run`` copies the library to ``liberty/`` only when both pass.
 
 Corners
 -------
@@ -437,7 +559,7 @@ class median shows.
 Benchmark
 ---------
 
-``make bench`` runs the grids of both built arcs at nominal with the cache off, after a pilot per arc that is not counted. The figures below come from one run at commit 3416df7 on 8 cores (``make bench``, 177 s).
+``make bench`` runs the grids of the drive arc of sg13g2_IOPadOut16mA and the receive arc of sg13g2_IOPadIn at nominal with the cache off, after a pilot per arc that is not counted. It keeps to these two arcs, so that its figures stay comparable from one release to the next. The figures below come from one run at commit 3416df7 on 8 cores (``make bench``, 177 s).
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ The data flows in one direction, and each stage reads what the stage before wrot
       -> ngspice runs -> measurements -> tables and grid refinement
       -> Liberty per corner -> checks and sign-off
 
-This release characterises sg13g2_IOPadOut16mA (drive arc c2p to pad) and sg13g2_IOPadIn (receive arc pad to p2c) at the nominal corner. What is not built yet stands in signoff/pending, each row with its reason. The documents under doc/ describe the method ("Measurement method"), the change to the antenna diode cards ("Antenna diode model errata") and the findings of the reviews with the tests that cover them ("Design review findings").
+This release characterises sg13g2_IOPadOut16mA (drive arc c2p to pad), sg13g2_IOPadIn (receive arc pad to p2c) and the three-state cells sg13g2_IOPadTriOut4mA and sg13g2_IOPadTriOut30mA (drive arc c2p to pad, three_state_enable and three_state_disable arcs c2p_en to pad) at the nominal corner. What is not built yet stands in signoff/pending, each row with its reason. The documents under doc/ describe the method ("Measurement method"), the change to the antenna diode cards ("Antenna diode model errata") and the findings of the reviews with the tests that cover them ("Design review findings").
 
 ## Commands
 
@@ -19,12 +19,13 @@ This release characterises sg13g2_IOPadOut16mA (drive arc c2p to pad) and sg13g2
 | `make bench` | with the cache off, at nominal, compares the fixed step with the step per point, split decks with one deck per family, and a looped deck with single runs (not part of `make test`) |
 | `trips characterise --corner NAME --cells ... --cores N` | one corner, chosen cells, at most N ngspice runs at once; the summary line gives the core use and the points that gave a number on their first try |
 | `trips liberty --corner NAME` | writes the library of a corner again from build/trips |
+| `trips capacitance --corner NAME --cell CELL --pin PIN` | measures one pin's capacitance in each of its side states |
 
 CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 
 ## Tools and packages
 
-The machine must provide ngspice 45, OpenSTA (`sta`), Yosys and the ihp-sg13g2 kit in `$PDK_ROOT`. The Python package writes decks and Liberty with jinja2, reads Liberty with liberty-parser, holds tables and error lists and takes medians with numpy, and looks tables up with scipy. The tests run under pytest.
+The machine must provide ngspice 45, OpenSTA (`sta`), Yosys and the ihp-sg13g2 kit in `$PDK_ROOT` (its sg13g2_io and sg13g2_stdcell libraries). The Python package writes decks and Liberty with jinja2, reads Liberty with liberty-parser, holds tables and error lists and takes medians with numpy, and looks tables up with scipy. The tests run under pytest.
 
 The project also needs the sign-off command `signoff`, which judges the written libraries against fresh ngspice runs, OpenSTA and Yosys, and runs the project's own checks from signoff/trips.toml. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
@@ -33,6 +34,7 @@ The project also needs the sign-off command `signoff`, which judges the written 
 | path | holds |
 |---|---|
 | trips/ | the package: kit reader, corners, errata netlist, decks, ngspice runner, tables and refinement, capacitance, Liberty writer, checks |
+| sta/ | the Verilog netlist, Tcl and deck template of the timed-path check |
 | trips/templates/ | deck templates and the Liberty template |
 | corners.toml | the named corners |
 | signoff/ | the sign-off configuration and the pending list |
