@@ -219,12 +219,52 @@ A reviewer given only the architecture and this change (the pilot, the step and 
      - The settle level is 0.1 % of the swing, and the hold stays at 9.2 time constants, which the run above showed is needed. The nominal grid points of the CI run keep at most 0.011 % of the swing.
      - ``tests/test_characterise.py::test_settle_level_just_inside_and_just_past``, and the nominal characterisation of the CI run, in which every point settles on its first try
    * - R5
-     - The tables per family (floor step, starting hold, expected CPU) have no enable or disable entry, and the settle check reads a voltage, so a disable pilot on a pad held at half the supply would fail as unsettled and be retried with longer holds.
+     - The tables per family (floor step, starting hold, expected CPU) have no enable or disable entry, and the settle check reads a voltage, so a disable pilot on a pad held at half the supply would pass it without a 10 % crossing of the current.
      - medium
-     - No fix in this release, because the enable and disable arcs are not built. Their floor steps, starting holds and expected CPU are to be measured with them, and the disable settle check must read the driver current. The rows arc:three_state_enable and arc:three_state_disable of ``signoff/pending`` carry this.
-     - none yet
+     - Fixed with the enable and disable arcs. Both families have a floor of 5 ps, measured at their fastest point against 1 ps, a starting hold and an expected CPU time (sections Time step and Transition measurement of "Measurement method"). The disable settle check reads the driver current, which must fall below 1 % of its value before the edge, and the disable pilot runs at one load.
+     - ``tests/test_characterise.py::test_floor_step_matches_one_picosecond_at_the_fastest_point``, ``test_chosen_step_matches_a_fifth_of_it`` for enable and disable, ``test_driver_current_just_inside_and_just_past_one_percent`` and ``test_disable_runs_each_slew_once_and_writes_it_at_every_load``
    * - R6
      - The pilot runs before the grid and its two points are simulated again as grid points. At burn-in the drive pilot took 11.6 s of an 85 s run.
      - low
      - No fix. Reusing the pilot's values would write numbers from a different hold into the table, and the pilot costs two to a few transients per arc.
      - the summary line of ``trips characterise``, whose transient count includes the pilot points
+
+Review of the three-state cells
+-------------------------------
+
+A reviewer given only the architecture and the change that built the TriOut cells (the sense from the three_state string, the enable and disable decks with their release wait, the disable tables measured once per slew, the pad capacitance with the driver off, the own checks and the planted faults) hunted faults in it. The reviewer ran the enable and disable arcs of sg13g2_IOPadTriOut30mA at burn-in and cold-start and of sg13g2_IOPadTriOut4mA at burn-in with the project's own functions on 3 cores, release waits of 6 ns to 24 ns at burn-in, pin capacitances at the three corners, and the checks on altered tables. Every one of those arcs gave its tables without a miss, 74 of 74 enable and 14 of 14 disable points on the first try, except two pilot points of sg13g2_IOPadTriOut4mA at burn-in that needed a longer hold. The Z0 delay at burn-in did not move with the release wait (2.26482 ns to 2.26485 ns from 6 ns to 24 ns). Row R11 was found by the CI run of the change, not by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R7
+     - The limit on unequal rise and fall charges had been widened from 1 % to 5 % for c2p of sg13g2_IOPadTriOut30mA (1.2 % apart), while c2p_en was 2.6 % apart at nominal and 2.7 % at burn-in and cold-start. At 5 % a 100 fF capacitor whose falling window starts 0.1 ns late passes with 3.4 % between its edges. The cause is the operating point, which holds an inner node of the decoder's gates where no later cycle leaves it, so c2p_en was written at 26.77 fF rising against 27.50 fF on later edges.
+     - medium
+     - The capacitance deck makes one full cycle before the measured one, and the limit is 1 % again. c2p and c2p_en of the TriOut cells now read 25.51 fF and 27.50 fF with their edges within 0.06 % (section Pin capacitance of "Measurement method").
+     - ``tests/test_capacitance.py::test_stacked_gate_pins_balance_after_a_first_cycle``, ``test_edges_just_inside_the_balance_limit`` and ``test_edges_just_past_the_balance_limit``
+   * - R8
+     - The off-grid check drew three points per arc with one seed, and the disable tables are flat along the load, so only two index_1 intervals were ever looked at. Scaling the 0.02, 0.1 and 0.33 ns rows of the 1Z table of sg13g2_IOPadTriOut30mA by 1.10 changed no value at the drawn points.
+     - low
+     - For a family whose tables are flat along the load, the check draws a point in every index_1 interval at a load drawn at random, the last one in the last interval of both axes (section Checks of "Measurement method").
+     - ``tests/test_offgrid.py::test_a_table_flat_along_the_load_gets_a_point_in_every_row_interval``, and the spec row disable_offgrid of the CI run
+   * - R9
+     - The sense is taken from the three_state string, but the decks always turn the driver on with c2p_en high. An active-low enable ("c2p_en") gives the same deck text as "c2p_en'", so it would be measured with the wrong stimulus and written under the inverted senses.
+     - low
+     - The deck of an enable or disable arc is refused when its sense says the enable is active low. No kit cell has one.
+     - ``tests/test_cells.py::test_no_deck_is_written_for_an_active_low_enable``
+   * - R10
+     - The choice of the written pad capacitance (the larger of the two c2p levels) and the side levels of each pin had no test.
+     - low
+     - Tests added, with unequal means in both orders and equal means.
+     - ``tests/test_cli.py``
+   * - R11
+     - The warm rerun of ``make test`` ran ngspice once where the cache should have served every deck. The drive pilot of sg13g2_IOPadTriOut4mA at 10 pF misses its 90 % crossing in its starting hold of 9 ns, and a run with a failed point was never stored, so its first try ran again on every rerun.
+     - medium
+     - Every run that ended by itself is stored with its failed points, because the same deck fails the same way. A run stopped by the stall guard or by a non-zero exit is not stored (section Run cache of "Measurement method").
+     - ``tests/test_ngspice.py::test_a_run_with_a_failed_point_comes_from_cache_with_its_failure`` and ``test_stall_guard_stops_endless_deck``, and the warm characterisation of ``make test`` with ``--require-cache``

@@ -73,7 +73,7 @@ A deck holds points of one cell, arc family and corner and steps through them in
 
 Side inputs are held by sources. A drive deck holds c2p_en at vdd. A receive deck holds c2p_en and c2p at 0 V, and the receive arc of a cell with c2p_en carries ``when : "!c2p_en"``. The enable and disable decks move c2p themselves (see Enable and disable measurement).
 
-The sense of the enable and disable arcs is derived from the pad pin's three_state string in the kit's Liberty, following the timing-type table of the liberty-db timing type reference (section "Combinational Timing Arcs"). The string must name the related pin alone, plain or inverted by a trailing quote or a leading ``!``, and any other string stops the characterisation. The kit's ``c2p_en'`` puts pad in Z while c2p_en is low, so c2p_en enables the driver when high. The enable arc then follows c2p_en (positive_unate) and the disable arc opposes it (negative_unate). An enable that is active low inverts both, as ``tests/cases/kit_active_low_enable.lib`` shows in ``tests/test_cells.py``. Each edge is stored under the name OpenSTA gives it (OpenSTA Liberty builder, sections "makeTristateEnableArcs" and "makeTristateDisableArcs"): Z1 as cell_rise and Z0 as cell_fall of the enable arc, 0Z as cell_rise and 1Z as cell_fall of the disable arc.
+The sense of the enable and disable arcs is derived from the pad pin's three_state string in the kit's Liberty, following the timing-type table of the liberty-db timing type reference (section "Combinational Timing Arcs"). The string must name the related pin alone, plain or inverted by a trailing quote or a leading ``!``, and any other string stops the characterisation. The enable and disable decks turn the driver on with c2p_en high, so a deck is refused for an arc whose sense says the enable is active low. The kit's ``c2p_en'`` puts pad in Z while c2p_en is low, so c2p_en enables the driver when high. The enable arc then follows c2p_en (positive_unate) and the disable arc opposes it (negative_unate). An enable that is active low inverts both, as ``tests/cases/kit_active_low_enable.lib`` shows in ``tests/test_cells.py``. Each edge is stored under the name OpenSTA gives it (OpenSTA Liberty builder, sections "makeTristateEnableArcs" and "makeTristateDisableArcs"): Z1 as cell_rise and Z0 as cell_fall of the enable arc, 0Z as cell_rise and 1Z as cell_fall of the disable arc.
 
 Grids
 -----
@@ -201,15 +201,15 @@ Pin capacitance
 
 The capacitance of every input and inout pin of the cell, and of every output pin with a three_state string, is measured by charge over swing. In this release these are pad of sg13g2_IOPadIn and of both TriOut cells (swing iovdd), and c2p and c2p_en (swing vdd). Other core inputs of the cell are held at 0 V. The pad of a three-state cell is measured with the driver off (c2p_en at 0 V) twice, with c2p at 0 V and at vdd. The larger mean is written, the first of equal ones. Both are stored in ``capacitance.json`` and printed by ``trips characterise``, and ``trips capacitance --corner NAME --cell CELL --pin PIN`` measures one pin in each of its states.
 
-A source ramps the pin from 0 V to its swing in 3 ns, starting at 1 ns, holds it for 5 ns, ramps it back in 3 ns and holds it for 5 ns more. The current into the pin is integrated over each edge and its hold. Leakage is subtracted as the steady current averaged over the 0.5 ns before each edge, taken as the mean of the two levels during a ramp and as the level's own current during a hold. The rising and falling charges over the swing give rise_capacitance and fall_capacitance, and their mean gives capacitance.
+A source ramps the pin from 0 V to its swing in 3 ns, starting at 1 ns, holds it for 5 ns, ramps it back in 3 ns and holds it for 5 ns more. It then makes the same cycle again, and only the second cycle is measured. From the operating point the inner node of a stacked gate in the decoder can sit where no later cycle leaves it, and it kept part of the first edge's charge (1.2 % on c2p and 2.6 % on c2p_en of sg13g2_IOPadTriOut30mA at nominal, c2p_en then reading 26.77 fF rising against 27.50 fF on later edges). The current into the pin is integrated over each edge and its hold. Leakage is subtracted as the steady current averaged over the 0.5 ns before each edge, taken as the mean of the two levels during a ramp and as the level's own current during a hold. The rising and falling charges over the swing give rise_capacitance and fall_capacitance, and their mean gives capacitance.
 
 A measurement is refused, and the characterisation of the corner stops with an error, in these cases:
 
 - either charge is zero or negative,
 - the current at the end of the run differs from the leakage before the rising edge by more than 0.1 % of the falling charge per 5 ns,
-- the two charges differ by more than 5 % of their mean, which is how a window outside the run shows, because ngspice integrates it to 0.
+- the two charges differ by more than 1 % of their mean, which is how a window outside the run shows, because ngspice integrates it to 0.
 
-The two charges need not be equal. With c2p_en at 0 V, the inner node of the decoder's NAND stack floats after the falling edge of c2p and keeps part of the charge, so c2p of sg13g2_IOPadTriOut30mA returns 1.3 % less charge than it took at nominal. With the driver on, the source on the pad fights the driver and the charges come out of opposite sign, so such a measurement is refused.
+With the driver on, the source on the pad fights the driver and the charges come out of opposite sign, so such a measurement is refused.
 
 A capacitance deck runs at a maximum step of 10 ps with an expected CPU time of 2 s, and it is not retried.
 
@@ -312,7 +312,7 @@ Failed points are rerun together, split over decks as on the first try, at most 
 Run cache
 ---------
 
-The values of every run in which each point gave a number are stored as ``build/cache/KEY.json``. A deck whose key is found is not run. ``trips characterise --require-cache`` fails when any deck reaches ngspice. The key is the SHA-256 of these items:
+Every run that ended by itself is stored as ``build/cache/KEY.json`` with its values and the reasons of its failed points, because the same deck fails the same way again. A run stopped by the stall guard or ending with a non-zero exit is not stored, because that depends on the machine. A deck whose key is found is not run. ``trips characterise --require-cache`` fails when any deck reaches ngspice. The key is the SHA-256 of these items:
 
 - the deck text,
 - every file ngspice reads through ``.lib``, ``.include`` or ``.inc``, to any depth, found beside the deck, by absolute path or on the kit's source path (name and contents),
@@ -410,7 +410,7 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
      - median relative error of each table class interpolated at the kit's own points of the same arc: drive, receive and enable delay and slew, and disable delay. The kit's disable transition tables equal its disable delay tables value for value, so disable slews are not compared, and the check fails if a kit disable transition differs from its delay
      - 25 %
    * - offgrid (``trips.checks.offgrid``)
-     - worst error of every disable table against direct runs of the disable deck at the floor step, at three points per arc drawn with a fixed seed off every grid line and clear of the midpoints that refinement simulated, one of them in the last interval of both axes, as a share of 5 % or 2 ps, whichever is larger
+     - worst error of every disable table against direct runs of the disable deck at the floor step, at points drawn with a fixed seed off every grid line and clear of the midpoints that refinement simulated, one in every index_1 interval at a load drawn at random, because the table is flat along index_2, and the one in the last index_1 interval also in the last index_2 interval, as a share of 5 % or 2 ps, whichever is larger
      - 1
    * - disable_deck (``trips.checks.disable_deck``)
      - at index_1 0.17 ns and the first load, the 0Z and 1Z delays and transitions against a deck written apart from the template (own sources, a 0 V ammeter in series with the termination, one transient per edge, crossings found with numpy), on the cell whose two disable delays differ most there
@@ -595,4 +595,4 @@ The step per point gains less than the hold would suggest, because most points h
 Not built yet
 -------------
 
-``signoff/pending`` lists every part that is not built, each with its reason. In short, these are the enable and disable arcs and the four three-state cells, the burn-in and cold-start corners and the release configuration, the own checks of the InOut receive arcs at off-grid points, of the Z state, of the pad capacitance, of a timed path and of the Yosys mapping, and the drift report.
+``signoff/pending`` lists every part that is not built, each with its reason. In short, these are the two InOut cells with their enable, disable and receive arcs and the own checks of their receive arcs, the burn-in and cold-start corners and the release configuration, the Yosys mapping and the drift report. It also holds the sign-off's floating-pad items of the TriOut cells as 'tool:' rows, the Z check's miss on sg13g2_IOPadTriOut30mA, and the core input capacitances, which no second method judges.

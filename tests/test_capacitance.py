@@ -71,20 +71,21 @@ def balanced(rise, fall):
     return {"steady_low": 0.0, "steady_high": 0.0, "end_low": 0.0, "rise_integral": rise, "fall_integral": -fall}
 
 
-@pytest.mark.parametrize("rise, fall", [(100e-15, 95.2e-15), (95.2e-15, 100e-15)])
+@pytest.mark.parametrize("rise, fall", [(100e-15, 99.1e-15), (99.1e-15, 100e-15)])
 def test_edges_just_inside_the_balance_limit(rise, fall):
     assert judged_charges(balanced(rise, fall), "run") == pytest.approx((rise, fall))
 
 
-@pytest.mark.parametrize("rise, fall", [(100e-15, 94.9e-15), (94.9e-15, 100e-15)])
+@pytest.mark.parametrize("rise, fall", [(100e-15, 98.9e-15), (98.9e-15, 100e-15)])
 def test_edges_just_past_the_balance_limit(rise, fall):
     with pytest.raises(CapacitanceError, match="differ"):
         judged_charges(balanced(rise, fall), "run")
 
 
-def test_stacked_gate_pin_passes_the_balance_limit(corner, netlist, tmp_path):
-    # the inner node of the decoder's gates keeps its charge with the enable off, so the two
-    # edges of c2p differ by about 1.3 %
-    measured = measure_pin_capacitance("sg13g2_IOPadTriOut30mA", "c2p", corner, netlist, tmp_path,
-                                       side_pins={"c2p_en": 0})
-    assert 0.005 < abs(measured.rise - measured.fall) / measured.mean < BALANCE_LIMIT
+@pytest.mark.parametrize("pin, other", [("c2p", "c2p_en"), ("c2p_en", "c2p")])
+def test_stacked_gate_pins_balance_after_a_first_cycle(corner, netlist, tmp_path, pin, other):
+    # from the operating point the inner node of the decoder's gates kept part of the first edge's
+    # charge, 1.2 % on c2p and 2.6 % on c2p_en of sg13g2_IOPadTriOut30mA at nominal
+    measured = measure_pin_capacitance("sg13g2_IOPadTriOut30mA", pin, corner, netlist, tmp_path,
+                                       side_pins={other: 0})
+    assert abs(measured.rise - measured.fall) / measured.mean < 0.2 * BALANCE_LIMIT

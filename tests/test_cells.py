@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from trips import kit
-from trips.cells import ThreeStateError, built_arcs, make_arc, three_state_sense
+from trips import decks, kit
+from trips.cells import ThreeStateError, built_arcs, make_arc, subckt_ports_cached, three_state_sense
 
 CASES = Path(__file__).parent / "cases"
 
@@ -47,3 +47,11 @@ def test_kit_three_state_cells_are_active_high(corner):
         assert senses[(cell, "drive")] == "positive_unate"
         assert senses[(cell, "enable")] == "positive_unate"
         assert senses[(cell, "disable")] == "negative_unate"
+
+
+@pytest.mark.parametrize("family", ["enable", "disable"])
+def test_no_deck_is_written_for_an_active_low_enable(corner, tmp_path, family):
+    arc = make_arc("sg13g2_IOPadTriOut30mA", family, "c2p_en")
+    point = decks.Point("p0", 0.1e-9, 1e-12, 5e-12, hold=4e-9)
+    with pytest.raises(ValueError, match="active-high enable"):
+        decks.transition_deck(arc, corner, tmp_path / "sg13g2_io.sp", subckt_ports_cached(arc.cell), [point])

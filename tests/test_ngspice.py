@@ -210,3 +210,20 @@ def test_second_run_comes_from_cache(tmp_path, monkeypatch):
     second = run_deck(deck, tmp_path / "second", 0.5, {"p0": ["p0_delay"]}, cache_dir=cache)
     assert second.cached
     assert second.values == first.values
+
+
+def test_a_run_with_a_failed_point_comes_from_cache_with_its_failure(tmp_path, monkeypatch):
+    # a missing crossing is decided by the deck alone, so a rerun would fail the same way
+    deck = RC_DECK.format(step="1p", stop="0.2n")
+    cache = tmp_path / "cache"
+    first = run_deck(deck, tmp_path / "first", 0.5, {"p0": ["p0_delay"]}, cache_dir=cache)
+    assert not first.ok and not first.cached
+
+    def refuse(*arguments):
+        raise AssertionError("ngspice ran for a cached deck")
+
+    monkeypatch.setattr(ngspice, "run_ngspice", refuse)
+    second = run_deck(deck, tmp_path / "second", 0.5, {"p0": ["p0_delay"]}, cache_dir=cache)
+    assert second.cached
+    assert (second.failure, second.point_failures, second.values) == (first.failure, first.point_failures,
+                                                                      first.values)

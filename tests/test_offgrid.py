@@ -73,6 +73,16 @@ def test_draws_lie_off_every_grid_line_and_clear_of_midpoints():
     assert points == draw_points(index_1, index_2, np.random.default_rng(offgrid.SEED))
 
 
+def test_a_table_flat_along_the_load_gets_a_point_in_every_row_interval():
+    # a change of one row of a disable table must reach a drawn point
+    index_1 = np.array([0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5])
+    index_2 = np.array([1.0, 2.0, 3.0, 4.0, 7.0, 10.0])
+    points = draw_points(index_1, index_2, np.random.default_rng(offgrid.SEED), every_row=True)
+    rows = sorted(int(np.searchsorted(index_1, slew)) - 1 for slew, _ in points)
+    assert rows == list(range(len(index_1) - 1))
+    assert 1.26 < points[0][0] < 2.5 and 7.0 < points[0][1] < 10.0
+
+
 @pytest.mark.parametrize("direct, table, past", [
     (100e-12, 104.99e-12, False), (100e-12, 105.01e-12, True),
     (10e-12, 11.99e-12, False), (10e-12, 12.01e-12, True),

@@ -13,9 +13,7 @@ STEADY_WINDOW = 0.5e-9
 MAX_STEP = 10e-12
 EXPECTED_CPU_S = 2.0
 SETTLE_LIMIT = 1e-3
-# the inner node of a stacked gate floats after the falling edge with the enable off, so c2p of
-# sg13g2_IOPadTriOut30mA gives 1.3 % less charge back than it took at nominal
-BALANCE_LIMIT = 5e-2
+BALANCE_LIMIT = 1e-2
 
 QUANTITIES = ("steady_low", "steady_high", "end_low", "rise_integral", "fall_integral")
 SUPPLIES = ("vss", "vdd", "iovss", "iovdd")
@@ -38,12 +36,20 @@ class PinCapacitance:
 
 
 def timing():
-    rise_start = EDGE_START
+    # one cycle before the measured one leaves the inner nodes of the gates where later cycles
+    # leave them, while the operating point can hold them elsewhere
+    cycle_rise = EDGE_START
+    cycle_fall = cycle_rise + RAMP + SETTLE
+    rise_start = cycle_fall + RAMP + SETTLE
     rise_end = rise_start + RAMP
     fall_start = rise_end + SETTLE
     fall_end = fall_start + RAMP
     stop = fall_end + SETTLE
     times = {
+        "cycle_rise": cycle_rise,
+        "cycle_high": cycle_rise + RAMP,
+        "cycle_fall": cycle_fall,
+        "cycle_low": cycle_fall + RAMP,
         "rise_start": rise_start,
         "rise_end": rise_end,
         "fall_start": fall_start,
@@ -98,8 +104,8 @@ def judged_charges(values, folder):
     if drift > SETTLE_LIMIT * fall:
         raise CapacitanceError(f"pin current in {folder} has not returned to its leakage after the falling edge")
 
-    # ngspice reports an integral of 0 for a window outside the run instead of failing, so edge
-    # charges far apart mean a broken measurement
+    # ngspice reports an integral of 0 for a window outside the run instead of failing, and the pin
+    # ends where it started, so unequal edge charges mean a broken measurement
     if abs(rise - fall) > BALANCE_LIMIT * (rise + fall) / 2:
         raise CapacitanceError(f"edge charges in {folder} differ: {rise:.4g} C rising, {fall:.4g} C falling")
     return rise, fall

@@ -198,8 +198,15 @@ TEMPLATES = {
 }
 
 
+# the enable and disable decks drive c2p_en high to turn the driver on
+ACTIVE_HIGH_SENSES = {"enable": "positive_unate", "disable": "negative_unate"}
+
+
 def transition_deck(arc, corner, netlist, ports, points):
     """Deck text for one arc at one corner; points hold slew and load in seconds and farads."""
+    if arc.family in ACTIVE_HIGH_SENSES and arc.timing_sense != ACTIVE_HIGH_SENSES[arc.family]:
+        raise ValueError(f"{arc.name}: the {arc.family} deck drives an active-high enable, and this arc is "
+                         f"{arc.timing_sense}")
     side_pins = {}
     if "c2p_en" in ports and arc.family == "drive":
         side_pins["c2p_en"] = corner.vdd

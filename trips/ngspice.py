@@ -303,7 +303,8 @@ def run_deck(deck_text, folder, expected_cpu_s, expected_by_point=None, cache_di
         cached = Path(cache_dir) / f"{key}.json"
         if cached.is_file():
             data = json.loads(cached.read_text())
-            return RunResult(folder=folder, log="", values=data["values"], cached=True)
+            return RunResult(folder=folder, log="", values=data["values"], failure=data.get("failure"),
+                             point_failures=data.get("point_failures", {}), cached=True)
 
     deck_path = folder / "deck.sp"
     deck_path.write_text(deck_text)
@@ -322,9 +323,13 @@ def run_deck(deck_text, folder, expected_cpu_s, expected_by_point=None, cache_di
         result.failure = stopped or failure
         if stopped:
             result.point_failures = {point: stopped for point in expected_by_point if point not in values}
-    if result.ok and cache_dir is not None:
+    # a run that ended by itself gives the same log again, failed points and all, so it is kept;
+    # one stopped by the stall guard or by a signal depends on the machine and is not
+    if stopped is None and cache_dir is not None:
         Path(cache_dir).mkdir(parents=True, exist_ok=True)
-        (Path(cache_dir) / f"{key}.json").write_text(json.dumps({"values": result.values, "folder": str(folder)}))
+        (Path(cache_dir) / f"{key}.json").write_text(json.dumps(
+            {"values": result.values, "failure": result.failure, "point_failures": result.point_failures,
+             "folder": str(folder)}))
     return result
 
 

@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 
 from trips import decks
 from trips.cells import make_arc, subckt_ports_cached
-from trips.characterise import Counter, PointFailure, simulate_points
+from trips.characterise import LOAD_FREE, Counter, PointFailure, simulate_points
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
 from trips.kit import KitError, _unit
@@ -82,12 +82,19 @@ def draw_share(generator):
     return share if share < 0.5 - CLEARANCE else share + 2 * CLEARANCE
 
 
-def draw_points(index_1, index_2, generator):
-    """Points off every grid line, one of them in the last interval of both axes."""
+def draw_points(index_1, index_2, generator, every_row=False):
+    """Points off every grid line, one of them in the last interval of both axes.
+
+    A table flat along index_2 gets a point in every index_1 interval, at a load drawn at random,
+    so that no row of it goes unseen.
+    """
     last_1, last_2 = len(index_1) - 2, len(index_2) - 2
     intervals = [(last_1, last_2)]
-    intervals += [(int(generator.integers(0, last_1 + 1)), int(generator.integers(0, last_2 + 1)))
-                  for _ in range(RANDOM_POINTS)]
+    if every_row:
+        intervals += [(i, int(generator.integers(0, last_2 + 1))) for i in range(last_1)]
+    else:
+        intervals += [(int(generator.integers(0, last_1 + 1)), int(generator.integers(0, last_2 + 1)))
+                      for _ in range(RANDOM_POINTS)]
     return [(inside(index_1, i, draw_share(generator)), inside(index_2, j, draw_share(generator)))
             for i, j in intervals]
 
@@ -132,7 +139,7 @@ def direct_runs(arc_tables, family, corner, netlist, folder, cores):
     """Runs every drawn point with the project's deck at the family's floor step."""
     arc = make_arc(arc_tables.cell, family, arc_tables.three_state)
     generator = np.random.default_rng(SEED)
-    coordinates = draw_points(arc_tables.index_1, arc_tables.index_2, generator)
+    coordinates = draw_points(arc_tables.index_1, arc_tables.index_2, generator, family in LOAD_FREE)
     points = [decks.Point(f"p{index}", slew, load, decks.STEP_FLOOR[family],
                           hold=decks.start_hold(family, slew, load))
               for index, (slew, load) in enumerate(coordinates)]

@@ -13,7 +13,7 @@ viovdd iovdd 0 {{ corner.iovdd }}
 {% for pin, level in side_pins.items() %}
 v{{ pin }} {{ pin }} 0 {{ level }}
 {% endfor %}
-vpin {{ pin }} 0 pwl(0 0 {{ rise_start }} 0 {{ rise_end }} {{ swing }} {{ fall_start }} {{ swing }} {{ fall_end }} 0)
+vpin {{ pin }} 0 pwl(0 0 {{ cycle_rise }} 0 {{ cycle_high }} {{ swing }} {{ cycle_fall }} {{ swing }} {{ cycle_low }} 0 {{ rise_start }} 0 {{ rise_end }} {{ swing }} {{ fall_start }} {{ swing }} {{ fall_end }} 0)
 
 .option method=gear trtol=0.15 reltol=1e-3
 
