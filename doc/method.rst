@@ -367,6 +367,8 @@ The writer builds ``trips_CORNER.lib`` from the kit's library of the same corner
    * - timing groups with cell_rise, rise_transition, cell_fall, fall_transition
      - the tables of the arcs that were not left out
 
+The index_2 of every drive and enable table is the load outside the cell, because the pad's own capacitance is part of the circuit simulated. OpenSTA adds the capacitance of the pad pin to the load of the net it drives, so a pad is timed at the load plus its own 110 fF or 218 fF. At the timed-path check's 5 pF this moved no arrival by more than 0.52 % against ngspice. The capacitance is still written on the pad pin, because a three-state or bidirectional pad is a load on its net while its driver is off.
+
 A pin without related_power_pin or related_ground_pin in the kit stops the writer. Every SI value passes through a single function, ``to_library``, which divides by the library's unit. The written text is parsed again with liberty-parser and every table value and capacitance is compared with the values in memory to a relative 1e-5. A library that reads back differently is not written. Nor is a library written in which a cell or pin lacks one of dont_touch, dont_use, cell_footprint, pad_drivers, bond_pads and drive_current that the kit gives it, or gives it another value, or whose define_cell_area lines differ from the kit's header. ABC skips only cells marked dont_use, so a pad cell without it could be mapped in place of a buffer. The header comment records the corner, the generating command (``trips characterise --corner CORNER``), the kit library whose header items were used, the options of every transient and the name and SHA-256 of the netlist characterised.
 
 Checks
@@ -499,11 +501,11 @@ The MOS section is used for both cornerMOSlv.lib and cornerMOShv.lib. The kit li
 Results at nominal
 ------------------
 
-The results below come from ``trips characterise --corner nominal --cores 8`` at commit 3416df7 with an empty cache, and the sign-off run of the same tables (``signoff run signoff/trips.toml -j 8``). The run made 302 transients in 49 ngspice runs, 4 of them pilot points, and every one of the 302 points gave a number on its first try. It took 40.8 s at a core use of 0.80 (260 ngspice CPU seconds), against 166 s for the 298 transients of the same corner at commit b0d6d14, with one deck per arc family and the floor step for every point. No arc was left out. At each of the kit's grid points every value lies within 0.5 ps or 0.1 % of the library made before the step per point (at most 0.52 of that bound).
+The results below come from the CI run of commit a67bdbe on 8 cores (``.ci/run`` on a clean clone, which calls ``trips characterise --corner nominal --cores 8`` with an empty cache and ``signoff run signoff/trips.toml -j 8``), while another job ran two ngspice processes on the same machine. The characterisation made 629 transients in 160 ngspice runs in 242 s at a core use of 0.85 (1647 ngspice CPU seconds). Of its 626 points, 624 gave a number on their first try. The other two were pilot points of sg13g2_IOPadTriOut4mA at 10 pF, the drive one rerun twice and the enable one once, each time with its hold doubled. No transient failed. No arc was left out, and the second characterisation was served from the cache in 13 s.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 36 10 20
+   :widths: 40 30 10 20
 
    * - Arc
      - Grid after refinement
@@ -517,6 +519,10 @@ The results below come from ``trips characterise --corner nominal --cores 8`` at
      - 14 by 7, index_1 lines at 0.6752, 0.7513, 0.8277, 0.9, 0.9009, 0.9739 and 1.0459 ns and an index_2 line at 0.1197 pF added
      - 1
      - 128
+   * - drive, enable and disable of sg13g2_IOPadTriOut4mA and sg13g2_IOPadTriOut30mA
+     - 7 by 6, the kit's grid
+     - 0
+     - 30 each
 
 .. list-table::
    :header-rows: 1
@@ -537,24 +543,72 @@ The results below come from ``trips characterise --corner nominal --cores 8`` at
      - 40.36 fF
      - 40.36 fF
      - 40.36 fF
+   * - sg13g2_IOPadTriOut4mA
+     - pad
+     - 109.97 fF
+     - 109.94 fF
+     - 109.95 fF
+   * - sg13g2_IOPadTriOut30mA
+     - pad
+     - 217.89 fF
+     - 217.91 fF
+     - 217.90 fF
+   * - both TriOut cells
+     - c2p
+     - 25.51 fF
+     - 25.51 fF
+     - 25.51 fF
+   * - both TriOut cells
+     - c2p_en
+     - 27.50 fF
+     - 27.49 fF
+     - 27.50 fF
 
-.. list-table:: Median error against the kit's typ_1p2V_3p3V_25C tables
+The pad capacitances of the TriOut cells with c2p at 0 V and at vdd agree to 0.01 fF, and the value with c2p at 0 V is written.
+
+.. list-table:: Own checks of the sign-off run
    :header-rows: 1
+   :widths: 40 30 30
 
-   * - Arc class
-     - Delay
-     - Slew
-   * - drive
-     - 7.8 %
-     - 3.0 %
-   * - receive
-     - 4.4 %
-     - 6.3 %
+   * - Spec row
+     - Figure
+     - Bound
+   * - kit_drive_delay, kit_drive_slew
+     - 8.7 %, 3.6 %
+     - 25 %
+   * - kit_receive_delay, kit_receive_slew
+     - 4.4 %, 6.3 %
+     - 25 %
+   * - kit_enable_delay, kit_enable_slew
+     - 10.6 %, 3.6 %
+     - 25 %
+   * - kit_disable_delay
+     - 11.2 %
+     - 25 %
+   * - disable_offgrid
+     - 0.043 (1.89 ps)
+     - 1
+   * - disable_deck_worst
+     - 0.015 %
+     - 10 %
+   * - pin_capacitance_pad_input, pin_capacitance_three_state_pad
+     - 0.034, 0.0024
+     - 1
+   * - z_state_distance
+     - 0.10024 (open, see Not built yet)
+     - 0.1
+   * - timed_path_worst
+     - 0.52 %
+     - 10 %
+
+The second deck found sg13g2_IOPadTriOut30mA to have the disable delays furthest apart (43.2 %, against 1.4 % for sg13g2_IOPadTriOut4mA) and gave, at 0.17 ns and 1 pF, 0Z 1209.1 ps delay and 483.6 ps transition and 1Z 1874.8 ps delay and 1141.8 ps transition, against 1208.9, 483.6, 1874.7 and 1141.9 ps in the library. The timed path gave 2345.8, 2053.6, 2444.3 and 1881.9 ps in OpenSTA against 2348.3, 2047.0, 2446.1 and 1872.2 ps in ngspice for data rise, data fall, Z1 and Z0.
 
 The receive delay class pools cell_rise and cell_fall. The kit's p2c cell_rise table does not
 change along index_1 (0.083 ns at 24 fF for every input transition), while the measured rise
 delay falls through zero to -0.79 ns at 3.5 ns, so that table alone differs far more than the
-class median shows.
+class median shows. The measured enable and disable delays lie below the kit's (the disable delay
+runs to the 10 % point of the driver current, not to a pad level), by a median of 10.6 % and
+11.2 %.
 
 Benchmark
 ---------
