@@ -266,5 +266,37 @@ A reviewer given only the architecture and the change that built the TriOut cell
    * - R11
      - The warm rerun of ``make test`` ran ngspice once where the cache should have served every deck. The drive pilot of sg13g2_IOPadTriOut4mA at 10 pF misses its 90 % crossing in its starting hold of 9 ns, and a run with a failed point was never stored, so its first try ran again on every rerun.
      - medium
-     - Every run that ended by itself is stored with its failed points, because the same deck fails the same way. A run stopped by the stall guard or by a non-zero exit is not stored (section Run cache of "Measurement method").
+     - The log of every run that ended by itself is stored, because the same deck gives the same log again. A run stopped by the stall guard or by a non-zero exit is not stored (section Run cache of "Measurement method"). R13 changed what is stored.
      - ``tests/test_ngspice.py::test_a_run_with_a_failed_point_comes_from_cache_with_its_failure`` and ``test_stall_guard_stops_endless_deck``, and the warm characterisation of ``make test`` with ``--require-cache``
+
+A second reviewer, given only the architecture and the fixes of R7 to R11, hunted faults in them. The reviewer measured all 54 pin capacitance cases of the six cells at the three corners after the first cycle (largest imbalance 0.065 %, c2p_en at burn-in), traced with strace the files ngspice opens for a capacitance deck (all are in the cache key), checked the exit status of ngspice under SIGINT, SIGTERM and SIGHUP (143, 143 and 129, so such a run is not stored), and ran the off-grid check with a point in every interval (worst 0.0432 of its bound).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R12
+     - After the first cycle, the leakage before the measured rising edge is taken 5 ns after the first falling edge, and the current at the end of the run 5 ns after the measured falling edge, so a slow tail looks the same in both and the settle check passes it. 100 fF beside 100 fF behind 30 kOhm (3 ns) was accepted at 157.5 fF against a true 200 fF.
+     - medium
+     - The pin is held low for 5 ns more, and the current at the end of that hold must match the one 5 ns after the falling edge within the same 0.1 % of the falling charge (section Pin capacitance of "Measurement method"). In the reviewer's probe of this fix the real pins at the three corners stayed at or below 1.7e-4 of the falling charge (c2p of sg13g2_IOPadTriOut30mA at burn-in), against 1e-3.
+     - ``tests/test_capacitance.py::test_a_current_still_settling_after_the_falling_edge_is_refused`` (10 kOhm and 30 kOhm) and ``test_drift_limit_just_inside_and_just_past``
+   * - R13
+     - A run stored with a failed point was served with that failure even where the names expected had changed. A deck stored while p0_final was expected came back with "missing p0_final" when p0_delay was asked for, and a hit left the run's folder empty, so a miss named a folder without a log.
+     - low
+     - The cache stores the log. A hit writes the deck and the log into the run's folder and parses the log against the names expected now. An entry without a log is run again.
+     - ``tests/test_ngspice.py::test_a_cached_run_is_judged_against_the_names_expected_now``
+   * - R14
+     - With one point per index_1 interval, the end rows of a flat disable table entered their only point at weights of 0.12 and 0.17, so the 0.02 ns row of sg13g2_IOPadTriOut4mA cell_rise could be 300 ps (39 %) off and pass.
+     - medium
+     - Two points per interval, one between 10 % and 40 % of it and one between 60 % and 90 %, so that every row weighs at least 0.6 at one of them.
+     - ``tests/test_offgrid.py::test_every_row_of_a_table_flat_along_the_load_weighs_at_least_six_tenths_somewhere``, and the spec row disable_offgrid
+   * - R15
+     - Older code: a failure of the whole run was applied to its points only when no point had failed on its own, so with p1 missing a value and the log reporting an unknown model, p0's values were accepted.
+     - low
+     - A failure of the whole run voids every point of it.
+     - ``tests/test_characterise.py::test_a_run_failure_voids_every_point_beside_a_failed_one``

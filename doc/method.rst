@@ -201,12 +201,12 @@ Pin capacitance
 
 The capacitance of every input and inout pin of the cell, and of every output pin with a three_state string, is measured by charge over swing. In this release these are pad of sg13g2_IOPadIn and of both TriOut cells (swing iovdd), and c2p and c2p_en (swing vdd). Other core inputs of the cell are held at 0 V. The pad of a three-state cell is measured with the driver off (c2p_en at 0 V) twice, with c2p at 0 V and at vdd. The larger mean is written, the first of equal ones. Both are stored in ``capacitance.json`` and printed by ``trips characterise``, and ``trips capacitance --corner NAME --cell CELL --pin PIN`` measures one pin in each of its states.
 
-A source ramps the pin from 0 V to its swing in 3 ns, starting at 1 ns, holds it for 5 ns, ramps it back in 3 ns and holds it for 5 ns more. It then makes the same cycle again, and only the second cycle is measured. From the operating point the inner node of a stacked gate in the decoder can sit where no later cycle leaves it, and it kept part of the first edge's charge (1.2 % on c2p and 2.6 % on c2p_en of sg13g2_IOPadTriOut30mA at nominal, c2p_en then reading 26.77 fF rising against 27.50 fF on later edges). The current into the pin is integrated over each edge and its hold. Leakage is subtracted as the steady current averaged over the 0.5 ns before each edge, taken as the mean of the two levels during a ramp and as the level's own current during a hold. The rising and falling charges over the swing give rise_capacitance and fall_capacitance, and their mean gives capacitance.
+A source ramps the pin from 0 V to its swing in 3 ns, starting at 1 ns, holds it for 5 ns, ramps it back in 3 ns and holds it for 5 ns more. It then makes the same cycle again, and only the second cycle is measured, after which the pin is held low for another 5 ns. From the operating point the inner node of a stacked gate in the decoder can sit where no later cycle leaves it, and it kept part of the first edge's charge (1.2 % on c2p and 2.6 % on c2p_en of sg13g2_IOPadTriOut30mA at nominal, c2p_en then reading 26.77 fF rising against 27.50 fF on later edges). The current into the pin is integrated over each edge and its hold. Leakage is subtracted as the steady current averaged over the 0.5 ns before each edge, taken as the mean of the two levels during a ramp and as the level's own current during a hold. The rising and falling charges over the swing give rise_capacitance and fall_capacitance, and their mean gives capacitance.
 
 A measurement is refused, and the characterisation of the corner stops with an error, in these cases:
 
 - either charge is zero or negative,
-- the current at the end of the run differs from the leakage before the rising edge by more than 0.1 % of the falling charge per 5 ns,
+- the current 5 ns after the falling edge differs from the leakage before the rising edge, or the current at the end of the run differs from it, by more than 0.1 % of the falling charge per 5 ns. The second comparison is needed because the first cycle leaves the same slow tail before the measured rising edge as after the falling one, so that a current still settling would pass the first,
 - the two charges differ by more than 1 % of their mean, which is how a window outside the run shows, because ngspice integrates it to 0.
 
 With the driver on, the source on the pad fights the driver and the charges come out of opposite sign, so such a measurement is refused.
@@ -312,7 +312,7 @@ Failed points are rerun together, split over decks as on the first try, at most 
 Run cache
 ---------
 
-Every run that ended by itself is stored as ``build/cache/KEY.json`` with its values and the reasons of its failed points, because the same deck fails the same way again. A run stopped by the stall guard or ending with a non-zero exit is not stored, because that depends on the machine. A deck whose key is found is not run. ``trips characterise --require-cache`` fails when any deck reaches ngspice. The key is the SHA-256 of these items:
+The log of every run that ended by itself is stored as ``build/cache/KEY.json``, whether or not each point gave a number, because the same deck gives the same log again. A hit writes the deck and the log into the run's folder and is judged as a fresh run, against the names expected now. A run stopped by the stall guard or ending with a non-zero exit is not stored, because that depends on the machine. A deck whose key is found is not run. ``trips characterise --require-cache`` fails when any deck reaches ngspice. The key is the SHA-256 of these items:
 
 - the deck text,
 - every file ngspice reads through ``.lib``, ``.include`` or ``.inc``, to any depth, found beside the deck, by absolute path or on the kit's source path (name and contents),
@@ -412,7 +412,7 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
      - median relative error of each table class interpolated at the kit's own points of the same arc: drive, receive and enable delay and slew, and disable delay. The kit's disable transition tables equal its disable delay tables value for value, so disable slews are not compared, and the check fails if a kit disable transition differs from its delay
      - 25 %
    * - offgrid (``trips.checks.offgrid``)
-     - worst error of every disable table against direct runs of the disable deck at the floor step, at points drawn with a fixed seed off every grid line and clear of the midpoints that refinement simulated, one in every index_1 interval at a load drawn at random, because the table is flat along index_2, and the one in the last index_1 interval also in the last index_2 interval, as a share of 5 % or 2 ps, whichever is larger
+     - worst error of every disable table against direct runs of the disable deck at the floor step, at points drawn with a fixed seed off every grid line and clear of the midpoints that refinement simulated, two in every index_1 interval, one between 10 % and 40 % of it and one between 60 % and 90 %, each at a load drawn at random, because the table is flat along index_2 and every row must weigh at least 0.6 at one point, and those in the last index_1 interval also in the last index_2 interval, as a share of 5 % or 2 ps, whichever is larger
      - 1
    * - disable_deck (``trips.checks.disable_deck``)
      - at index_1 0.17 ns and the first load, the 0Z and 1Z delays and transitions against a deck written apart from the template (own sources, a 0 V ammeter in series with the termination, one transient per edge, crossings found with numpy), on the cell whose two disable delays differ most there

@@ -4,6 +4,7 @@ import pytest
 
 from trips.capacitance import (
     BALANCE_LIMIT,
+    SETTLE,
     CapacitanceError,
     capacitance_deck,
     judged_charges,
@@ -68,7 +69,8 @@ def test_release_pins(corner, netlist, tmp_path, cell, pin):
 
 def balanced(rise, fall):
     """Printed values of a run with no leakage whose edges move the given charges."""
-    return {"steady_low": 0.0, "steady_high": 0.0, "end_low": 0.0, "rise_integral": rise, "fall_integral": -fall}
+    return {"steady_low": 0.0, "steady_high": 0.0, "end_low": 0.0, "late_low": 0.0, "rise_integral": rise,
+            "fall_integral": -fall}
 
 
 @pytest.mark.parametrize("rise, fall", [(100e-15, 99.1e-15), (99.1e-15, 100e-15)])
@@ -89,3 +91,28 @@ def test_stacked_gate_pins_balance_after_a_first_cycle(corner, netlist, tmp_path
     measured = measure_pin_capacitance("sg13g2_IOPadTriOut30mA", pin, corner, netlist, tmp_path,
                                        side_pins={other: 0})
     assert abs(measured.rise - measured.fall) / measured.mean < 0.2 * BALANCE_LIMIT
+
+
+@pytest.mark.parametrize("ohms", ["10k", "30k"])
+def test_a_current_still_settling_after_the_falling_edge_is_refused(corner, netlist, tmp_path, ohms):
+    # 100 fF behind a resistor keeps charging for several ns; the first cycle leaves the same tail
+    # before the measured rising edge, so only a second low hold shows it
+    instance = f"cdut pin 0 100f\nrtail pin tail {ohms}\nctail tail 0 100f"
+    with pytest.raises(CapacitanceError, match="has not returned to its leakage"):
+        measure_instance(instance, "pin", corner.vdd, corner, netlist, tmp_path)
+
+
+@pytest.mark.parametrize("end, late, refused", [(0.0, 0.99e-3, False), (0.0, 1.01e-3, True),
+                                                (0.99e-3, 0.99e-3, False), (1.01e-3, 1.01e-3, True)])
+def test_drift_limit_just_inside_and_just_past(end, late, refused):
+    # currents as shares of the falling charge per 5 ns
+    fall = 100e-15
+    values = balanced(fall, fall)
+    values["end_low"] = end * fall / SETTLE
+    values["late_low"] = late * fall / SETTLE
+    values["fall_integral"] += values["end_low"] * SETTLE
+    if refused:
+        with pytest.raises(CapacitanceError, match="has not returned"):
+            judged_charges(values, "run")
+    else:
+        judged_charges(values, "run")

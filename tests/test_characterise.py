@@ -547,3 +547,15 @@ def test_floor_step_matches_one_picosecond_at_the_fastest_point(corner, netlist,
             if error > STEP_SECONDS:
                 misses[(family, quantity)] = error
     assert misses == {}
+
+
+
+def test_a_run_failure_voids_every_point_beside_a_failed_one(corner, tmp_path):
+    arc = make_arc("sg13g2_IOPadIn", "receive")
+    complete = {f"p0_{name}": 1e-10 for name in decks.QUANTITIES}
+    complete.update({"p0_settled_high": corner.vdd, "p0_settled_low": 0.0})
+    result = ngspice.RunResult(tmp_path, "", values={"p0": complete}, failure="Error: unknown model nmos_hv",
+                               point_failures={"p1": "missing p1_cell_rise"})
+    values, failures = characterise.point_values(arc, corner, ["p0", "p1"], result)
+    assert values == {}
+    assert failures == {"p0": "Error: unknown model nmos_hv", "p1": "missing p1_cell_rise"}

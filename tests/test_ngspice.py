@@ -227,3 +227,21 @@ def test_a_run_with_a_failed_point_comes_from_cache_with_its_failure(tmp_path, m
     assert second.cached
     assert (second.failure, second.point_failures, second.values) == (first.failure, first.point_failures,
                                                                       first.values)
+
+
+def test_a_cached_run_is_judged_against_the_names_expected_now(tmp_path, monkeypatch):
+    # a run stored while another name was expected must not carry that failure to a later call
+    deck = RC_DECK.format(step="1p", stop="5n")
+    cache = tmp_path / "cache"
+    first = run_deck(deck, tmp_path / "first", 0.5, {"p0": ["p0_final"]}, cache_dir=cache)
+    assert first.point_failures and not first.cached
+
+    def refuse(*arguments):
+        raise AssertionError("ngspice ran for a cached deck")
+
+    monkeypatch.setattr(ngspice, "run_ngspice", refuse)
+    second = run_deck(deck, tmp_path / "second", 0.5, {"p0": ["p0_delay"]}, cache_dir=cache)
+    assert second.cached and second.ok
+    assert second.values["p0"]["p0_delay"] == pytest.approx(0.698e-9, rel=0.01)
+    assert (tmp_path / "second" / "run.log").read_text() == first.log
+    assert (tmp_path / "second" / "deck.sp").read_text() == deck

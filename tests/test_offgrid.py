@@ -73,14 +73,23 @@ def test_draws_lie_off_every_grid_line_and_clear_of_midpoints():
     assert points == draw_points(index_1, index_2, np.random.default_rng(offgrid.SEED))
 
 
-def test_a_table_flat_along_the_load_gets_a_point_in_every_row_interval():
-    # a change of one row of a disable table must reach a drawn point
+def test_every_row_of_a_table_flat_along_the_load_weighs_at_least_six_tenths_somewhere():
+    # with one point per interval, a row of a disable table entered its only point at a weight of
+    # 0.12, so a 39 % error there passed
     index_1 = np.array([0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5])
     index_2 = np.array([1.0, 2.0, 3.0, 4.0, 7.0, 10.0])
     points = draw_points(index_1, index_2, np.random.default_rng(offgrid.SEED), every_row=True)
-    rows = sorted(int(np.searchsorted(index_1, slew)) - 1 for slew, _ in points)
-    assert rows == list(range(len(index_1) - 1))
-    assert 1.26 < points[0][0] < 2.5 and 7.0 < points[0][1] < 10.0
+    assert len(points) == 2 * (len(index_1) - 1)
+    weight = np.zeros(len(index_1))
+    for slew, load in points:
+        i = int(np.searchsorted(index_1, slew)) - 1
+        share = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
+        assert offgrid.CLEARANCE <= share <= 1 - offgrid.CLEARANCE and abs(share - 0.5) >= offgrid.CLEARANCE
+        assert load not in index_2
+        weight[i] = max(weight[i], 1 - share)
+        weight[i + 1] = max(weight[i + 1], share)
+    assert weight.min() >= 0.6
+    assert any(1.26 < slew < 2.5 and 7.0 < load < 10.0 for slew, load in points)
 
 
 @pytest.mark.parametrize("direct, table, past", [

@@ -15,7 +15,7 @@ EXPECTED_CPU_S = 2.0
 SETTLE_LIMIT = 1e-3
 BALANCE_LIMIT = 1e-2
 
-QUANTITIES = ("steady_low", "steady_high", "end_low", "rise_integral", "fall_integral")
+QUANTITIES = ("steady_low", "steady_high", "end_low", "late_low", "rise_integral", "fall_integral")
 SUPPLIES = ("vss", "vdd", "iovss", "iovdd")
 CORE_INPUTS = ("c2p", "c2p_en")
 
@@ -44,7 +44,10 @@ def timing():
     rise_end = rise_start + RAMP
     fall_start = rise_end + SETTLE
     fall_end = fall_start + RAMP
-    stop = fall_end + SETTLE
+    fall_window_end = fall_end + SETTLE
+    # a second low hold shows a current still settling, which the first cycle would otherwise hide
+    # by leaving the same tail before the measured rising edge
+    stop = fall_window_end + SETTLE
     times = {
         "cycle_rise": cycle_rise,
         "cycle_high": cycle_rise + RAMP,
@@ -54,10 +57,12 @@ def timing():
         "rise_end": rise_end,
         "fall_start": fall_start,
         "fall_end": fall_end,
+        "fall_window_end": fall_window_end,
         "stop": stop,
         "steady_low_start": rise_start - STEADY_WINDOW,
         "steady_high_start": fall_start - STEADY_WINDOW,
-        "end_low_start": stop - STEADY_WINDOW,
+        "end_low_start": fall_window_end - STEADY_WINDOW,
+        "late_low_start": stop - STEADY_WINDOW,
     }
     return {name: round(value, 15) for name, value in times.items()}
 
@@ -79,7 +84,7 @@ def edge_charges(values):
     low, high = values["steady_low"], values["steady_high"]
     rise = values["rise_integral"] - (low + high) / 2 * RAMP - high * SETTLE
     fall = (low + high) / 2 * RAMP + low * SETTLE - values["fall_integral"]
-    drift = abs(values["end_low"] - low) * SETTLE
+    drift = max(abs(values["end_low"] - low), abs(values["late_low"] - values["end_low"])) * SETTLE
     return rise, fall, drift
 
 

@@ -109,8 +109,9 @@ def run_points(arc, corner, netlist, ports, points, folder, cache_dir):
 def point_values(arc, corner, names, result):
     """Values of the points of a run that gave a number and settled, and the reasons of the rest."""
     failures = dict(result.point_failures)
-    if result.failure and not failures:
-        failures = {name: result.failure for name in names}
+    if result.failure:
+        # a failure of the whole run voids every point, whatever else failed
+        failures = {name: failures.get(name, result.failure) for name in names}
     values = {}
     for name, printed in result.values.items():
         if name in failures:

@@ -299,17 +299,20 @@ def run_deck(deck_text, folder, expected_cpu_s, expected_by_point=None, cache_di
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     key = cache_key(deck_text, folder, Path(cache_dir).parent if cache_dir is not None else None)
-    if cache_dir is not None:
-        cached = Path(cache_dir) / f"{key}.json"
-        if cached.is_file():
-            data = json.loads(cached.read_text())
-            return RunResult(folder=folder, log="", values=data["values"], failure=data.get("failure"),
-                             point_failures=data.get("point_failures", {}), cached=True)
-
     deck_path = folder / "deck.sp"
     deck_path.write_text(deck_text)
-    log, cpu, stopped = run_ngspice(deck_path, expected_cpu_s)
-    result = RunResult(folder=folder, log=log, cpu_seconds=cpu)
+    cached = Path(cache_dir) / f"{key}.json" if cache_dir is not None else None
+
+    # the log is kept rather than its values, so that a hit is judged as a fresh run would be
+    stored = json.loads(cached.read_text()) if cached is not None and cached.is_file() else {}
+    # an entry of an older form holds no log and is run again
+    hit = "log" in stored
+    if hit:
+        log, cpu, stopped = stored["log"], 0.0, None
+        (folder / "run.log").write_text(log)
+    else:
+        log, cpu, stopped = run_ngspice(deck_path, expected_cpu_s)
+    result = RunResult(folder=folder, log=log, cpu_seconds=cpu, cached=hit)
     if expected_by_point is None:
         result.failure = stopped or log_failure(log)
         if result.failure is None:
@@ -323,13 +326,12 @@ def run_deck(deck_text, folder, expected_cpu_s, expected_by_point=None, cache_di
         result.failure = stopped or failure
         if stopped:
             result.point_failures = {point: stopped for point in expected_by_point if point not in values}
+
     # a run that ended by itself gives the same log again, failed points and all, so it is kept;
     # one stopped by the stall guard or by a signal depends on the machine and is not
-    if stopped is None and cache_dir is not None:
-        Path(cache_dir).mkdir(parents=True, exist_ok=True)
-        (Path(cache_dir) / f"{key}.json").write_text(json.dumps(
-            {"values": result.values, "failure": result.failure, "point_failures": result.point_failures,
-             "folder": str(folder)}))
+    if stopped is None and cached is not None and not hit:
+        cached.parent.mkdir(parents=True, exist_ok=True)
+        cached.write_text(json.dumps({"log": log, "folder": str(folder)}))
     return result
 
 

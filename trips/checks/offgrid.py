@@ -22,6 +22,8 @@ RANDOM_POINTS = 2
 # a draw stays this share of its interval away from the interval's ends and its midpoint, which
 # refinement simulated
 CLEARANCE = 0.1
+# the two parts of an interval that a flat table's points are drawn from
+OUTER_SHARES = ((CLEARANCE, 0.4), (0.6, 1 - CLEARANCE))
 BOUND_SHARE = 0.05
 BOUND_SECONDS = 2e-12
 TIMING_TYPES = {"disable": "three_state_disable"}
@@ -85,18 +87,23 @@ def draw_share(generator):
 def draw_points(index_1, index_2, generator, every_row=False):
     """Points off every grid line, one of them in the last interval of both axes.
 
-    A table flat along index_2 gets a point in every index_1 interval, at a load drawn at random,
-    so that no row of it goes unseen.
+    A table flat along index_2 gets two points in every index_1 interval, one in each outer part of
+    it and each at a load drawn at random, so that every row weighs at least 0.6 at one of them.
     """
     last_1, last_2 = len(index_1) - 2, len(index_2) - 2
-    intervals = [(last_1, last_2)]
-    if every_row:
-        intervals += [(i, int(generator.integers(0, last_2 + 1))) for i in range(last_1)]
-    else:
+    if not every_row:
+        intervals = [(last_1, last_2)]
         intervals += [(int(generator.integers(0, last_1 + 1)), int(generator.integers(0, last_2 + 1)))
                       for _ in range(RANDOM_POINTS)]
-    return [(inside(index_1, i, draw_share(generator)), inside(index_2, j, draw_share(generator)))
-            for i, j in intervals]
+        return [(inside(index_1, i, draw_share(generator)), inside(index_2, j, draw_share(generator)))
+                for i, j in intervals]
+    points = []
+    for i in range(last_1 + 1):
+        for low, high in OUTER_SHARES:
+            j = last_2 if i == last_1 else int(generator.integers(0, last_2 + 1))
+            points.append((inside(index_1, i, generator.uniform(low, high)),
+                           inside(index_2, j, draw_share(generator))))
+    return points
 
 
 @dataclass

@@ -25,9 +25,10 @@ tran {{ max_step }} {{ stop }} 0 {{ max_step }}
 let pin_current = -i(vpin)
 meas tran steady_low avg pin_current from={{ steady_low_start }} to={{ rise_start }}
 meas tran steady_high avg pin_current from={{ steady_high_start }} to={{ fall_start }}
-meas tran end_low avg pin_current from={{ end_low_start }} to={{ stop }}
+meas tran end_low avg pin_current from={{ end_low_start }} to={{ fall_window_end }}
+meas tran late_low avg pin_current from={{ late_low_start }} to={{ stop }}
 meas tran rise_integral integ pin_current from={{ rise_start }} to={{ fall_start }}
-meas tran fall_integral integ pin_current from={{ fall_start }} to={{ stop }}
+meas tran fall_integral integ pin_current from={{ fall_start }} to={{ fall_window_end }}
 {% for quantity in quantities %}
 echo "{{ name }}_{{ quantity }} = $&{{ quantity }}"
 {% endfor %}
