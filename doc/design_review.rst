@@ -41,7 +41,7 @@ The design review of the plan was held before any design work and found the twel
      - Runs fail for reasons other than the diodes, with "timestep too small" at the stop time and at a source breakpoint.
      - medium
      - Fixed option set, measured maximum step, and retries that halve the step and move the input edge by a third of the new step. "Model errata" describes the diode cause.
-     - ``tests/test_characterise.py::test_retry_halves_the_point_step_then_falls_to_the_floor`` and ``test_retry_deck_carries_step_and_edge``. In an early run of ``trips characterise --corner nominal``, before the stop time was moved (section Time step), 17 points stopped with "timestep too small" at the stop time and gave numbers on the first retry. In the CI run of commit a67bdbe no transient of the four built cells failed, and the only reruns were two pilot points given a longer hold (figure 3 of "Antenna diode model errata").
+     - ``tests/test_characterise.py::test_retry_halves_the_point_step_then_falls_to_the_floor`` and ``test_retry_deck_carries_step_and_edge``. In an early run of ``trips characterise --corner nominal``, before the stop time was moved (section Time step), 17 points stopped with "timestep too small" at the stop time and gave numbers on the first retry. In the CI run of commit c4ae900 no transient of the four built cells failed, and the only reruns were two pilot points given a longer hold (figure 3 of "Antenna diode model errata").
    * - 7
      - The time step eats the specification's 2 ps. At a maximum step of 100 ps the p2c rise slew of sg13g2_IOPadInOut30mA at 0.12 ns and 24 fF was 67.8 ps against 56.5 ps.
      - medium

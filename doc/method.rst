@@ -501,7 +501,7 @@ The MOS section is used for both cornerMOSlv.lib and cornerMOShv.lib. The kit li
 Results at nominal
 ------------------
 
-The results below come from the CI run of commit a67bdbe on 8 cores (``.ci/run`` on a clean clone, which calls ``trips characterise --corner nominal --cores 8`` with an empty cache and ``signoff run signoff/trips.toml -j 8``), while another job ran two ngspice processes on the same machine. The characterisation made 629 transients in 160 ngspice runs in 242 s at a core use of 0.85 (1647 ngspice CPU seconds). Of its 626 points, 624 gave a number on their first try. The other two were pilot points of sg13g2_IOPadTriOut4mA at 10 pF, the drive one rerun twice and the enable one once, each time with its hold doubled. No transient failed. No arc was left out, and the second characterisation was served from the cache in 13 s.
+The results below come from the CI run of commit c4ae900 on 8 cores (``.ci/run`` on a clean clone, which calls ``trips characterise --corner nominal --cores 8`` with an empty cache and ``signoff run signoff/trips.toml -j 8``). The characterisation made 629 transients in 160 ngspice runs in 203 s at a core use of 0.94 (1528 ngspice CPU seconds). Of its 626 points, 624 gave a number on their first try. The other two were pilot points of sg13g2_IOPadTriOut4mA at 10 pF, the drive one rerun twice and the enable one once, each time with its hold doubled. No transient failed. No arc was left out, and the second characterisation was served from the cache in 12 s. The whole CI run took 12 min 15 s (pytest 417 s, characterisation 204 s, sign-off 67 s).
 
 .. list-table::
    :header-rows: 1
@@ -586,7 +586,7 @@ The pad capacitances of the TriOut cells with c2p at 0 V and at vdd agree to 0.0
      - 11.2 %
      - 25 %
    * - disable_offgrid
-     - 0.043 (1.89 ps)
+     - 0.057 (2.67 ps, cell_fall of sg13g2_IOPadTriOut4mA at 0.8152 ns and 1.623 pF)
      - 1
    * - disable_deck_worst
      - 0.015 %

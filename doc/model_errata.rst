@@ -235,7 +235,7 @@ points 0.1 V apart from 0 V to 3.3 V, averaged by the trapezoidal rule (111.30 f
 against 111.56 fF with the PDK cards on ``sg13g2_IOPadIn``). On ``sg13g2_IOPadOut16mA`` the
 driver cannot be turned off, so the source works against the driver at a fixed ``c2p`` level.
 
-Figure 3 comes from the CI run of commit a67bdbe and covers the drive arc of
+Figure 3 comes from the CI run of commit c4ae900 and covers the drive arc of
 ``sg13g2_IOPadOut16mA``, the receive arc of ``sg13g2_IOPadIn`` and the drive, enable and disable
 arcs of ``sg13g2_IOPadTriOut4mA`` and ``sg13g2_IOPadTriOut30mA`` on their kit grids, the pilot
 points, the midpoint checks and the points inserted by refinement, each transient with both of its
