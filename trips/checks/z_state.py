@@ -12,6 +12,8 @@ from liberty.parser import LibertyParserError, parse_liberty
 from trips.cells import subckt_ports_cached
 from trips.checks.kit_tables import KitCompareError, same_circuit
 from trips.corners import get_corner
+from trips.kit import KitError
+from trips.kit import _single as kit_single
 from trips.decks import environment, model_lines
 from trips.ngspice import run_deck, run_pool
 from trips.units import UNIT, unit_scale
@@ -94,12 +96,10 @@ def text(value):
 
 
 def single(group, key, place):
-    values = group.get_attributes(key)
-    if not values:
-        raise ZStateError(f"{place} has no {key}")
-    if len(values) > 1:
-        raise ZStateError(f"{place} has {len(values)} {key} attributes")
-    return values[0]
+    try:
+        return kit_single(group, key, place)
+    except KitError as error:
+        raise ZStateError(str(error)) from None
 
 
 def load_unit(library):
