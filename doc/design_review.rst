@@ -20,8 +20,8 @@ The design review of the plan was held before any design work and found the twel
    * - 2
      - The sign-off never simulates the receive arcs of the InOut cells again, because it treats an inout pin with a function as an output.
      - high
-     - Not built yet for the InOut receive arcs. An own check will compare their tables with direct runs at off-grid points with c2p_en low. The disable arcs, which the sign-off does not simulate either, have theirs (bench offgrid, section Checks).
-     - For disable, the spec row disable_offgrid and ``tests/test_offgrid.py``. For the InOut receive arcs, pending as arc:inout_receive and check:inout_receive_offgrid.
+     - The bench offgrid_receive compares every receive table of the InOut cells with direct runs with c2p_en low, at fixed-seed points off the grid, in the last interval and at the zero crossings of each delay, and the bench receive_deck compares one point with a deck written apart from the template (section Checks). The sign-off does not simulate the InOut enable arcs either, so the bench offgrid_enable covers those. The disable arcs have their own (bench offgrid).
+     - The spec rows receive_offgrid, receive_deck_worst, enable_offgrid and disable_offgrid, ``tests/test_offgrid.py`` and ``tests/test_receive_deck.py``, and the [[fault]] entry inout_receive_edges_exchanged
    * - 3
      - A floating pad cannot follow the pull of the sign-off's logic check, which is sized for about 22 fF. With 0.24 pF the pad reaches only 2.81 V and 0.94 V.
      - high
@@ -31,7 +31,7 @@ The design review of the plan was held before any design work and found the twel
      - Libraries of a corner hold only some of the cells, and corners are written that no configuration signs off.
      - high
      - One sign-off configuration per set of libraries built together, ``signoff/trips.toml`` for nominal, ``signoff/corners.toml`` for the other corners and ``signoff/release.toml`` for all six cells at every corner. This release has ``signoff/trips.toml`` only.
-     - ``signoff run signoff/trips.toml`` for nominal, where the four absent cells stand as 'present' rows. The other two configurations are pending as corner:burn-in, corner:cold-start and config:release.
+     - ``signoff run signoff/trips.toml`` for nominal, which holds all six cells. The other two configurations are pending as corner:burn-in, corner:cold-start and config:release.
    * - 5
      - A stalled ngspice run is never ended. The original antenna cards crawled to 1.3 ns of 30 ns in 240 s.
      - high
@@ -92,12 +92,12 @@ A second review of the plan, by reading only, found three more cases.
      - The spec row disable_deck_worst, the [[fault]] entry disable_edges_exchanged, and ``tests/test_disable_deck.py``, whose exchanged library exceeds 10 % on a real run.
    * - 2
      - Midpoint refinement accepts receive tables that miss the specification's 2 ps where the delay crosses zero.
-     - Fixed. Refinement also simulates the interpolated zero crossing of every delay along every grid line and along the two middle lines of every cell, and holds it to 1.5 ps there (section Grid refinement). In the nominal run it inserted index_1 lines at three crossings of the sg13g2_IOPadIn cell_rise table, where the kit's grid would have missed by up to 3 ps. The own off-grid check of the InOut receive arcs, not built yet, must use such crossings and points that refinement did not use.
-     - ``tests/test_tables.py::test_zero_crossing_of_a_delay_is_checked_and_refined``. A delay from +100 ps to -300 ps with a 3.8 ps bow passes at the midpoint, misses by 2.85 ps at the crossing, and gets a grid line there.
+     - Fixed. Refinement also simulates the interpolated zero crossing of every delay along every grid line and along the two middle lines of every cell, and holds it to 1.5 ps there (section Grid refinement). In the nominal run it inserted index_1 lines at three crossings of the sg13g2_IOPadIn cell_rise table, where the kit's grid would have missed by up to 3 ps. The off-grid check of the InOut receive arcs (bench offgrid_receive) runs at the interpolated crossings along every grid line, which refinement had already simulated, and at crossings inside cells and fixed-seed draws, which it had not, and prints the origin of each point.
+     - ``tests/test_tables.py::test_zero_crossing_of_a_delay_is_checked_and_refined``. A delay from +100 ps to -300 ps with a 3.8 ps bow passes at the midpoint, misses by 2.85 ps at the crossing, and gets a grid line there. The spec row receive_offgrid and the zero-crossing tests of ``tests/test_offgrid.py``.
    * - 3
      - The condition when "!c2p_en" drops the real pad to p2c path while an InOut driver is on.
-     - Not built yet. The rule is in the arc:inout_receive row. A point with c2p_en high must be compared with ngspice before the arc is written with that condition only.
-     - The InOut receive arcs, pending as arc:inout_receive.
+     - Fixed by measurement. The receiver is compared across the two enable states on the same pad waveform (finding 13), and both receive arcs agree within 0.073 ps, so they are written without a when condition (section Receive with the driver on of "Measurement method"). OpenSTA then times a pad input delay to p2c while c2p_en is tied high, and a copy of the library with ``when : "!c2p_en"`` loses that path. OpenSTA still does not time a flip-flop that launches through c2p and captures p2c of the same instance, because it does not connect the driver side of an inout pin to its own receiver. That path needs a c2p to p2c arc, which stands in ``signoff/pending`` as arc:inout_readback.
+     - ``tests/test_readback_path.py``, whose last case is the listed miss of the launch-to-capture path, and ``tests/test_readback.py``
 
 Review of the design changes
 ----------------------------
@@ -152,7 +152,7 @@ A reviewer given only the architecture and the changes made while building this 
 Review of the change to simulation, InOut receive arcs and budgets
 ------------------------------------------------------------------
 
-The plan was changed before this release to split the points of a step over several decks, to give each point its own maximum step and hold, to look tables up with scipy and to decide the when condition of the InOut receive arcs by measurement. A review of that change raised the four cases below, numbered as in the review, which concern the simulation. The InOut receive case belongs to the InOut cells and stands in ``signoff/pending`` under arc:inout_receive.
+The plan was changed before this release to split the points of a step over several decks, to give each point its own maximum step and hold, to look tables up with scipy and to decide the when condition of the InOut receive arcs by measurement. A review of that change raised the five cases below, numbered as in the review.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,11 @@ The plan was changed before this release to split the points of a step over seve
      - Severity
      - Fix or reason for none
      - Test or run
+   * - 13
+     - Comparing a ramp-driven receive table with a run in which the cell's own driver moves the pad measures the shape of the pad edge, not the enable state. The driven edge is not a ramp, and the receiver switches far from the pad's 50 % point, so the two differ for a reason that has nothing to do with c2p_en. A table in the driven state cannot stand in either, because the driver sets its own pad slews.
+     - high
+     - The pad waveform of the driven run is printed at every time point and replayed as a PWL source with c2p_en low, so only the enable state differs (section Receive with the driver on of "Measurement method"). At nominal the two runs agree within 0.073 ps on both InOut cells, while a ramp through the 10 % and 90 % points of the same driven edge moved cell_fall by 61.1 ps on sg13g2_IOPadInOut16mA and 164.1 ps on sg13g2_IOPadInOut30mA.
+     - ``tests/test_readback.py::test_replay_tells_the_driven_edge_from_a_ramp_of_the_same_slew``, the other tests of ``tests/test_readback.py`` (bound just inside and just past, worst in both orders, a garbled or missing waveform), and the summary line of ``trips characterise`` in the CI run, which prints the comparison of each InOut cell
    * - 14
      - A hold made from the pad's time constant alone is too short where the delay does not depend on the load. The kit's 1Z disable delay of sg13g2_IOPadTriOut30mA at burn-in is 3.45 ns at every load, while the pad's 10 % to 90 % time at 1 pF is 0.74 ns. The settle check would pass on a pad pinned at half the supply, the 10 % crossing would be missing, and two half-step retries would drop the arc.
      - high

@@ -69,9 +69,9 @@ A deck holds points of one cell, arc family and corner and steps through them in
      - drive, enable, disable, receive
      - c2p, c2p_en, pad
      - pad, p2c
-     - not built
+     - built, as the TriOut cells, and receive combinational positive_unate
 
-Side inputs are held by sources. A drive deck holds c2p_en at vdd. A receive deck holds c2p_en and c2p at 0 V, and the receive arc of a cell with c2p_en carries ``when : "!c2p_en"``. The enable and disable decks move c2p themselves (see Enable and disable measurement).
+Side inputs are held by sources. A drive deck holds c2p_en at vdd. A receive deck holds c2p_en and c2p at 0 V. The enable and disable decks move c2p themselves (see Enable and disable measurement). The receive arc of an InOut cell carries no when condition, because its receiver was found to give the same delays with the driver on (see Receive with the driver on).
 
 The sense of the enable and disable arcs is derived from the pad pin's three_state string in the kit's Liberty, following the timing-type table of the liberty-db timing type reference (section "Combinational Timing Arcs"). The string must name the related pin alone, plain or inverted by a trailing quote or a leading ``!``, and any other string stops the characterisation. The enable and disable decks turn the driver on with c2p_en high, so a deck is refused for an arc whose sense says the enable is active low. The kit's ``c2p_en'`` puts pad in Z while c2p_en is low, so c2p_en enables the driver when high. The enable arc then follows c2p_en (positive_unate) and the disable arc opposes it (negative_unate). An enable that is active low inverts both, as ``tests/cases/kit_active_low_enable.lib`` shows in ``tests/test_cells.py``. Each edge is stored under the name OpenSTA gives it (OpenSTA Liberty builder, sections "makeTristateEnableArcs" and "makeTristateDisableArcs"): Z1 as cell_rise and Z0 as cell_fall of the enable arc, 0Z as cell_rise and 1Z as cell_fall of the disable arc.
 
@@ -195,6 +195,73 @@ The release wait is 8 ns at every corner. In it the driver lets go of the pad (e
      - the driver current moved by no more than 0.1 % of its value over the last quarter of the release wait before 0Z
 
 The state at the end of each hold is checked as for the other families. For enable the pad must lie within 0.1 % of the swing of its rail. For disable the driver current must have fallen below 1 % of its value before the edge, because a window that ends earlier may miss the delay of a driver that lets go late, such as the kit's 1Z delay of 3.45 ns at every load of sg13g2_IOPadTriOut30mA at burn-in.
+
+Receive with the driver on
+--------------------------
+
+The receive arc of an InOut cell is measured with c2p_en and c2p at 0 V, as for sg13g2_IOPadIn, and written without a when condition. A condition ``when : "!c2p_en"`` would drop the arc while the driver is on, so OpenSTA would not time a design that reads its own pad back through p2c. Before the arc is written, the receiver is compared across the two enable states on the same pad waveform:
+
+1. With c2p_en at vdd, c2p rises and falls with the fastest drive slew of the grid (0.02 ns), the cell's own driver moves pad into the smallest drive load (1 pF), and p2c drives the smallest receive load (24 fF). The pad voltage is printed at every time point of the run.
+2. That waveform is replayed as a PWL source on pad with c2p_en and c2p at 0 V, with the same p2c load, the same step (2 ps, the receive floor) and the same options.
+3. Delays and transitions from pad to p2c of both runs are compared. If all four agree within the off-grid bound (5 % or 2 ps, whichever is larger), the arc is written. If not, or if either run fails, the arc is left out and listed with the difference.
+
+The driven edge is not a ramp, and the receiver switches far from the pad's 50 % point, so a ramp would not isolate the enable state. A ramp through the 10 % and 90 % points of the driven edge moved the delays by 12.9 ps (cell_rise) and 61.1 ps (cell_fall) on sg13g2_IOPadInOut16mA and by 6.8 ps and 164.1 ps on sg13g2_IOPadInOut30mA (``tests/test_readback.py::test_replay_tells_the_driven_edge_from_a_ramp_of_the_same_slew``). A table measured in the driven state cannot be placed on the index grid either, because the driver sets the pad's slew.
+
+The supplies of both runs are ideal, so the comparison shows the receiver's response to the pad node alone. Supply bounce from the driver's current is not part of it.
+
+The comparison of the nominal corner (CI run of commit {CI_COMMIT}) found no difference beyond 0.073 ps, 0.023 of the bound, so both receive arcs are written without a when condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell, quantity
+     - c2p_en high
+     - c2p_en low, replayed
+     - Difference
+     - Share of bound
+   * - sg13g2_IOPadInOut16mA cell_rise
+     - 35.625 ps
+     - 35.583 ps
+     - 0.042 ps
+     - 0.021
+   * - sg13g2_IOPadInOut16mA rise_transition
+     - 62.979 ps
+     - 62.906 ps
+     - 0.073 ps
+     - 0.023
+   * - sg13g2_IOPadInOut16mA cell_fall
+     - 692.585 ps
+     - 692.597 ps
+     - 0.012 ps
+     - 0.000
+   * - sg13g2_IOPadInOut16mA fall_transition
+     - 128.987 ps
+     - 128.947 ps
+     - 0.040 ps
+     - 0.006
+   * - sg13g2_IOPadInOut30mA cell_rise
+     - 32.418 ps
+     - 32.376 ps
+     - 0.042 ps
+     - 0.021
+   * - sg13g2_IOPadInOut30mA rise_transition
+     - 63.475 ps
+     - 63.414 ps
+     - 0.061 ps
+     - 0.019
+   * - sg13g2_IOPadInOut30mA cell_fall
+     - 965.069 ps
+     - 965.080 ps
+     - 0.011 ps
+     - 0.000
+   * - sg13g2_IOPadInOut30mA fall_transition
+     - 151.283 ps
+     - 151.248 ps
+     - 0.035 ps
+     - 0.005
+
+The driven cell_fall is long (0.69 ns and 0.97 ns), because the receiver switches low only late in the pad's tail. On sg13g2_IOPadInOut16mA p2c crossed its 50 % point 0.37 ns after the pad had fallen below 0.2 V. The receive tables give 0.43 ns at their fastest ramp. OpenSTA does not time a path that leaves a flip-flop through c2p and comes back through p2c of the same instance, because it does not connect the driver side of an inout pin to its own receiver, and the library has no c2p to p2c arc. The read-back that OpenSTA times is the one from a pad input delay to p2c, which the missing when condition keeps (``tests/test_readback_path.py``). The c2p to p2c arc stands in ``signoff/pending`` as arc:inout_readback.
 
 Pin capacitance
 ---------------
@@ -374,7 +441,7 @@ A pin without related_power_pin or related_ground_pin in the kit stops the write
 Checks
 ------
 
-CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). The sign-off simulates ``build/netlist/sg13g2_io.sp``, with iovdd from the corner parameter vddio. Its configuration names all six cells, and the two that are not built stand as 'present' rows in ``signoff/pending``.
+CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). The sign-off simulates ``build/netlist/sg13g2_io.sp``, with iovdd from the corner parameter vddio. Its configuration names all six cells.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +454,7 @@ CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). 
    * - liberty
      - OpenSTA and Yosys read the library, and its voltages, temperature, pins, area and senses agree with the other views
    * - arcs
-     - each delay and slew table of the drive, receive (sg13g2_IOPadIn) and enable arcs, at a grid point, between grid points and at sharp bends, is within the specification's 5 % or 2 ps of ngspice, with the library's thresholds and a straight ramp, an enabled pad starting at the other rail. Pin capacitance by charge over swing is within a factor of 1.35. Disable arcs are not simulated.
+     - each delay and slew table of the drive arcs, the receive arc of sg13g2_IOPadIn and the enable arcs of the TriOut cells, at a grid point, between grid points and at sharp bends, is within the specification's 5 % or 2 ps of ngspice, with the library's thresholds and a straight ramp, an enabled pad starting at the other rail. Pin capacitance by charge over swing is within a factor of 1.35. Disable arcs are not simulated, and neither are the enable and receive arcs and the c2p_en capacitance of the InOut cells, for which the sign-off finds no input sequence because it treats their pad as an output.
    * - reference
      - the median error of delays and slews against the kit's tables of the corner is at most the specification's 25 %
    * - rebuilt
@@ -397,7 +464,7 @@ CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). 
    * - spec
      - the rows of the project's own checks below
 
-The logic check pulls a floating output with a conductance sized for about 22 fF, so the pads of the TriOut cells (110 fF and 218 fF with the driver off) do not reach 10 % of a rail in its time. Those two items stay in ``signoff/pending`` as 'tool:' rows with what was seen, and the Z check stands in.
+The logic check pulls a floating output with a conductance sized for about 22 fF, so the pads of the TriOut and InOut cells (110 fF to 236 fF with the driver off) do not reach 10 % of a rail in its time. Those four items stay in ``signoff/pending`` as 'tool:' rows with what was seen, and the Z check stands in.
 
 The project's own checks run as ``[[bench]]`` commands of the same configuration, each with ``[[spec]]`` rows. Each refuses a library whose recorded netlist hash is not that of a file the sign-off netlist includes, and fails on a failed run, a missing table or an unreadable value.
 
@@ -414,6 +481,18 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
    * - offgrid (``trips.checks.offgrid``)
      - worst error of every disable table against direct runs of the disable deck at the floor step, at points drawn with a fixed seed off every grid line and clear of the midpoints that refinement simulated, two in every index_1 interval, one between 10 % and 40 % of it and one between 60 % and 90 %, each at a load drawn at random, because the table is flat along index_2 and every row must weigh at least 0.6 at one point, and those in the last index_1 interval also in the last index_2 interval, as a share of 5 % or 2 ps, whichever is larger
      - 1
+   * - offgrid_receive (``trips.checks.offgrid --family receive``)
+     - worst error of every receive table of the InOut cells against direct runs of the receive deck with c2p_en and c2p at 0 V, at fixed-seed points clear of every grid line and cell midpoint with at least one in every interval of each axis and one in the last interval of both, at the interpolated zero crossings of cell_rise and cell_fall along every grid line, and at one point on the zero contour inside every cell whose corners change sign, as a share of 5 % or 2 ps, whichever is larger. The crossings along grid lines are points that refinement had checked, and the draws and the crossings inside cells are points it never simulated. Each error line names the origin of its point
+     - 1
+   * - offgrid_enable (``trips.checks.offgrid --family enable``)
+     - worst error of every enable table of the InOut cells, which the sign-off does not simulate, against direct runs of the enable deck with the step and hold that the characteriser's pilot gives, at fixed-seed points clear of the grid lines and cell midpoints, two in every interval of each axis (one between 10 % and 40 % of it and one between 60 % and 90 %) and two in the last interval of both, as a share of 5 % or 2 ps, whichever is larger. It sees the interpolation error, and the step error is left to the one-fifth step check
+     - 1
+   * - receive_deck (``trips.checks.receive_deck``)
+     - at one grid point of the InOut receive tables, cell_rise, cell_fall and both transitions against a deck written apart from the template (own sources, waveforms written with wrdata, crossings found with numpy), at the point where exchanging either the two delays or the two transitions moves the larger value most, among points whose delays are both at least 20 ps from zero
+     - 10 %
+   * - mapping (``trips.checks.mapping``)
+     - ports of ``tests/cases/pad_ring.v`` (two inputs, an output, a three-state output and a bidirectional port read back into logic) that Yosys ``iopadmap`` does not place on the pad pin of the cell each port names, reading the written library as cells (``synth/iopadmap.tcl``). Any Yosys warning or error fails the bench
+     - 0
    * - disable_deck (``trips.checks.disable_deck``)
      - at index_1 0.17 ns and the first load, the 0Z and 1Z delays and transitions against a deck written apart from the template (own sources, a 0 V ammeter in series with the termination, one transient per edge, crossings found with numpy), on the cell whose two disable delays differ most there
      - 10 %
@@ -453,6 +532,9 @@ The planted faults are patches in ``tests/faults``, each opening with a line tha
    * - capacitance_driver_on
      - the pad capacitance of a three-state cell measured with c2p_en high
      - ``trips capacitance`` on that pad, which refuses the run with "gave charges"
+   * - inout_receive_edges_exchanged
+     - the rise and fall tables of the receive arcs of both InOut cells exchanged
+     - spec row receive_deck_worst
 
 The enable delays of sg13g2_IOPadTriOut30mA differ by far more than the sign-off's tolerance at the points it checks (Z1 2387 ps against Z0 1784 ps at 0.02 ns and 10 pF, 2209 ps against 1626 ps at 0.17 ns and 7 pF), so the exchange is visible there. With the driver on, the charge-over-swing measurement cannot give a capacitance at all, so the driver-on fault is caught by that refusal and not by the pin_capacitance spec row.
 
@@ -515,11 +597,11 @@ The results below come from the CI run of commit c4ae900 on 8 cores (``.ci/run``
      - 7 by 6, the kit's grid
      - 0
      - 30
-   * - sg13g2_IOPadIn pad to p2c
+   * - pad to p2c of sg13g2_IOPadIn, sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA
      - 14 by 7, index_1 lines at 0.6752, 0.7513, 0.8277, 0.9, 0.9009, 0.9739 and 1.0459 ns and an index_2 line at 0.1197 pF added
      - 1
-     - 128
-   * - drive, enable and disable of sg13g2_IOPadTriOut4mA and sg13g2_IOPadTriOut30mA
+     - 128 each
+   * - drive, enable and disable of the TriOut and InOut cells
      - 7 by 6, the kit's grid
      - 0
      - 30 each
@@ -553,18 +635,28 @@ The results below come from the CI run of commit c4ae900 on 8 cores (``.ci/run``
      - 217.89 fF
      - 217.91 fF
      - 217.90 fF
-   * - both TriOut cells
+   * - sg13g2_IOPadInOut16mA
+     - pad
+     - 177.91 fF
+     - 177.92 fF
+     - 177.92 fF
+   * - sg13g2_IOPadInOut30mA
+     - pad
+     - 236.04 fF
+     - 236.05 fF
+     - 236.05 fF
+   * - TriOut and InOut cells
      - c2p
      - 25.51 fF
      - 25.51 fF
      - 25.51 fF
-   * - both TriOut cells
+   * - TriOut and InOut cells
      - c2p_en
      - 27.50 fF
      - 27.49 fF
      - 27.50 fF
 
-The pad capacitances of the TriOut cells with c2p at 0 V and at vdd agree to 0.01 fF, and the value with c2p at 0 V is written.
+The pad capacitances of the TriOut and InOut cells with c2p at 0 V and at vdd agree to 0.01 fF, and the value with c2p at 0 V is written.
 
 .. list-table:: Own checks of the sign-off run
    :header-rows: 1
@@ -649,4 +741,4 @@ The step per point gains less than the hold would suggest, because most points h
 Not built yet
 -------------
 
-``signoff/pending`` lists every part that is not built, each with its reason. In short, these are the two InOut cells with their enable, disable and receive arcs and the own checks of their receive arcs, the burn-in and cold-start corners and the release configuration, the Yosys mapping and the drift report. It also holds the sign-off's floating-pad items of the TriOut cells as 'tool:' rows, the Z check's miss on sg13g2_IOPadTriOut30mA, and the core input capacitances, which no second method judges.
+``signoff/pending`` lists every part that is not built, each with its reason. In short, these are the burn-in and cold-start corners and the release configuration, the c2p to p2c arc of the InOut cells and the drift report. It also holds the sign-off's floating-pad items of the TriOut and InOut cells as 'tool:' rows, the Z check's miss on the rising pull of sg13g2_IOPadTriOut30mA and both InOut cells, and the core input capacitances, which no second method judges.

@@ -55,3 +55,15 @@ def test_no_deck_is_written_for_an_active_low_enable(corner, tmp_path, family):
     point = decks.Point("p0", 0.1e-9, 1e-12, 5e-12, hold=4e-9)
     with pytest.raises(ValueError, match="active-high enable"):
         decks.transition_deck(arc, corner, tmp_path / "sg13g2_io.sp", subckt_ports_cached(arc.cell), [point])
+
+
+def test_inout_cells_have_four_families_and_no_when(corner):
+    library = kit.read_kit_library(kit.kit_library_path(corner).path)
+    arcs = {(arc.cell, arc.family): arc for arc in built_arcs(library)}
+    for cell in ("sg13g2_IOPadInOut16mA", "sg13g2_IOPadInOut30mA"):
+        assert {family for name, family in arcs if name == cell} == {"drive", "enable", "disable", "receive"}
+        receive = arcs[(cell, "receive")]
+        assert (receive.related_pin, receive.pin, receive.timing_type) == ("pad", "p2c", "combinational")
+        assert not hasattr(receive, "when")
+        assert arcs[(cell, "enable")].timing_sense == "positive_unate"
+        assert arcs[(cell, "disable")].timing_sense == "negative_unate"

@@ -1,5 +1,6 @@
 import pytest
 
+from trips import cells as cell_table
 from trips import cli, kit
 from trips.capacitance import PinCapacitance
 
@@ -44,3 +45,19 @@ def test_capacitance_pins_take_inputs_and_three_state_outputs(corner):
     assert sorted(cli.capacitance_pins(library, "sg13g2_IOPadTriOut4mA")) == ["c2p", "c2p_en", "pad"]
     assert cli.capacitance_pins(library, "sg13g2_IOPadOut16mA") == ["c2p"]
     assert cli.capacitance_pins(library, "sg13g2_IOPadIn") == ["pad"]
+
+
+def test_inout_pad_is_measured_with_the_driver_off_and_p2c_has_no_capacitance(corner):
+    library = kit.read_kit_library(kit.kit_library_path(corner).path)
+    assert sorted(cli.capacitance_pins(library, "sg13g2_IOPadInOut16mA")) == ["c2p", "c2p_en", "pad"]
+    assert cli.side_levels("sg13g2_IOPadInOut30mA", "pad", corner) == cli.pad_levels(corner)
+
+
+def test_readback_drives_the_smallest_grid_loads_at_the_fastest_slew(corner):
+    library = kit.read_kit_library(kit.kit_library_path(corner).path)
+    arc = cell_table.make_arc("sg13g2_IOPadInOut30mA", "receive")
+    grid = kit.arc_grid(library, arc)
+    point = cli.readback_point(library, arc, grid)
+    slews, loads = kit.arc_grid(library, cell_table.make_arc("sg13g2_IOPadInOut30mA", "drive"))
+    assert (point.slew, point.pad_load, point.p2c_load) == (min(slews), min(loads), min(grid[1]))
+    assert point.pad_load == pytest.approx(1e-12) and point.p2c_load == pytest.approx(24e-15)

@@ -20,7 +20,7 @@ def table(base):
 
 def record(cell, related_pin, pin, index_1, index_2, base):
     return {"cell": cell, "family": "drive", "related_pin": related_pin, "pin": pin,
-            "timing_type": "combinational", "timing_sense": "positive_unate", "when": None,
+            "timing_type": "combinational", "timing_sense": "positive_unate",
             "rounds": 0, "checks": 4, "miss": None, "folder": "", "index_1": index_1, "index_2": index_2,
             "values": {name: table(base * (k + 1)) for k, name in enumerate(writer.TIME_TABLES)}}
 
@@ -164,7 +164,7 @@ def test_a_left_out_arc_is_not_written(build):
     results = build / "trips" / "nominal" / "arcs.json"
     arcs = json.loads(results.read_text())
     arcs[1] = {key: arcs[1][key] for key in ("cell", "family", "related_pin", "pin", "timing_type",
-                                              "timing_sense", "when", "rounds", "checks", "folder")}
+                                              "timing_sense", "rounds", "checks", "folder")}
     arcs[1]["miss"] = "cell_rise misses interpolation by 3 ps"
     results.write_text(json.dumps(arcs))
     library, _ = written(build)
@@ -175,3 +175,20 @@ def test_missing_results_fail(build):
     (build / "trips" / "nominal" / "capacitance.json").unlink()
     with pytest.raises(FileNotFoundError):
         written(build)
+
+
+def test_inout_pad_carries_both_voltage_groups_and_a_receive_arc_without_when(build):
+    results = build / "trips" / "nominal" / "arcs.json"
+    arcs = json.loads(results.read_text())
+    arcs.append(record("sg13g2_IOPadInOut16mA", "pad", "p2c", RECEIVE_1, RECEIVE_2, 0.2e-9))
+    results.write_text(json.dumps(arcs))
+    library, _ = written(build)
+    cell = library.get_group("cell", "sg13g2_IOPadInOut16mA")
+    pad = cell.get_group("pin", "pad")
+    assert str(pad["direction"]) == "inout"
+    assert (str(pad["input_voltage"]), str(pad["output_voltage"])) == ("pad", "pad")
+    timing = cell.get_group("pin", "p2c").get_groups("timing")[0]
+    assert str(timing["related_pin"]).strip('"') == "pad"
+    assert timing["when"] is None
+    out = library.get_group("cell", "sg13g2_IOPadOut16mA").get_group("pin", "pad")
+    assert (pad["input_voltage"] is not None, out["input_voltage"]) == (True, None)

@@ -1,10 +1,15 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from trips.characterise import PointFailure
+from trips import characterise, decks
+from trips.characterise import Expectation, PointFailure
 from trips.checks import offgrid
 from trips.checks.kit_tables import KitCompareError
-from trips.checks.offgrid import Error, OffGridError, draw_points, errors, library_arcs, worst
+from trips.checks.offgrid import (
+    ArcTables, Error, OffGridError, cell_crossings, draw_points, errors, library_arcs, line_crossings, worst)
+from trips.tables import interpolator
 
 # made-up tables whose corners all differ
 VALUES = {
@@ -135,3 +140,491 @@ def test_a_missing_library_fails(tmp_path, capsys):
     assert offgrid.main(["--corner", "nominal", "--lib", str(tmp_path / "none.lib"),
                          "--netlist", str(tmp_path / "cells.spice"), "--cores", "1"]) == 1
     assert "offgrid check failed" in capsys.readouterr().err
+
+
+# receive arcs of the inout cells
+
+CASES = Path(__file__).parent / "cases"
+# corners all differ; cell_rise crosses zero along both axes, in the last interval of each, and
+# inside three of the four cells
+INDEX_1 = np.array([1.0, 2.0, 4.0])
+INDEX_2 = np.array([10.0, 20.0, 40.0])
+SIGNED = np.array([[3.0, 5.0, 9.0], [-1.0, 2.0, 6.0], [-7.0, -4.0, 1.0]])
+
+
+def case(name):
+    return (CASES / f"offgrid_receive_{name}.lib").read_text()
+
+
+def bilinear_value(point, values=SIGNED):
+    return float(interpolator(INDEX_1, INDEX_2, values)(point))
+
+
+def cell_of(axis, value):
+    return min(int(np.searchsorted(axis, value)) - 1, len(axis) - 2)
+
+
+def test_only_the_receive_arc_behind_an_inout_pad_is_taken():
+    (arc,) = library_arcs(case("cells"), "receive")
+    assert arc.cell == "sg13g2_IOPadInOut16mA" and arc.three_state is None
+    assert arc.index_1.tolist() == pytest.approx([0.12e-9, 1.2e-9, 3.5e-9])
+    assert arc.index_2.tolist() == pytest.approx([0.024e-12, 0.096e-12, 0.24e-12])
+    assert arc.values["cell_rise"][2][0] == pytest.approx(-0.78e-9)
+
+
+def test_a_library_without_an_inout_receive_arc_fails():
+    with pytest.raises(OffGridError, match="no receive arc of a cell with an inout pad"):
+        library_arcs(case("input_only"), "receive")
+
+
+def test_a_garbled_receive_table_fails():
+    with pytest.raises(KitCompareError, match="cell_rise does not read as a table"):
+        library_arcs(case("garbled_table"), "receive")
+
+
+def test_zero_crossings_along_grid_lines_including_the_last_intervals():
+    found = line_crossings(INDEX_1, INDEX_2, SIGNED)
+    # along index_1 at 10 and at 20 (the last slew interval), along index_2 at 2 and at 4 (the last load interval)
+    expected = [(1.75, 10.0), (2 + 2 * 2 / 6, 20.0), (2.0, 10 + 10 / 3), (4.0, 20 + 20 * 4 / 5)]
+    assert np.array(found) == pytest.approx(np.array(expected))
+    for point in found:
+        assert bilinear_value(point) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_zero_crossings_inside_cells_lie_on_the_contour_clear_of_edges_and_middle_lines():
+    found = cell_crossings(INDEX_1, INDEX_2, SIGNED)
+    # the cell from 1 to 2 and 20 to 40 has corners 5, 2, 9 and 6 and no crossing
+    assert sorted((cell_of(INDEX_1, x), cell_of(INDEX_2, y)) for x, y in found) == [(0, 0), (1, 0), (1, 1)]
+    for x, y in found:
+        assert bilinear_value((x, y)) == pytest.approx(0.0, abs=1e-9)
+        for axis, value in zip((INDEX_1, INDEX_2), (x, y)):
+            i = cell_of(axis, value)
+            share = (value - axis[i]) / (axis[i + 1] - axis[i])
+            assert 0 < share < 1 and share != pytest.approx(0.5, abs=1e-3)
+
+
+def test_a_contour_near_a_corner_keeps_off_the_edges():
+    # only the corner at the largest slew and load is negative, and just so
+    shares = offgrid.contour_shares(1.0, 0.9, 0.8, -0.05)
+    assert shares is not None
+    t, s = shares
+    assert 0.5 < t < 1 and 0.5 < s < 1
+    value = (1 - t) * (1 - s) * 1.0 + t * (1 - s) * 0.9 + (1 - t) * s * 0.8 - t * s * 0.05
+    assert value == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_contour_point_does_not_depend_on_the_order_of_the_corners():
+    t, s = offgrid.contour_shares(1.0, 0.9, 0.8, -0.05)
+    assert offgrid.contour_shares(0.9, 1.0, -0.05, 0.8) == pytest.approx((1 - t, s))
+    assert offgrid.contour_shares(0.8, -0.05, 1.0, 0.9) == pytest.approx((t, 1 - s))
+
+
+def test_no_crossing_without_a_sign_change():
+    values = np.abs(SIGNED) + 0.5
+    assert line_crossings(INDEX_1, INDEX_2, values) == []
+    assert cell_crossings(INDEX_1, INDEX_2, values) == []
+    assert line_crossings(INDEX_1, INDEX_2, -values) == []
+    assert cell_crossings(INDEX_1, INDEX_2, -values) == []
+
+
+def receive_tables(index_1=INDEX_1, index_2=INDEX_2, rise=SIGNED):
+    positive = np.abs(rise) + 1.0
+    return ArcTables("sg13g2_IOPadInOut16mA", None, index_1, index_2,
+                     {"cell_rise": rise, "rise_transition": positive, "cell_fall": rise[::-1] * 0.5,
+                      "fall_transition": positive})
+
+
+def test_every_chosen_receive_point_is_off_the_grid_and_off_every_cell_midpoint():
+    index_1 = np.array([0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 2.4, 3.5])
+    index_2 = np.array([0.024, 0.048, 0.096, 0.144, 0.192, 0.24])
+    rise = np.array([[0.07 - 0.25 * x + 0.6 * y for y in index_2] for x in index_1])
+    chosen = offgrid.chosen_points(receive_tables(index_1, index_2, rise), "receive")
+    points = [point for point, _ in chosen]
+    assert len(points) == len(set(points))
+    assert {origin for _, origin in chosen} == {
+        "draw", "cell_rise zero on a grid line", "cell_rise zero inside a cell",
+        "cell_fall zero on a grid line", "cell_fall zero inside a cell"}
+    midpoints = {((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2)
+                 for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)}
+    for x, y in points:
+        assert index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]
+        assert not (x in index_1 and y in index_2)
+        assert (x, y) not in midpoints
+    draws = [point for point, origin in chosen if origin == "draw"]
+    assert {cell_of(index_1, x) for x, _ in draws} == set(range(len(index_1) - 1))
+    assert {cell_of(index_2, y) for _, y in draws} == set(range(len(index_2) - 1))
+    assert any(2.4 < x < 3.5 and 0.192 < y < 0.24 for x, y in draws)
+    for point in draws:
+        for axis, value in zip((index_1, index_2), point):
+            i = cell_of(axis, value)
+            share = (value - axis[i]) / (axis[i + 1] - axis[i])
+            assert offgrid.CLEARANCE <= share <= 1 - offgrid.CLEARANCE
+            assert abs(share - 0.5) >= offgrid.CLEARANCE
+    assert chosen == offgrid.chosen_points(receive_tables(index_1, index_2, rise), "receive")
+
+
+def test_the_disable_points_are_unchanged():
+    index_1 = np.array([0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5])
+    index_2 = np.array([1.0, 2.0, 3.0, 4.0, 7.0, 10.0])
+    arc = ArcTables("sg13g2_IOPadTriOut30mA", "c2p_en'", index_1, index_2, {})
+    chosen = offgrid.chosen_points(arc, "disable")
+    assert [point for point, _ in chosen] == draw_points(index_1, index_2, np.random.default_rng(offgrid.SEED),
+                                                         every_row=True)
+    assert {origin for _, origin in chosen} == {""}
+
+
+@pytest.mark.parametrize("direct, table, past", [
+    (-1e-12, 0.99e-12, False), (-1e-12, 1.01e-12, True),
+    (-800e-12, -839.9e-12, False), (-800e-12, -840.1e-12, True),
+])
+def test_bound_of_a_negative_delay(direct, table, past):
+    assert (Error("cell", "cell_rise", (0, 0), table, direct).ratio > 1) == past
+
+
+def test_worst_is_the_largest_share_of_the_bound_not_the_most_picoseconds_in_both_orders():
+    near_zero = Error("sg13g2_IOPadInOut16mA", "cell_rise", (1, 1), 2.4e-12, 0.5e-12)
+    slow_edge = Error("sg13g2_IOPadInOut30mA", "cell_rise", (2, 2), -836e-12, -800e-12)
+    assert near_zero.ratio == pytest.approx(0.95) and slow_edge.ratio == pytest.approx(0.9)
+    assert worst([near_zero, slow_edge]) is near_zero
+    assert worst([slow_edge, near_zero]) is near_zero
+
+
+def fake_runs(tmp_path, monkeypatch, corner, offset=1e-12):
+    """Direct runs that return the table's own values, cell_rise moved by offset; records the decks."""
+    lib = tmp_path / "trips.lib"
+    lib.write_text(case("cells"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
+    monkeypatch.setattr(offgrid, "same_circuit", lambda library_text, netlist_text: None)
+    (arc_tables,) = library_arcs(case("cells"), "receive")
+    rendered = []
+
+    def simulate(arc, corner_used, netlist_used, ports, points, *rest):
+        rendered.append(decks.transition_deck(arc, corner, netlist_used, ports, points))
+        assert {point.max_step for point in points} == {decks.STEP_FLOOR["receive"]}
+        found = {}
+        for point in points:
+            direct = {quantity: float(interpolator(arc_tables.index_1, arc_tables.index_2,
+                                                   arc_tables.values[quantity])((point.slew, point.load)))
+                      for quantity in decks.QUANTITIES}
+            direct["cell_rise"] += offset
+            found[(point.slew, point.load)] = direct
+        return found
+
+    monkeypatch.setattr(offgrid, "simulate_points", simulate)
+    return ["--corner", "nominal", "--lib", str(lib), "--netlist", str(netlist), "--family", "receive",
+            "--out", str(tmp_path / "runs"), "--cores", "1"], rendered
+
+
+def test_receive_runs_hold_c2p_en_and_c2p_low_and_print_the_worst(tmp_path, monkeypatch, capsys, corner):
+    arguments, rendered = fake_runs(tmp_path, monkeypatch, corner)
+    assert offgrid.main(arguments) == 0
+    (deck,) = rendered
+    assert "vc2p_en c2p_en 0 0\n" in deck and "vc2p c2p 0 0\n" in deck
+    assert "xdut " in deck and " sg13g2_IOPadInOut16mA\n" in deck
+    output = capsys.readouterr().out
+    assert "sg13g2_IOPadIn " not in output
+    assert "(cell_rise zero on a grid line)" in output and "(cell_rise zero inside a cell)" in output
+    # 1 ps against the 2 ps floor of the bound wherever the delay is under 40 ps
+    assert "receive_worst_ratio = 0.5000\n" in output
+    assert "receive_worst_ps = 1.000\n" in output
+
+
+def test_receive_just_past_the_bound_is_reported_above_one(tmp_path, monkeypatch, capsys, corner):
+    arguments, _ = fake_runs(tmp_path, monkeypatch, corner, offset=2.01e-12)
+    assert offgrid.main(arguments) == 0
+    assert "receive_worst_ratio = 1.0050\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name, message", [
+    ("input_only", "no receive arc of a cell with an inout pad"),
+    ("garbled_table", "cell_rise does not read as a table"),
+])
+def test_a_receive_library_that_does_not_serve_fails(tmp_path, monkeypatch, capsys, name, message):
+    lib = tmp_path / "trips.lib"
+    lib.write_text(case(name))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
+    monkeypatch.setattr(offgrid, "same_circuit", lambda library_text, netlist_text: None)
+    assert offgrid.main(["--corner", "nominal", "--lib", str(lib), "--netlist", str(netlist),
+                         "--family", "receive", "--cores", "1"]) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert message in captured.err
+
+
+def test_a_failed_receive_run_fails_the_check(tmp_path, monkeypatch, capsys, corner):
+    arguments, _ = fake_runs(tmp_path, monkeypatch, corner)
+
+    def failing(*args, **kwargs):
+        raise PointFailure((3.2e-9, 0.2e-12), "p3_cell_rise is missing", tmp_path)
+
+    monkeypatch.setattr(offgrid, "simulate_points", failing)
+    assert offgrid.main(arguments) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert "p3_cell_rise is missing" in captured.err
+
+
+# enable arcs of the inout cells
+
+SIXTEEN, THIRTY = "sg13g2_IOPadInOut16mA", "sg13g2_IOPadInOut30mA"
+# the kit's enable grid, with made-up tables whose corners all differ
+ENABLE_INDEX_1 = np.array([0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]) * 1e-9
+ENABLE_INDEX_2 = np.array([1.0, 2.0, 3.0, 4.0, 7.0, 10.0]) * 1e-12
+
+
+def enable_case(name):
+    return (CASES / f"offgrid_enable_{name}.lib").read_text()
+
+
+def enable_tables(cell=SIXTEEN):
+    slews, loads = np.meshgrid(ENABLE_INDEX_1 * 1e9, ENABLE_INDEX_2 * 1e12, indexing="ij")
+    delay = (1.3 + 0.09 * slews + 0.12 * loads + 0.004 * slews * loads) * 1e-9
+    transition = (0.25 + 0.21 * loads + 0.001 * slews) * 1e-9
+    return ArcTables(cell, "c2p_en'", ENABLE_INDEX_1, ENABLE_INDEX_2,
+                     {"cell_rise": delay, "rise_transition": transition, "cell_fall": 0.8 * delay,
+                      "fall_transition": 0.9 * transition})
+
+
+def shares(axis, value):
+    i = cell_of(axis, value)
+    return i, (value - axis[i]) / (axis[i + 1] - axis[i])
+
+
+def test_only_the_enable_arc_behind_an_inout_pad_is_taken():
+    (arc,) = library_arcs(enable_case("cells"), "enable")
+    assert arc.cell == SIXTEEN and arc.three_state == "c2p_en'"
+    assert arc.index_1.tolist() == pytest.approx([0.02e-9, 0.33e-9, 2.5e-9])
+    assert arc.index_2.tolist() == pytest.approx([1e-12, 4e-12, 10e-12])
+    assert arc.values["rise_transition"][0][2] == pytest.approx(2.38e-9)
+    assert arc.values["cell_fall"][2][0] == pytest.approx(1.18e-9)
+
+
+def test_an_inout_cell_without_the_arc_is_named():
+    assert offgrid.uncompared(enable_case("cells"), "enable") == [THIRTY]
+    assert offgrid.uncompared(enable_case("cells"), "receive") == [THIRTY]
+    assert offgrid.uncompared(enable_case("cells"), "disable") == []
+    assert offgrid.uncompared(case("cells"), "receive") == []
+
+
+def test_a_library_without_an_inout_enable_arc_fails():
+    with pytest.raises(OffGridError, match="no three_state_enable arc of a cell with an inout pad"):
+        library_arcs(enable_case("tri_only"), "enable")
+
+
+def test_a_garbled_enable_table_fails():
+    with pytest.raises(KitCompareError, match="rise_transition does not read as a table"):
+        library_arcs(enable_case("garbled_table"), "enable")
+
+
+def test_enable_points_are_off_the_grid_and_off_every_cell_midpoint():
+    tables = enable_tables()
+    chosen = offgrid.chosen_points(tables, "enable")
+    points = [point for point, _ in chosen]
+    assert {origin for _, origin in chosen} == {""}
+    assert len(points) == len(set(points)) == 2 * (len(ENABLE_INDEX_1) - 1)
+    for point in points:
+        for axis, value in zip((ENABLE_INDEX_1, ENABLE_INDEX_2), point):
+            _, share = shares(axis, value)
+            assert offgrid.CLEARANCE <= share <= 1 - offgrid.CLEARANCE
+            assert abs(share - 0.5) >= offgrid.CLEARANCE
+    for values in tables.values.values():
+        assert len({values[0][0], values[0][-1], values[-1][0], values[-1][-1]}) == 4
+    midpoints = {((ENABLE_INDEX_1[i] + ENABLE_INDEX_1[i + 1]) / 2, (ENABLE_INDEX_2[j] + ENABLE_INDEX_2[j + 1]) / 2)
+                 for i in range(len(ENABLE_INDEX_1) - 1) for j in range(len(ENABLE_INDEX_2) - 1)}
+    for x, y in points:
+        assert x not in ENABLE_INDEX_1 and y not in ENABLE_INDEX_2 and (x, y) not in midpoints
+    assert chosen == offgrid.chosen_points(enable_tables(THIRTY), "enable")
+
+
+@pytest.mark.parametrize("axis_number, axis", [(0, ENABLE_INDEX_1), (1, ENABLE_INDEX_2)])
+def test_every_enable_interval_has_a_point_in_each_outer_part(axis_number, axis):
+    points = [point for point, _ in offgrid.chosen_points(enable_tables(), "enable")]
+    parts = {(i, share > 0.5) for i, share in (shares(axis, point[axis_number]) for point in points)}
+    assert parts == {(i, upper) for i in range(len(axis) - 1) for upper in (False, True)}
+    # so every grid line along this axis weighs at least 0.6 at one point
+    weight = np.zeros(len(axis))
+    for point in points:
+        i, share = shares(axis, point[axis_number])
+        weight[i] = max(weight[i], 1 - share)
+        weight[i + 1] = max(weight[i + 1], share)
+    assert weight.min() >= 0.6
+
+
+def test_enable_points_in_the_last_interval_of_both_axes():
+    points = [point for point, _ in offgrid.chosen_points(enable_tables(), "enable")]
+    last = [(shares(ENABLE_INDEX_1, x)[1], shares(ENABLE_INDEX_2, y)[1]) for x, y in points
+            if 1.26e-9 < x < 2.5e-9 and 7e-12 < y < 10e-12]
+    assert len(last) == 2
+    assert any(x < 0.5 and y < 0.5 for x, y in last) and any(x > 0.5 and y > 0.5 for x, y in last)
+
+
+def test_enable_points_on_a_grid_with_more_load_intervals_than_slew_intervals():
+    index_1 = np.array([0.02, 0.33, 2.5]) * 1e-9
+    index_2 = np.array([1.0, 2.0, 3.0, 4.0, 7.0, 10.0]) * 1e-12
+    points = offgrid.enable_points(index_1, index_2, np.random.default_rng(offgrid.SEED))
+    assert len(points) == 10
+    assert {shares(index_2, y)[0] for _, y in points} == set(range(5))
+    assert {shares(index_1, x)[0] for x, _ in points} == {0, 1}
+    assert sum(1 for x, y in points if x > 0.33e-9 and y > 7e-12) == 2
+
+
+def test_worst_enable_error_is_picked_in_both_orders():
+    tables = enable_tables()
+    point = (0.25e-9, 5.5e-12)
+    lookup = {quantity: float(interpolator(ENABLE_INDEX_1, ENABLE_INDEX_2, values)(point))
+              for quantity, values in tables.values.items()}
+    # 3 % on cell_fall of one cell and 4 % on rise_transition of the other
+    small = errors(tables, point, dict(lookup, cell_fall=lookup["cell_fall"] * 1.03))
+    large = errors(enable_tables(THIRTY), point, dict(lookup, rise_transition=lookup["rise_transition"] / 1.04))
+    for found in (small + large, large + small):
+        picked = worst(found)
+        assert (picked.cell, picked.quantity) == (THIRTY, "rise_transition")
+        assert picked.ratio == pytest.approx(0.8)
+
+
+def fake_check(tmp_path, monkeypatch, corner, library_text, family, change=lambda quantity, value: value):
+    """Direct runs that return the table's own values passed through change; records decks and points per call."""
+    lib = tmp_path / "trips.lib"
+    lib.write_text(library_text)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
+    monkeypatch.setattr(offgrid, "same_circuit", lambda library_text, netlist_text: None)
+    tables = {arc.cell: arc for arc in library_arcs(library_text, family)}
+    rendered, sent = [], []
+
+    def simulate(arc, corner_used, netlist_used, ports, points, *rest):
+        rendered.append(decks.transition_deck(arc, corner, netlist_used, ports, points))
+        sent.append(points)
+        arc_tables = tables[arc.cell]
+        found = {}
+        for point in points:
+            found[(point.slew, point.load)] = {
+                quantity: change(quantity, float(interpolator(arc_tables.index_1, arc_tables.index_2,
+                                                              arc_tables.values[quantity])((point.slew, point.load))))
+                for quantity in decks.QUANTITIES}
+        return found
+
+    # the pilot runs through the characteriser's own module
+    monkeypatch.setattr(offgrid, "simulate_points", simulate)
+    monkeypatch.setattr(characterise, "simulate_points", simulate)
+    arguments = ["--corner", "nominal", "--lib", str(lib), "--netlist", str(netlist), "--family", family,
+                 "--out", str(tmp_path / "runs"), "--cores", "1"]
+    return arguments, rendered, sent
+
+
+def test_enable_runs_drive_c2p_en_of_the_inout_cell_and_print_the_worst(tmp_path, monkeypatch, capsys, corner):
+    arguments, rendered, sent = fake_check(
+        tmp_path, monkeypatch, corner, enable_case("cells"), "enable",
+        lambda quantity, value: value / 1.01 if quantity == "cell_fall" else value)
+    assert offgrid.main(arguments) == 0
+    for deck in rendered:
+        assert " enable c2p_en to pad at nominal\n" in deck
+        assert "ven c2p_en 0 pwl(" in deck and "alter @ven[pwl] = [ 0 1.2 " in deck
+        assert "vdata c2p 0 pwl(" in deck and "cload pad 0 " in deck
+        assert "xdut " in deck and f" {SIXTEEN}\n" in deck
+    pilot_points, points = sent
+    assert np.array([(point.slew, point.load) for point in pilot_points]) == pytest.approx(
+        np.array([(0.02e-9, 1e-12), (0.02e-9, 10e-12)]))
+    for point in pilot_points:
+        assert point.max_step == decks.STEP_FLOOR["enable"]
+        assert point.hold == decks.start_hold("enable", point.slew, point.load)
+    # the characteriser's own step and hold, set from the pilot
+    (arc_tables,) = library_arcs(enable_case("cells"), "enable")
+    pilot_values = [{quantity: float(values[0][j]) for quantity, values in arc_tables.values.items()} for j in (0, 2)]
+    pilot_values = [dict(values, cell_fall=values["cell_fall"] / 1.01) for values in pilot_values]
+    expectation = Expectation.from_values((1e-12, 10e-12), pilot_values)
+    assert len(points) == 4
+    for point in points:
+        assert point == expectation.point("enable", point.name, point.slew, point.load)
+    assert max(point.max_step for point in points) > decks.STEP_FLOOR["enable"]
+    output = capsys.readouterr().out
+    assert "sg13g2_IOPadTriOut30mA" not in output
+    assert output.count(f"{SIXTEEN} cell_fall at ") == 4
+    assert f"not compared: {THIRTY} has no three_state_enable arc in the library\n" in output
+    assert "enable_worst_ratio = 0.2000\n" in output
+    assert output.index("not compared") < output.index("enable_worst_ratio")
+
+
+@pytest.mark.parametrize("share, ratio", [(0.0499, "0.9980"), (0.0501, "1.0020")])
+def test_enable_just_either_side_of_the_bound(tmp_path, monkeypatch, capsys, corner, share, ratio):
+    arguments, _, _ = fake_check(
+        tmp_path, monkeypatch, corner, enable_case("cells"), "enable",
+        lambda quantity, value: value / (1 + share) if quantity == "rise_transition" else value)
+    assert offgrid.main(arguments) == 0
+    output = capsys.readouterr().out
+    assert f"enable_worst_ratio = {ratio}\n" in output
+    assert "enable_worst_ps = " in output
+
+
+def test_receive_names_the_inout_cell_without_a_receive_arc(tmp_path, monkeypatch, capsys, corner):
+    arguments, rendered, sent = fake_check(tmp_path, monkeypatch, corner, enable_case("cells"), "receive")
+    assert offgrid.main(arguments) == 0
+    assert len(rendered) == 1 and f" {SIXTEEN}\n" in rendered[0]
+    assert {point.max_step for point in sent[0]} == {decks.STEP_FLOOR["receive"]}
+    output = capsys.readouterr().out
+    assert f"not compared: {THIRTY} has no receive arc in the library\n" in output
+    assert "receive_worst_ratio = 0.0000\n" in output
+
+
+def test_disable_prints_no_not_compared_line(tmp_path, monkeypatch, capsys, corner):
+    arguments, _, _ = fake_check(tmp_path, monkeypatch, corner,
+                                 library().replace("pad_cell", "sg13g2_IOPadTriOut30mA"), "disable")
+    assert offgrid.main(arguments) == 0
+    assert "not compared" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name, message", [
+    ("tri_only", "no three_state_enable arc of a cell with an inout pad"),
+    ("garbled_table", "rise_transition does not read as a table"),
+])
+def test_an_enable_library_that_does_not_serve_fails(tmp_path, monkeypatch, capsys, name, message):
+    lib = tmp_path / "trips.lib"
+    lib.write_text(enable_case(name))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
+    monkeypatch.setattr(offgrid, "same_circuit", lambda library_text, netlist_text: None)
+    assert offgrid.main(["--corner", "nominal", "--lib", str(lib), "--netlist", str(netlist),
+                         "--family", "enable", "--cores", "1"]) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert message in captured.err
+
+
+def test_a_failed_enable_run_fails_the_check(tmp_path, monkeypatch, capsys, corner):
+    arguments, _, _ = fake_check(tmp_path, monkeypatch, corner, enable_case("cells"), "enable")
+
+    def failing(*args, **kwargs):
+        raise PointFailure((2.2e-9, 8.9e-12), "pad did not float at the opposite rail before c2p_en rose",
+                           tmp_path)
+
+    monkeypatch.setattr(offgrid, "simulate_points", failing)
+    monkeypatch.setattr(characterise, "simulate_points", failing)
+    assert offgrid.main(arguments) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out and "not compared" not in captured.out
+    assert "did not float at the opposite rail" in captured.err
+
+
+def test_an_active_low_enable_fails_before_any_run(tmp_path, monkeypatch, capsys, corner):
+    arguments, rendered, _ = fake_check(tmp_path, monkeypatch, corner,
+                                        enable_case("cells").replace("c2p_en'", "c2p_en"), "enable")
+    assert offgrid.main(arguments) == 1
+    assert rendered == []
+    assert "drives an active-high enable, and this arc is negative_unate" in capsys.readouterr().err
+
+
+def test_a_cell_missing_from_the_netlist_fails(tmp_path, monkeypatch, capsys, corner):
+    arguments, _, _ = fake_check(tmp_path, monkeypatch, corner,
+                                 enable_case("cells").replace(SIXTEEN, "sg13g2_IOPadInOut8mA"), "enable")
+    assert offgrid.main(arguments) == 1
+    assert "has no .subckt sg13g2_IOPadInOut8mA" in capsys.readouterr().err
+
+
+def test_an_enable_pad_without_a_three_state_string_fails(tmp_path, monkeypatch, capsys, corner):
+    arguments, rendered, _ = fake_check(tmp_path, monkeypatch, corner,
+                                        enable_case("cells").replace("three_state : \"c2p_en'\";", ""), "enable")
+    assert offgrid.main(arguments) == 1
+    assert rendered == []
+    assert "no three_state string" in capsys.readouterr().err

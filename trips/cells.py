@@ -16,14 +16,6 @@ CELL_FAMILIES = {
     "sg13g2_IOPadInOut30mA": ("drive", "enable", "disable", "receive"),
 }
 
-# what this release characterises; the rest stands in signoff/pending
-BUILT = {
-    "sg13g2_IOPadIn": ("receive",),
-    "sg13g2_IOPadOut16mA": ("drive",),
-    "sg13g2_IOPadTriOut4mA": ("drive", "enable", "disable"),
-    "sg13g2_IOPadTriOut30mA": ("drive", "enable", "disable"),
-}
-
 THREE_STATE_TYPES = {"enable": "three_state_enable", "disable": "three_state_disable"}
 # a single pin, inverted by a trailing quote or a leading ! as Liberty writes it
 THREE_STATE = re.compile(r"^\s*(?P<bang>!)?\s*(?P<pin>[A-Za-z_]\w*)\s*(?P<quote>')?\s*$")
@@ -44,7 +36,6 @@ class Arc:
     pin: str
     timing_type: str
     timing_sense: str
-    when: str | None = None
 
     @property
     def name(self):
@@ -76,11 +67,8 @@ def three_state_sense(family, three_state, related_pin):
 
 def make_arc(cell, family, three_state=None):
     related_pin, pin = ARC_PINS[family]
-    when = None
-    if family == "receive" and "c2p_en" in subckt_ports_cached(cell):
-        when = "!c2p_en"
     if family in ("drive", "receive"):
-        return Arc(cell, family, related_pin, pin, "combinational", "positive_unate", when)
+        return Arc(cell, family, related_pin, pin, "combinational", "positive_unate")
     return Arc(cell, family, related_pin, pin, THREE_STATE_TYPES[family],
                three_state_sense(family, three_state, related_pin))
 
@@ -105,9 +93,9 @@ def subckt_ports_cached(cell):
 
 
 def built_arcs(kit_library):
-    """Arcs of the built cells; enable and disable take their sense from the kit's three_state."""
+    """Arcs of every cell; enable and disable take their sense from the kit's three_state."""
     arcs = []
-    for cell, families in BUILT.items():
+    for cell, families in CELL_FAMILIES.items():
         for family in families:
             pin = ARC_PINS[family][1]
             arcs.append(make_arc(cell, family, kit_library.cells[cell].pins[pin].three_state))

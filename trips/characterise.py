@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from trips import decks
+from trips import decks, readback
 from trips.ngspice import run_deck, run_pool
 from trips.tables import Table, refine, worst
 
@@ -246,10 +246,15 @@ class ArcResult:
     folder: str = ""
     worst_check: dict = field(default_factory=dict)
     expectation: Expectation | None = None
+    comparison: readback.Readback | None = None
 
 
-def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counter, cores):
-    """grid is (index_1, index_2) in seconds and farads."""
+def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counter, cores, readback_point=None):
+    """grid is (index_1, index_2) in seconds and farads.
+
+    With a readback point, the receiver of a bidirectional cell is compared across the two enable
+    states after its table is measured, and the arc is left out if they differ.
+    """
     folder = Path(build) / "runs" / corner.name / arc.cell / arc.family
     calls = {"count": 0}
     expectation = None
@@ -284,13 +289,24 @@ def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counte
         result.miss = (f"{miss.quantity} misses interpolation by {miss.error * 1e12:.2f} ps "
                        f"at {miss.point[0] * 1e9:.4g} ns, {miss.point[1] * 1e12:.4g} pF after "
                        f"{refinement.rounds} rounds")
+        return result
+    if readback_point is not None:
+        try:
+            result.comparison = readback.compare(arc.cell, corner, netlist, ports, readback_point,
+                                               folder / "readback", cache_dir)
+        except readback.ReadbackError as error:
+            result.table, result.miss = None, f"no comparison of the two enable states: {error}"
+            return result
+        if not result.comparison.agrees:
+            result.table = None
+            result.miss = f"the receiver differs across the enable states: {result.comparison.summary()}"
     return result
 
 
 def table_record(result):
     arc = result.arc
     record = {"cell": arc.cell, "family": arc.family, "related_pin": arc.related_pin, "pin": arc.pin,
-              "timing_type": arc.timing_type, "timing_sense": arc.timing_sense, "when": arc.when,
+              "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
               "rounds": result.rounds, "checks": result.checks,
               "miss": result.miss, "folder": result.folder}
     if result.table is not None:
@@ -299,6 +315,8 @@ def table_record(result):
         record["index_2"] = np.asarray(table.index_2, dtype=float).tolist()
         record["values"] = {quantity: np.asarray(table.values(quantity), dtype=float).tolist()
                             for quantity in table.quantities}
+    if result.comparison is not None:
+        record["readback"] = result.comparison.record()
     if result.expectation is not None:
         record["pilot"] = {name: list(getattr(result.expectation, name))
                            for name in ("loads", "delay", "fast", "slow")}

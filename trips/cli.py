@@ -6,12 +6,13 @@ import time
 from pathlib import Path
 
 from trips import cells as cell_table
-from trips import kit
+from trips import decks, kit
 from trips.capacitance import CapacitanceError, measure_pin_capacitance
 from trips.characterise import characterise_arc, table_record, Counter
 from trips.corners import get_corner
 from trips.liberty import write_library
 from trips.netlist import build_netlist
+from trips.readback import ReadbackPoint
 from trips.ngspice import available_cores, file_hash, processes_launched, run_pool, set_slots
 
 BUILD = Path("build")
@@ -47,6 +48,12 @@ def larger(cases):
     return max(cases.items(), key=lambda item: item[1].mean)
 
 
+def readback_point(kit_library, arc, grid):
+    """The cell's own driver moves the pad at the fastest c2p slew into the smallest drive load."""
+    slews, pad_loads = kit.arc_grid(kit_library, cell_table.make_arc(arc.cell, "drive"))
+    return ReadbackPoint(slews[0], pad_loads[0], grid[1][0], decks.start_hold("drive", slews[0], pad_loads[0]))
+
+
 def library_command(corner):
     return f"trips characterise --corner {corner.name}"
 
@@ -69,16 +76,17 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
     kit_library = kit.read_kit_library(located.path)
 
     arcs = [arc for arc in cell_table.built_arcs(kit_library) if arc.cell in cells]
-    unknown = set(cells) - set(cell_table.BUILT)
+    unknown = set(cells) - set(cell_table.CELL_FAMILIES)
     if unknown:
-        raise SystemExit(f"not built yet: {', '.join(sorted(unknown))}")
+        raise SystemExit(f"not a cell of sg13g2_io: {', '.join(sorted(unknown))}")
     counter = Counter()
     launched = processes_launched()
     jobs = []
     for arc in arcs:
         grid = kit.arc_grid(kit_library, arc)
-        jobs.append((characterise_arc, (arc, corner, netlist, cell_table.subckt_ports_cached(arc.cell), grid,
-                                        build, cache, counter, cores)))
+        ports = cell_table.subckt_ports_cached(arc.cell)
+        point = readback_point(kit_library, arc, grid) if arc.family == "receive" and "c2p_en" in ports else None
+        jobs.append((characterise_arc, (arc, corner, netlist, ports, grid, build, cache, counter, cores, point)))
     cases = [(cell, pin, label, levels) for cell in cells for pin in capacitance_pins(kit_library, cell)
              for label, levels in side_levels(cell, pin, corner).items()]
     for cell, pin, label, levels in cases:
@@ -124,6 +132,9 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
                 shown = ", ".join(f"{case['mean'] * 1e15:.1f} fF with {name.replace('_', ' ')}"
                                   for name, case in record["cases"].items())
                 print(f"{cell}/{pin} capacitance: {shown}; wrote {record['written'].replace('_', ' ')}")
+    for result in arc_results:
+        if result.comparison is not None:
+            print(f"enable states: {result.comparison.summary()}")
     for line in misses:
         print(f"miss: {line}")
     print(f"wrote {library}")
@@ -138,7 +149,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("characterise", help="one corner, chosen cells")
     run.add_argument("--corner", required=True)
-    run.add_argument("--cells", nargs="+", default=list(cell_table.BUILT))
+    run.add_argument("--cells", nargs="+", default=list(cell_table.CELL_FAMILIES))
     run.add_argument("--build", default=str(BUILD))
     run.add_argument("--require-cache", action="store_true", help="fail if any deck has to run ngspice")
     run.add_argument("--cores", type=int, default=available_cores(),

@@ -67,25 +67,22 @@ def cell_model(cell_name, kit_library, areas, arcs, capacitances, units):
                 tables.append({"name": table, "template": shape, "index_1": joined(index_1),
                                "index_2": joined(index_2), "rows": rows})
             timings.append({"related_pin": record["related_pin"], "timing_type": record["timing_type"],
-                            "timing_sense": record["timing_sense"], "when": record.get("when"),
-                            "tables": tables})
+                            "timing_sense": record["timing_sense"], "tables": tables})
         capacitance = None
         if pin.name in capacitances:
             measured = capacitances[pin.name]
             capacitance = Capacitance(*(number(to_library(measured[key], load_unit))
                                         for key in ("rise", "fall", "mean")))
-        voltage_group = None
-        if pin.input_voltage:
-            voltage_group = ("input_voltage", pin.input_voltage)
-        elif pin.output_voltage:
-            voltage_group = ("output_voltage", pin.output_voltage)
+        # an inout pad carries both groups, as in the kit
+        voltage_groups = [(key, getattr(pin, key)) for key in ("input_voltage", "output_voltage")
+                          if getattr(pin, key)]
         if not pin.related_power_pin or not pin.related_ground_pin:
             raise LibertyError(f"{cell_name}/{pin.name} has no related power or ground pin in the kit")
         drive_current = None if pin.drive_current is None else exact(pin.drive_current)
         pins.append({"name": pin.name, "direction": pin.direction, "is_pad": pin.is_pad,
                      "function": pin.function, "three_state": pin.three_state,
                      "related_power_pin": pin.related_power_pin, "related_ground_pin": pin.related_ground_pin,
-                     "voltage_group": voltage_group, "drive_current": drive_current,
+                     "voltage_groups": voltage_groups, "drive_current": drive_current,
                      "capacitance": capacitance, "timings": timings})
     area = areas[cell_name]
     resources = [(name, exact(value)) for name, value in kit_cell.resources.items()]

@@ -8,13 +8,13 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from trips import decks
-from trips.cells import make_arc, subckt_ports_cached
-from trips.characterise import LOAD_FREE, Counter, PointFailure, simulate_points
+from trips.cells import ARC_PINS, ThreeStateError, make_arc, subckt_ports_cached
+from trips.characterise import LOAD_FREE, Counter, PointFailure, pilot, simulate_points
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
 from trips.kit import KitError, _unit
 from trips.ngspice import available_cores, set_slots
-from trips.tables import interpolator
+from trips.tables import DELAYS, crossing, interpolator
 from trips.units import unit_scale
 
 SEED = 20261219
@@ -22,11 +22,17 @@ RANDOM_POINTS = 2
 # a draw stays this share of its interval away from the interval's ends and its midpoint, which
 # refinement simulated
 CLEARANCE = 0.1
-# the two parts of an interval that a flat table's points are drawn from
+# the two parts of an interval that paired draws fall in, one in each
 OUTER_SHARES = ((CLEARANCE, 0.4), (0.6, 1 - CLEARANCE))
 BOUND_SHARE = 0.05
 BOUND_SECONDS = 2e-12
-TIMING_TYPES = {"disable": "three_state_disable"}
+TIMING_TYPES = {"disable": "three_state_disable", "enable": "three_state_enable", "receive": "combinational"}
+# families whose arcs count only in a cell whose pad is inout, and the name each is reported by
+INOUT_ARCS = {"enable": "three_state_enable", "receive": "receive"}
+# families run at the step and hold that the characteriser's pilot sets per point, not at the floor
+PILOTED = ("enable",)
+# samples per cell side when looking for a point of a cell's zero contour
+CONTOUR_SAMPLES = 200
 
 
 class OffGridError(RuntimeError):
@@ -36,10 +42,28 @@ class OffGridError(RuntimeError):
 @dataclass
 class ArcTables:
     cell: str
-    three_state: str
+    three_state: str | None
     index_1: np.ndarray
     index_2: np.ndarray
     values: dict
+
+
+def inout_pad(cell):
+    return any(text(pin.args[0]) == "pad" and text(pin["direction"]) == "inout" for pin in cell.get_groups("pin"))
+
+
+def family_arc(cell, pin, timing, family):
+    """True for an arc of the family; receive and enable arcs count only in a cell whose pad is inout.
+
+    The sign-off simulates the receive arc of sg13g2_IOPadIn and the enable arcs of the TriOut cells
+    itself, but treats an inout pad with a function as an output only.
+    """
+    if text(timing["timing_type"]) != TIMING_TYPES[family]:
+        return False
+    if family not in INOUT_ARCS:
+        return True
+    related_pin, output = ARC_PINS[family]
+    return text(timing["related_pin"]) == related_pin and text(pin.args[0]) == output and inout_pad(cell)
 
 
 def library_arcs(library_text, family):
@@ -54,7 +78,7 @@ def library_arcs(library_text, family):
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                if text(timing["timing_type"]) != TIMING_TYPES[family]:
+                if not family_arc(cell, pin, timing, family):
                     continue
                 place = f"{text(cell.args[0])}/{text(pin.args[0])}"
                 values, grids = {}, set()
@@ -66,11 +90,28 @@ def library_arcs(library_text, family):
                     raise OffGridError(f"{place} has {TIMING_TYPES[family]} tables on different grids")
                 if len(index_1) < 2 or len(index_2) < 2:
                     raise OffGridError(f"{place} has a table with fewer than two points on an axis")
-                found.append(ArcTables(text(cell.args[0]), text(pin["three_state"]),
+                three_state = None if family == "receive" or pin["three_state"] is None else text(pin["three_state"])
+                found.append(ArcTables(text(cell.args[0]), three_state,
                                        np.array(index_1) * time_scale, np.array(index_2) * load_scale, values))
+    if not found and family in INOUT_ARCS:
+        raise OffGridError(f"the library has no {INOUT_ARCS[family]} arc of a cell with an inout pad")
     if not found:
         raise OffGridError(f"the library has no {TIMING_TYPES[family]} arc")
     return found
+
+
+def uncompared(library_text, family):
+    """Cells with an inout pad that lack the family's arc, which characterisation may have left out."""
+    if family not in INOUT_ARCS:
+        return []
+    missing = []
+    for cell in parse_liberty(library_text).get_groups("cell"):
+        if not inout_pad(cell):
+            continue
+        if not any(family_arc(cell, pin, timing, family)
+                   for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")):
+            missing.append(text(cell.args[0]))
+    return missing
 
 
 def inside(axis, interval, share):
@@ -106,6 +147,98 @@ def draw_points(index_1, index_2, generator, every_row=False):
     return points
 
 
+def outer_share(part):
+    low, high = part
+    return lambda generator: float(generator.uniform(low, high))
+
+
+def spread_points(index_1, index_2, generator, share=draw_share):
+    """A draw in every interval of both axes, one of them in the last interval of both."""
+    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
+    count = max(last_1, last_2) + 1
+    rows = list(range(last_1 + 1)) + [int(generator.integers(0, last_1 + 1)) for _ in range(count - last_1 - 1)]
+    columns = list(range(last_2 + 1)) + [int(generator.integers(0, last_2 + 1)) for _ in range(count - last_2 - 1)]
+    columns = [columns[k] for k in generator.permutation(count)]
+    first, paired = rows.index(last_1), columns.index(last_2)
+    columns[first], columns[paired] = columns[paired], columns[first]
+    return [(inside(index_1, i, share(generator)), inside(index_2, j, share(generator)))
+            for i, j in zip(rows, columns)]
+
+
+def enable_points(index_1, index_2, generator):
+    """Two draws in every interval of both axes, one in each outer part of it.
+
+    Every grid line then weighs at least 0.6 at one point along its axis, and the last interval of
+    both axes holds one point in each outer part.
+    """
+    points = []
+    for part in OUTER_SHARES:
+        points += spread_points(index_1, index_2, generator, outer_share(part))
+    return points
+
+
+def line_crossings(index_1, index_2, values):
+    """Zero crossings of linear interpolation along every grid line, first along index_1."""
+    found = []
+    for j, y in enumerate(index_2):
+        for i in range(len(index_1) - 1):
+            if values[i][j] * values[i + 1][j] < 0:
+                found.append((crossing(index_1[i], index_1[i + 1], values[i][j], values[i + 1][j]), y))
+    for i, x in enumerate(index_1):
+        for j in range(len(index_2) - 1):
+            if values[i][j] * values[i][j + 1] < 0:
+                found.append((x, crossing(index_2[j], index_2[j + 1], values[i][j], values[i][j + 1])))
+    return [(float(x), float(y)) for x, y in found]
+
+
+def contour_shares(f00, f10, f01, f11):
+    """Shares (along index_1, along index_2) of the cell's bilinear zero contour, or None.
+
+    Refinement simulated the contour where it meets a cell edge or one of the two middle lines, so
+    the point taken is the one farthest from all six of them.
+    """
+    a, b, c, d = f00, f10 - f00, f01 - f00, f11 - f10 - f01 + f00
+    shares = np.arange(1, CONTOUR_SAMPLES) / CONTOUR_SAMPLES
+    with np.errstate(divide="ignore", invalid="ignore"):
+        at_load = np.column_stack((-(a + c * shares) / (b + d * shares), shares))
+        at_slew = np.column_stack((shares, -(a + b * shares) / (c + d * shares)))
+    candidates = np.concatenate((at_load, at_slew))
+    candidates = candidates[np.all((candidates > 0) & (candidates < 1), axis=1)]
+    if not len(candidates):
+        return None
+    clearance = np.abs(candidates[:, :, None] - np.array([0.0, 0.5, 1.0])).min(axis=(1, 2))
+    best = int(np.argmax(clearance))
+    if clearance[best] <= 0:
+        return None
+    return tuple(float(share) for share in candidates[best])
+
+
+def cell_crossings(index_1, index_2, values):
+    """A point of the zero contour inside every grid cell whose corners differ in sign."""
+    found = []
+    for i in range(len(index_1) - 1):
+        for j in range(len(index_2) - 1):
+            corners = (values[i][j], values[i + 1][j], values[i][j + 1], values[i + 1][j + 1])
+            if not min(corners) < 0 < max(corners):
+                continue
+            shares = contour_shares(*corners)
+            if shares is not None:
+                found.append((inside(index_1, i, shares[0]), inside(index_2, j, shares[1])))
+    return found
+
+
+def receive_points(arc_tables, generator):
+    """Draws in every interval and the zero crossings of both delays, each with its origin."""
+    points = {point: "draw" for point in spread_points(arc_tables.index_1, arc_tables.index_2, generator)}
+    for quantity in DELAYS:
+        values = np.asarray(arc_tables.values[quantity], dtype=float)
+        for point in line_crossings(arc_tables.index_1, arc_tables.index_2, values):
+            points.setdefault(point, f"{quantity} zero on a grid line")
+        for point in cell_crossings(arc_tables.index_1, arc_tables.index_2, values):
+            points.setdefault(point, f"{quantity} zero inside a cell")
+    return list(points.items())
+
+
 @dataclass
 class Error:
     cell: str
@@ -113,6 +246,7 @@ class Error:
     point: tuple
     table: float
     direct: float
+    origin: str = ""
 
     @property
     def seconds(self):
@@ -127,11 +261,11 @@ class Error:
         return self.seconds / self.bound
 
 
-def errors(arc_tables, point, direct):
+def errors(arc_tables, point, direct, origin=""):
     found = []
     for quantity in decks.QUANTITIES:
         lookup = interpolator(arc_tables.index_1, arc_tables.index_2, arc_tables.values[quantity])
-        found.append(Error(arc_tables.cell, quantity, point, float(lookup(point)), float(direct[quantity])))
+        found.append(Error(arc_tables.cell, quantity, point, float(lookup(point)), float(direct[quantity]), origin))
     return found
 
 
@@ -142,17 +276,46 @@ def worst(found):
     return found[int(np.argmax([error.ratio for error in found]))]
 
 
-def direct_runs(arc_tables, family, corner, netlist, folder, cores):
-    """Runs every drawn point with the project's deck at the family's floor step."""
-    arc = make_arc(arc_tables.cell, family, arc_tables.three_state)
+def chosen_points(arc_tables, family):
+    """(point, origin) of every point of the arc to run, the same on every run."""
     generator = np.random.default_rng(SEED)
-    coordinates = draw_points(arc_tables.index_1, arc_tables.index_2, generator, family in LOAD_FREE)
-    points = [decks.Point(f"p{index}", slew, load, decks.STEP_FLOOR[family],
-                          hold=decks.start_hold(family, slew, load))
-              for index, (slew, load) in enumerate(coordinates)]
+    if family == "receive":
+        return receive_points(arc_tables, generator)
+    if family == "enable":
+        return [(point, "") for point in enable_points(arc_tables.index_1, arc_tables.index_2, generator)]
+    return [(point, "") for point in draw_points(arc_tables.index_1, arc_tables.index_2, generator,
+                                                   family in LOAD_FREE)]
+
+
+def direct_runs(arc_tables, family, coordinates, corner, netlist, folder, cores):
+    """Runs every point with the project's deck and side pins.
+
+    Points of a piloted family get the step and hold the characteriser gives them after its own pilot
+    run, and the others the family's floor step and starting hold.
+    """
     try:
-        measured = simulate_points(arc, corner, netlist, subckt_ports_cached(arc.cell), points,
-                                   Path(folder) / arc.cell / family, None, Counter(), cores)
+        arc = make_arc(arc_tables.cell, family, arc_tables.three_state)
+    except ThreeStateError as error:
+        raise OffGridError(f"{arc_tables.cell} {TIMING_TYPES[family]}: {error}") from None
+    if family in decks.ACTIVE_HIGH_SENSES and arc.timing_sense != decks.ACTIVE_HIGH_SENSES[family]:
+        raise OffGridError(f"{arc.name}: the {family} deck drives an active-high enable, and this arc is "
+                           f"{arc.timing_sense}")
+    try:
+        ports = subckt_ports_cached(arc.cell)
+    except KeyError as error:
+        raise OffGridError(error.args[0]) from None
+    runs = Path(folder) / arc.cell / family
+    try:
+        if family in PILOTED:
+            grid = (arc_tables.index_1, arc_tables.index_2)
+            expectation = pilot(arc, corner, netlist, ports, grid, runs / "pilot", None, Counter(), cores)
+            points = [expectation.point(family, f"p{index}", slew, load)
+                      for index, (slew, load) in enumerate(coordinates)]
+        else:
+            points = [decks.Point(f"p{index}", slew, load, decks.STEP_FLOOR[family],
+                                  hold=decks.start_hold(family, slew, load))
+                      for index, (slew, load) in enumerate(coordinates)]
+        measured = simulate_points(arc, corner, netlist, ports, points, runs, None, Counter(), cores)
     except PointFailure as failure:
         raise OffGridError(f"{arc.name}: no number at {failure.point}: {failure.reason} "
                            f"(runs in {failure.folder})") from None
@@ -167,11 +330,15 @@ def simulated_netlist(signoff_netlist):
 
 
 def check(library_text, family, corner, netlist, folder, cores):
+    """Errors at every chosen point, and the inout cells left uncompared for want of an arc."""
     found = []
     for arc_tables in library_arcs(library_text, family):
-        for point, direct in direct_runs(arc_tables, family, corner, netlist, folder, cores):
-            found += errors(arc_tables, point, direct)
-    return found
+        chosen = chosen_points(arc_tables, family)
+        coordinates = [point for point, _ in chosen]
+        runs = direct_runs(arc_tables, family, coordinates, corner, netlist, folder, cores)
+        for (point, direct), (_, origin) in zip(runs, chosen):
+            found += errors(arc_tables, point, direct, origin)
+    return found, uncompared(library_text, family)
 
 
 def main(argv=None):
@@ -189,15 +356,18 @@ def main(argv=None):
         netlist_text = Path(arguments.netlist).read_text()
         same_circuit(library_text, netlist_text)
         set_slots(arguments.cores)
-        found = check(library_text, arguments.family, corner, simulated_netlist(arguments.netlist),
-                      arguments.out, arguments.cores)
+        found, missing = check(library_text, arguments.family, corner, simulated_netlist(arguments.netlist),
+                               arguments.out, arguments.cores)
     except (OSError, KitCompareError, OffGridError) as error:
         print(f"offgrid check failed: {error}", file=sys.stderr)
         return 1
     for error in found:
         print(f"{error.cell} {error.quantity} at {error.point[0] * 1e9:.4g} ns, {error.point[1] * 1e12:.4g} pF: "
               f"table {error.table * 1e12:.1f} ps, direct run {error.direct * 1e12:.1f} ps, "
-              f"{error.seconds * 1e12:.2f} ps of {error.bound * 1e12:.2f} ps allowed")
+              f"{error.seconds * 1e12:.2f} ps of {error.bound * 1e12:.2f} ps allowed"
+              + (f" ({error.origin})" if error.origin else ""))
+    for cell in missing:
+        print(f"not compared: {cell} has no {INOUT_ARCS[arguments.family]} arc in the library")
     largest = worst(found)
     print(f"{arguments.family}_worst_ratio = {largest.ratio:.4f}")
     print(f"{arguments.family}_worst_ps = {largest.seconds * 1e12:.3f}")

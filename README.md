@@ -8,7 +8,7 @@ The data flows in one direction, and each stage reads what the stage before wrot
       -> ngspice runs -> measurements -> tables and grid refinement
       -> Liberty per corner -> checks and sign-off
 
-This release characterises sg13g2_IOPadOut16mA (drive arc c2p to pad), sg13g2_IOPadIn (receive arc pad to p2c) and the three-state cells sg13g2_IOPadTriOut4mA and sg13g2_IOPadTriOut30mA (drive arc c2p to pad, three_state_enable and three_state_disable arcs c2p_en to pad) at the nominal corner. What is not built yet stands in signoff/pending, each row with its reason. The documents under doc/ describe the method ("Measurement method"), the change to the antenna diode cards ("Antenna diode model errata") and the findings of the reviews with the tests that cover them ("Design review findings").
+This release characterises all six cells at the nominal corner: sg13g2_IOPadOut16mA (drive arc c2p to pad), sg13g2_IOPadIn (receive arc pad to p2c), the three-state cells sg13g2_IOPadTriOut4mA and sg13g2_IOPadTriOut30mA (drive arc c2p to pad, three_state_enable and three_state_disable arcs c2p_en to pad) and the bidirectional cells sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA (the same three arcs and the receive arc pad to p2c). What is not built yet stands in signoff/pending, each row with its reason. The documents under doc/ describe the method ("Measurement method"), the change to the antenna diode cards ("Antenna diode model errata") and the findings of the reviews with the tests that cover them ("Design review findings").
 
 ## Commands
 
@@ -34,7 +34,8 @@ The project also needs the sign-off command `signoff`, which judges the written 
 | path | holds |
 |---|---|
 | trips/ | the package: kit reader, corners, errata netlist, decks, ngspice runner, tables and refinement, capacitance, Liberty writer, checks |
-| sta/ | the Verilog netlist, Tcl and deck template of the timed-path check |
+| sta/ | the Verilog netlist, Tcl and deck template of the timed-path check, and the Tcl of the read-back path test |
+| synth/ | the Yosys script that maps a small design onto the pads with iopadmap |
 | trips/templates/ | deck templates and the Liberty template |
 | corners.toml | the named corners |
 | signoff/ | the sign-off configuration and the pending list |
