@@ -96,7 +96,7 @@ A second review of the plan, by reading only, found three more cases.
      - ``tests/test_tables.py::test_zero_crossing_of_a_delay_is_checked_and_refined``. A delay from +100 ps to -300 ps with a 3.8 ps bow passes at the midpoint, misses by 2.85 ps at the crossing, and gets a grid line there. The spec row receive_offgrid and the zero-crossing tests of ``tests/test_offgrid.py``.
    * - 3
      - The condition when "!c2p_en" drops the real pad to p2c path while an InOut driver is on.
-     - Fixed by measurement. The receiver is compared across the two enable states on the same pad waveform (finding 13), and both receive arcs agree within 0.073 ps, so they are written without a when condition (section Receive with the driver on of "Measurement method"). OpenSTA then times a pad input delay to p2c while c2p_en is tied high, and a copy of the library with ``when : "!c2p_en"`` loses that path. OpenSTA still does not time a flip-flop that launches through c2p and captures p2c of the same instance, because it does not connect the driver side of an inout pin to its own receiver. That path needs a c2p to p2c arc, which stands in ``signoff/pending`` as arc:inout_readback.
+     - The receive arcs are written without a when condition, after the receiver was compared across the two enable states on the same pad waveform (finding 13) and agreed within 0.073 ps (section Receive with the driver on of "Measurement method"). On this netlist that comparison can only confirm that p2c sees c2p_en through the pad alone (R16), and the ramp-measured tables read a driven falling edge up to 164 ps early. OpenSTA then times a pad input delay to p2c while c2p_en is tied high, and a copy of the library with ``when : "!c2p_en"`` loses that path. OpenSTA still does not time a flip-flop that launches through c2p and captures p2c of the same instance, because it does not connect the driver side of an inout pin to its own receiver. That path needs a c2p to p2c arc, which stands in ``signoff/pending`` as arc:inout_readback.
      - ``tests/test_readback_path.py``, whose last case is the listed miss of the launch-to-capture path, and ``tests/test_readback.py``
 
 Review of the design changes
@@ -305,3 +305,48 @@ A second reviewer, given only the architecture and the fixes of R7 to R11, hunte
      - low
      - A failure of the whole run voids every point of it.
      - ``tests/test_characterise.py::test_a_run_failure_voids_every_point_beside_a_failed_one``
+
+Review of the bidirectional cells
+---------------------------------
+
+A reviewer given only the architecture and the change that built the InOut cells (the receive arc without a when condition, the comparison of the receiver across the two enable states, both voltage groups on an inout pad, the off-grid checks of the receive and enable tables, the second receive deck, the Yosys mapping and the read-back path in OpenSTA) hunted faults in it. The reviewer replayed the driven pad waveform with c2p_en held high, ran the comparison at burn-in and cold-start, ran the own checks on edited copies of the library, and read the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R16
+     - The comparison of the two enable states cannot fail on this netlist. The receiver is connected to the pad node alone and the supplies are ideal, so a replay of sg13g2_IOPadInOut16mA with c2p_en held high, the driver fighting the source with 7.84 mA and -10.35 mA, moved no delay by more than 0.003 ps. What does change with the driver on is the shape of the pad edge, and the receive table looked up at the driven pad's transitions misses the driven cell_fall by 61.0 ps (sg13g2_IOPadInOut16mA) and 164.1 ps (sg13g2_IOPadInOut30mA, 17 %). The documents had said the receiver was found to give the same delays with the driver on, and the pending row that the arc times the same read-back.
+     - medium
+     - The documents say what the comparison can show. ``trips characterise`` looks the table up at the driven pad's transitions, prints the difference and stores it in ``arcs.json``, and the figures stand in section Receive with the driver on of "Measurement method" and in the pending row arc:inout_readback.
+     - ``tests/test_readback.py::test_table_errors_take_each_edge_at_its_own_pad_transition``, and the summary of ``trips characterise`` in the CI run
+   * - R17
+     - A driven run that missed a crossing was not rerun, because the failure was raised before the hold could grow. At burn-in the hold of 3.625 ns ended before p2c of sg13g2_IOPadInOut30mA fell (the pad's 50 % fall came at 6.420 ns), so both InOut receive arcs would have been left out for a reason that has nothing to do with the enable state.
+     - medium
+     - A driven run that misses a crossing or does not settle is run again with its hold doubled, up to four tries. A failed replay is final, because it has the driven run's window.
+     - ``tests/test_readback.py::test_a_driven_run_short_of_its_window_is_rerun_with_twice_the_hold``, ``test_a_driven_run_that_failed_otherwise_is_not_rerun``, ``test_a_window_still_short_after_the_last_try_fails`` and ``test_a_failed_replay_is_final``. A call of ``trips.readback.compare`` for sg13g2_IOPadInOut30mA at burn-in after the fix needed a second driven run, at a hold of 7.25 ns, and agreed within 0.010 of its bound. CI does not run burn-in, which stands in ``signoff/pending`` as corner:burn-in.
+   * - R18
+     - A wrong grid value passed every InOut check. In a copy of the library the receive cell_fall of sg13g2_IOPadInOut30mA at 0.12 ns and 24 fF was raised from 430.6 ps to 600.0 ps (+39 %) and an enable cell_rise by 30 %, and the off-grid checks and the second deck still passed. In 40 of the 98 receive nodes and 18 of the 42 enable nodes no chosen point lay in an adjacent cell, and the second deck always chose the same point of sg13g2_IOPadInOut16mA.
+     - medium
+     - The off-grid checks of the InOut receive and enable tables run one point near every grid node, 0.1 to 0.4 of each interval away from it, so that the node weighs at least 0.36 in the point's interpolation, and the second deck checks one point of each InOut cell. With these points the check found the receive cell_rise tables missing the specification's bound between the 1.2 ns and 2.4 ns lines, which led to the change of the refinement bound reviewed below.
+     - ``tests/test_offgrid.py::test_every_node_of_a_four_by_three_grid_weighs_at_least_036_at_some_point`` and ``test_a_bump_at_any_single_node_moves_some_point_past_the_bound``, ``tests/test_receive_deck.py`` (exchanged tables of either cell), and the spec rows receive_offgrid, enable_offgrid and receive_deck_worst. The reviewer's edit of the receive table (cell_fall of sg13g2_IOPadInOut30mA at 0.12 ns and 24 fF raised to 600 ps) gave receive_worst_ratio 4.3955 with the new points.
+   * - R19
+     - An InOut receive arc that characterisation leaves out, as designed when its model misses, made the second deck exit with an error, and a spec row may not stand in ``signoff/pending``, so CI could not pass.
+     - medium
+     - The second deck compares the cells whose arc is present, prints a not compared line for each other InOut cell, and fails only when no InOut cell has the arc. The off-grid checks do the same.
+     - ``tests/test_receive_deck.py`` (the not compared line, and a library with neither arc, which fails) and the not compared tests of ``tests/test_offgrid.py``
+   * - R20
+     - The checks took the InOut cells from the pad direction written in the library under test. With the pad of sg13g2_IOPadInOut30mA written as output, both off-grid families skipped that cell without a word and the mapping passed. The mapping also passes a library in which sg13g2_IOPadInOut16mA has no p2c pin, because the script maps only sg13g2_IOPadInOut30mA.
+     - low
+     - The off-grid checks take the InOut cells from the project's cell table and fail on a pad written with another direction. The mapping is not changed. iopadmap maps every port of one kind onto one cell, and the written pins and directions come from the kit's Liberty, which the sign-off's liberty check and the rebuilt check compare.
+     - ``tests/test_offgrid.py::test_a_pad_written_as_output_fails``, ``test_a_copy_with_the_pad_written_as_output_fails_before_any_run`` and ``test_an_inout_cell_without_the_arc_or_missing_from_the_library_is_named``
+   * - R21
+     - The documents gave figures that the run they named had not made: an unfilled commit in section Receive with the driver on, InOut capacitances and kit medians under the CI run of commit c4ae900, and "Antenna diode model errata" still said the InOut cells had not been run.
+     - low
+     - The figures are taken again from the CI run named in each document.
+     - Reading of the documents against that run

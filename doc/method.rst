@@ -71,7 +71,7 @@ A deck holds points of one cell, arc family and corner and steps through them in
      - pad, p2c
      - built, as the TriOut cells, and receive combinational positive_unate
 
-Side inputs are held by sources. A drive deck holds c2p_en at vdd. A receive deck holds c2p_en and c2p at 0 V. The enable and disable decks move c2p themselves (see Enable and disable measurement). The receive arc of an InOut cell carries no when condition, because its receiver was found to give the same delays with the driver on (see Receive with the driver on).
+Side inputs are held by sources. A drive deck holds c2p_en at vdd. A receive deck holds c2p_en and c2p at 0 V. The enable and disable decks move c2p themselves (see Enable and disable measurement). The receive arc of an InOut cell carries no when condition (see Receive with the driver on).
 
 The sense of the enable and disable arcs is derived from the pad pin's three_state string in the kit's Liberty, following the timing-type table of the liberty-db timing type reference (section "Combinational Timing Arcs"). The string must name the related pin alone, plain or inverted by a trailing quote or a leading ``!``, and any other string stops the characterisation. The enable and disable decks turn the driver on with c2p_en high, so a deck is refused for an arc whose sense says the enable is active low. The kit's ``c2p_en'`` puts pad in Z while c2p_en is low, so c2p_en enables the driver when high. The enable arc then follows c2p_en (positive_unate) and the disable arc opposes it (negative_unate). An enable that is active low inverts both, as ``tests/cases/kit_active_low_enable.lib`` shows in ``tests/test_cells.py``. Each edge is stored under the name OpenSTA gives it (OpenSTA Liberty builder, sections "makeTristateEnableArcs" and "makeTristateDisableArcs"): Z1 as cell_rise and Z0 as cell_fall of the enable arc, 0Z as cell_rise and 1Z as cell_fall of the disable arc.
 
@@ -207,7 +207,7 @@ The receive arc of an InOut cell is measured with c2p_en and c2p at 0 V, as for 
 
 The driven edge is not a ramp, and the receiver switches far from the pad's 50 % point, so a ramp would not isolate the enable state. A ramp through the 10 % and 90 % points of the driven edge moved the delays by 12.9 ps (cell_rise) and 61.1 ps (cell_fall) on sg13g2_IOPadInOut16mA and by 6.8 ps and 164.1 ps on sg13g2_IOPadInOut30mA (``tests/test_readback.py::test_replay_tells_the_driven_edge_from_a_ramp_of_the_same_slew``). A table measured in the driven state cannot be placed on the index grid either, because the driver sets the pad's slew.
 
-The supplies of both runs are ideal, so the comparison shows the receiver's response to the pad node alone. Supply bounce from the driver's current is not part of it.
+In the kit's netlist the receiver of an InOut cell is connected to the pad node alone, and the supplies of both runs are ideal, so the comparison can only confirm that p2c has no path from c2p_en other than through the pad. A replay in which c2p_en was held high, so that the driver fought the source, moved no delay by more than 0.003 ps (review finding R16). Supply bounce from the driver's current is not part of either run.
 
 The comparison of the nominal corner (CI run of commit {CI_COMMIT}) found no difference beyond 0.073 ps, 0.023 of the bound, so both receive arcs are written without a when condition.
 
@@ -261,7 +261,29 @@ The comparison of the nominal corner (CI run of commit {CI_COMMIT}) found no dif
      - 0.035 ps
      - 0.005
 
-The driven cell_fall is long (0.69 ns and 0.97 ns), because the receiver switches low only late in the pad's tail. On sg13g2_IOPadInOut16mA p2c crossed its 50 % point 0.37 ns after the pad had fallen below 0.2 V. The receive tables give 0.43 ns at their fastest ramp. OpenSTA does not time a path that leaves a flip-flop through c2p and comes back through p2c of the same instance, because it does not connect the driver side of an inout pin to its own receiver, and the library has no c2p to p2c arc. The read-back that OpenSTA times is the one from a pad input delay to p2c, which the missing when condition keeps (``tests/test_readback_path.py``). The c2p to p2c arc stands in ``signoff/pending`` as arc:inout_readback.
+The comparison also looks the receive table up at the driven pad's own 10 % to 90 % times and the same p2c load. The difference is what the shape of a driven edge does to a table measured with ramps, and it is printed by ``trips characterise`` and kept in ``arcs.json``. It is large on the falling edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - Driven pad rise and fall
+     - cell_rise, driven less table
+     - cell_fall, driven less table
+     - fall_transition, driven less table
+   * - sg13g2_IOPadInOut16mA
+     - 475.2 ps, 548.3 ps
+     - +13.0 ps
+     - +61.0 ps
+     - +6.2 ps
+   * - sg13g2_IOPadInOut30mA
+     - 459.5 ps, 868.2 ps
+     - +7.2 ps
+     - +164.1 ps
+     - +28.5 ps
+
+The receive tables therefore hold for a pad driven by a ramp, as a board or a tester drives it. A read-back of the cell's own driven edge through these tables reads up to 164 ps (17 %) early, and no table on the index grid can hold that edge. This stands in ``signoff/pending`` with the c2p to p2c arc (arc:inout_readback). The driven cell_fall is long (0.69 ns and 0.97 ns), because the receiver switches low only late in the pad's tail. On sg13g2_IOPadInOut16mA p2c crossed its 50 % point 0.37 ns after the pad had fallen below 0.2 V. The receive tables give 0.43 ns at their fastest ramp. OpenSTA does not time a path that leaves a flip-flop through c2p and comes back through p2c of the same instance, because it does not connect the driver side of an inout pin to its own receiver, and the library has no c2p to p2c arc. The read-back that OpenSTA times is the one from a pad input delay to p2c, which the missing when condition keeps (``tests/test_readback_path.py``). The c2p to p2c arc stands in ``signoff/pending`` as arc:inout_readback.
 
 Pin capacitance
 ---------------
@@ -400,7 +422,7 @@ The first table of an arc holds the kit's grid. Refinement then simulates check 
 
 A check is keyed by the ends of the interval it judges, so it is made once and made again only where an inserted line changed its corners.
 
-The interpolation is done with scipy's RegularGridInterpolator, method linear, which extrapolates from the end intervals. A check point misses when the error exceeds 4 % of the simulated value or 1.5 ps, whichever is larger. The crossings are checked because a delay that passes through zero has only the 1.5 ps floor there, and a midpoint can pass while the crossing misses. For a miss at a midpoint, the axis is split whose curvature, estimated from second differences of the table and multiplied by the square of the interval, costs more at the midpoint. For a miss at a crossing, the axis along which the crossing was found is split. A whole grid line is inserted at the check point and simulated, and the new cells are checked in the next round.
+The interpolation is done with scipy's RegularGridInterpolator, method linear, which extrapolates from the end intervals. A crossing misses when its error exceeds 1.5 ps. A midpoint misses when its error exceeds 4 % or 1.5 ps, whichever is larger, where the 4 % is taken of the smallest magnitude among the simulated midpoint and the four corners of its cell. The specification's bound applies at every point between the grid lines and shrinks toward a small corner, and an error held only to the midpoint's own value let the receive cell_rise of the InOut cells miss it between the 1.2 ns and 2.4 ns lines (by 3.2 ps at 1.43 ns and 0.2346 pF, where 5 % allowed 2.39 ps), although every midpoint passed. The crossings are checked because a delay that passes through zero has only the 1.5 ps floor there, and a midpoint can pass while the crossing misses. For a miss at a midpoint, the axis is split whose curvature, estimated from second differences of the table and multiplied by the square of the interval, costs more at the midpoint. For a miss at a crossing, the axis along which the crossing was found is split. A whole grid line is inserted at the check point and simulated, and the new cells are checked in the next round.
 
 There are at most three rounds of insertion, followed by a last check. A table that still misses leaves its arc out and is written to ``misses.txt`` with the quantity, the error in ps, the point and the number of rounds.
 
@@ -488,7 +510,7 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
      - worst error of every enable table of the InOut cells, which the sign-off does not simulate, against direct runs of the enable deck with the step and hold that the characteriser's pilot gives, at fixed-seed points clear of the grid lines and cell midpoints, two in every interval of each axis (one between 10 % and 40 % of it and one between 60 % and 90 %) and two in the last interval of both, as a share of 5 % or 2 ps, whichever is larger. It sees the interpolation error, and the step error is left to the one-fifth step check
      - 1
    * - receive_deck (``trips.checks.receive_deck``)
-     - at one grid point of the InOut receive tables, cell_rise, cell_fall and both transitions against a deck written apart from the template (own sources, waveforms written with wrdata, crossings found with numpy), at the point where exchanging either the two delays or the two transitions moves the larger value most, among points whose delays are both at least 20 ps from zero
+     - at one grid point of each InOut cell's receive table, cell_rise, cell_fall and both transitions against a deck written apart from the template (own sources, waveforms written with wrdata, crossings found with numpy), at the point of that table where exchanging either the two delays or the two transitions moves the larger value most, among points whose delays are both at least 20 ps from zero. A cell whose receive arc was left out of the library is printed as not compared
      - 10 %
    * - mapping (``trips.checks.mapping``)
      - ports of ``tests/cases/pad_ring.v`` (two inputs, an output, a three-state output and a bidirectional port read back into logic) that Yosys ``iopadmap`` does not place on the pad pin of the cell each port names, reading the written library as cells (``synth/iopadmap.tcl``). Any Yosys warning or error fails the bench

@@ -5,6 +5,7 @@ import pytest
 
 from trips import characterise, decks
 from trips.characterise import Expectation, PointFailure
+from trips.cells import subckt_ports
 from trips.checks import offgrid
 from trips.checks.kit_tables import KitCompareError
 from trips.checks.offgrid import (
@@ -164,7 +165,7 @@ def cell_of(axis, value):
     return min(int(np.searchsorted(axis, value)) - 1, len(axis) - 2)
 
 
-def test_only_the_receive_arc_behind_an_inout_pad_is_taken():
+def test_only_the_receive_arc_of_an_inout_cell_is_taken():
     (arc,) = library_arcs(case("cells"), "receive")
     assert arc.cell == "sg13g2_IOPadInOut16mA" and arc.three_state is None
     assert arc.index_1.tolist() == pytest.approx([0.12e-9, 1.2e-9, 3.5e-9])
@@ -173,7 +174,7 @@ def test_only_the_receive_arc_behind_an_inout_pad_is_taken():
 
 
 def test_a_library_without_an_inout_receive_arc_fails():
-    with pytest.raises(OffGridError, match="no receive arc of a cell with an inout pad"):
+    with pytest.raises(OffGridError, match="no receive arc of sg13g2_IOPadInOut16mA or sg13g2_IOPadInOut30mA"):
         library_arcs(case("input_only"), "receive")
 
 
@@ -242,7 +243,7 @@ def test_every_chosen_receive_point_is_off_the_grid_and_off_every_cell_midpoint(
     points = [point for point, _ in chosen]
     assert len(points) == len(set(points))
     assert {origin for _, origin in chosen} == {
-        "draw", "cell_rise zero on a grid line", "cell_rise zero inside a cell",
+        "near node", "cell_rise zero on a grid line", "cell_rise zero inside a cell",
         "cell_fall zero on a grid line", "cell_fall zero inside a cell"}
     midpoints = {((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2)
                  for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)}
@@ -250,16 +251,9 @@ def test_every_chosen_receive_point_is_off_the_grid_and_off_every_cell_midpoint(
         assert index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]
         assert not (x in index_1 and y in index_2)
         assert (x, y) not in midpoints
-    draws = [point for point, origin in chosen if origin == "draw"]
-    assert {cell_of(index_1, x) for x, _ in draws} == set(range(len(index_1) - 1))
-    assert {cell_of(index_2, y) for _, y in draws} == set(range(len(index_2) - 1))
-    assert any(2.4 < x < 3.5 and 0.192 < y < 0.24 for x, y in draws)
-    for point in draws:
-        for axis, value in zip((index_1, index_2), point):
-            i = cell_of(axis, value)
-            share = (value - axis[i]) / (axis[i + 1] - axis[i])
-            assert offgrid.CLEARANCE <= share <= 1 - offgrid.CLEARANCE
-            assert abs(share - 0.5) >= offgrid.CLEARANCE
+    near = [point for point, origin in chosen if origin == "near node"]
+    assert near == offgrid.near_node_points(index_1, index_2, np.random.default_rng(offgrid.SEED))
+    assert len(near) == len(index_1) * len(index_2)
     assert chosen == offgrid.chosen_points(receive_tables(index_1, index_2, rise), "receive")
 
 
@@ -337,7 +331,7 @@ def test_receive_just_past_the_bound_is_reported_above_one(tmp_path, monkeypatch
 
 
 @pytest.mark.parametrize("name, message", [
-    ("input_only", "no receive arc of a cell with an inout pad"),
+    ("input_only", "no receive arc of sg13g2_IOPadInOut16mA or sg13g2_IOPadInOut30mA"),
     ("garbled_table", "cell_rise does not read as a table"),
 ])
 def test_a_receive_library_that_does_not_serve_fails(tmp_path, monkeypatch, capsys, name, message):
@@ -378,6 +372,10 @@ def enable_case(name):
     return (CASES / f"offgrid_enable_{name}.lib").read_text()
 
 
+def inout_case(name):
+    return (CASES / f"offgrid_inout_{name}.lib").read_text()
+
+
 def enable_tables(cell=SIXTEEN):
     slews, loads = np.meshgrid(ENABLE_INDEX_1 * 1e9, ENABLE_INDEX_2 * 1e12, indexing="ij")
     delay = (1.3 + 0.09 * slews + 0.12 * loads + 0.004 * slews * loads) * 1e-9
@@ -392,7 +390,7 @@ def shares(axis, value):
     return i, (value - axis[i]) / (axis[i + 1] - axis[i])
 
 
-def test_only_the_enable_arc_behind_an_inout_pad_is_taken():
+def test_only_the_enable_arc_of_an_inout_cell_is_taken():
     (arc,) = library_arcs(enable_case("cells"), "enable")
     assert arc.cell == SIXTEEN and arc.three_state == "c2p_en'"
     assert arc.index_1.tolist() == pytest.approx([0.02e-9, 0.33e-9, 2.5e-9])
@@ -401,15 +399,38 @@ def test_only_the_enable_arc_behind_an_inout_pad_is_taken():
     assert arc.values["cell_fall"][2][0] == pytest.approx(1.18e-9)
 
 
-def test_an_inout_cell_without_the_arc_is_named():
-    assert offgrid.uncompared(enable_case("cells"), "enable") == [THIRTY]
-    assert offgrid.uncompared(enable_case("cells"), "receive") == [THIRTY]
+def test_an_inout_cell_without_the_arc_or_missing_from_the_library_is_named():
+    assert offgrid.uncompared(enable_case("cells"), "enable") == [
+        (THIRTY, "has no three_state_enable arc in the library")]
+    assert offgrid.uncompared(enable_case("cells"), "receive") == [(THIRTY, "has no receive arc in the library")]
     assert offgrid.uncompared(enable_case("cells"), "disable") == []
-    assert offgrid.uncompared(case("cells"), "receive") == []
+    assert offgrid.uncompared(case("cells"), "receive") == [(THIRTY, "is not in the library")]
+    assert offgrid.uncompared(inout_case("one_cell"), "enable") == [(THIRTY, "is not in the library")]
+
+
+def test_the_inout_cells_come_from_the_cell_table():
+    assert offgrid.INOUT_CELLS == (SIXTEEN, THIRTY)
+
+
+@pytest.mark.parametrize("family", ["receive", "enable"])
+def test_a_pad_written_as_output_fails(family):
+    with pytest.raises(OffGridError, match=f"{THIRTY} has its pad written with direction output, not inout"):
+        library_arcs(inout_case("pad_output"), family)
+    with pytest.raises(OffGridError, match=f"{THIRTY} has its pad written with direction output"):
+        offgrid.uncompared(inout_case("pad_output"), family)
+
+
+def test_a_pad_without_a_direction_or_a_cell_without_a_pad_fails():
+    text = inout_case("pad_output").replace("      direction : output;\n      is_pad : true;", "      is_pad : true;")
+    with pytest.raises(OffGridError, match=f"{THIRTY} has its pad written with direction none, not inout"):
+        library_arcs(text, "receive")
+    text = inout_case("pad_output").replace(f"cell ({THIRTY}) {{\n    pin (pad)", f"cell ({THIRTY}) {{\n    pin (pads)")
+    with pytest.raises(OffGridError, match=f"{THIRTY} has no pad pin in the library"):
+        library_arcs(text, "enable")
 
 
 def test_a_library_without_an_inout_enable_arc_fails():
-    with pytest.raises(OffGridError, match="no three_state_enable arc of a cell with an inout pad"):
+    with pytest.raises(OffGridError, match=f"no three_state_enable arc of {SIXTEEN} or {THIRTY}"):
         library_arcs(enable_case("tri_only"), "enable")
 
 
@@ -418,56 +439,89 @@ def test_a_garbled_enable_table_fails():
         library_arcs(enable_case("garbled_table"), "enable")
 
 
+# a grid of 4 slews by 3 loads
+SMALL_INDEX_1 = np.array([0.02, 0.17, 0.64, 2.5]) * 1e-9
+SMALL_INDEX_2 = np.array([1.0, 4.0, 10.0]) * 1e-12
+
+
+def near_points(index_1, index_2):
+    return offgrid.near_node_points(index_1, index_2, np.random.default_rng(offgrid.SEED))
+
+
+def node_weights(index_1, index_2, points):
+    """weights[k, i, j] of node (i, j) in the interpolation at point k, from a unit table per node."""
+    weights = np.zeros((len(points), len(index_1), len(index_2)))
+    for i in range(len(index_1)):
+        for j in range(len(index_2)):
+            unit = np.zeros((len(index_1), len(index_2)))
+            unit[i, j] = 1.0
+            weights[:, i, j] = interpolator(index_1, index_2, unit)(points)
+    return weights
+
+
 def test_enable_points_are_off_the_grid_and_off_every_cell_midpoint():
     tables = enable_tables()
+    for values in tables.values.values():
+        assert len({values[0][0], values[0][-1], values[-1][0], values[-1][-1]}) == 4
     chosen = offgrid.chosen_points(tables, "enable")
     points = [point for point, _ in chosen]
     assert {origin for _, origin in chosen} == {""}
-    assert len(points) == len(set(points)) == 2 * (len(ENABLE_INDEX_1) - 1)
-    for point in points:
-        for axis, value in zip((ENABLE_INDEX_1, ENABLE_INDEX_2), point):
-            _, share = shares(axis, value)
-            assert offgrid.CLEARANCE <= share <= 1 - offgrid.CLEARANCE
-            assert abs(share - 0.5) >= offgrid.CLEARANCE
-    for values in tables.values.values():
-        assert len({values[0][0], values[0][-1], values[-1][0], values[-1][-1]}) == 4
+    assert len(points) == len(set(points)) == len(ENABLE_INDEX_1) * len(ENABLE_INDEX_2)
     midpoints = {((ENABLE_INDEX_1[i] + ENABLE_INDEX_1[i + 1]) / 2, (ENABLE_INDEX_2[j] + ENABLE_INDEX_2[j + 1]) / 2)
                  for i in range(len(ENABLE_INDEX_1) - 1) for j in range(len(ENABLE_INDEX_2) - 1)}
     for x, y in points:
         assert x not in ENABLE_INDEX_1 and y not in ENABLE_INDEX_2 and (x, y) not in midpoints
+        for axis, value in zip((ENABLE_INDEX_1, ENABLE_INDEX_2), (x, y)):
+            _, share = shares(axis, value)
+            assert offgrid.CLEARANCE <= min(share, 1 - share) <= offgrid.NEAR_SHARE
+            assert abs(share - 0.5) >= offgrid.CLEARANCE
+
+
+def test_the_same_points_on_every_run_and_for_both_cells():
+    chosen = offgrid.chosen_points(enable_tables(), "enable")
+    assert chosen == offgrid.chosen_points(enable_tables(), "enable")
     assert chosen == offgrid.chosen_points(enable_tables(THIRTY), "enable")
+    assert [point for point, _ in chosen] == near_points(ENABLE_INDEX_1, ENABLE_INDEX_2)
 
 
-@pytest.mark.parametrize("axis_number, axis", [(0, ENABLE_INDEX_1), (1, ENABLE_INDEX_2)])
-def test_every_enable_interval_has_a_point_in_each_outer_part(axis_number, axis):
-    points = [point for point, _ in offgrid.chosen_points(enable_tables(), "enable")]
-    parts = {(i, share > 0.5) for i, share in (shares(axis, point[axis_number]) for point in points)}
-    assert parts == {(i, upper) for i in range(len(axis) - 1) for upper in (False, True)}
-    # so every grid line along this axis weighs at least 0.6 at one point
-    weight = np.zeros(len(axis))
-    for point in points:
-        i, share = shares(axis, point[axis_number])
-        weight[i] = max(weight[i], 1 - share)
-        weight[i + 1] = max(weight[i + 1], share)
-    assert weight.min() >= 0.6
+def test_every_node_of_a_four_by_three_grid_weighs_at_least_036_at_some_point():
+    points = near_points(SMALL_INDEX_1, SMALL_INDEX_2)
+    assert len(points) == 12
+    weights = node_weights(SMALL_INDEX_1, SMALL_INDEX_2, points)
+    assert weights.sum(axis=(1, 2)) == pytest.approx(np.ones(12))
+    assert weights.max(axis=0).min() >= 0.36
+    # each point belongs to its own node
+    assert weights.reshape(12, 12).argmax(axis=1).tolist() == list(range(12))
 
 
-def test_enable_points_in_the_last_interval_of_both_axes():
-    points = [point for point, _ in offgrid.chosen_points(enable_tables(), "enable")]
-    last = [(shares(ENABLE_INDEX_1, x)[1], shares(ENABLE_INDEX_2, y)[1]) for x, y in points
-            if 1.26e-9 < x < 2.5e-9 and 7e-12 < y < 10e-12]
-    assert len(last) == 2
-    assert any(x < 0.5 and y < 0.5 for x, y in last) and any(x > 0.5 and y > 0.5 for x, y in last)
+@pytest.mark.parametrize("index_1, index_2", [(SMALL_INDEX_1, SMALL_INDEX_2), (ENABLE_INDEX_1, ENABLE_INDEX_2)])
+def test_a_bump_at_any_single_node_moves_some_point_past_the_bound(index_1, index_2):
+    slews, loads = np.meshgrid(index_1 * 1e9, index_2 * 1e12, indexing="ij")
+    values = (1.3 + 0.09 * slews + 0.12 * loads + 0.004 * slews * loads) * 1e-9
+    points = near_points(index_1, index_2)
+    clean = interpolator(index_1, index_2, values)(points)
+    for node in np.ndindex(values.shape):
+        bumped = values.copy()
+        bumped[node] *= 1.15
+        moved = np.abs(interpolator(index_1, index_2, bumped)(points) - clean) / np.abs(clean)
+        assert moved.max() > 0.05, node
 
 
-def test_enable_points_on_a_grid_with_more_load_intervals_than_slew_intervals():
+def test_points_in_the_last_interval_of_both_axes():
+    points = near_points(SMALL_INDEX_1, SMALL_INDEX_2)
+    last = [(shares(SMALL_INDEX_1, x)[1], shares(SMALL_INDEX_2, y)[1]) for x, y in points
+            if 0.64e-9 < x < 2.5e-9 and 4e-12 < y < 10e-12]
+    # from the four nodes around the last cell, one in each corner of it
+    assert sorted((x > 0.5, y > 0.5) for x, y in last) == [(False, False), (False, True), (True, False), (True, True)]
+
+
+def test_near_node_points_on_a_grid_with_more_load_intervals_than_slew_intervals():
     index_1 = np.array([0.02, 0.33, 2.5]) * 1e-9
-    index_2 = np.array([1.0, 2.0, 3.0, 4.0, 7.0, 10.0]) * 1e-12
-    points = offgrid.enable_points(index_1, index_2, np.random.default_rng(offgrid.SEED))
-    assert len(points) == 10
-    assert {shares(index_2, y)[0] for _, y in points} == set(range(5))
+    points = near_points(index_1, ENABLE_INDEX_2)
+    assert len(points) == 3 * 6
     assert {shares(index_1, x)[0] for x, _ in points} == {0, 1}
-    assert sum(1 for x, y in points if x > 0.33e-9 and y > 7e-12) == 2
+    assert {shares(ENABLE_INDEX_2, y)[0] for _, y in points} == set(range(5))
+    assert node_weights(index_1, ENABLE_INDEX_2, points).max(axis=0).min() >= 0.36
 
 
 def test_worst_enable_error_is_picked_in_both_orders():
@@ -535,13 +589,13 @@ def test_enable_runs_drive_c2p_en_of_the_inout_cell_and_print_the_worst(tmp_path
     pilot_values = [{quantity: float(values[0][j]) for quantity, values in arc_tables.values.items()} for j in (0, 2)]
     pilot_values = [dict(values, cell_fall=values["cell_fall"] / 1.01) for values in pilot_values]
     expectation = Expectation.from_values((1e-12, 10e-12), pilot_values)
-    assert len(points) == 4
+    assert len(points) == 9
     for point in points:
         assert point == expectation.point("enable", point.name, point.slew, point.load)
     assert max(point.max_step for point in points) > decks.STEP_FLOOR["enable"]
     output = capsys.readouterr().out
     assert "sg13g2_IOPadTriOut30mA" not in output
-    assert output.count(f"{SIXTEEN} cell_fall at ") == 4
+    assert output.count(f"{SIXTEEN} cell_fall at ") == 9
     assert f"not compared: {THIRTY} has no three_state_enable arc in the library\n" in output
     assert "enable_worst_ratio = 0.2000\n" in output
     assert output.index("not compared") < output.index("enable_worst_ratio")
@@ -576,7 +630,7 @@ def test_disable_prints_no_not_compared_line(tmp_path, monkeypatch, capsys, corn
 
 
 @pytest.mark.parametrize("name, message", [
-    ("tri_only", "no three_state_enable arc of a cell with an inout pad"),
+    ("tri_only", "no three_state_enable arc of sg13g2_IOPadInOut16mA or sg13g2_IOPadInOut30mA"),
     ("garbled_table", "rise_transition does not read as a table"),
 ])
 def test_an_enable_library_that_does_not_serve_fails(tmp_path, monkeypatch, capsys, name, message):
@@ -616,10 +670,45 @@ def test_an_active_low_enable_fails_before_any_run(tmp_path, monkeypatch, capsys
 
 
 def test_a_cell_missing_from_the_netlist_fails(tmp_path, monkeypatch, capsys, corner):
-    arguments, _, _ = fake_check(tmp_path, monkeypatch, corner,
-                                 enable_case("cells").replace(SIXTEEN, "sg13g2_IOPadInOut8mA"), "enable")
+    arguments, _, _ = fake_check(tmp_path, monkeypatch, corner, enable_case("cells"), "enable")
+    netlist = tmp_path / "sg13g2_io.sp"
+    netlist.write_text(f".subckt {THIRTY} iovdd iovss vdd vss pad c2p c2p_en p2c\n.ends\n")
+    monkeypatch.setattr(offgrid, "subckt_ports_cached", lambda cell: subckt_ports(netlist, cell))
     assert offgrid.main(arguments) == 1
-    assert "has no .subckt sg13g2_IOPadInOut8mA" in capsys.readouterr().err
+    assert f"has no .subckt {SIXTEEN}" in capsys.readouterr().err
+
+
+def test_a_cell_outside_the_cell_table_is_not_taken(tmp_path, monkeypatch, capsys, corner):
+    arguments, rendered, _ = fake_check(tmp_path, monkeypatch, corner, enable_case("cells"), "enable")
+    (tmp_path / "trips.lib").write_text(enable_case("cells").replace(SIXTEEN, "sg13g2_IOPadInOut8mA"))
+    assert offgrid.main(arguments) == 1
+    assert rendered == []
+    assert "no three_state_enable arc of sg13g2_IOPadInOut16mA or sg13g2_IOPadInOut30mA" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("family", ["receive", "enable"])
+def test_a_copy_with_the_pad_written_as_output_fails_before_any_run(tmp_path, monkeypatch, capsys, corner, family):
+    arguments, rendered, _ = fake_check(tmp_path, monkeypatch, corner, inout_case("one_cell"), family)
+    (tmp_path / "trips.lib").write_text(inout_case("pad_output"))
+    assert offgrid.main(arguments) == 1
+    assert rendered == []
+    captured = capsys.readouterr()
+    assert " = " not in captured.out and "not compared" not in captured.out
+    assert f"{THIRTY} has its pad written with direction output, not inout" in captured.err
+
+
+@pytest.mark.parametrize("family, ending", [("receive", " allowed (near node)"), ("enable", " allowed")])
+def test_a_library_missing_one_inout_cell_names_it(tmp_path, monkeypatch, capsys, corner, family, ending):
+    arguments, rendered, _ = fake_check(tmp_path, monkeypatch, corner, inout_case("one_cell"), family)
+    assert offgrid.main(arguments) == 0
+    assert all(f" {SIXTEEN}\n" in deck for deck in rendered)
+    output = capsys.readouterr().out
+    assert f"not compared: {THIRTY} is not in the library\n" in output
+    assert f"not compared: {SIXTEEN}" not in output
+    near = [line for line in output.splitlines()
+            if line.startswith(f"{SIXTEEN} cell_rise at ") and line.endswith(ending)]
+    assert len(near) == 9
+    assert f"{family}_worst_ratio = 0.0000\n" in output
 
 
 def test_an_enable_pad_without_a_three_state_string_fails(tmp_path, monkeypatch, capsys, corner):

@@ -50,6 +50,7 @@ def values(rise, fall, rise_transition=60e-12, fall_transition=120e-12):
 
 
 POINT = ReadbackPoint(0.02e-9, 1e-12, 24e-15, 4e-9)
+PAD = {"rise": 0.48e-9, "fall": 0.55e-9}
 
 
 @pytest.mark.parametrize("difference, agrees", [(1.999e-12, True), (2.001e-12, False)])
@@ -105,7 +106,7 @@ GRID = ([0.12e-9, 1.2e-9, 3.5e-9], [0.024e-12, 0.096e-12, 0.24e-12])
 def test_receiver_that_differs_across_enable_states_leaves_the_arc_out(monkeypatch, corner, tmp_path):
     fake_table(monkeypatch)
     monkeypatch.setattr(readback, "compare", lambda *args: Readback(CELL, POINT, values(35e-12, 700e-12),
-                                                                     values(32.9e-12, 700e-12)))
+                                                                     values(32.9e-12, 700e-12), pad_transitions=PAD))
     result = characterise_arc(make_arc(CELL, "receive"), corner, tmp_path / "sg13g2_io.sp", ("vss",), GRID,
                               tmp_path, None, Counter(), 4, POINT)
     assert result.table is None
@@ -116,12 +117,13 @@ def test_receiver_that_differs_across_enable_states_leaves_the_arc_out(monkeypat
 def test_receiver_that_agrees_keeps_its_table_and_record(monkeypatch, corner, tmp_path):
     fake_table(monkeypatch)
     monkeypatch.setattr(readback, "compare", lambda *args: Readback(CELL, POINT, values(35e-12, 700e-12),
-                                                                     values(33.1e-12, 700e-12)))
+                                                                     values(33.1e-12, 700e-12), pad_transitions=PAD))
     result = characterise_arc(make_arc(CELL, "receive"), corner, tmp_path / "sg13g2_io.sp", ("vss",), GRID,
                               tmp_path, None, Counter(), 4, POINT)
     assert result.miss is None and result.table is not None
     record = characterise.table_record(result)
     assert record["readback"]["worst"] == "cell_rise"
+    assert set(record["readback"]["table_errors"]) == set(decks.QUANTITIES)
     assert "when" not in record
 
 
@@ -167,3 +169,77 @@ def test_replay_tells_the_driven_edge_from_a_ramp_of_the_same_slew(corner, netli
     shaped = readback.compare(CELL, corner, netlist, ports, point, tmp_path / "ramp", tmp_path / "cache")
     assert not shaped.agrees
     assert same.ratio(same.worst) < 0.2
+
+
+def fake_runs(failures):
+    """run_deck stand-in: each folder named in failures fails with its reason, the rest give values."""
+    seen = []
+
+    def run(deck, folder, expected_cpu_s, expected_by_point, cache_dir):
+        from trips.ngspice import RunResult
+        name = next(iter(expected_by_point))
+        seen.append(folder.name)
+        result = RunResult(folder=folder, log=wave_log(ROWS))
+        if folder.name in failures:
+            result.point_failures = {name: failures[folder.name]}
+            return result
+        printed = {f"{name}_{quantity}": value for quantity, value in values(35e-12, 700e-12).items()}
+        printed.update({f"{name}_settled_high": 1.2, f"{name}_settled_low": 0.0, "driven_pad_high": 3.3,
+                        "driven_pad_low": 0.0, "driven_pad_rise_transition": 475e-12,
+                        "driven_pad_fall_transition": 548e-12})
+        result.values = {name: printed}
+        return result
+    return run, seen
+
+
+@pytest.mark.parametrize("reason", ["Error: measure  out_fall  when(WHEN) : out of interval",
+                                    "p2c did not settle before the next edge (1.19 V and 0 V)"])
+def test_a_driven_run_short_of_its_window_is_rerun_with_twice_the_hold(monkeypatch, corner, tmp_path, reason):
+    run, seen = fake_runs({"driven0": reason})
+    monkeypatch.setattr(readback, "run_deck", run)
+    result = readback.compare(CELL, corner, tmp_path / "sg13g2_io.sp", ("vss",), POINT, tmp_path, None)
+    assert seen == ["driven0", "driven1", "replayed"]
+    assert result.point.hold == pytest.approx(2 * POINT.hold)
+    assert result.pad_transitions == {"rise": 475e-12, "fall": 548e-12}
+
+
+def test_a_driven_run_that_failed_otherwise_is_not_rerun(monkeypatch, corner, tmp_path):
+    run, seen = fake_runs({"driven0": "doAnalyses: TRAN:  Timestep too small"})
+    monkeypatch.setattr(readback, "run_deck", run)
+    with pytest.raises(ReadbackError, match="driven0 failed: doAnalyses"):
+        readback.compare(CELL, corner, tmp_path / "sg13g2_io.sp", ("vss",), POINT, tmp_path, None)
+    assert seen == ["driven0"]
+
+
+def test_a_window_still_short_after_the_last_try_fails(monkeypatch, corner, tmp_path):
+    reason = "Error: measure  out_fall  when(WHEN) : out of interval"
+    run, seen = fake_runs({f"driven{attempt}": reason for attempt in range(readback.HOLD_TRIES)})
+    monkeypatch.setattr(readback, "run_deck", run)
+    with pytest.raises(ReadbackError, match="out of interval"):
+        readback.compare(CELL, corner, tmp_path / "sg13g2_io.sp", ("vss",), POINT, tmp_path, None)
+    assert seen == [f"driven{attempt}" for attempt in range(readback.HOLD_TRIES)]
+
+
+def test_a_failed_replay_is_final(monkeypatch, corner, tmp_path):
+    run, seen = fake_runs({"replayed": "Error: measure  out_fall  when(WHEN) : out of interval"})
+    monkeypatch.setattr(readback, "run_deck", run)
+    with pytest.raises(ReadbackError, match="replayed run"):
+        readback.compare(CELL, corner, tmp_path / "sg13g2_io.sp", ("vss",), POINT, tmp_path, None)
+    assert seen == ["driven0", "replayed"]
+
+
+def test_table_errors_take_each_edge_at_its_own_pad_transition():
+    from trips.tables import Table
+    index_1, index_2 = [0.2e-9, 0.6e-9], [24e-15, 48e-15]
+    corners = {(x, y): {quantity: (k + 1) * 1e-9 * (1 + x / 1e-9) * (1 + y / 1e-13)
+                        for k, quantity in enumerate(decks.QUANTITIES)}
+               for x in index_1 for y in index_2}
+    table = Table(index_1, index_2, corners, decks.QUANTITIES)
+    result = Readback(CELL, POINT, values(35e-12, 700e-12), values(35e-12, 700e-12),
+                      pad_transitions={"rise": 0.3e-9, "fall": 0.5e-9})
+    result.look_up(table)
+    for quantity in decks.QUANTITIES:
+        slew = 0.3e-9 if "rise" in quantity else 0.5e-9
+        assert result.table_errors[quantity] == pytest.approx(
+            result.driven[quantity] - table.interpolate(quantity, slew, POINT.p2c_load))
+    assert result.table_errors["cell_rise"] != result.table_errors["cell_fall"]

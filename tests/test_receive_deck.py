@@ -8,9 +8,9 @@ import pytest
 from trips.checks import receive_deck
 from trips.checks.kit_tables import KitCompareError
 from trips.checks.receive_deck import (
-    MAX_STEP, Point, ReceiveDeckError, cell_ports, check, crossing, edge_timing, errors,
+    MAX_STEP, TABLES, Point, ReceiveDeckError, cell_ports, check, crossing, edge_timing, errors,
     grid_points, header_supplies, main, measure, read_waveform, receive_deck as deck_text, receive_tables,
-    simulate, widest)
+    simulate, widest, widest_of_each_cell)
 from trips.decks import model_lines
 
 CASES = Path(__file__).parent / "cases"
@@ -22,7 +22,16 @@ def case(name):
 
 
 def chosen(library_text):
-    return widest(grid_points(receive_tables(library_text)))
+    """{cell: chosen point} of the library's receive tables."""
+    found, _ = receive_tables(library_text)
+    return {found_point.cell: found_point for found_point in widest_of_each_cell(found, grid_points(found))}
+
+
+def in_thirty(text, old, new):
+    """The text with old replaced by new once, in the sg13g2_IOPadInOut30mA cell."""
+    start = text.index(f"cell ({THIRTY})")
+    assert old in text[start:]
+    return text[:start] + text[start:].replace(old, new, 1)
 
 
 def point(rise=-0.5e-9, fall=1.5e-9, rise_transition=0.01e-9, fall_transition=1e-9, cell=SIXTEEN):
@@ -31,50 +40,78 @@ def point(rise=-0.5e-9, fall=1.5e-9, rise_transition=0.01e-9, fall_transition=1e
                                                  "fall_transition": fall_transition})
 
 
+def row_tables(points_by_cell):
+    """Receive tables of one row per cell, with a column for each point, as the library reader gives them."""
+    return {cell: (np.array([points[0].transition]), np.array([0.024e-12 * (1 + j) for j in range(len(points))]),
+                   {key: np.array([[found.values[key] for found in points]]) for key in TABLES})
+            for cell, points in points_by_cell.items()}
+
+
+def picked(found):
+    """(cell, column) of the point chosen in each cell."""
+    return [(found_point.cell, found_point.column) for found_point in widest_of_each_cell(found, grid_points(found))]
+
+
 # library
 
-def test_the_chosen_point_is_read_in_seconds_and_farads():
+def test_the_chosen_points_are_read_in_seconds_and_farads():
     found = chosen(case("inout"))
-    assert (found.cell, found.row, found.column) == (SIXTEEN, 0, 0)
-    assert found.transition == pytest.approx(0.12e-9)
-    assert found.load == pytest.approx(0.024e-12)
-    assert found.values["cell_rise"] == pytest.approx(0.073866e-9)
-    assert found.values["fall_transition"] == pytest.approx(0.123165e-9)
+    assert list(found) == [SIXTEEN, THIRTY]
+    assert [(found[cell].row, found[cell].column) for cell in found] == [(0, 0), (0, 0)]
+    assert found[SIXTEEN].transition == pytest.approx(0.12e-9)
+    assert found[SIXTEEN].load == pytest.approx(0.024e-12)
+    assert found[SIXTEEN].values["cell_rise"] == pytest.approx(0.073866e-9)
+    assert found[SIXTEEN].values["fall_transition"] == pytest.approx(0.123165e-9)
+    assert found[THIRTY].values["cell_fall"] == pytest.approx(0.43061e-9)
+    assert found[THIRTY].values["fall_transition"] == pytest.approx(0.123148e-9)
 
 
 def test_a_delay_just_inside_the_floor_is_passed_over_and_one_just_past_it_is_chosen():
-    # sg13g2_IOPadInOut30mA (0, 0) has the greatest spread of the case, but a rise delay of -19.9 ps
-    assert chosen(case("inout")).cell == SIXTEEN
-    past = chosen(case("inout").replace('"-0.0199, 0.23"', '"-0.0201, 0.23"'))
-    assert (past.cell, past.row, past.column) == (THIRTY, 0, 0)
-    positive = chosen(case("inout").replace('"-0.0199, 0.23"', '"0.0201, 0.23"').replace(
-        '"0.021, 0.6"', '"-0.021, 0.6"'))
-    assert (positive.cell, positive.row, positive.column) == (THIRTY, 0, 0)
+    # sg13g2_IOPadInOut30mA (0, 1) has the greatest spread of its table, but a rise delay of -19.9 ps
+    text = case("inout")
+    assert chosen(text)[THIRTY].column == 0
+    past = chosen(in_thirty(text, '"0.073866, -0.0199"', '"0.073866, -0.0201"'))
+    assert (past[THIRTY].row, past[THIRTY].column) == (0, 1)
+    positive = in_thirty(text, '"0.073866, -0.0199"', '"0.073866, 0.0201"')
+    assert chosen(positive)[THIRTY].column == 1
+    assert chosen(in_thirty(positive, '"0.43061, 0.6"', '"0.43061, -0.0201"'))[THIRTY].column == 1
+    assert chosen(in_thirty(positive, '"0.43061, 0.6"', '"0.43061, -0.0199"'))[THIRTY].column == 0
+    assert chosen(positive)[SIXTEEN].column == 0
 
 
-def one_point_tables(points):
-    """Receive tables of one point per cell, as the library reader gives them."""
-    return {found.cell: (np.array([found.transition]), np.array([found.load]),
-                         {key: np.array([[value]]) for key, value in found.values.items()})
-            for found in points}
-
-
-@pytest.mark.parametrize("rise", [19.99e-12, -19.99e-12, 20.01e-12, -20.01e-12])
-def test_the_floor_holds_for_either_sign(rise):
-    wide = point(rise=rise, fall=1.5e-9, cell=THIRTY)
+@pytest.mark.parametrize("delay", [19.99e-12, -19.99e-12, 20.01e-12, -20.01e-12])
+def test_the_floor_holds_for_either_sign_and_edge(delay):
     narrow = point(rise=1.0e-9, fall=1.5e-9)
-    found = widest(grid_points(one_point_tables([narrow, wide])))
-    assert found.cell == (THIRTY if abs(rise) >= 20e-12 else SIXTEEN)
-    swapped = point(rise=1.5e-9, fall=rise, cell=THIRTY)
-    found = widest(grid_points(one_point_tables([narrow, swapped])))
-    assert found.cell == (THIRTY if abs(rise) >= 20e-12 else SIXTEEN)
+    for wide in (point(rise=delay, fall=1.5e-9), point(rise=1.5e-9, fall=delay)):
+        assert wide.spread > narrow.spread
+        assert picked(row_tables({THIRTY: [narrow, wide]})) == [(THIRTY, 1 if abs(delay) >= 20e-12 else 0)]
 
 
 def test_the_floor_filter_of_the_library_matches_the_rule():
-    tables = receive_tables(case("inout"))
-    kept = {(found.cell, found.row, found.column) for found in grid_points(tables)}
-    assert (THIRTY, 0, 0) not in kept and (THIRTY, 1, 1) not in kept and (SIXTEEN, 1, 1) not in kept
+    found, _ = receive_tables(case("inout"))
+    kept = {(found_point.cell, found_point.row, found_point.column) for found_point in grid_points(found)}
+    assert (THIRTY, 0, 1) not in kept and (THIRTY, 1, 1) not in kept and (SIXTEEN, 1, 1) not in kept
     assert len(kept) == 2 * 6 - 3
+
+
+def test_each_cell_gets_the_widest_point_of_its_own_table_in_either_order():
+    # every point of sg13g2_IOPadInOut30mA is wider than any of sg13g2_IOPadInOut16mA
+    sixteen = [point(rise=1.2e-9, fall=1.5e-9), point(rise=0.9e-9, fall=1.5e-9)]
+    thirty = [point(rise=0.45e-9, fall=1.5e-9, cell=THIRTY), point(rise=0.6e-9, fall=1.5e-9, cell=THIRTY)]
+    assert max(found.spread for found in sixteen) < min(found.spread for found in thirty)
+    assert picked(row_tables({SIXTEEN: sixteen, THIRTY: thirty})) == [(SIXTEEN, 1), (THIRTY, 0)]
+    assert picked(row_tables({THIRTY: thirty, SIXTEEN: sixteen})) == [(THIRTY, 0), (SIXTEEN, 1)]
+    reversed_rows = row_tables({SIXTEEN: sixteen[::-1], THIRTY: thirty[::-1]})
+    assert picked(reversed_rows) == [(SIXTEEN, 0), (THIRTY, 1)]
+    found = row_tables({SIXTEEN: sixteen, THIRTY: thirty})
+    points = grid_points(found)
+    assert widest_of_each_cell(found, points[::-1]) == widest_of_each_cell(found, points)
+
+
+def test_a_cell_without_a_point_past_the_floor_fails():
+    found = row_tables({SIXTEEN: [point(rise=1.0e-9)], THIRTY: [point(rise=19.99e-12, cell=THIRTY)]})
+    with pytest.raises(ReceiveDeckError, match=f"no receive point of {THIRTY}"):
+        widest_of_each_cell(found, grid_points(found))
 
 
 def test_the_widest_point_is_chosen_in_either_order():
@@ -119,14 +156,31 @@ def test_no_point_past_the_floor_fails():
         widest([])
 
 
-def test_a_library_without_the_arc_fails():
-    with pytest.raises(ReceiveDeckError, match="sg13g2_IOPadInOut30mA has 0 arcs from pad to p2c"):
-        receive_tables(case("no_arc"))
+def test_a_cell_without_the_arc_is_left_out_and_named():
+    found, missing = receive_tables(case("no_arc"))
+    assert list(found) == [SIXTEEN] and missing == [THIRTY]
+    found, missing = receive_tables(case("inout").replace(f"cell ({THIRTY})", "cell (sg13g2_IOPadInOut4mA)"))
+    assert list(found) == [SIXTEEN] and missing == [THIRTY]
+    found, missing = receive_tables(case("inout").replace(f"cell ({SIXTEEN})", "cell (sg13g2_IOPadInOut4mA)"))
+    assert list(found) == [THIRTY] and missing == [SIXTEEN]
+    found, missing = receive_tables(case("inout"))
+    assert list(found) == [SIXTEEN, THIRTY] and missing == []
 
 
-def test_a_library_without_a_cell_fails():
-    with pytest.raises(ReceiveDeckError, match="0 cells sg13g2_IOPadInOut30mA"):
-        receive_tables(case("inout").replace("cell (sg13g2_IOPadInOut30mA)", "cell (sg13g2_IOPadInOut4mA)"))
+def test_a_library_with_neither_arc_fails():
+    with pytest.raises(ReceiveDeckError, match="neither .* has an arc from pad to p2c"):
+        receive_tables(case("neither_arc"))
+    other_cells = case("inout").replace(f"cell ({SIXTEEN})", "cell (sg13g2_IOPadTriOut4mA)").replace(
+        f"cell ({THIRTY})", "cell (sg13g2_IOPadTriOut30mA)")
+    with pytest.raises(ReceiveDeckError, match="neither"):
+        receive_tables(other_cells)
+
+
+def test_a_cell_given_twice_fails():
+    text = case("inout")
+    thirty = text[text.index(f"  cell ({THIRTY})"):text.rindex("}")]
+    with pytest.raises(ReceiveDeckError, match=f"2 cells {THIRTY}"):
+        receive_tables(text[:text.rindex("}")] + thirty + "}\n")
 
 
 def test_a_garbled_table_fails():
@@ -155,22 +209,40 @@ def test_tables_on_other_indices_fail():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("timing_sense : positive_unate;", "timing_sense : negative_unate;", "timing_sense negative_unate"),
-    ("timing_type : combinational;", "timing_type : rising_edge;", "timing_type rising_edge"),
-    ("timing_sense : positive_unate;", 'timing_sense : positive_unate; when : "!c2p_en";', "when condition"),
-    ('time_unit : "1ns";', "", "0 time_unit"),
+    ('time_unit : "1ns";', "", "has no time_unit"),
     ("capacitive_load_unit (1, pf);", 'capacitive_load_unit (1, "pq");', "capacitive_load_unit"),
 ])
-def test_an_arc_or_unit_other_than_the_rule_fails(old, new, message):
+def test_a_unit_other_than_the_rule_fails(old, new, message):
     with pytest.raises(ReceiveDeckError, match=message):
         receive_tables(case("inout").replace(old, new, 1))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_sense : positive_unate;", "timing_sense : negative_unate;", "pad to p2c has timing_sense negative_unate"),
+    ("timing_type : combinational;", "timing_type : rising_edge;", "pad to p2c has timing_type rising_edge"),
+    ("timing_sense : positive_unate;", 'timing_sense : positive_unate; when : "!c2p_en";',
+     "pad to p2c has a when condition"),
+])
+@pytest.mark.parametrize("cell", [SIXTEEN, THIRTY])
+def test_an_arc_other_than_the_rule_fails_in_either_cell(old, new, message, cell):
+    text = case("inout")
+    if cell == THIRTY:
+        changed = in_thirty(text, old, new)
+    else:
+        changed = text.replace(old, new, 1)
+    with pytest.raises(ReceiveDeckError, match=f"{cell} {message}"):
+        receive_tables(changed)
 
 
 def test_two_receive_arcs_in_a_cell_fail():
     text = case("inout")
     start = text.index("      timing () {")
     end = text.index("    }\n  }\n  cell (sg13g2_IOPadInOut30mA)")
-    with pytest.raises(ReceiveDeckError, match="2 arcs from pad to p2c"):
+    with pytest.raises(ReceiveDeckError, match=f"{SIXTEEN} has 2 arcs from pad to p2c"):
+        receive_tables(text[:end] + text[start:end] + text[end:])
+    start = text.rindex("      timing () {")
+    end = text.rindex("    }\n  }\n}")
+    with pytest.raises(ReceiveDeckError, match=f"{THIRTY} has 2 arcs from pad to p2c"):
         receive_tables(text[:end] + text[start:end] + text[end:])
 
 
@@ -380,23 +452,78 @@ def arguments(library, cells, tmp_path, header=None):
     return found + (["--header", str(header)] if header else [])
 
 
-def test_the_report_names_the_point_and_prints_worst_pct(netlist, tmp_path, capsys, monkeypatch):
+def case_values(name):
+    """{cell: {edge: (delay, transition)}} of the case at the point chosen in each cell, as a deck would give them."""
+    return {cell: {"rise": (found.values["cell_rise"], found.values["rise_transition"]),
+                   "fall": (found.values["cell_fall"], found.values["fall_transition"])}
+            for cell, found in chosen(case(name)).items()}
+
+
+def run_command(name, netlist, tmp_path, monkeypatch, simulated):
+    """Exit code of the command on a case, with a fake deck run that gives simulated[cell]."""
     cells = tmp_path / "cells.spice"
     cells.write_text(f'* cells\n.include "{netlist}"\n')
     header = tmp_path / "header.spice"
     header.write_text("* nominal\n.temp 25\n.param vdd=1.2\n.param vddio=3.3\n")
     library = tmp_path / "trips_nominal.lib"
-    library.write_text(hashed_case("inout", netlist))
-    simulated = {"rise": (0.073866e-9 / 1.04, 0.0565938e-9), "fall": (0.430627e-9, 0.123165e-9)}
-    monkeypatch.setattr(receive_deck, "simulate", lambda *given: simulated)
-    assert main(arguments(library, cells, tmp_path, header)) == 0
+    library.write_text(hashed_case(name, netlist))
+    runs = []
+
+    def fake(found, ports, vdd, iovdd, given_header, given_netlist, folder, *rest):
+        runs.append((found.cell, Path(folder)))
+        return simulated[found.cell]
+
+    monkeypatch.setattr(receive_deck, "simulate", fake)
+    return main(arguments(library, cells, tmp_path, header)), runs
+
+
+def figures_of(output):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
+
+
+def test_the_report_names_each_point_and_prints_worst_pct(netlist, tmp_path, capsys, monkeypatch):
+    simulated = case_values("inout")
+    delay, transition = simulated[SIXTEEN]["rise"]
+    simulated[SIXTEEN]["rise"] = (delay / 1.04, transition)
+    delay, transition = simulated[THIRTY]["fall"]
+    simulated[THIRTY]["fall"] = (delay, transition / 1.02)
+    code, runs = run_command("inout", netlist, tmp_path, monkeypatch, simulated)
+    assert code == 0
+    assert runs == [(SIXTEEN, tmp_path / "runs" / SIXTEEN), (THIRTY, tmp_path / "runs" / THIRTY)]
     out = capsys.readouterr().out
-    assert f"cell {SIXTEEN}, point index_1[0] 0.12 ns" in out
-    assert "index_2[0] 0.024 pF" in out
+    for cell in (SIXTEEN, THIRTY):
+        assert f"cell {cell}, point index_1[0] 0.12 ns pad transition, index_2[0] 0.024 pF on p2c" in out
+    figures = figures_of(out)
+    assert figures[f"{SIXTEEN}_rise_delay_pct"] == pytest.approx(4.0)
+    assert figures[f"{THIRTY}_fall_transition_pct"] == pytest.approx(2.0)
+    assert figures[f"{THIRTY}_rise_delay_pct"] == 0
     assert re.search(r"(?m)^worst_pct = 4\.000$", out)
+    assert "not compared" not in out
 
 
-def test_the_command_fails_without_header_library_or_arc(netlist, tmp_path, capsys, monkeypatch):
+@pytest.mark.parametrize("name, faulty", [("inout_exchanged_30ma", THIRTY), ("inout_exchanged", SIXTEEN)])
+def test_exchanged_tables_of_either_cell_exceed_ten_percent(netlist, tmp_path, capsys, monkeypatch, name, faulty):
+    code, _ = run_command(name, netlist, tmp_path, monkeypatch, case_values("inout"))
+    assert code == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["worst_pct"] > 10
+    assert figures[f"{faulty}_rise_delay_pct"] == figures["worst_pct"]
+    other = THIRTY if faulty == SIXTEEN else SIXTEEN
+    assert max(value for key, value in figures.items() if key.startswith(other)) == 0
+
+
+def test_a_cell_without_the_arc_is_named_and_the_other_compared(netlist, tmp_path, capsys, monkeypatch):
+    code, runs = run_command("no_arc", netlist, tmp_path, monkeypatch, case_values("no_arc"))
+    assert code == 0
+    assert [cell for cell, _ in runs] == [SIXTEEN]
+    out = capsys.readouterr().out
+    assert f"not compared: {THIRTY} has no receive arc in the library\n" in out
+    assert f"{SIXTEEN}_fall_delay_pct = 0.000" in out and THIRTY + "_" not in out
+    assert out.index("not compared") < out.index("\nworst_pct = ")
+    assert re.search(r"(?m)^worst_pct = 0\.000$", out)
+
+
+def test_the_command_fails_without_header_library_or_any_arc(netlist, tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     cells = tmp_path / "cells.spice"
     cells.write_text(f'* cells\n.include "{netlist}"\n')
@@ -408,9 +535,14 @@ def test_the_command_fails_without_header_library_or_arc(netlist, tmp_path, caps
     assert "no header" in capsys.readouterr().err
     assert main(arguments(tmp_path / "none.lib", cells, tmp_path, header)) == 1
     assert "none.lib" in capsys.readouterr().err
-    library.write_text(hashed_case("no_arc", netlist))
+    library.write_text(hashed_case("neither_arc", netlist))
     assert main(arguments(library, cells, tmp_path, header)) == 1
-    assert "0 arcs from pad to p2c" in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert "has an arc from pad to p2c" in captured.err and " = " not in captured.out
+    library.write_text(hashed_case("garbled_table", netlist))
+    assert main(arguments(library, cells, tmp_path, header)) == 1
+    captured = capsys.readouterr()
+    assert "cell_fall does not read as a table" in captured.err and " = " not in captured.out
     library.write_text(case("inout").replace("*/", f"SHA-256 {'1' * 64} */", 1))
     assert main(arguments(library, cells, tmp_path, header)) == 1
     assert "another netlist" in capsys.readouterr().err
@@ -439,26 +571,32 @@ def inout_run(corner, cells, header, tmp_path_factory):
 
 
 def test_the_deck_reproduces_the_case_within_ten_percent(inout_run):
-    found, simulated, figures = inout_run
-    assert (found.cell, found.row, found.column) == (SIXTEEN, 0, 0)
-    assert 0 < simulated["rise"][0] < simulated["fall"][0]
-    assert figures["worst_pct"] < 10
+    compared, missing = inout_run
+    assert missing == []
+    assert [(found.cell, found.row, found.column) for found, _, _ in compared] == [(SIXTEEN, 0, 0), (THIRTY, 0, 0)]
+    for _, simulated, figures in compared:
+        assert 0 < simulated["rise"][0] < simulated["fall"][0]
+        assert figures["worst_pct"] < 10
 
 
-def test_exchanged_edges_exceed_ten_percent(inout_run):
-    found, simulated, _ = inout_run
-    exchanged = chosen(case("inout_exchanged"))
-    assert (exchanged.cell, exchanged.row, exchanged.column) == (found.cell, found.row, found.column)
-    assert errors(exchanged, simulated)["worst_pct"] > 10
+@pytest.mark.parametrize("name, faulty", [("inout_exchanged", SIXTEEN), ("inout_exchanged_30ma", THIRTY)])
+def test_exchanged_edges_of_one_cell_exceed_ten_percent(inout_run, name, faulty):
+    compared, _ = inout_run
+    exchanged = chosen(case(name))
+    for found, simulated, _ in compared:
+        assert (exchanged[found.cell].row, exchanged[found.cell].column) == (found.row, found.column)
+        worst = errors(exchanged[found.cell], simulated)["worst_pct"]
+        assert worst > 10 if found.cell == faulty else worst < 10
 
 
 @pytest.mark.parametrize("pair", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")])
 def test_either_pair_exchanged_alone_exceeds_ten_percent(inout_run, pair):
-    found, simulated, _ = inout_run
-    values = dict(found.values)
-    values[pair[0]], values[pair[1]] = values[pair[1]], values[pair[0]]
-    exchanged = Point(found.cell, found.row, found.column, found.transition, found.load, values)
-    assert errors(exchanged, simulated)["worst_pct"] > 10
+    compared, _ = inout_run
+    for found, simulated, _ in compared:
+        values = dict(found.values)
+        values[pair[0]], values[pair[1]] = values[pair[1]], values[pair[0]]
+        exchanged = Point(found.cell, found.row, found.column, found.transition, found.load, values)
+        assert errors(exchanged, simulated)["worst_pct"] > 10
 
 
 def test_a_window_too_short_for_p2c_to_settle_fails(cells, header, tmp_path):

@@ -58,9 +58,8 @@ def bump_table(scale):
 
 
 def midpoint_error(percent):
-    """The bump whose midpoint error is percent of the measured midpoint value."""
-    share = percent / 100
-    return share / (1 - share)
+    """The bump whose midpoint error is percent of the smallest value of the cell, its corners."""
+    return percent / 100
 
 
 def test_refinement_leaves_a_table_just_inside_four_percent():
@@ -284,3 +283,41 @@ def test_inserted_lines_are_plain_floats_that_match_the_points():
     assert len(table.index_1) > 2
     assert all(type(x) is float for x in table.index_1 + table.index_2)
     assert not table.missing()
+
+
+def sloped_table(small, bow):
+    """A delay from small at one end of index_1 to 400 ps at the other, bowed by bow at the middle."""
+    ends = {0.0: small, 1.0: 400e-12}
+
+    def value(x, y):
+        return ends[0.0] + (ends[1.0] - ends[0.0]) * x + bow * 4 * x * (1 - x)
+
+    def simulate(points):
+        return {(x, y): {"cell_rise": value(x, y)} for x, y in points}
+
+    points = {(x, y): {"cell_rise": value(x, y)} for x in (0.0, 1.0) for y in (0.0, 1.0)}
+    return Table([0.0, 1.0], [0.0, 1.0], points, ("cell_rise",)), simulate
+
+
+@pytest.mark.parametrize("bow, refined", [(1.49e-12, False), (1.51e-12, True), (-1.51e-12, True)])
+def test_a_midpoint_is_held_to_the_bound_of_its_smallest_corner(bow, refined):
+    # 4 % of the 205 ps midpoint would allow 8.2 ps, but near the 10 ps corner the specification
+    # allows 2 ps, so the midpoint is held to the 1.5 ps floor
+    table, simulate = sloped_table(10e-12, bow)
+    result = refine(table, simulate, rounds=0)
+    assert result.ok is not refined
+    if refined:
+        assert result.misses[0].limit == pytest.approx(1.5e-12)
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_the_smallest_corner_counts_on_either_side(mirrored):
+    table, simulate = sloped_table(10e-12, 3e-12)
+    if mirrored:
+        flipped = {(1.0 - x, y): values for (x, y), values in table.points.items()}
+        table = Table([0.0, 1.0], [0.0, 1.0], flipped, ("cell_rise",))
+        original = simulate
+        simulate = lambda points: {(x, y): original([(1.0 - x, y)])[(1.0 - x, y)] for x, y in points}
+    result = refine(table, simulate, rounds=0)
+    assert not result.ok
+    assert result.misses[0].base == pytest.approx(10e-12)

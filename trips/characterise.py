@@ -297,6 +297,7 @@ def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counte
         except readback.ReadbackError as error:
             result.table, result.miss = None, f"no comparison of the two enable states: {error}"
             return result
+        result.comparison.look_up(table)
         if not result.comparison.agrees:
             result.table = None
             result.miss = f"the receiver differs across the enable states: {result.comparison.summary()}"

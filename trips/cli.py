@@ -135,6 +135,7 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
     for result in arc_results:
         if result.comparison is not None:
             print(f"enable states: {result.comparison.summary()}")
+            print(f"driven edge: {result.comparison.shape_summary()}")
     for line in misses:
         print(f"miss: {line}")
     print(f"wrote {library}")

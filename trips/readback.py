@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -11,9 +11,13 @@ from trips.ngspice import run_deck
 # equally with the driver on and off, within the off-grid bound of 5 % or 2 ps
 BOUND_SHARE = 0.05
 BOUND_SECONDS = 2e-12
-STATES = ("driven", "replayed")
 CHECKS = ("settled_high", "settled_low")
+# levels and slews of the driven pad
+PAD_QUANTITIES = ("pad_high", "pad_low", "pad_rise_transition", "pad_fall_transition")
 HOLD_TRIES = 4
+HOLD_GROWTH = 2
+# measurement failures that a longer window mends
+WINDOW_REASONS = ("out of interval", "did not settle")
 WAVE = re.compile(r"trips wave begin\s*\n(.*?)\ntrips wave end", re.DOTALL)
 WAVE_ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s*$")
 # expected CPU seconds of one run, for the stall guard
@@ -45,11 +49,18 @@ class ReadbackPoint:
 
 @dataclass
 class Readback:
+    """The two runs' pad to p2c values, and the driven pad's own 10 % to 90 % times.
+
+    table_errors holds, where set, the driven values less the receive table looked up at the driven
+    pad's transitions, which shows what the shape of a driven edge does to a ramp-measured table.
+    """
     cell: str
     point: ReadbackPoint
     driven: dict
     replayed: dict
     errors: dict = field(default_factory=dict)
+    pad_transitions: dict = field(default_factory=dict)
+    table_errors: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.errors = {quantity: abs(self.driven[quantity] - self.replayed[quantity])
@@ -69,8 +80,16 @@ class Readback:
 
     def record(self):
         return {"slew": self.point.slew, "pad_load": self.point.pad_load, "p2c_load": self.point.p2c_load,
-                "driven": self.driven, "replayed": self.replayed, "worst": self.worst,
-                "worst_ratio": self.ratio(self.worst), "worst_seconds": self.errors[self.worst]}
+                "hold": self.point.hold, "driven": self.driven, "replayed": self.replayed, "worst": self.worst,
+                "worst_ratio": self.ratio(self.worst), "worst_seconds": self.errors[self.worst],
+                "pad_transitions": self.pad_transitions, "table_errors": self.table_errors}
+
+    def look_up(self, table):
+        """Sets table_errors from a receive table at the driven pad's transitions and the p2c load."""
+        self.table_errors = {
+            quantity: self.driven[quantity] - table.interpolate(
+                quantity, self.pad_transitions["rise" if "rise" in quantity else "fall"], self.point.p2c_load)
+            for quantity in decks.QUANTITIES}
 
     def summary(self):
         quantity = self.worst
@@ -79,6 +98,12 @@ class Readback:
                 f"{self.errors[quantity] * 1e12:.3f} ps ({self.ratio(quantity):.3f} of its bound) at "
                 f"{self.point.slew * 1e9:.4g} ns on c2p, {self.point.pad_load * 1e12:.4g} pF on pad and "
                 f"{self.point.p2c_load * 1e12:.4g} pF on p2c")
+
+    def shape_summary(self):
+        shown = ", ".join(f"{quantity} {error * 1e12:+.1f} ps" for quantity, error in self.table_errors.items())
+        return (f"{self.cell} driven pad to p2c against the receive table at the driven pad's transitions "
+                f"({self.pad_transitions['rise'] * 1e12:.1f} ps rising, "
+                f"{self.pad_transitions['fall'] * 1e12:.1f} ps falling): {shown}")
 
 
 def bound(value):
@@ -134,40 +159,50 @@ def settle_failure(name, values, corner):
 
 
 def run_state(name, template, context, folder, cache_dir):
+    """The run's values, or its failure."""
     deck = decks.environment.get_template(template).render(state=name, **context)
     expected = [f"{name}_{quantity}" for quantity in decks.QUANTITIES + CHECKS]
     if name == "driven":
-        expected += ["driven_pad_high", "driven_pad_low"]
+        expected += [f"driven_{quantity}" for quantity in PAD_QUANTITIES]
     result = run_deck(deck, folder, RUN_SECONDS, {name: expected}, cache_dir)
     failure = result.failure or result.point_failures.get(name)
-    if failure:
-        raise ReadbackError(f"the {name} run in {folder} failed: {failure}")
-    return result
+    if failure is None:
+        failure = settle_failure(name, result.values[name], context["corner"])
+    return result, failure
+
+
+def window_failure(reason):
+    return any(text in reason for text in WINDOW_REASONS)
 
 
 def compare(cell, corner, netlist, ports, point, folder, cache_dir):
-    """Pad to p2c with the cell's own driver moving the pad, then the same pad waveform with c2p_en low."""
+    """Pad to p2c with the cell's own driver moving the pad, then the same pad waveform with c2p_en low.
+
+    A driven run that misses a crossing or does not settle is run again with its hold doubled. The
+    replay has the driven run's window, so any failure of it is final.
+    """
     folder = Path(folder)
     base = {"cell": cell, "corner": corner, "model_lines": decks.model_lines(corner), "netlist": netlist,
             "ports": ports, "p2c_load": point.p2c_load, "max_step": decks.STEP_FLOOR["receive"]}
     for attempt in range(HOLD_TRIES):
         timing = point.timing(base["max_step"])
         context = {**base, **timing, "pad_load": point.pad_load}
-        driven = run_state("driven", "readback_driven.sp.j2", context, folder / f"driven{attempt}", cache_dir)
-        failure = settle_failure("driven", driven.values["driven"], corner)
-        if failure is None:
+        driven, failure = run_state("driven", "readback_driven.sp.j2", context, folder / f"driven{attempt}",
+                                    cache_dir)
+        if failure is None or not window_failure(failure) or attempt == HOLD_TRIES - 1:
             break
-        point = ReadbackPoint(point.slew, point.pad_load, point.p2c_load, point.hold * 2)
-    else:
+        point = replace(point, hold=point.hold * HOLD_GROWTH)
+    if failure:
         raise ReadbackError(f"the driven run in {folder / f'driven{attempt}'} failed: {failure}")
 
     wave = parse_wave(driven.log)
     context = {**base, **timing, "wave": wave.tolist()}
-    replayed = run_state("replayed", "readback_replay.sp.j2", context, folder / "replayed", cache_dir)
-    failure = settle_failure("replayed", replayed.values["replayed"], corner)
+    replayed, failure = run_state("replayed", "readback_replay.sp.j2", context, folder / "replayed", cache_dir)
     if failure:
         raise ReadbackError(f"the replayed run in {folder / 'replayed'} failed: {failure}")
+    values = driven.values["driven"]
     return Readback(cell, point,
-                    {quantity: driven.values["driven"][f"driven_{quantity}"] for quantity in decks.QUANTITIES},
+                    {quantity: values[f"driven_{quantity}"] for quantity in decks.QUANTITIES},
                     {quantity: replayed.values["replayed"][f"replayed_{quantity}"]
-                     for quantity in decks.QUANTITIES})
+                     for quantity in decks.QUANTITIES},
+                    pad_transitions={edge: values[f"driven_pad_{edge}_transition"] for edge in ("rise", "fall")})

@@ -30,16 +30,22 @@ def bound(measured):
 
 @dataclass
 class Miss:
+    """A check that missed; base is the value whose bound it was held to, the measured one by default."""
     quantity: str
     point: tuple
     measured: float
     interpolated: float
     axis: int
     at: float
+    base: float | None = None
 
     @property
     def error(self):
         return abs(self.measured - self.interpolated)
+
+    @property
+    def limit(self):
+        return float(bound(self.measured if self.base is None else self.base))
 
 
 def worst(misses):
@@ -47,7 +53,7 @@ def worst(misses):
     if not misses:
         raise ValueError("no miss to choose from")
     errors = np.array([miss.error for miss in misses])
-    ratios = errors / bound(np.array([miss.measured for miss in misses]))
+    ratios = errors / np.array([miss.limit for miss in misses])
     # lexsort is stable and sorts on its last key first, so of equal misses the first is kept
     return misses[np.lexsort((-errors, -ratios))[0]]
 
@@ -146,12 +152,19 @@ def judge(table, checks, measured):
         return []
 
     points = [point for point, *_ in checks.values()]
-    found, interpolated, missed = {}, {}, {}
+    found, interpolated, base, missed = {}, {}, {}, {}
     for quantity in table.quantities:
+        values = table.values(quantity)
         found[quantity] = np.array([measured[point][quantity] for point in points], dtype=float)
-        interpolated[quantity] = interpolator(table.index_1, table.index_2, table.values(quantity))(points)
+        interpolated[quantity] = interpolator(table.index_1, table.index_2, values)(points)
+        # a midpoint is held to the bound of the smallest value of its cell, because the specification's
+        # bound applies at every point between the grid lines and shrinks toward a small corner
+        base[quantity] = np.array([
+            min(abs(found[quantity][number]), *np.abs(values[i:i + 2, j:j + 2]).ravel()) if kind == "midpoint"
+            else abs(found[quantity][number])
+            for number, (_, kind, _, i, j) in enumerate(checks.values())])
         # negated so that a nan misses
-        missed[quantity] = ~(np.abs(found[quantity] - interpolated[quantity]) <= bound(found[quantity]))
+        missed[quantity] = ~(np.abs(found[quantity] - interpolated[quantity]) <= bound(base[quantity]))
 
     misses = []
     for number, (point, kind, axis, i, j) in enumerate(checks.values()):
@@ -161,7 +174,8 @@ def judge(table, checks, measured):
             if kind == "midpoint":
                 axis = split_axis(table, quantity, i, j)
             misses.append(Miss(quantity, point, float(found[quantity][number]),
-                               float(interpolated[quantity][number]), axis, point[axis]))
+                               float(interpolated[quantity][number]), axis, point[axis],
+                               float(base[quantity][number])))
     return misses
 
 

@@ -75,28 +75,28 @@ library (receive_deck_case) {
         cell_rise (receive_template) {
           index_1 ("0.12, 1.2, 3.5");
           index_2 ("0.024, 0.24");
-          values ("-0.0199, 0.23", \
+          values ("0.073866, -0.0199", \
               "-0.15, 0.015", \
               "-0.7, -0.6");
         }
         rise_transition (receive_template) {
           index_1 ("0.12, 1.2, 3.5");
           index_2 ("0.024, 0.24");
-          values ("0.06, 0.36", \
+          values ("0.0565937, 0.36", \
               "0.08, 0.37", \
               "0.12, 0.39");
         }
         cell_fall (receive_template) {
           index_1 ("0.12, 1.2, 3.5");
           index_2 ("0.024, 0.24");
-          values ("0.021, 0.6", \
+          values ("0.43061, 0.6", \
               "1.0, 1.15", \
               "2.3, 2.4");
         }
         fall_transition (receive_template) {
           index_1 ("0.12, 1.2, 3.5");
           index_2 ("0.024, 0.24");
-          values ("0.15, 0.32", \
+          values ("0.123148, 0.12", \
               "0.12, 0.32", \
               "0.13, 0.32");
         }

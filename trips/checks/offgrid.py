@@ -8,7 +8,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from trips import decks
-from trips.cells import ARC_PINS, ThreeStateError, make_arc, subckt_ports_cached
+from trips.cells import ARC_PINS, CELL_FAMILIES, ThreeStateError, make_arc, subckt_ports_cached
 from trips.characterise import LOAD_FREE, Counter, PointFailure, pilot, simulate_points
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
@@ -24,11 +24,16 @@ RANDOM_POINTS = 2
 CLEARANCE = 0.1
 # the two parts of an interval that paired draws fall in, one in each
 OUTER_SHARES = ((CLEARANCE, 0.4), (0.6, 1 - CLEARANCE))
+# a point near a node lies this far at most into each interval next to it, so the node weighs at least
+# 0.6 x 0.6 there
+NEAR_SHARE = 0.4
 BOUND_SHARE = 0.05
 BOUND_SECONDS = 2e-12
 TIMING_TYPES = {"disable": "three_state_disable", "enable": "three_state_enable", "receive": "combinational"}
-# families whose arcs count only in a cell whose pad is inout, and the name each is reported by
+# families whose arcs count only in the InOut cells, and the name each is reported by
 INOUT_ARCS = {"enable": "three_state_enable", "receive": "receive"}
+# taken from the cell table, so that a library with a wrong pad direction cannot drop a cell
+INOUT_CELLS = tuple(cell for cell, families in CELL_FAMILIES.items() if {"receive", "enable"} <= set(families))
 # families run at the step and hold that the characteriser's pilot sets per point, not at the floor
 PILOTED = ("enable",)
 # samples per cell side when looking for a point of a cell's zero contour
@@ -48,12 +53,26 @@ class ArcTables:
     values: dict
 
 
-def inout_pad(cell):
-    return any(text(pin.args[0]) == "pad" and text(pin["direction"]) == "inout" for pin in cell.get_groups("pin"))
+def inout_cells(library):
+    """The InOut cells the library holds, by name; a pad not written as inout fails."""
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = text(cell.args[0])
+        if name not in INOUT_CELLS:
+            continue
+        pads = [pin for pin in cell.get_groups("pin") if text(pin.args[0]) == "pad"]
+        if not pads:
+            raise OffGridError(f"{name} has no pad pin in the library")
+        for pad in pads:
+            direction = "none" if pad["direction"] is None else text(pad["direction"])
+            if direction != "inout":
+                raise OffGridError(f"{name} has its pad written with direction {direction}, not inout")
+        found[name] = cell
+    return found
 
 
-def family_arc(cell, pin, timing, family):
-    """True for an arc of the family; receive and enable arcs count only in a cell whose pad is inout.
+def family_arc(cell_name, pin, timing, family):
+    """True for an arc of the family; receive and enable arcs count only in the InOut cells.
 
     The sign-off simulates the receive arc of sg13g2_IOPadIn and the enable arcs of the TriOut cells
     itself, but treats an inout pad with a function as an output only.
@@ -63,12 +82,15 @@ def family_arc(cell, pin, timing, family):
     if family not in INOUT_ARCS:
         return True
     related_pin, output = ARC_PINS[family]
-    return text(timing["related_pin"]) == related_pin and text(pin.args[0]) == output and inout_pad(cell)
+    return cell_name in INOUT_CELLS and text(timing["related_pin"]) == related_pin and text(pin.args[0]) == output
 
 
 def library_arcs(library_text, family):
     """Tables of every arc of the family in a library, in seconds and farads."""
     library = parse_liberty(library_text)
+    # pad directions first
+    if family in INOUT_ARCS:
+        inout_cells(library)
     try:
         time_scale = unit_scale(_unit(library, "time_unit", "the library"))
         load_scale = unit_scale(_unit(library, "capacitive_load_unit", "the library"))
@@ -78,7 +100,7 @@ def library_arcs(library_text, family):
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                if not family_arc(cell, pin, timing, family):
+                if not family_arc(text(cell.args[0]), pin, timing, family):
                     continue
                 place = f"{text(cell.args[0])}/{text(pin.args[0])}"
                 values, grids = {}, set()
@@ -94,23 +116,27 @@ def library_arcs(library_text, family):
                 found.append(ArcTables(text(cell.args[0]), three_state,
                                        np.array(index_1) * time_scale, np.array(index_2) * load_scale, values))
     if not found and family in INOUT_ARCS:
-        raise OffGridError(f"the library has no {INOUT_ARCS[family]} arc of a cell with an inout pad")
+        raise OffGridError(f"the library has no {INOUT_ARCS[family]} arc of {' or '.join(INOUT_CELLS)}")
     if not found:
         raise OffGridError(f"the library has no {TIMING_TYPES[family]} arc")
     return found
 
 
 def uncompared(library_text, family):
-    """Cells with an inout pad that lack the family's arc, which characterisation may have left out."""
+    """(cell, reason) of every InOut cell that is not in the library or lacks the family's arc there.
+
+    Characterisation leaves out an arc whose table still misses after refinement.
+    """
     if family not in INOUT_ARCS:
         return []
+    present = inout_cells(parse_liberty(library_text))
     missing = []
-    for cell in parse_liberty(library_text).get_groups("cell"):
-        if not inout_pad(cell):
-            continue
-        if not any(family_arc(cell, pin, timing, family)
-                   for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")):
-            missing.append(text(cell.args[0]))
+    for name in INOUT_CELLS:
+        if name not in present:
+            missing.append((name, "is not in the library"))
+        elif not any(family_arc(name, pin, timing, family)
+                     for pin in present[name].get_groups("pin") for timing in pin.get_groups("timing")):
+            missing.append((name, f"has no {INOUT_ARCS[family]} arc in the library"))
     return missing
 
 
@@ -147,33 +173,26 @@ def draw_points(index_1, index_2, generator, every_row=False):
     return points
 
 
-def outer_share(part):
-    low, high = part
-    return lambda generator: float(generator.uniform(low, high))
+def near_node(axis, node, share):
+    """share of the interval above the node away from it, or of the interval below it for the last node."""
+    if node < len(axis) - 1:
+        return inside(axis, node, share)
+    return float(axis[node] - share * (axis[node] - axis[node - 1]))
 
 
-def spread_points(index_1, index_2, generator, share=draw_share):
-    """A draw in every interval of both axes, one of them in the last interval of both."""
-    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
-    count = max(last_1, last_2) + 1
-    rows = list(range(last_1 + 1)) + [int(generator.integers(0, last_1 + 1)) for _ in range(count - last_1 - 1)]
-    columns = list(range(last_2 + 1)) + [int(generator.integers(0, last_2 + 1)) for _ in range(count - last_2 - 1)]
-    columns = [columns[k] for k in generator.permutation(count)]
-    first, paired = rows.index(last_1), columns.index(last_2)
-    columns[first], columns[paired] = columns[paired], columns[first]
-    return [(inside(index_1, i, share(generator)), inside(index_2, j, share(generator)))
-            for i, j in zip(rows, columns)]
+def near_node_points(index_1, index_2, generator):
+    """One point per grid node, in the cell above and right of it and a drawn 0.1 to 0.4 of each interval away.
 
-
-def enable_points(index_1, index_2, generator):
-    """Two draws in every interval of both axes, one in each outer part of it.
-
-    Every grid line then weighs at least 0.6 at one point along its axis, and the last interval of
-    both axes holds one point in each outer part.
+    The cell below or left of the node is taken on the last line of an axis. The node weighs at least
+    0.36 in the interpolation at its point, so a wrong value at any single node shows. Every point keeps
+    clear of the grid lines and of the cell midpoints, and the last interval of both axes holds points.
     """
     points = []
-    for part in OUTER_SHARES:
-        points += spread_points(index_1, index_2, generator, outer_share(part))
+    for i in range(len(index_1)):
+        for j in range(len(index_2)):
+            slew = near_node(index_1, i, generator.uniform(CLEARANCE, NEAR_SHARE))
+            load = near_node(index_2, j, generator.uniform(CLEARANCE, NEAR_SHARE))
+            points.append((slew, load))
     return points
 
 
@@ -228,8 +247,8 @@ def cell_crossings(index_1, index_2, values):
 
 
 def receive_points(arc_tables, generator):
-    """Draws in every interval and the zero crossings of both delays, each with its origin."""
-    points = {point: "draw" for point in spread_points(arc_tables.index_1, arc_tables.index_2, generator)}
+    """A point near every node and the zero crossings of both delays, each with its origin."""
+    points = {point: "near node" for point in near_node_points(arc_tables.index_1, arc_tables.index_2, generator)}
     for quantity in DELAYS:
         values = np.asarray(arc_tables.values[quantity], dtype=float)
         for point in line_crossings(arc_tables.index_1, arc_tables.index_2, values):
@@ -282,7 +301,7 @@ def chosen_points(arc_tables, family):
     if family == "receive":
         return receive_points(arc_tables, generator)
     if family == "enable":
-        return [(point, "") for point in enable_points(arc_tables.index_1, arc_tables.index_2, generator)]
+        return [(point, "") for point in near_node_points(arc_tables.index_1, arc_tables.index_2, generator)]
     return [(point, "") for point in draw_points(arc_tables.index_1, arc_tables.index_2, generator,
                                                    family in LOAD_FREE)]
 
@@ -330,7 +349,7 @@ def simulated_netlist(signoff_netlist):
 
 
 def check(library_text, family, corner, netlist, folder, cores):
-    """Errors at every chosen point, and the inout cells left uncompared for want of an arc."""
+    """Errors at every chosen point, and the InOut cells left uncompared with the reason."""
     found = []
     for arc_tables in library_arcs(library_text, family):
         chosen = chosen_points(arc_tables, family)
@@ -366,8 +385,8 @@ def main(argv=None):
               f"table {error.table * 1e12:.1f} ps, direct run {error.direct * 1e12:.1f} ps, "
               f"{error.seconds * 1e12:.2f} ps of {error.bound * 1e12:.2f} ps allowed"
               + (f" ({error.origin})" if error.origin else ""))
-    for cell in missing:
-        print(f"not compared: {cell} has no {INOUT_ARCS[arguments.family]} arc in the library")
+    for cell, reason in missing:
+        print(f"not compared: {cell} {reason}")
     largest = worst(found)
     print(f"{arguments.family}_worst_ratio = {largest.ratio:.4f}")
     print(f"{arguments.family}_worst_ps = {largest.seconds * 1e12:.3f}")

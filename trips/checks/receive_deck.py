@@ -10,6 +10,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
+from trips.kit import KitError, _unit
 from trips.ngspice import run_deck
 from trips.units import unit_scale
 
@@ -79,24 +80,19 @@ def exchange_share(first, second):
 # library
 
 def library_unit(library, key):
-    found = library.get_attributes(key)
-    if len(found) != 1:
-        raise ReceiveDeckError(f"the library has {len(found)} {key} attributes, not one")
-    value = found[0]
-    if isinstance(value, list):
-        if len(value) != 2:
-            raise ReceiveDeckError(f"the library's {key} is not a (scale, unit) pair")
-        value = f"{value[0]}{text(value[1])}"
     try:
-        return unit_scale(text(value))
-    except ValueError as error:
+        return unit_scale(_unit(library, key, "the library"))
+    except (KitError, ValueError) as error:
         raise ReceiveDeckError(f"the library's {key}: {error}") from None
 
 
 def receive_arc(cell, name):
+    """The cell's pad to p2c arc, or None where characterisation left it out."""
     arcs = [timing for pin in cell.get_groups("pin") if text(pin.args[0]) == "p2c"
             for timing in pin.get_groups("timing")
             if "related_pin" in timing and text(timing["related_pin"]) == "pad"]
+    if not arcs:
+        return None
     if len(arcs) != 1:
         raise ReceiveDeckError(f"{name} has {len(arcs)} arcs from pad to p2c, not one")
     arc = arcs[0]
@@ -111,7 +107,10 @@ def receive_arc(cell, name):
 
 
 def receive_tables(library_text):
-    """{cell: (index_1 in s, index_2 in F, {table: values in s})} of the pad to p2c arc of each InOut cell."""
+    """Tables of the pad to p2c arc of each InOut cell that has one, and the InOut cells without it.
+
+    The tables are {cell: (index_1 in s, index_2 in F, {table: values in s})}.
+    """
     try:
         library = parse_liberty(library_text)
     except LibertyParserError as error:
@@ -122,11 +121,14 @@ def receive_tables(library_text):
     for cell in library.get_groups("cell"):
         cells.setdefault(text(cell.args[0]), []).append(cell)
 
-    found = {}
+    found, missing = {}, []
     for name in CELLS:
-        if len(cells.get(name, [])) != 1:
-            raise ReceiveDeckError(f"the library has {len(cells.get(name, []))} cells {name}, not one")
-        arc = receive_arc(cells[name][0], name)
+        if len(cells.get(name, [])) > 1:
+            raise ReceiveDeckError(f"the library has {len(cells[name])} cells {name}, not one")
+        arc = receive_arc(cells[name][0], name) if name in cells else None
+        if arc is None:
+            missing.append(name)
+            continue
         place = f"{name}/pad/p2c"
         grid, values = None, {}
         for key in TABLES:
@@ -137,7 +139,9 @@ def receive_tables(library_text):
                 raise ReceiveDeckError(f"{place} {key} has other indices than {TABLES[0]}")
             values[key] = array * seconds
         found[name] = (np.array(grid[0]) * seconds, np.array(grid[1]) * farads, values)
-    return found
+    if not found:
+        raise ReceiveDeckError(f"neither {' nor '.join(CELLS)} has an arc from pad to p2c in the library")
+    return found, missing
 
 
 def grid_points(found):
@@ -158,6 +162,18 @@ def widest(points):
     if not points:
         raise ReceiveDeckError(f"no receive point has both delays at least {DELAY_FLOOR * 1e12:g} ps from zero")
     return points[int(np.argmax([point.spread for point in points]))]
+
+
+def widest_of_each_cell(found, points):
+    """The widest point of each cell's own table, in the order of the tables."""
+    chosen = []
+    for cell in found:
+        own = [point for point in points if point.cell == cell]
+        if not own:
+            raise ReceiveDeckError(f"no receive point of {cell} has both delays at least "
+                                   f"{DELAY_FLOOR * 1e12:g} ps from zero")
+        chosen.append(widest(own))
+    return chosen
 
 
 # deck
@@ -342,27 +358,36 @@ def errors(point, simulated):
 
 
 def check(library_text, corner, netlist, header, folder, max_step=MAX_STEP, settle=SETTLE):
-    point = widest(grid_points(receive_tables(library_text)))
-    ports = cell_ports(netlist, point.cell)
+    """(point, simulated, figures) of each InOut cell that has the arc, and the cells without it."""
+    found, missing = receive_tables(library_text)
+    points = widest_of_each_cell(found, grid_points(found))
     vdd, iovdd = header_supplies(header, corner)
-    simulated = simulate(point, ports, vdd, iovdd, header, netlist, folder, max_step, settle)
-    return point, simulated, errors(point, simulated)
+    compared = []
+    for point in points:
+        ports = cell_ports(netlist, point.cell)
+        simulated = simulate(point, ports, vdd, iovdd, header, netlist, Path(folder) / point.cell, max_step, settle)
+        compared.append((point, simulated, errors(point, simulated)))
+    return compared, missing
 
 
-def report(point, simulated, figures):
-    lines = [
-        f"cell {point.cell}, point index_1[{point.row}] {point.transition * 1e9:.4g} ns pad transition, "
-        f"index_2[{point.column}] {point.load * 1e12:.4g} pF on p2c",
-        f"chosen as the point where exchanging either the delays or the transitions moves the larger value "
-        f"of the pair by at least {100 * point.spread:.1f} %, the most of any point",
-    ]
-    for edge in EDGES:
-        delay, transition = simulated[edge.name]
-        lines.append(f"{edge.name} delay: library {point.values[edge.delay_table] * 1e12:.1f} ps, "
-                     f"deck {delay * 1e12:.1f} ps")
-        lines.append(f"{edge.name} transition: library {point.values[edge.transition_table] * 1e12:.1f} ps, "
-                     f"deck {transition * 1e12:.1f} ps")
-    lines += [f"{name} = {value:.3f}" for name, value in figures.items()]
+def report(compared, missing):
+    lines = []
+    for point, simulated, figures in compared:
+        lines += [
+            f"cell {point.cell}, point index_1[{point.row}] {point.transition * 1e9:.4g} ns pad transition, "
+            f"index_2[{point.column}] {point.load * 1e12:.4g} pF on p2c",
+            f"chosen as the point of the cell where exchanging either the delays or the transitions moves the "
+            f"larger value of the pair by at least {100 * point.spread:.1f} %, the most of any of its points",
+        ]
+        for edge in EDGES:
+            delay, transition = simulated[edge.name]
+            lines.append(f"{point.cell} {edge.name} delay: library {point.values[edge.delay_table] * 1e12:.1f} ps, "
+                         f"deck {delay * 1e12:.1f} ps")
+            lines.append(f"{point.cell} {edge.name} transition: library "
+                         f"{point.values[edge.transition_table] * 1e12:.1f} ps, deck {transition * 1e12:.1f} ps")
+        lines += [f"{point.cell}_{name} = {value:.3f}" for name, value in figures.items()]
+    lines += [f"not compared: {cell} has no receive arc in the library" for cell in missing]
+    lines.append(f"worst_pct = {max(figures['worst_pct'] for _, _, figures in compared):.3f}")
     return lines
 
 
@@ -381,12 +406,11 @@ def main(argv=None):
             raise ReceiveDeckError("no header: give --header or set SIGNOFF_HEADER")
         library_text = Path(arguments.lib).read_text()
         same_circuit(library_text, Path(arguments.netlist).read_text())
-        point, simulated, figures = check(library_text, corner, arguments.netlist, arguments.header,
-                                          arguments.out)
+        compared, missing = check(library_text, corner, arguments.netlist, arguments.header, arguments.out)
     except (OSError, ReceiveDeckError, KitCompareError) as error:
         print(f"receive deck check failed: {error}", file=sys.stderr)
         return 1
-    for line in report(point, simulated, figures):
+    for line in report(compared, missing):
         print(line)
     return 0
 

@@ -24,8 +24,16 @@ tran {{ max_step | spice }} {{ stop | spice }} 0 {{ max_step | spice }}
 {% include "readback_measures.sp.j2" %}
 meas tran pad_high find v(pad) at={{ fall_start | spice }}
 meas tran pad_low find v(pad) at={{ settle_check | spice }}
+meas tran pad_low_rise when v(pad)={{ (corner.iovdd * 0.1) | spice }} rise=1
+meas tran pad_high_rise when v(pad)={{ (corner.iovdd * 0.9) | spice }} rise=1
+meas tran pad_high_fall when v(pad)={{ (corner.iovdd * 0.9) | spice }} fall=1
+meas tran pad_low_fall when v(pad)={{ (corner.iovdd * 0.1) | spice }} fall=1
+let pad_rise_transition = pad_high_rise - pad_low_rise
+let pad_fall_transition = pad_low_fall - pad_high_fall
 echo "driven_pad_high = $&pad_high"
 echo "driven_pad_low = $&pad_low"
+echo "driven_pad_rise_transition = $&pad_rise_transition"
+echo "driven_pad_fall_transition = $&pad_fall_transition"
 * the pad waveform at every time point, replayed with c2p_en low
 set width=200
 set nobreak
