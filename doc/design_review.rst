@@ -350,3 +350,38 @@ A reviewer given only the architecture and the change that built the InOut cells
      - low
      - The figures are taken again from the CI run named in each document.
      - Reading of the documents against that run
+
+Review of the refinement bound
+------------------------------
+
+The off-grid check of R18 found the receive cell_rise tables of the InOut cells missing the specification's bound between the 1.2 ns and 2.4 ns lines, although every midpoint had passed refinement (section Grid refinement of "Measurement method"). The refinement rule was changed so that a midpoint is held to 4 % of the smallest magnitude among its own value and the four corners of its cell. The receive tables then gained lines at 0.36, 1.5 and 1.8 ns and pass the off-grid check, while the drive, enable and disable tables gained none. A reviewer given only the architecture and this change hunted faults in it on synthetic tables and on smooth fits to the built tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R22
+     - The smallest corner is applied as if the sag could lie at that corner, so lines are inserted where the table is already inside the margin. A 3 by 3 table from 10 ps rising by 390 ps and bent along index_1 only gets a line with a bow of 2 ps, where its worst error is 0.36 of the margin. On fits to the built receive tables the 1.5 ns line is not needed once the 1.8 ns line is in, and costs about 20 transients per arc.
+     - medium
+     - No fix in this release. The reviewer's sketch of a bound weighted by the curvature of each axis removes the extra lines, but it is a second change to the refinement rule and needs its own review and runs. The cost is transients, not accuracy. It stands in ``signoff/pending`` as method:refinement_bound.
+     - ``tests/test_tables.py::test_a_table_inside_the_margin_everywhere_gets_no_line``, a listed miss, and ``test_a_table_past_the_margin_gets_a_line``, which passes
+   * - R23
+     - A cell next to a small corner keeps that corner after every split, so it stays held to 1.5 ps wherever its sag lies. A delay from 10 ps to 400 ps bowed by 100 ps is left out after three rounds, although its refined table is at 0.668 of the specification's bound.
+     - medium
+     - No fix in this release, for the reason of R22. No built table needs three rounds at nominal, and an arc left out stands in ``signoff/pending`` with its error, so it cannot pass unseen. It stands in ``signoff/pending`` as method:refinement_bound.
+     - ``tests/test_tables.py::test_a_table_that_converges_inside_the_margin_is_kept``, a listed miss
+   * - R24
+     - Older than this change. A midpoint cannot see sags of opposite sign along the two axes, or a sag that fades across the cell. A saddle and a fading sag on 3 by 3 tables pass refinement at 1.50 and 1.45 of the specification's bound. On smooth fits to the built tables the receive cell_fall is saddle-shaped, with estimated errors of at most 1.74 ps at edge midpoints on values of 457 ps to 505 ps, well inside 5 %.
+     - low
+     - No fix in this release. Between grid lines the tables are judged by the sign-off's arcs check and by the own off-grid checks, which run a point near every grid node of the InOut receive and enable tables. It stands in ``signoff/pending`` as method:refinement_bound.
+     - ``tests/test_tables.py::test_a_sag_the_midpoint_cannot_see_is_refined``, a listed miss
+   * - R25
+     - The listed miss of an arc gave its error but not the limit it missed, so "1.56 ps at 1.275 ns" on a 57.8 ps value read like a pass where the limit was 1.5 ps.
+     - low
+     - The miss names the limit it was held to.
+     - ``tests/test_tables.py::test_a_table_that_misses_is_left_out_and_listed``

@@ -199,7 +199,7 @@ The state at the end of each hold is checked as for the other families. For enab
 Receive with the driver on
 --------------------------
 
-The receive arc of an InOut cell is measured with c2p_en and c2p at 0 V, as for sg13g2_IOPadIn, and written without a when condition. A condition ``when : "!c2p_en"`` would drop the arc while the driver is on, so OpenSTA would not time a design that reads its own pad back through p2c. Before the arc is written, the receiver is compared across the two enable states on the same pad waveform:
+The receive arc of an InOut cell is measured with c2p_en and c2p at 0 V, as for sg13g2_IOPadIn, and written without a when condition. A condition ``when : "!c2p_en"`` would drop the arc while the driver is on, so OpenSTA would not time a path from the pad to p2c with c2p_en tied high, as ``tests/test_readback_path.py`` shows on a copy of the library with that condition. Before the arc is written, the receiver is compared across the two enable states on the same pad waveform:
 
 1. With c2p_en at vdd, c2p rises and falls with the fastest drive slew of the grid (0.02 ns), the cell's own driver moves pad into the smallest drive load (1 pF), and p2c drives the smallest receive load (24 fF). The pad voltage is printed at every time point of the run.
 2. That waveform is replayed as a PWL source on pad with c2p_en and c2p at 0 V, with the same p2c load, the same step (2 ps, the receive floor) and the same options.
@@ -209,7 +209,7 @@ The driven edge is not a ramp, and the receiver switches far from the pad's 50 %
 
 In the kit's netlist the receiver of an InOut cell is connected to the pad node alone, and the supplies of both runs are ideal, so the comparison can only confirm that p2c has no path from c2p_en other than through the pad. A replay in which c2p_en was held high, so that the driver fought the source, moved no delay by more than 0.003 ps (review finding R16). Supply bounce from the driver's current is not part of either run.
 
-The comparison of the nominal corner (CI run of commit {CI_COMMIT}) found no difference beyond 0.073 ps, 0.023 of the bound, so both receive arcs are written without a when condition.
+The comparison of the nominal corner (CI run of commit 7f3a92f) found no difference beyond 0.073 ps, 0.023 of the bound, so both receive arcs are written without a when condition.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +279,7 @@ The comparison also looks the receive table up at the driven pad's own 10 % to 9
      - +6.2 ps
    * - sg13g2_IOPadInOut30mA
      - 459.5 ps, 868.2 ps
-     - +7.2 ps
+     - +6.9 ps
      - +164.1 ps
      - +28.5 ps
 
@@ -504,10 +504,10 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
      - worst error of every disable table against direct runs of the disable deck at the floor step, at points drawn with a fixed seed off every grid line and clear of the midpoints that refinement simulated, two in every index_1 interval, one between 10 % and 40 % of it and one between 60 % and 90 %, each at a load drawn at random, because the table is flat along index_2 and every row must weigh at least 0.6 at one point, and those in the last index_1 interval also in the last index_2 interval, as a share of 5 % or 2 ps, whichever is larger
      - 1
    * - offgrid_receive (``trips.checks.offgrid --family receive``)
-     - worst error of every receive table of the InOut cells against direct runs of the receive deck with c2p_en and c2p at 0 V, at fixed-seed points clear of every grid line and cell midpoint with at least one in every interval of each axis and one in the last interval of both, at the interpolated zero crossings of cell_rise and cell_fall along every grid line, and at one point on the zero contour inside every cell whose corners change sign, as a share of 5 % or 2 ps, whichever is larger. The crossings along grid lines are points that refinement had checked, and the draws and the crossings inside cells are points it never simulated. Each error line names the origin of its point
+     - worst error of every receive table of the InOut cells against direct runs of the receive deck with c2p_en and c2p at 0 V, at one fixed-seed point near every grid node (0.1 to 0.4 of each interval away from it, in the cell above and right of it or below and left of it on the last line, so that the node weighs at least 0.36 there and the point is clear of every grid line and cell midpoint), at the interpolated zero crossings of cell_rise and cell_fall along every grid line, and at one point on the zero contour inside every cell whose corners change sign, as a share of 5 % or 2 ps, whichever is larger. The crossings along grid lines are points that refinement had checked, and the points near nodes and the crossings inside cells are points it never simulated. Each error line names the origin of its point. Both off-grid checks take the InOut cells from the project's cell table, fail on a pad written with a direction other than inout, and print a not compared line for an InOut cell whose arc was left out of the library
      - 1
    * - offgrid_enable (``trips.checks.offgrid --family enable``)
-     - worst error of every enable table of the InOut cells, which the sign-off does not simulate, against direct runs of the enable deck with the step and hold that the characteriser's pilot gives, at fixed-seed points clear of the grid lines and cell midpoints, two in every interval of each axis (one between 10 % and 40 % of it and one between 60 % and 90 %) and two in the last interval of both, as a share of 5 % or 2 ps, whichever is larger. It sees the interpolation error, and the step error is left to the one-fifth step check
+     - worst error of every enable table of the InOut cells, which the sign-off does not simulate, against direct runs of the enable deck with the step and hold that the characteriser's pilot gives, at one fixed-seed point near every grid node, placed as for receive, as a share of 5 % or 2 ps, whichever is larger. It sees the interpolation error, and the step error is left to the one-fifth step check
      - 1
    * - receive_deck (``trips.checks.receive_deck``)
      - at one grid point of each InOut cell's receive table, cell_rise, cell_fall and both transitions against a deck written apart from the template (own sources, waveforms written with wrdata, crossings found with numpy), at the point of that table where exchanging either the two delays or the two transitions moves the larger value most, among points whose delays are both at least 20 ps from zero. A cell whose receive arc was left out of the library is printed as not compared
@@ -605,7 +605,7 @@ The MOS section is used for both cornerMOSlv.lib and cornerMOShv.lib. The kit li
 Results at nominal
 ------------------
 
-The results below come from the CI run of commit c4ae900 on 8 cores (``.ci/run`` on a clean clone, which calls ``trips characterise --corner nominal --cores 8`` with an empty cache and ``signoff run signoff/trips.toml -j 8``). The characterisation made 629 transients in 160 ngspice runs in 203 s at a core use of 0.94 (1528 ngspice CPU seconds). Of its 626 points, 624 gave a number on their first try. The other two were pilot points of sg13g2_IOPadTriOut4mA at 10 pF, the drive one rerun twice and the enable one once, each time with its hold doubled. No transient failed. No arc was left out, and the second characterisation was served from the cache in 12 s. The whole CI run took 12 min 15 s (pytest 417 s, characterisation 204 s, sign-off 67 s).
+The results below come from the CI run of commit 7f3a92f on 8 cores (``.ci/run`` on a clean clone, which calls ``trips characterise --corner nominal --cores 8`` with an empty cache and ``signoff run signoff/trips.toml -j 8``). The characterisation made 1574 transients in 336 ngspice runs in 1307 s at a core use of 0.80 (8349 ngspice CPU seconds). Of its 1571 points, 1569 gave a number on their first try. The other two were pilot points of sg13g2_IOPadTriOut4mA at 10 pF, the drive one rerun twice and the enable one once, each time with its hold doubled. No transient failed. No arc was left out, and the second characterisation was served from the cache in 26 s. The whole CI run took 46 min 6 s (pytest 733 s, characterisation 1310 s, sign-off 639 s). The receive transient of an InOut cell costs about ten times that of sg13g2_IOPadIn, because the cell's driver is in the circuit (374 circuit equations against 57), and the receive arcs and their off-grid check take most of the time.
 
 .. list-table::
    :header-rows: 1
@@ -620,9 +620,9 @@ The results below come from the CI run of commit c4ae900 on 8 cores (``.ci/run``
      - 0
      - 30
    * - pad to p2c of sg13g2_IOPadIn, sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA
-     - 14 by 7, index_1 lines at 0.6752, 0.7513, 0.8277, 0.9, 0.9009, 0.9739 and 1.0459 ns and an index_2 line at 0.1197 pF added
-     - 1
-     - 128 each
+     - 17 by 7, index_1 lines at 0.36, 0.6752, 0.7513, 0.8277, 0.9, 0.9009, 0.9739, 1.0459, 1.5 and 1.8 ns and an index_2 line at 0.1197 pF added
+     - 2
+     - 162 each
    * - drive, enable and disable of the TriOut and InOut cells
      - 7 by 6, the kit's grid
      - 0
@@ -688,41 +688,53 @@ The pad capacitances of the TriOut and InOut cells with c2p at 0 V and at vdd ag
      - Figure
      - Bound
    * - kit_drive_delay, kit_drive_slew
-     - 8.7 %, 3.6 %
+     - 8.7 %, 4.2 %
      - 25 %
    * - kit_receive_delay, kit_receive_slew
-     - 4.4 %, 6.3 %
+     - 4.6 %, 6.1 %
      - 25 %
    * - kit_enable_delay, kit_enable_slew
-     - 10.6 %, 3.6 %
+     - 10.4 %, 4.3 %
      - 25 %
    * - kit_disable_delay
-     - 11.2 %
+     - 10.7 %
      - 25 %
    * - disable_offgrid
      - 0.057 (2.67 ps, cell_fall of sg13g2_IOPadTriOut4mA at 0.8152 ns and 1.623 pF)
      - 1
+   * - receive_offgrid
+     - 0.259 (0.55 ps, cell_rise of sg13g2_IOPadInOut16mA at 0.3964 ns and 0.03055 pF, near a node)
+     - 1
+   * - enable_offgrid
+     - 0.156 (4.26 ps, rise_transition of sg13g2_IOPadInOut30mA at 0.406 ns and 1.384 pF)
+     - 1
    * - disable_deck_worst
      - 0.015 %
      - 10 %
+   * - receive_deck_worst
+     - 0.004 %
+     - 10 %
    * - pin_capacitance_pad_input, pin_capacitance_three_state_pad
-     - 0.034, 0.0024
+     - 0.034, 0.021
      - 1
    * - z_state_distance
-     - 0.10024 (open, see Not built yet)
+     - 0.10069 (open, see Not built yet)
      - 0.1
    * - timed_path_worst
      - 0.52 %
      - 10 %
+   * - mapping_unmapped_ports
+     - 0 of 5
+     - 0
 
-The second deck found sg13g2_IOPadTriOut30mA to have the disable delays furthest apart (43.2 %, against 1.4 % for sg13g2_IOPadTriOut4mA) and gave, at 0.17 ns and 1 pF, 0Z 1209.1 ps delay and 483.6 ps transition and 1Z 1874.8 ps delay and 1141.8 ps transition, against 1208.9, 483.6, 1874.7 and 1141.9 ps in the library. The timed path gave 2345.8, 2053.6, 2444.3 and 1881.9 ps in OpenSTA against 2348.3, 2047.0, 2446.1 and 1872.2 ps in ngspice for data rise, data fall, Z1 and Z0.
+The receive off-grid check ran 150 points on each InOut cell, 119 near the grid nodes and 31 at zero crossings of cell_rise (cell_fall does not cross zero). Its worst error at a crossing was 0.38 ps inside a cell and 0.36 ps on a grid line. The receive second deck chose 0.12 ns and 24 fF on both InOut cells and gave 73.9, 56.6, 430.6 and 123.2 ps for rise delay, rise transition, fall delay and fall transition, as the library does to 0.004 %. The disable second deck found sg13g2_IOPadTriOut30mA to have the disable delays furthest apart (43.2 %, against 1.4 % for sg13g2_IOPadTriOut4mA) and gave, at 0.17 ns and 1 pF, 0Z 1209.1 ps delay and 483.6 ps transition and 1Z 1874.8 ps delay and 1141.8 ps transition, against 1208.9, 483.6, 1874.7 and 1141.9 ps in the library. The timed path gave 2345.8, 2053.6, 2444.3 and 1881.9 ps in OpenSTA against 2348.3, 2047.0, 2446.1 and 1872.2 ps in ngspice for data rise, data fall, Z1 and Z0.
 
 The receive delay class pools cell_rise and cell_fall. The kit's p2c cell_rise table does not
 change along index_1 (0.083 ns at 24 fF for every input transition), while the measured rise
 delay falls through zero to -0.79 ns at 3.5 ns, so that table alone differs far more than the
 class median shows. The measured enable and disable delays lie below the kit's (the disable delay
-runs to the 10 % point of the driver current, not to a pad level), by a median of 10.6 % and
-11.2 %.
+runs to the 10 % point of the driver current, not to a pad level), by a median of 10.4 % and
+10.7 %.
 
 Benchmark
 ---------
@@ -763,4 +775,4 @@ The step per point gains less than the hold would suggest, because most points h
 Not built yet
 -------------
 
-``signoff/pending`` lists every part that is not built, each with its reason. In short, these are the burn-in and cold-start corners and the release configuration, the c2p to p2c arc of the InOut cells and the drift report. It also holds the sign-off's floating-pad items of the TriOut and InOut cells as 'tool:' rows, the Z check's miss on the rising pull of sg13g2_IOPadTriOut30mA and both InOut cells, and the core input capacitances, which no second method judges.
+``signoff/pending`` lists every part that is not built, each with its reason. In short, these are the burn-in and cold-start corners and the release configuration, the c2p to p2c arc of the InOut cells and the drift report. It also holds the sign-off's floating-pad items of the TriOut and InOut cells as 'tool:' rows, the Z check's miss on the rising pull of sg13g2_IOPadTriOut30mA and both InOut cells, the core input capacitances, which no second method judges, and the cases that the refinement rule does not meet yet (method:refinement_bound).

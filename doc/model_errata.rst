@@ -222,7 +222,7 @@ prints how many points needed a retry.
      - 0.056 % / 0.042 %
    * - 3. Transients that stop or stall with the errata
      - 0
-     - 0 of 1409 transients
+     - 0 of 1574 transients
 
 Figure 1 compares 6 delays and slews: the rising pad edges of ``sg13g2_IOPadOut16mA`` into 1 pF
 with input transitions of 0.02, 0.1 and 0.17 ns. The drive runs end 1.7 ns after the input ramp,
@@ -235,12 +235,12 @@ points 0.1 V apart from 0 V to 3.3 V, averaged by the trapezoidal rule (111.30 f
 against 111.56 fF with the PDK cards on ``sg13g2_IOPadIn``). On ``sg13g2_IOPadOut16mA`` the
 driver cannot be turned off, so the source works against the driver at a fixed ``c2p`` level.
 
-Figure 3 comes from the CI run of commit {C2} and covers every arc of the six cells on their kit
+Figure 3 comes from the CI run of commit 7f3a92f and covers every arc of the six cells on their kit
 grids: the drive arc of ``sg13g2_IOPadOut16mA``, the receive arc of ``sg13g2_IOPadIn``, the drive,
 enable and disable arcs of ``sg13g2_IOPadTriOut4mA`` and ``sg13g2_IOPadTriOut30mA``, and the same
 three arcs and the receive arc of ``sg13g2_IOPadInOut16mA`` and ``sg13g2_IOPadInOut30mA``, with the
 pilot points, the midpoint checks and the points inserted by refinement, each transient with both of
-its edges. Three of the 1409 transients were reruns of two pilot points of ``sg13g2_IOPadTriOut4mA``
+its edges. Three of the 1574 transients were reruns of two pilot points of ``sg13g2_IOPadTriOut4mA``
 at 10 pF whose starting hold was too short, so that the pad had not settled (enable) or not reached
 its 90 % crossing (drive, an "out of interval" error of the measurement). These transients ran to
 their stop time and are not counted as stopped. The two runs per InOut cell that compare the

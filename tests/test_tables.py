@@ -1,10 +1,11 @@
+import numpy as np
 import pytest
 
 from trips import characterise as characterise_module
 from trips.cells import make_arc
 from trips.characterise import characterise_arc, Counter
 from trips.corners import get_corner
-from trips.tables import Miss, Table, bilinear, bound, check_points, judge, refine, split_axis, worst
+from trips.tables import Miss, Table, bilinear, bound, check_points, interpolator, judge, refine, split_axis, worst
 
 INDEX_1 = [0.1, 0.4, 1.0]
 INDEX_2 = [1.0, 2.0, 5.0]
@@ -136,6 +137,8 @@ def test_a_table_that_misses_is_left_out_and_listed(monkeypatch, tmp_path):
     assert result.table is None
     assert "cell_rise misses interpolation" in result.miss
     assert "after 3 rounds" in result.miss
+    miss = worst(characterise_module.refine(*step_table()).misses)
+    assert f"against a limit of {miss.limit * 1e12:.2f} ps" in result.miss
     record = characterise_module.table_record(result)
     assert record["miss"] == result.miss and "values" not in record
 
@@ -321,3 +324,78 @@ def test_the_smallest_corner_counts_on_either_side(mirrored):
     result = refine(table, simulate, rounds=0)
     assert not result.ok
     assert result.misses[0].base == pytest.approx(10e-12)
+
+
+# cases of the review of the refinement bound that the midpoint rule does not meet yet; they stand
+# in signoff/pending as method:refinement_bound and fail here as listed misses
+
+AXIS = [0.0, 1.0, 2.0]
+LISTED = "listed miss (signoff/pending method:refinement_bound): the midpoint rule "
+
+
+def lattice_table(value, index_1=AXIS, index_2=AXIS):
+    def simulate(points):
+        return {(x, y): {"cell_rise": float(value(x, y))} for x, y in points}
+
+    points = simulate([(x, y) for x in index_1 for y in index_2])
+    return Table(list(index_1), list(index_2), points, ("cell_rise",)), simulate
+
+
+def worst_share(value, percent, floor, index_1=AXIS, index_2=AXIS):
+    """Worst interpolation error on a dense lattice, as a share of percent or floor of the true value."""
+    grid = np.array([[value(x, y) for y in index_2] for x in index_1])
+    x, y = np.meshgrid(np.linspace(index_1[0], index_1[-1], 801), np.linspace(index_2[0], index_2[-1], 201),
+                       indexing="ij")
+    truth = value(x, y)
+    lookup = interpolator(index_1, index_2, grid)(np.column_stack([x.ravel(), y.ravel()])).reshape(x.shape)
+    return float(np.max(np.abs(lookup - truth) / np.maximum(percent / 100 * np.abs(truth), floor)))
+
+
+def bent_along_index_1(sag):
+    return lambda x, y: 10e-12 + 390e-12 * x + 20e-12 * y + 4 * sag * x * (2 - x)
+
+
+@pytest.mark.xfail(strict=True, reason=LISTED + "inserts a line where the table is inside the margin everywhere")
+@pytest.mark.parametrize("sag", [2e-12, 4e-12, 5e-12])
+def test_a_table_inside_the_margin_everywhere_gets_no_line(sag):
+    value = bent_along_index_1(sag)
+    assert worst_share(value, 4, 1.5e-12) < 0.9
+    table, simulate = lattice_table(value)
+    assert refine(table, simulate).ok
+    assert table.index_1 == AXIS and table.index_2 == AXIS
+
+
+def test_a_table_past_the_margin_gets_a_line():
+    value = bent_along_index_1(6e-12)
+    assert worst_share(value, 4, 1.5e-12) > 1
+    table, simulate = lattice_table(value)
+    assert refine(table, simulate).ok and len(table.index_1) > 3
+
+
+def bowed(x, y):
+    return 10e-12 + 390e-12 * x + 100e-12 * 4 * x * (1 - x) + 0 * y
+
+
+@pytest.mark.xfail(strict=True, reason=LISTED + "leaves out an arc whose refined table meets the bound")
+def test_a_table_that_converges_inside_the_margin_is_kept():
+    table, simulate = lattice_table(bowed, [0.0, 1.0], [0.0, 0.5, 1.0])
+    result = refine(table, simulate)
+    assert worst_share(bowed, 4, 1.5e-12, table.index_1, table.index_2) < 0.9
+    assert result.ok
+
+
+def saddle(x, y):
+    return 20e-12 + 10e-12 * x + 10e-12 * y + 4 * 3e-12 * (x * (2 - x) - y * (2 - y))
+
+
+def fading(x, y):
+    return 10e-12 + 20e-12 * x + 5e-12 * y + 4 * 2.9e-12 * (1 - y) * x * (2 - x)
+
+
+@pytest.mark.xfail(strict=True, reason=LISTED + "cannot see sags that cancel or fade across a cell")
+@pytest.mark.parametrize("value", [saddle, fading])
+def test_a_sag_the_midpoint_cannot_see_is_refined(value):
+    assert worst_share(value, 5, 2e-12) > 1
+    table, simulate = lattice_table(value)
+    result = refine(table, simulate)
+    assert worst_share(value, 5, 2e-12, table.index_1, table.index_2) <= 1 or not result.ok

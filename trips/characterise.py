@@ -286,9 +286,9 @@ def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counte
     if not refinement.ok:
         miss = worst(refinement.misses)
         result.table = None
-        result.miss = (f"{miss.quantity} misses interpolation by {miss.error * 1e12:.2f} ps "
-                       f"at {miss.point[0] * 1e9:.4g} ns, {miss.point[1] * 1e12:.4g} pF after "
-                       f"{refinement.rounds} rounds")
+        result.miss = (f"{miss.quantity} misses interpolation by {miss.error * 1e12:.2f} ps against a limit of "
+                       f"{miss.limit * 1e12:.2f} ps at {miss.point[0] * 1e9:.4g} ns, {miss.point[1] * 1e12:.4g} pF "
+                       f"after {refinement.rounds} rounds")
         return result
     if readback_point is not None:
         try:
