@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +8,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from trips.cells import subckt_ports
+from trips.checks.header import HeaderError, corner_header
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
 from trips.decks import model_lines
@@ -28,8 +28,6 @@ LOWER_LEVEL = 0.1
 END_LEVEL = 0.01
 PORTS = {"vss", "vdd", "iovss", "iovdd", "c2p", "c2p_en", "pad"}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-HEADER_TEMP = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-HEADER_PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 class DisableDeckError(RuntimeError):
@@ -140,22 +138,11 @@ def widest(points):
 def header_lines(header, corner):
     if header is None:
         return [*model_lines(corner), f".temp {corner.temperature:g}"]
-    path = Path(header).resolve()
-    content = path.read_text()
-    temperatures = HEADER_TEMP.findall(content)
-    params = dict((name.lower(), value) for name, value in HEADER_PARAM.findall(content))
-    expected = {".temp": (temperatures[-1] if temperatures else None, corner.temperature),
-                "vdd": (params.get("vdd"), corner.vdd), "vddio": (params.get("vddio"), corner.iovdd)}
-    for name, (given, wanted) in expected.items():
-        if given is None:
-            raise DisableDeckError(f"the header {path} sets no {name}")
-        try:
-            number = float(given)
-        except ValueError:
-            raise DisableDeckError(f"the header's {name} {given!r} does not parse") from None
-        if not np.isclose(number, wanted, rtol=1e-9, atol=1e-12):
-            raise DisableDeckError(f"the header sets {name} {given}, corner {corner.name} has {wanted:g}")
-    return [f'.include "{path}"']
+    try:
+        corner_header(header, corner)
+    except HeaderError as error:
+        raise DisableDeckError(str(error)) from None
+    return [f'.include "{Path(header).resolve()}"']
 
 
 def included_ports(netlist, cell):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
+from trips.checks.header import HeaderError, corner_header
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
 from trips.kit import KitError, _unit
@@ -29,8 +30,6 @@ EXPECTED_CPU_S = 30.0
 SETTLED = 0.01
 WAVEFORM = "receive.txt"
 
-HEADER_TEMP = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-HEADER_PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)([^\n]*(?:\n\+[^\n]*)*)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -180,21 +179,10 @@ def widest_of_each_cell(found, points):
 
 def header_supplies(header, corner):
     """vdd and vddio of the sign-off's header, which must be those of the corner."""
-    content = Path(header).read_text()
-    temperatures = HEADER_TEMP.findall(content)
-    params = {name.lower(): value for name, value in HEADER_PARAM.findall(content)}
-    given = {".temp": (temperatures[-1] if temperatures else None, corner.temperature),
-             "vdd": (params.get("vdd"), corner.vdd), "vddio": (params.get("vddio"), corner.iovdd)}
-    numbers = {}
-    for name, (value, wanted) in given.items():
-        if value is None:
-            raise ReceiveDeckError(f"the header {header} sets no {name}")
-        try:
-            numbers[name] = float(value)
-        except ValueError:
-            raise ReceiveDeckError(f"the header's {name} {value!r} does not parse") from None
-        if not np.isclose(numbers[name], wanted, rtol=1e-9, atol=1e-12):
-            raise ReceiveDeckError(f"the header sets {name} {value}, corner {corner.name} has {wanted:g}")
+    try:
+        numbers = corner_header(header, corner)
+    except HeaderError as error:
+        raise ReceiveDeckError(str(error)) from None
     return numbers["vdd"], numbers["vddio"]
 
 
