@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -245,3 +246,76 @@ def test_a_cached_run_is_judged_against_the_names_expected_now(tmp_path, monkeyp
     assert second.values["p0"]["p0_delay"] == pytest.approx(0.698e-9, rel=0.01)
     assert (tmp_path / "second" / "run.log").read_text() == first.log
     assert (tmp_path / "second" / "deck.sp").read_text() == deck
+
+
+@pytest.fixture
+def settled(monkeypatch):
+    # the fixture files are seconds old at most, so the memo is told to trust them at once
+    monkeypatch.setattr(ngspice, "_scans", {})
+    monkeypatch.setattr(ngspice, "_places", {})
+    monkeypatch.setattr(ngspice, "SETTLE_NS", -10**12)
+
+
+@pytest.fixture
+def reads(monkeypatch):
+    names = []
+    original = Path.read_bytes
+
+    def counting(path):
+        names.append(path.name)
+        return original(path)
+
+    monkeypatch.setattr(Path, "read_bytes", counting)
+    return names
+
+
+def test_memo_serves_a_second_key_without_reading(model_tree, settled, reads):
+    key = cache_key("* nested\n.include a.lib\n.end\n", model_tree)
+    assert {"a.lib", "b.lib", "c.lib"} <= set(reads)
+
+    reads.clear()
+    assert cache_key("* nested\n.include a.lib\n.end\n", model_tree) == key
+    assert reads == []
+
+
+@pytest.mark.parametrize("edit", ["resized", "replaced"])
+def test_memoised_nested_model_edit_changes_key(model_tree, settled, edit):
+    deck = "* nested\n.include a.lib\n.end\n"
+    model = model_tree / "models" / "c.lib"
+    key = cache_key(deck, model_tree)
+
+    if edit == "resized":
+        model.write_text(".model dplain d (is=2.5e-15)\n")
+    else:
+        # same size and mtime in a new inode, as a kit update that unpacks over the old tree leaves it
+        fresh = model.with_suffix(".new")
+        fresh.write_text(".model dplain d (is=2e-15)\n")
+        os.utime(fresh, ns=(model.stat().st_atime_ns, model.stat().st_mtime_ns))
+        os.replace(fresh, model)
+    assert cache_key(deck, model_tree) != key
+
+
+def test_memo_rereads_a_file_changed_within_one_tick(model_tree, monkeypatch, reads):
+    # a stat without times stands for a rewrite that the timestamps cannot tell apart
+    monkeypatch.setattr(ngspice, "_scans", {})
+    monkeypatch.setattr(ngspice, "_places", {})
+    monkeypatch.setattr(ngspice, "signature", lambda status: (status.st_dev, status.st_ino, status.st_size))
+    deck = "* nested\n.include a.lib\n.end\n"
+    key = cache_key(deck, model_tree)
+
+    (model_tree / "models" / "c.lib").write_text(".model dplain d (is=2e-15)\n")
+    reads.clear()
+    assert cache_key(deck, model_tree) != key
+    assert "c.lib" in reads
+
+
+def test_model_placed_ahead_on_the_search_order_changes_key(model_tree, settled, monkeypatch):
+    monkeypatch.setattr(ngspice, "source_path", lambda root: [model_tree / "models"])
+    folder = model_tree / "deck"
+    folder.mkdir()
+    deck = "* shadowed\n.include c.lib\n.end\n"
+    key = cache_key(deck, folder)
+    assert cache_key(deck, folder) == key
+
+    (folder / "c.lib").write_text(".model dplain d (is=3e-15)\n")
+    assert cache_key(deck, folder) != key

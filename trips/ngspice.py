@@ -4,6 +4,7 @@ import math
 import os
 import re
 import shutil
+import stat
 import subprocess
 import threading
 import time
@@ -11,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
+from typing import NamedTuple
 
 from trips.kit import kit_root
 
@@ -168,66 +170,157 @@ def parse_log(log, expected_by_point):
 
 INCLUDE_LINE = re.compile(r"^\s*\.(?:lib\s+(\S+)\s+\S+|include\s+(\S+)|inc\s+(\S+))", re.IGNORECASE)
 OSDI_LINE = re.compile(r"^\s*osdi\s+(\S+)", re.IGNORECASE)
+# A file rewritten within one timestamp tick keeps its stat, so a memo entry is trusted only for a
+# file whose ctime was at least this far behind the clock when it was read.
+SETTLE_NS = 2_000_000_000
+
+_scans = {}
+_places = {}
 
 
-def source_path():
-    root = kit_root()
+@dataclass(frozen=True)
+class Scan:
+    signature: tuple
+    read_ns: int
+    digest: str
+    names: tuple
+
+
+def source_path(root):
     return [root / "libs.tech" / "ngspice" / "models", root / "libs.ref" / "sg13g2_io" / "spice"]
 
 
-def expand(text):
-    root = kit_root()
+class SearchOrder(NamedTuple):
+    pdk_root: str
+    pdk: str
+    bases: tuple
+
+
+def search_order():
+    kit = kit_root().absolute()
+    return SearchOrder(str(kit.parent), kit.name, tuple(str(base) for base in source_path(kit)))
+
+
+def expand(text, order):
     text = text.strip("'\"")
-    text = text.replace("$PDK_ROOT", str(root.parent)).replace("$PDK", root.name)
+    text = text.replace("$PDK_ROOT", order.pdk_root).replace("$PDK", order.pdk)
     return os.path.expandvars(text)
 
 
-def resolve(name, folder):
-    candidate = Path(expand(name))
-    if candidate.is_absolute():
-        if candidate.is_file():
-            return candidate
-        raise FileNotFoundError(f"{candidate} is read by ngspice but missing")
-    for base in [folder, *source_path()]:
-        if (base / candidate).is_file():
-            return base / candidate
-    raise FileNotFoundError(f"{name} is read by ngspice but found neither beside {folder} nor on the sourcepath")
-
-
-def read_files(text, folder, seen):
+def line_names(text, pattern):
+    """First group of every line that matches pattern."""
+    names = []
     for line in text.splitlines():
-        match = INCLUDE_LINE.match(line)
-        if not match:
-            continue
-        name = next(group for group in match.groups() if group)
-        path = resolve(name, folder).resolve()
-        if path in seen:
-            continue
-        seen.add(path)
-        read_files(path.read_text(errors="replace"), path.parent, seen)
-    return seen
-
-
-def osdi_files():
-    init = spiceinit_path()
-    files = {init}
-    for line in init.read_text().splitlines():
-        match = OSDI_LINE.match(line)
+        match = pattern.match(line)
         if match:
-            path = Path(expand(match.group(1)))
-            if not path.is_file():
-                raise FileNotFoundError(f"{path} is loaded by .spiceinit but missing")
-            files.add(path.resolve())
-    return files
+            names.append(next(group for group in match.groups() if group))
+    return tuple(names)
+
+
+def signature(status):
+    return status.st_dev, status.st_ino, status.st_size, status.st_mtime_ns, status.st_ctime_ns
+
+
+def file_status(path):
+    try:
+        status = os.stat(path)
+    except (FileNotFoundError, NotADirectoryError):
+        return None
+    return status if stat.S_ISREG(status.st_mode) else None
+
+
+def locate(candidates):
+    """The first of the candidate paths that is a file, resolved, with its stat, or None.
+
+    A remembered answer stands while the earlier candidates are still no files and the found one is
+    the same inode, so a file placed ahead of it on the search order or a moved link is noticed.
+    """
+    known = _places.get(candidates)
+    if known is not None:
+        index, path, identity = known
+        status = file_status(candidates[index])
+        if (status is not None and (status.st_dev, status.st_ino) == identity
+                and all(file_status(candidate) is None for candidate in candidates[:index])):
+            return path, status
+
+    for index, candidate in enumerate(candidates):
+        status = file_status(candidate)
+        if status is not None:
+            path = str(Path(candidate).resolve())
+            _places[candidates] = index, path, (status.st_dev, status.st_ino)
+            return path, status
+    return None
+
+
+def scan(path, pattern=None, status=None):
+    """Digest of a file and its line_names for pattern, read again once its stat changes."""
+    path = os.fspath(path)
+    if status is None:
+        status = os.stat(path)
+    before = signature(status)
+    known = _scans.get((path, pattern))
+    if known is not None and known.signature == before and status.st_ctime_ns < known.read_ns - SETTLE_NS:
+        return known
+
+    read_ns = time.time_ns()
+    data = Path(path).read_bytes()
+    names = line_names(data.decode(errors="replace"), pattern) if pattern is not None else ()
+    found = Scan(before, read_ns, hashlib.sha256(data).hexdigest(), names)
+    if signature(os.stat(path)) == before:
+        _scans[path, pattern] = found
+    return found
 
 
 def file_hash(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    return scan(path).digest
+
+
+def follow(names, folder, order, files, tried):
+    """Digests of the files that ngspice reads for names, followed through .lib and .include."""
+    for name in names:
+        if (name, folder) in tried:
+            continue
+        tried.add((name, folder))
+
+        candidate = expand(name, order)
+        if os.path.isabs(candidate):
+            candidates = (candidate,)
+        else:
+            candidates = tuple(os.path.join(base, candidate) for base in (folder, *order.bases))
+        found = locate(candidates)
+        if found is None and os.path.isabs(candidate):
+            raise FileNotFoundError(f"{candidate} is read by ngspice but missing")
+        if found is None:
+            raise FileNotFoundError(
+                f"{name} is read by ngspice but found neither beside {folder} nor on the sourcepath")
+        path, status = found
+        if path in files:
+            continue
+        entry = scan(path, INCLUDE_LINE, status)
+        files[path] = entry.digest
+        follow(entry.names, os.path.dirname(path), order, files, tried)
+    return files
+
+
+def osdi_files(order):
+    init = spiceinit_path()
+    entry = scan(init, OSDI_LINE)
+    files = {str(init): entry.digest}
+    for name in entry.names:
+        path = os.path.abspath(expand(name, order))
+        found = locate((path,))
+        if found is None:
+            raise FileNotFoundError(f"{path} is loaded by .spiceinit but missing")
+        resolved, status = found
+        files[resolved] = scan(resolved, status=status).digest
+    return files
 
 
 def cache_key(deck_text, folder, build_root=None):
     """build_root, where given, is left out of the key, so a copied build folder keeps its cache."""
-    files = read_files(deck_text, Path(folder), set()) | osdi_files()
+    order = search_order()
+    files = follow(line_names(deck_text, INCLUDE_LINE), str(Path(folder).absolute()), order, {}, set())
+    files.update(osdi_files(order))
     digest = hashlib.sha256()
     root = str(Path(build_root).resolve()) if build_root is not None else None
 
@@ -235,9 +328,10 @@ def cache_key(deck_text, folder, build_root=None):
         return text.replace(root, "$BUILD") if root else text
 
     digest.update(relocated(deck_text).encode())
-    for name, path in sorted((relocated(str(path)), path) for path in files):
-        digest.update(f"{name}\0{file_hash(path)}\0".encode())
-    digest.update(f"PDK_ROOT={kit_root().resolve().parent}\0ngspice={ngspice_version()}".encode())
+    for name, path in sorted((relocated(path), path) for path in files):
+        digest.update(f"{name}\0{files[path]}\0".encode())
+    kit = Path(order.pdk_root, order.pdk).resolve()
+    digest.update(f"PDK_ROOT={kit.parent}\0ngspice={ngspice_version()}".encode())
     return digest.hexdigest()
 
 
