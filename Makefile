@@ -17,8 +17,9 @@ $(BIN)/trips: pyproject.toml
 test-venv: venv
 	$(BIN)/pip install --quiet -e ".[test]"
 
-# the main job: characterise, sign off, then publish the library
+# the main job: merged netlist against the fingers, characterise, sign off, then publish the library
 run: venv
+	$(BIN)/python -m trips.checks.merged --cores $(CORES)
 	$(BIN)/trips characterise --corner $(CI_CORNER) --cores $(CORES)
 	signoff run signoff/trips.toml -j $(CORES)
 	$(BIN)/python -m trips.checks.pending --config signoff/trips.toml --misses build/trips/*/misses.txt
@@ -28,7 +29,7 @@ run: venv
 # the tests, the CI sample and its sign-off, with the time of each stage
 test: test-venv
 	@echo "cores: $(CORES)"
-	@start=$$(date +%s); $(BIN)/python -m pytest -q; status=$$?; \
+	@start=$$(date +%s); $(BIN)/python -m pytest -q -n $(CORES) --dist worksteal --durations=15; status=$$?; \
 	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(BIN)/trips characterise --corner $(CI_CORNER) --cores $(CORES); status=$$?; \
 	  echo "stage characterise: $$(( $$(date +%s) - start )) s"; exit $$status

@@ -385,3 +385,38 @@ The off-grid check of R18 found the receive cell_rise tables of the InOut cells 
      - low
      - The miss names the limit it was held to.
      - ``tests/test_tables.py::test_a_table_that_misses_is_left_out_and_listed``
+
+Review of the merged fingers
+----------------------------
+
+Before the merged netlist was built, the plan was changed to write each group of equal finger instances as one instance with m. A reviewer given the plan, the change and a prototype of the merged netlist worked cases through them with small ngspice runs of the kit's models. Its four findings are numbered as in the review, and the figures in the failing cases are the ones it recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 23
+     - A bound of 0.05 ps between the merged and the unmerged netlist cannot hold at a step left to truncation-error control. On the drive deck of sg13g2_IOPadTriOut30mA (5 points, 2 pF to 10 pF) at reltol 1e-4 and a 50 ps maximum step, 18 of 20 values differed by more than 0.05 ps, worst 0.56 ps, because the two netlists take different time steps. At a fixed 5 ps step they agreed within 0.03 ps.
+     - high
+     - The comparison runs at one fixed fine step (maximum step 2 ps, reltol 1e-3, trtol 0.15) and keeps 0.05 ps there. Its runs are cached under a key that holds both netlists (section Merged fingers of "Antenna diode model errata").
+     - ``python -m trips.checks.merged`` at the three corners, whose worst was 0.015 ps, and ``tests/test_merged.py::test_merged_netlist_matches_the_fingers_at_a_fixed_step`` at one point per family
+   * - 24
+     - If the sign-off simulated the merged netlist too, it would agree with TRIPS by construction, so a merge fault that changed the circuit would be seen only at one point per family and corner, never in capacitances, the Z check or between grid points.
+     - high
+     - The sign-off simulates the errata netlist with its fingers. TRIPS and the own checks that simulate tables use a merged copy. The library header records both hashes, the errata netlist first, and every check that ties a library to the sign-off's netlist reads the first.
+     - ``tests/test_kit_tables.py::test_the_sign_off_netlist_is_tied_by_the_unmerged_hash``, ``tests/test_liberty.py::test_header_follows_the_corner``, and the sign-off's arcs items in every CI run
+   * - 25
+     - gmin does not scale with m. Two reverse-biased fingers of sg13g2_DCNDiode at 3.3 V drew 19.8 pA unmerged and 9.9 pA merged, almost all of it gmin, and 15 off hv_nmos fingers at cold-start 76 fA against 25 fA.
+     - low
+     - The claim of exactness is narrowed to on-state currents and charges. The Z check, leakage and mismatch runs simulate the unmerged netlist. The pin_capacitance check does as well.
+     - ``tests/test_z_state.py::test_the_z_check_simulates_the_netlist_with_its_fingers``. The DCNDiode figure was measured again for "Antenna diode model errata" with the same result.
+   * - 26
+     - ngspice replaces an m inside a subcircuit by the m of its instance instead of multiplying them. A subcircuit holding ``m=8`` on a device line, placed with m=2, conducts 2 fingers instead of 16 and gives no warning. The kit's netlist has no such nesting today.
+     - low
+     - m is written only on instances of device subcircuits, a subcircuit of the netlist with an m on a device line is not one, and the build stops where an instance carrying m reaches merged lines at any depth.
+     - ``tests/test_netlist.py::test_an_instance_with_m_that_reaches_merged_lines_fails`` and ``test_a_subckt_with_an_inner_m_is_not_a_device``

@@ -16,14 +16,17 @@ TRIPS characterises the pad cells of the kit library sg13g2_io (kit ihp-sg13g2) 
    * - Errata netlist
      - ``sg13g2_io.spi``
      - ``build/netlist/sg13g2_io.sp``
+   * - Merged netlist
+     - errata netlist
+     - ``build/netlist/sg13g2_io_merged.sp``
    * - Decks and runs
-     - errata netlist, kit device models, corner
+     - merged netlist, kit device models, corner
      - ``build/runs/CORNER/CELL/FAMILY/STEP/ATTEMPT/deckK/`` with ``deck.sp``, ``run.log`` and ``.spiceinit``, where STEP is ``pilot`` or ``stepN``
    * - Tables and refinement
      - values printed by ngspice
      - ``build/trips/CORNER/arcs.json`` and ``misses.txt``
    * - Pin capacitance
-     - errata netlist, kit device models, corner
+     - merged netlist, kit device models, corner
      - ``build/trips/CORNER/capacitance.json``
    * - Liberty writer
      - the three files above, the kit's Liberty and LEF
@@ -34,7 +37,7 @@ TRIPS characterises the pad cells of the kit library sg13g2_io (kit ihp-sg13g2) 
 
 ``trips characterise --corner NAME`` runs every stage for the built cells. Every ngspice process is single-threaded, and at most as many run at once as there are cores (``--cores N``, by default the cores the process may run on, which a cpuset or taskset can make fewer than the machine's). The command ends with one line giving the number of arcs, pin capacitances, transients, ngspice runs, decks served from the cache, the points that gave a number on their first try and how many of the rest were rerun only for a longer hold or release wait, the wall time, the core count and the core use. The core use is the CPU time of all ngspice processes over the wall time times the cores. ``trips liberty --corner NAME`` writes the library again from ``build/trips``.
 
-The netlist characterised is the kit's ``sg13g2_io.spi`` with the antenna diode errata described in "Model errata". Its SHA-256 is stored in ``build/trips/CORNER/netlist.json`` and in the library header.
+The netlist the sign-off simulates is the kit's ``sg13g2_io.spi`` with the antenna diode errata described in "Model errata". TRIPS characterises a copy of it in which each group of equal finger instances is one instance with m (section Merged fingers of "Model errata"), which halves the CPU time of the wide drivers. The SHA-256 of both files is stored in ``build/trips/CORNER/netlist.json`` and in the library header, the errata netlist first, and the checks that tie a library to the sign-off's netlist read that first hash.
 
 Cells and arcs
 --------------
@@ -320,7 +323,7 @@ Every deck has the same frame.
    * - Temperature
      - ``.temp`` of the corner
    * - Cell
-     - ``.include`` of the errata netlist and ``xdut`` with the port order of its ``.subckt`` line
+     - ``.include`` of the merged netlist and ``xdut`` with the port order of its ``.subckt`` line
    * - Supplies
      - vss and iovss at 0 V, vdd and iovdd at the corner's voltages
    * - Substrate
@@ -463,7 +466,7 @@ A pin without related_power_pin or related_ground_pin in the kit stops the write
 Checks
 ------
 
-CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). The sign-off simulates ``build/netlist/sg13g2_io.sp``, with iovdd from the corner parameter vddio. Its configuration names all six cells.
+CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). The sign-off simulates ``build/netlist/sg13g2_io.sp``, the errata netlist with its fingers, with iovdd from the corner parameter vddio, so every point it simulates also judges the merged netlist the library was characterised on. Its configuration names all six cells. The own checks that simulate tables again (offgrid, offgrid_receive, offgrid_enable, disable_deck, receive_deck and timed_path) write a merged copy of the netlist the sign-off hands them, by the same rule, into their own run folder and simulate that. The z_state and pin_capacitance checks simulate the sign-off's netlist as it is, because gmin is added per instance and off-state currents at the femtoampere level differ on the merged copy.
 
 .. list-table::
    :header-rows: 1

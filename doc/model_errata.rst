@@ -253,3 +253,109 @@ time, with the errata and the PDK cards alike.
 
 The burn-in and cold-start corners have not been run with the errata in the characterisation yet
 (signoff/pending, row ``errata:first_try``).
+
+Merged fingers
+--------------
+
+The kit's netlist draws each wide device as separate finger instances with the same model,
+parameters and nodes, and ngspice evaluates every one of them. For its own runs TRIPS writes
+``build/netlist/sg13g2_io_merged.sp`` from the errata netlist with ``trips.netlist.merge_fingers``.
+Inside each subcircuit, the instances of one device subcircuit that have the same nodes in the same
+order, the same model and the same parameters are written as the first of them with m set to the
+size of the group, and a comment line above it names the instances it replaces. Because the nodes
+must match in order, the two source-drain orientations of a clamp stay separate groups.
+
+A device subcircuit is one the netlist does not define (``sg13_hv_nmos``, ``sg13_hv_pmos``,
+``sg13_lv_nmos``, ``sg13_lv_pmos``, ``rppd`` and ``dpantenna`` of the kit's model libraries), or
+one it defines with device lines only and no m on them (``dantenna_errata``). These rules hold for
+every other instance:
+
+- an instance that differs from the others in any node, parameter or model stays as it is,
+- an instance that already carries m stays as it is,
+- m is never written on an instance of a cell-level subcircuit, such as a clamp or a level shifter,
+- the build stops with an error where an instance carrying m reaches, at any depth, a subcircuit
+  that holds a merged line, because ngspice then replaces the inner m by the outer one instead of
+  multiplying them (a subcircuit holding ``m=8`` on a device line, placed with m=2, conducts 2
+  fingers). The kit's netlist has no such instance.
+
+The file starts with the name of the netlist it was made from, without its folder, so the same
+errata netlist gives the same merged file, and the same SHA-256, in any build folder.
+
+.. list-table:: Groups merged per characterised cell
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - Cell
+     - Groups (subcircuit, device, fingers)
+     - Instances before and after
+   * - sg13g2_IOPadIn
+     - sg13g2_DCNDiode, ``dantenna_errata``, 2; sg13g2_DCPDiode, ``dpantenna``, 2
+     - 4 to 2
+   * - sg13g2_IOPadOut16mA, sg13g2_IOPadInOut16mA
+     - the two diode groups; sg13g2_Clamp_N8N8D, ``sg13_hv_nmos``, 4 and 4; sg13g2_Clamp_P8N8D,
+       ``sg13_hv_pmos``, 8 and 8
+     - 28 to 6
+   * - sg13g2_IOPadTriOut4mA
+     - the two diode groups; sg13g2_Clamp_P2N2D, ``sg13_hv_pmos``, 2 and 2
+     - 8 to 4
+   * - sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut30mA
+     - the two diode groups; sg13g2_Clamp_N15N15D, ``sg13_hv_nmos``, 8 and 7; sg13g2_Clamp_P15N15D,
+       ``sg13_hv_pmos``, 16 and 14
+     - 49 to 6
+
+Where a clamp shows two counts, they are its two orientations. The n clamp of
+sg13g2_IOPadTriOut4mA (sg13g2_Clamp_N2N2D) has one finger in each orientation and is not changed.
+Over the whole kit netlist, 385 instances become 23.
+
+The transformation is exact for on-state currents and charges. The kit's MOS subcircuits pass m to
+the PSP model instance as ``mult``, which scales its currents, charges and capacitances. The
+antenna diode subcircuits hold level 1 diodes sized by area, and ngspice multiplies each device of
+an instance placed with m. Equal fingers between the same nodes are therefore one device taken m
+times. Two things are not scaled. ngspice adds gmin per device instance, so off-state currents at
+the femtoampere level differ. An operating point of sg13g2_DCNDiode alone at nominal, its two
+``dantenna_errata`` fingers reverse-biased by 3.3 V, gave 19.8 pA on the errata netlist and 9.9 pA
+on the merged one, almost all of it gmin. The kit's mismatch
+sections draw once per instance as well. The Z-state check, any leakage figure and any mismatch or
+Monte Carlo run therefore simulate the errata netlist with its fingers, and so does the sign-off.
+
+The two netlists are compared by ``python -m trips.checks.merged``, which ``make run`` calls
+before it characterises. It simulates one point of each arc family of each cell, the smallest
+index_1 into the smallest index_2 of the kit's grid, with both netlists at one fixed step (maximum
+step 2 ps, ``method=gear trtol=0.15 reltol=1e-3``), at every corner of ``corners.toml``. Every
+delay and transition must agree within 0.05 ps, and the command exits with a non-zero status
+otherwise or when a run fails. At a step left to truncation-error control the two netlists take
+different time steps and differ by up to 0.56 ps, which is step noise and not a difference of the
+circuit, so the comparison keeps the fixed step. Its runs are stored in the run cache, whose key
+holds the contents of both netlists, so the comparison is simulated once for a given kit and
+errata. ``tests/test_merged.py`` repeats it at nominal at one point of each family, on the cell of
+that family with the most merged fingers.
+
+.. list-table:: Largest difference, merged against fingers, over the cells of each family
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Family
+     - nominal
+     - burn-in
+     - cold-start
+   * - drive
+     - 0.001 ps
+     - 0.001 ps
+     - 0.001 ps
+   * - receive
+     - 0.009 ps
+     - 0.007 ps
+     - 0.015 ps
+   * - enable
+     - 0.001 ps
+     - 0.010 ps
+     - 0.010 ps
+   * - disable
+     - 0.000 ps
+     - 0.000 ps
+     - 0.000 ps
+
+The figures come from ``python -m trips.checks.merged`` (64 delays and transitions per corner) at
+the commit that added the merged netlist. ngspice prints six significant digits, so values above
+1 ns are resolved to 0.01 ps, and a difference of 0.010 ps is one step of the last digit. The
+worst, 0.015 ps, is the p2c rise transition of sg13g2_IOPadInOut30mA at cold-start.

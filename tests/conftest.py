@@ -2,7 +2,7 @@ import pytest
 
 from trips.corners import get_corner
 from trips.kit import netlist_path
-from trips.netlist import build_netlist
+from trips.netlist import MERGED_NAME, build_merged_netlist, build_netlist
 
 
 @pytest.fixture(scope="module")
@@ -11,5 +11,15 @@ def corner():
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
+def fingers_netlist(tmp_path_factory):
     return build_netlist(netlist_path(), tmp_path_factory.mktemp("netlist") / "sg13g2_io.sp")
+
+
+@pytest.fixture(scope="module")
+def netlist(fingers_netlist):
+    return fingers_netlist
+
+
+@pytest.fixture(scope="module")
+def merged_netlist(fingers_netlist):
+    return build_merged_netlist(fingers_netlist, fingers_netlist.parent / MERGED_NAME)

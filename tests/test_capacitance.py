@@ -14,6 +14,13 @@ from trips.capacitance import (
     timing,
 )
 
+
+# the characteriser and the checks that simulate tables run on the merged netlist
+@pytest.fixture(scope="module")
+def netlist(merged_netlist):
+    return merged_netlist
+
+
 PLAIN = 100e-15
 
 

@@ -100,6 +100,18 @@ def test_the_library_must_come_from_the_simulated_netlist(tmp_path):
         same_circuit(library(KIT_VALUES, header=f"SHA-256 {digest}"), "* nothing\n")
 
 
+def test_the_sign_off_netlist_is_tied_by_the_unmerged_hash(tmp_path):
+    fingers, merged = tmp_path / "sg13g2_io.sp", tmp_path / "sg13g2_io_merged.sp"
+    fingers.write_text("* errata netlist\n")
+    merged.write_text("* errata netlist, fingers merged\n")
+    digests = [hashlib.sha256(path.read_bytes()).hexdigest() for path in (fingers, merged)]
+    header = (f"Netlist sg13g2_io.sp, SHA-256 {digests[0]}, as the sign-off simulates it. "
+              f"Characterised on sg13g2_io_merged.sp, SHA-256 {digests[1]}")
+    same_circuit(library(KIT_VALUES, header=header), f'.include "{fingers}"\n')
+    with pytest.raises(KitCompareError, match="another netlist"):
+        same_circuit(library(KIT_VALUES, header=header), f'.include "{merged}"\n')
+
+
 def test_each_table_can_be_reported_on_its_own():
     # cell_rise 20 % high everywhere, cell_fall exact: the class median pools both
     medians = compare(library(scaled([[1.2, 1.2], [1.2, 1.2]])), library(KIT_VALUES), per_table=True)

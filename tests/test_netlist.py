@@ -124,3 +124,146 @@ def test_no_kit_names_reused(built):
     ours = {name.lower() for name in netlist.subckt_names(built)}
     assert not ours & kit_subckts
     assert not {name.lower() for name in MODEL_NAME.findall(built)} & kit_models
+
+
+# merged fingers
+
+CLAMP = """\
+.subckt clamp iovss pad gate
+Xa iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um
+Xb pad gate iovss iovss sg13_hv_nmos l=0.6um w=4.4um
+Xc iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um
+Xd pad gate iovss iovss sg13_hv_nmos l=0.6um w=4.4um
+Xe iovss gate pad iovss sg13_hv_nmos w=4.4um l=0.6um
+.ends clamp
+"""
+
+
+def merged_lines(text):
+    return [line for line in text.splitlines() if line.startswith("X")]
+
+
+def test_equal_fingers_merge_by_orientation():
+    text, groups = netlist.merge_fingers(CLAMP)
+    assert merged_lines(text) == [
+        "Xa iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=3",
+        "Xb pad gate iovss iovss sg13_hv_nmos l=0.6um w=4.4um m=2",
+    ]
+    assert groups == [("clamp", ("Xa", "Xc", "Xe"), "sg13_hv_nmos"), ("clamp", ("Xb", "Xd"), "sg13_hv_nmos")]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Xc iovss gate pad iovss", "Xc iovss gate pad2 iovss"),
+    ("Xc iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um", "Xc iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.5um"),
+    ("Xc iovss gate pad iovss sg13_hv_nmos", "Xc iovss gate pad iovss sg13_lv_nmos"),
+    ("Xc iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um", "Xc iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=1"),
+])
+def test_an_instance_that_differs_stays_as_it_is(old, new):
+    edited = CLAMP.replace(old, new)
+    text, _ = netlist.merge_fingers(edited)
+    line = next(line for line in edited.splitlines() if line.startswith("Xc "))
+    assert line in text.splitlines()
+    assert "Xa iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um m=2" in text.splitlines()
+
+
+def test_cell_level_instances_are_never_merged():
+    cell = CLAMP + ".subckt pair iovss pad gate\nX1 iovss pad gate clamp\nX2 iovss pad gate clamp\n.ends pair\n"
+    text, groups = netlist.merge_fingers(cell)
+    assert "X1 iovss pad gate clamp" in text.splitlines() and "X2 iovss pad gate clamp" in text.splitlines()
+    assert all(subckt == "clamp" for subckt, _, _ in groups)
+
+
+def test_diode_copy_with_device_lines_only_is_merged():
+    diode = ".subckt diode_errata 1 2\nD1 1 2 darea_errata area=1\n.ends diode_errata\n"
+    cell = diode + ".subckt cell a k\nX1 a k diode_errata l=1u w=2u\nX2 a k diode_errata l=1u w=2u\n.ends cell\n"
+    text, _ = netlist.merge_fingers(cell)
+    assert "X1 a k diode_errata l=1u w=2u m=2" in text.splitlines()
+
+
+def test_a_subckt_with_an_inner_m_is_not_a_device():
+    inner = ".subckt twin 1 2\nD1 1 2 darea m=8\n.ends twin\n"
+    cell = inner + ".subckt cell a k\nX1 a k twin\nX2 a k twin\n.ends cell\n"
+    text, groups = netlist.merge_fingers(cell)
+    assert not groups and "m=2" not in text
+
+
+def test_an_instance_with_m_that_reaches_merged_lines_fails():
+    nesting = CLAMP + ".subckt top iovss pad gate\nXclamps iovss pad gate clamp m=2\n.ends top\n"
+    with pytest.raises(netlist.MergeError, match="Xclamps carries m"):
+        netlist.merge_fingers(nesting)
+    deeper = CLAMP + (".subckt middle iovss pad gate\nXc iovss pad gate clamp\n.ends middle\n"
+                      ".subckt top iovss pad gate\nXm iovss pad gate middle m=2\n.ends top\n")
+    with pytest.raises(netlist.MergeError, match="Xm carries m"):
+        netlist.merge_fingers(deeper)
+
+
+def test_an_instance_with_m_above_unmerged_lines_is_kept():
+    plain = ".subckt one iovss pad gate\nXa iovss gate pad iovss sg13_hv_nmos l=0.6um w=4.4um\n.ends one\n"
+    text, groups = netlist.merge_fingers(plain + ".subckt top iovss pad gate\nXo iovss pad gate one m=2\n.ends top\n")
+    assert not groups and "Xo iovss pad gate one m=2" in text.splitlines()
+
+
+def test_a_garbled_instance_fails():
+    with pytest.raises(netlist.MergeError, match="does not read"):
+        netlist.merge_fingers(".subckt c a b\nX1 a b sg13_hv_nmos w=\n.ends c\n")
+    with pytest.raises(netlist.MergeError, match="nodes after parameters"):
+        netlist.merge_fingers(".subckt c a b\nX1 a b sg13_hv_nmos w=1u c\n.ends c\n")
+
+
+def device_counts(text):
+    """Fingers per subcircuit, target, nodes and parameters, m counted."""
+    counts, current = {}, None
+    for line in netlist.logical_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+        elif words and words[0][:1] in "xX" and current:
+            instance = netlist.Instance.parse(line)
+            parameters = dict(instance.parameters)
+            fingers = int(parameters.pop("m", "1"))
+            key = (current, instance.nodes, instance.target, tuple(sorted(parameters.items())))
+            counts[key] = counts.get(key, 0) + fingers
+    return counts
+
+
+def test_merged_kit_netlist_keeps_every_finger(built):
+    text, groups = netlist.merge_fingers(built)
+    assert device_counts(text) == device_counts(built)
+    assert len(text.splitlines()) < len(built.splitlines())
+    # the 30 mA clamps: 15 fingers in two orientations, and 30 p fingers likewise
+    assert [len(names) for subckt, names, _ in groups if subckt == "sg13g2_Clamp_N15N15D"] == [8, 7]
+    assert [len(names) for subckt, names, _ in groups if subckt == "sg13g2_Clamp_P15N15D"] == [16, 14]
+    # one finger per orientation: nothing to merge
+    assert not [names for subckt, names, _ in groups if subckt == "sg13g2_Clamp_N2N2D"]
+
+
+def test_merged_groups_per_cell(built):
+    groups = netlist.merged_groups(built, "sg13g2_IOPadTriOut30mA")
+    assert sorted(fingers for _, _, fingers, _ in groups) == [2, 2, 7, 8, 14, 16]
+    assert sorted(fingers for _, _, fingers, _ in netlist.merged_groups(built, "sg13g2_IOPadIn")) == [2, 2]
+    with pytest.raises(netlist.MergeError, match="nokit_cell"):
+        netlist.merged_groups(built, "nokit_cell")
+
+
+def test_merged_netlist_does_not_depend_on_the_build_folder(built, tmp_path):
+    first, second = tmp_path / "one" / "sg13g2_io.sp", tmp_path / "two" / "sg13g2_io.sp"
+    for path in (first, second):
+        path.parent.mkdir()
+        path.write_text(built)
+    one = netlist.build_merged_netlist(first, first.parent / netlist.MERGED_NAME)
+    two = netlist.build_merged_netlist(second, second.parent / netlist.MERGED_NAME)
+    assert one.read_bytes() == two.read_bytes()
+
+
+def test_cells_file_includes_a_merged_copy(built, tmp_path):
+    source = tmp_path / "sg13g2_io.sp"
+    source.write_text(built)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{source}"\n')
+    copy = netlist.merged_cells_file(cells, tmp_path / "bench")
+    included = re.findall(r'^\.include "(.+)"$', copy.read_text(), re.MULTILINE)
+    assert len(included) == 1 and Path(included[0]).parent == (tmp_path / "bench" / "netlist").resolve()
+    assert Path(included[0]).read_text().endswith(netlist.merge_fingers(built)[0])
+    cells.write_text("* cells\n")
+    with pytest.raises(netlist.MergeError, match="includes no netlist"):
+        netlist.merged_cells_file(cells, tmp_path / "bench")

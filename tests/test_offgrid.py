@@ -10,7 +10,15 @@ from trips.checks import offgrid
 from trips.checks.kit_tables import KitCompareError
 from trips.checks.offgrid import (
     ArcTables, Error, OffGridError, cell_crossings, draw_points, errors, library_arcs, line_crossings, worst)
+from trips.netlist import MERGED_NAME
 from trips.tables import interpolator
+
+
+# the characteriser and the checks that simulate tables run on the merged netlist
+@pytest.fixture(scope="module")
+def netlist(merged_netlist):
+    return merged_netlist
+
 
 # made-up tables whose corners all differ
 VALUES = {
@@ -122,6 +130,7 @@ def test_a_failed_direct_run_fails_the_check(monkeypatch, tmp_path, capsys):
     lib = tmp_path / "trips.lib"
     lib.write_text(library())
     netlist = tmp_path / "cells.spice"
+    (tmp_path / "sg13g2_io.sp").write_text("* errata netlist\n")
     netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
     monkeypatch.setattr(offgrid, "same_circuit", lambda library_text, netlist_text: None)
 
@@ -288,6 +297,7 @@ def fake_runs(tmp_path, monkeypatch, corner, offset=1e-12):
     lib = tmp_path / "trips.lib"
     lib.write_text(case("cells"))
     netlist = tmp_path / "cells.spice"
+    (tmp_path / "sg13g2_io.sp").write_text("* errata netlist\n")
     netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
     monkeypatch.setattr(offgrid, "same_circuit", lambda library_text, netlist_text: None)
     (arc_tables,) = library_arcs(case("cells"), "receive")
@@ -315,6 +325,10 @@ def test_receive_runs_hold_c2p_en_and_c2p_low_and_print_the_worst(tmp_path, monk
     assert offgrid.main(arguments) == 0
     (deck,) = rendered
     assert "vc2p_en c2p_en 0 0\n" in deck and "vc2p c2p 0 0\n" in deck
+    # the sign-off hands the netlist with its fingers; the runs include a merged copy in the run folder
+    merged = tmp_path / "runs" / "netlist" / MERGED_NAME
+    assert f".include {merged.resolve()}" in deck or f".include {merged}" in deck
+    assert merged.read_text().startswith("* sg13g2_io.sp with each group of equal device instances merged")
     assert "xdut " in deck and " sg13g2_IOPadInOut16mA\n" in deck
     output = capsys.readouterr().out
     assert "sg13g2_IOPadIn " not in output
@@ -338,6 +352,7 @@ def test_a_receive_library_that_does_not_serve_fails(tmp_path, monkeypatch, caps
     lib = tmp_path / "trips.lib"
     lib.write_text(case(name))
     netlist = tmp_path / "cells.spice"
+    (tmp_path / "sg13g2_io.sp").write_text("* errata netlist\n")
     netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
     monkeypatch.setattr(offgrid, "same_circuit", lambda library_text, netlist_text: None)
     assert offgrid.main(["--corner", "nominal", "--lib", str(lib), "--netlist", str(netlist),
@@ -543,6 +558,7 @@ def fake_check(tmp_path, monkeypatch, corner, library_text, family, change=lambd
     lib = tmp_path / "trips.lib"
     lib.write_text(library_text)
     netlist = tmp_path / "cells.spice"
+    (tmp_path / "sg13g2_io.sp").write_text("* errata netlist\n")
     netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
     monkeypatch.setattr(offgrid, "same_circuit", lambda library_text, netlist_text: None)
     tables = {arc.cell: arc for arc in library_arcs(library_text, family)}
@@ -637,6 +653,7 @@ def test_an_enable_library_that_does_not_serve_fails(tmp_path, monkeypatch, caps
     lib = tmp_path / "trips.lib"
     lib.write_text(enable_case(name))
     netlist = tmp_path / "cells.spice"
+    (tmp_path / "sg13g2_io.sp").write_text("* errata netlist\n")
     netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
     monkeypatch.setattr(offgrid, "same_circuit", lambda library_text, netlist_text: None)
     assert offgrid.main(["--corner", "nominal", "--lib", str(lib), "--netlist", str(netlist),

@@ -13,6 +13,13 @@ from trips.checks.receive_deck import (
     simulate, widest, widest_of_each_cell)
 from trips.decks import model_lines
 
+
+# the characteriser and the checks that simulate tables run on the merged netlist
+@pytest.fixture(scope="module")
+def netlist(merged_netlist):
+    return merged_netlist
+
+
 CASES = Path(__file__).parent / "cases"
 SIXTEEN, THIRTY = "sg13g2_IOPadInOut16mA", "sg13g2_IOPadInOut30mA"
 
@@ -614,3 +621,29 @@ def test_a_run_that_fails_in_ngspice_fails(cells, header, tmp_path):
     short = Point(SIXTEEN, 0, 0, 0.12e-9, 0.24e-12, {})
     with pytest.raises(ReceiveDeckError, match="failed"):
         simulate(short, cell_ports(broken, SIXTEEN), 1.2, 3.3, header, broken, tmp_path / "run")
+
+
+@pytest.mark.parametrize("module_name", ["receive_deck", "disable_deck", "timed_path"])
+def test_the_second_decks_simulate_a_merged_copy_of_the_sign_off_netlist(module_name, fingers_netlist, tmp_path,
+                                                                          monkeypatch):
+    import importlib
+    module = importlib.import_module(f"trips.checks.{module_name}")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{fingers_netlist}"\n')
+    library = tmp_path / "trips_nominal.lib"
+    digest = hashlib.sha256(Path(fingers_netlist).read_bytes()).hexdigest()
+    library.write_text(f"/* Netlist sg13g2_io.sp, SHA-256 {digest} */\n")
+    simulated = []
+
+    def record(library_given, corner, netlist, *rest):
+        simulated.append(Path(netlist))
+        raise module.KitCompareError("stopped after the netlist was recorded")
+
+    monkeypatch.setattr(module, "check", record)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    assert module.main(["--corner", "nominal", "--lib", str(library), "--netlist", str(cells),
+                        "--header", str(tmp_path / "header.spice"), "--out", str(tmp_path / "bench")]) == 1
+    (given,) = simulated
+    included = re.findall(r'^\.include "(.+)"$', given.read_text(), re.MULTILINE)
+    assert given != cells and len(included) == 1
+    assert Path(included[0]).read_text().startswith("* sg13g2_io.sp with each group of equal device instances")

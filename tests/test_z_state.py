@@ -190,6 +190,22 @@ def test_the_command_fails_on_a_library_of_another_netlist(tmp_path, capsys):
     assert "another netlist" in capsys.readouterr().err
 
 
+def test_the_z_check_simulates_the_netlist_with_its_fingers(tmp_path, monkeypatch, capsys):
+    # gmin is added per instance, so off-state currents differ on the merged netlist
+    library, cells = signoff_files(tmp_path, "measured")
+    simulated = []
+
+    def record(pads, corner, netlist, folder):
+        simulated.append(Path(netlist))
+        return {"sg13g2_IOPadTriOut4mA_c2p0_rise_distance": 0.05}
+
+    monkeypatch.setattr(z_state, "measure", record)
+    assert main(["--corner", "nominal", "--lib", str(library), "--netlist", str(cells),
+                 "--out", str(tmp_path / "runs")]) == 0
+    assert simulated == [cells]
+    assert "merged" not in cells.read_text()
+
+
 # ngspice
 
 def test_the_measured_capacitance_meets_the_bound(corner, netlist, tmp_path):

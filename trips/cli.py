@@ -11,7 +11,7 @@ from trips.capacitance import CapacitanceError, measure_pin_capacitance
 from trips.characterise import characterise_arc, table_record, Counter
 from trips.corners import get_corner
 from trips.liberty import write_library
-from trips.netlist import build_netlist
+from trips.netlist import MERGED_NAME, build_merged_netlist, build_netlist
 from trips.readback import ReadbackPoint
 from trips.ngspice import available_cores, file_hash, processes_launched, run_pool, set_slots
 
@@ -71,7 +71,8 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
     corner = get_corner(corner_name)
     build = Path(build).resolve()
     cache = build / "cache"
-    netlist = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
+    signed = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
+    netlist = build_merged_netlist(signed, build / "netlist" / MERGED_NAME)
     located = kit.kit_library_path(corner)
     kit_library = kit.read_kit_library(located.path)
 
@@ -111,7 +112,9 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
                                for name, case in found.items()}
         measured.setdefault(cell, {})[pin] = record
     (out / "capacitance.json").write_text(json.dumps(measured, indent=1))
-    (out / "netlist.json").write_text(json.dumps({"path": str(netlist), "sha256": file_hash(netlist)}, indent=1))
+    (out / "netlist.json").write_text(json.dumps({"path": str(signed), "sha256": file_hash(signed),
+                                                  "merged_path": str(netlist), "merged_sha256": file_hash(netlist)},
+                                                 indent=1))
     misses = [f"{result.arc.name}/{corner.name}  {result.miss} (runs in {result.folder})"
               for result in arc_results if result.miss]
     (out / "misses.txt").write_text("".join(line + "\n" for line in misses))
@@ -179,7 +182,8 @@ def main(argv=None):
 def pin_capacitance(corner_name, cell, pin, build):
     corner = get_corner(corner_name)
     build = build.resolve()
-    netlist = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
+    signed = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
+    netlist = build_merged_netlist(signed, build / "netlist" / MERGED_NAME)
     cases = side_levels(cell, pin, corner)
     jobs = [(measure_pin_capacitance, (cell, pin, corner, netlist,
                                        build / "runs" / corner.name / cell / "_".join(filter(None, ("capacitance", pin, label))),

@@ -107,7 +107,8 @@ def render(corner, kit_library, kit_exact, areas, arcs_by_cell, capacitances, co
     return environment.get_template("library.lib.j2").render(
         name=library_name(corner), corner=corner, kit=kit_library, kit_exact=kit_exact, cells=cells,
         templates=list(templates.values()), thresholds=thresholds, capacitance_unit=capacitance_unit,
-        options=OPTIONS, command=command, netlist_name=Path(netlist["path"]).name, netlist_hash=netlist["sha256"])
+        options=OPTIONS, command=command, netlist_name=Path(netlist["path"]).name, netlist_hash=netlist["sha256"],
+        merged_name=Path(netlist["merged_path"]).name, merged_hash=netlist["merged_sha256"])
 
 
 def close(written, expected):

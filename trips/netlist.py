@@ -152,3 +152,217 @@ def build_netlist(kit_netlist: Path, out: Path, changes=CHANGES) -> Path:
 
 def subckt_names(text):
     return set(SUBCKT_NAME.findall(text))
+
+
+# merged fingers
+
+MERGED_NAME = "sg13g2_io_merged.sp"
+MERGED_MARK = "* merged:"
+
+
+class MergeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple
+    target: str
+    parameters: tuple
+
+    @classmethod
+    def parse(cls, line):
+        words = line.split()
+        plain, parameters = [], []
+        for word in words[1:]:
+            if "=" not in word:
+                if parameters:
+                    raise MergeError(f"nodes after parameters in {line!r}")
+                plain.append(word)
+                continue
+            key, _, value = word.partition("=")
+            if not key or not value:
+                raise MergeError(f"parameter {word!r} does not read in {line!r}")
+            parameters.append((key.lower(), value.lower()))
+        if not plain:
+            raise MergeError(f"instance line without a subcircuit: {line!r}")
+        return cls(words[0], tuple(plain[:-1]), plain[-1], tuple(sorted(parameters)))
+
+    @property
+    def multiplied(self):
+        return any(key == "m" for key, _ in self.parameters)
+
+    def key(self):
+        return self.nodes, self.target.lower(), self.parameters
+
+
+def logical_lines(text):
+    """Lines with continuations joined, so every instance is one line."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] = lines[-1] + " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_bodies(lines):
+    bodies, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1]
+            bodies[current] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None and not head.startswith("*"):
+            bodies[current].append(line)
+    return bodies
+
+
+def device_subckts(bodies):
+    """Subcircuits of the file that hold device lines only, none of them with m."""
+    found = set()
+    for name, body in bodies.items():
+        devices = [line for line in body if not line.lstrip().startswith(".")]
+        if devices and all(line.lstrip()[:1].lower() not in ("x",) for line in devices) \
+                and not any(re.search(r"\bm\s*=", line, re.IGNORECASE) for line in devices):
+            found.add(name)
+    return found
+
+
+def merges_into(name, bodies, merged, seen=None):
+    """Whether a subcircuit of the file holds a merged line, itself or further down."""
+    seen = set() if seen is None else seen
+    if name in merged:
+        return True
+    if name in seen or name not in bodies:
+        return False
+    seen.add(name)
+    for line in bodies[name]:
+        if line.lstrip()[:1].lower() == "x" and merges_into(Instance.parse(line).target, bodies, merged, seen):
+            return True
+    return False
+
+
+def merge_fingers(text):
+    """Writes each group of equal instances of a device subcircuit as one instance with m.
+
+    Returns the text and the groups as (subcircuit, instance names, target). Instances of
+    subcircuits defined in the file are merged only where those hold device lines alone, because
+    ngspice replaces an m inside a subcircuit by the instance's m instead of multiplying them.
+    """
+    lines = logical_lines(text)
+    bodies = subckt_bodies(lines)
+    defined = set(bodies)
+    devices = device_subckts(bodies)
+
+    groups, current = {}, None
+    instances = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1]
+            continue
+        if head == ".ends":
+            current = None
+            continue
+        if current is None or head[:1] != "x":
+            continue
+        instance = Instance.parse(line)
+        instances[index] = instance
+        if instance.multiplied or (instance.target in defined and instance.target not in devices):
+            continue
+        groups.setdefault((current, instance.key()), []).append(index)
+
+    merged_lines, dropped, merged_subckts, found = {}, set(), set(), []
+    for (subckt, _), indices in groups.items():
+        if len(indices) < 2:
+            continue
+        first = instances[indices[0]]
+        names = [instances[index].name for index in indices]
+        merged_lines[indices[0]] = [f"{MERGED_MARK} {' '.join(names)}", f"{lines[indices[0]]} m={len(indices)}"]
+        dropped.update(indices[1:])
+        merged_subckts.add(subckt)
+        found.append((subckt, tuple(names), first.target))
+
+    for index, instance in instances.items():
+        if instance.multiplied and instance.target in defined and merges_into(instance.target, bodies, merged_subckts):
+            raise MergeError(f"{instance.name} carries m and reaches merged lines in {instance.target}; "
+                             f"ngspice would replace their m instead of multiplying it")
+
+    out = []
+    for index, line in enumerate(lines):
+        if index in dropped:
+            continue
+        out += merged_lines.get(index, [line])
+    return "\n".join(out) + "\n", found
+
+
+def build_merged_netlist(netlist: Path, out: Path) -> Path:
+    """The netlist with its fingers merged, written beside the note of where it came from."""
+    netlist, out = Path(netlist), Path(out)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"netlist {netlist} is missing")
+    body, groups = merge_fingers(netlist.read_text())
+    head = [f"* {netlist.name} with each group of equal device instances merged into one with m",
+            f"* generated by trips.netlist from {netlist.name}",
+            f"* {len(groups)} groups, {sum(len(names) for _, names, _ in groups)} instances", ""]
+    text = "\n".join(head) + body
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if not out.is_file() or out.read_text() != text:
+        out.write_text(text)
+    return out
+
+
+def merged_groups(text, cell):
+    """Groups merged inside a cell, as (subcircuit, target, fingers, placements in the cell)."""
+    bodies = subckt_bodies(logical_lines(text))
+    if cell not in bodies:
+        raise MergeError(f"the netlist has no .subckt {cell}")
+    placements = {}
+
+    def walk(name, count):
+        placements[name] = placements.get(name, 0) + count
+        for line in bodies[name]:
+            if line.lstrip()[:1].lower() == "x":
+                target = Instance.parse(line).target
+                if target in bodies:
+                    walk(target, count)
+
+    walk(cell, 1)
+    _, groups = merge_fingers(text)
+    return [(subckt, target, len(names), placements[subckt])
+            for subckt, names, target in groups if subckt in placements]
+
+
+CELLS_INCLUDE = re.compile(r'^(\s*\.inc(?:lude)?\s+)"?([^"\s]+)"?\s*$', re.IGNORECASE)
+
+
+def merged_cells_file(cells_file, folder):
+    """A copy of the sign-off's cells file in which every included netlist is a merged copy."""
+    cells_file, folder = Path(cells_file).resolve(), Path(folder).resolve()
+    lines, count = [], 0
+    for line in cells_file.read_text().splitlines():
+        match = CELLS_INCLUDE.match(line)
+        if match is None:
+            lines.append(line)
+            continue
+        included = Path(match.group(2))
+        included = included if included.is_absolute() else cells_file.parent / included
+        merged = build_merged_netlist(included, folder / "netlist" / f"{included.stem}_{count}_merged.sp")
+        lines.append(f'{match.group(1)}"{merged}"')
+        count += 1
+    if count == 0:
+        raise MergeError(f"{cells_file} includes no netlist to merge")
+    out = folder / "netlist" / "cells_merged.spice"
+    out.write_text("\n".join(lines) + "\n")
+    return out

@@ -12,6 +12,7 @@ from trips.checks.header import HeaderError, corner_header
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
 from trips.decks import model_lines
+from trips.netlist import MergeError, merged_cells_file
 from trips.ngspice import run_deck, run_pool
 from trips.units import unit_scale
 
@@ -334,8 +335,9 @@ def main(argv=None):
     library_text = Path(arguments.lib).read_text()
     try:
         same_circuit(library_text, Path(arguments.netlist).read_text())
-        point, simulated, figures = check(library_text, corner, arguments.netlist, arguments.header, folder)
-    except (DisableDeckError, KitCompareError) as error:
+        cells = merged_cells_file(arguments.netlist, folder)
+        point, simulated, figures = check(library_text, corner, cells, arguments.header, folder)
+    except (DisableDeckError, KitCompareError, MergeError, OSError) as error:
         print(f"disable deck check failed: {error}", file=sys.stderr)
         return 1
     for line in report(point, simulated, figures):

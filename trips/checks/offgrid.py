@@ -13,6 +13,7 @@ from trips.characterise import LOAD_FREE, Counter, PointFailure, pilot, simulate
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
 from trips.kit import KitError, _unit
+from trips.netlist import MERGED_NAME, MergeError, build_merged_netlist
 from trips.ngspice import available_cores, set_slots
 from trips.tables import DELAYS, crossing, interpolator
 from trips.units import unit_scale
@@ -375,9 +376,9 @@ def main(argv=None):
         netlist_text = Path(arguments.netlist).read_text()
         same_circuit(library_text, netlist_text)
         set_slots(arguments.cores)
-        found, missing = check(library_text, arguments.family, corner, simulated_netlist(arguments.netlist),
-                               arguments.out, arguments.cores)
-    except (OSError, KitCompareError, OffGridError) as error:
+        merged = build_merged_netlist(simulated_netlist(arguments.netlist), Path(arguments.out) / "netlist" / MERGED_NAME)
+        found, missing = check(library_text, arguments.family, corner, merged, arguments.out, arguments.cores)
+    except (OSError, KitCompareError, OffGridError, MergeError) as error:
         print(f"offgrid check failed: {error}", file=sys.stderr)
         return 1
     for error in found:

@@ -12,6 +12,7 @@ from trips.checks.header import HeaderError, corner_header
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
 from trips.kit import KitError, _unit
+from trips.netlist import MergeError, merged_cells_file
 from trips.ngspice import run_deck
 from trips.units import unit_scale
 
@@ -394,8 +395,9 @@ def main(argv=None):
             raise ReceiveDeckError("no header: give --header or set SIGNOFF_HEADER")
         library_text = Path(arguments.lib).read_text()
         same_circuit(library_text, Path(arguments.netlist).read_text())
-        compared, missing = check(library_text, corner, arguments.netlist, arguments.header, arguments.out)
-    except (OSError, ReceiveDeckError, KitCompareError) as error:
+        cells = merged_cells_file(arguments.netlist, arguments.out)
+        compared, missing = check(library_text, corner, cells, arguments.header, arguments.out)
+    except (OSError, ReceiveDeckError, KitCompareError, MergeError) as error:
         print(f"receive deck check failed: {error}", file=sys.stderr)
         return 1
     for line in report(compared, missing):

@@ -14,6 +14,7 @@ from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit
 from trips.corners import get_corner
 from trips.decks import model_lines, spice_number
 from trips.kit import LIBRARY_FAMILIES, KitError, kit_root
+from trips.netlist import MergeError, merged_cells_file
 from trips.ngspice import run_deck
 
 STA_FOLDER = Path(__file__).resolve().parents[2] / "sta"
@@ -563,8 +564,9 @@ def main(argv=None):
     try:
         library = Path(arguments.lib)
         same_circuit(library.read_text(), Path(arguments.netlist).read_text())
-        arrivals, delays = check(library, corner, arguments.netlist, out, arguments.header)
-    except (TimedPathError, KitCompareError, KitError, OSError) as error:
+        cells = merged_cells_file(arguments.netlist, out)
+        arrivals, delays = check(library, corner, cells, out, arguments.header)
+    except (TimedPathError, KitCompareError, KitError, MergeError, OSError) as error:
         print(f"timed path check failed: {error}", file=sys.stderr)
         return 1
 

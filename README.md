@@ -4,7 +4,7 @@ TRIPS characterises the IHP SG13G2 I/O pad cells (kit library sg13g2_io) with ng
 
 The data flows in one direction, and each stage reads what the stage before wrote under build/:
 
-    kit files -> errata netlist -> deck per (cell, arc family, corner)
+    kit files -> errata netlist -> merged netlist -> deck per (cell, arc family, corner)
       -> ngspice runs -> measurements -> tables and grid refinement
       -> Liberty per corner -> checks and sign-off
 
@@ -14,18 +14,22 @@ This release characterises all six cells at the nominal corner: sg13g2_IOPadOut1
 
 | command | does |
 |---|---|
-| `make run` | creates .venv, installs TRIPS, characterises the nominal corner, runs the sign-off and copies the library to liberty/ only if the sign-off fails nothing outside signoff/pending |
-| `make test` | creates .venv with the test extras, runs pytest, characterises the CI sample twice (the second run must come from the cache), runs `signoff run signoff/trips.toml` and prints signoff/pending, with the time of each stage |
+| `make run` | creates .venv, installs TRIPS, compares the merged netlist with the errata netlist at every corner, characterises the nominal corner, runs the sign-off and copies the library to liberty/ only if the sign-off fails nothing outside signoff/pending |
+| `make test` | creates .venv with the test extras, runs pytest across the cores (pytest-xdist) and prints its 15 slowest tests, characterises the CI sample twice (the second run must come from the cache), runs `signoff run signoff/trips.toml` and prints signoff/pending, with the time of each stage |
 | `make bench` | with the cache off, at nominal, compares the fixed step with the step per point, split decks with one deck per family, and a looped deck with single runs (not part of `make test`) |
 | `trips characterise --corner NAME --cells ... --cores N` | one corner, chosen cells, at most N ngspice runs at once; the summary line gives the core use and the points that gave a number on their first try |
 | `trips liberty --corner NAME` | writes the library of a corner again from build/trips |
 | `trips capacitance --corner NAME --cell CELL --pin PIN` | measures one pin's capacitance in each of its side states |
+| `python -m trips.checks.merged` | compares the merged netlist with the errata netlist at one point of each arc family of each cell, at every corner, at a fixed 2 ps step |
+| `python -m trips.checks.library_diff --old OLD --new NEW --corner NAME` | the difference of a rebuilt library from the one it replaces, at every kit grid point |
 
 CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 
 ## Tools and packages
 
-The machine must provide ngspice 45, OpenSTA (`sta`), Yosys and the ihp-sg13g2 kit in `$PDK_ROOT` (its sg13g2_io and sg13g2_stdcell libraries). The Python package writes decks and Liberty with jinja2, reads Liberty with liberty-parser, holds tables and error lists and takes medians with numpy, and looks tables up with scipy. The tests run under pytest.
+The machine must provide ngspice 45, OpenSTA (`sta`), Yosys and the ihp-sg13g2 kit in `$PDK_ROOT` (its sg13g2_io and sg13g2_stdcell libraries). The Python package writes decks and Liberty with jinja2, reads Liberty with liberty-parser, holds tables and error lists and takes medians with numpy, and looks tables up with scipy. The tests run under pytest, spread over the cores by pytest-xdist.
+
+TRIPS characterises a copy of the errata netlist in which each group of equal finger instances is one instance with m, while the sign-off simulates the errata netlist with its fingers. "Antenna diode model errata" (section Merged fingers) gives the rule and the comparison of the two.
 
 The project also needs the sign-off command `signoff`, which judges the written libraries against fresh ngspice runs, OpenSTA and Yosys, and runs the project's own checks from signoff/trips.toml. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
