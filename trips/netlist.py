@@ -208,20 +208,30 @@ def logical_lines(text):
     return lines
 
 
-def subckt_bodies(lines):
-    bodies, current = {}, None
-    for line in lines:
+def inner_lines(lines):
+    """(index, subcircuit, line) of every line inside a .subckt, comments and blank lines left out."""
+    current = None
+    for index, line in enumerate(lines):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt":
             current = words[1]
-            bodies[current] = []
         elif head == ".ends":
             current = None
-        elif current is not None and not head.startswith("*"):
-            bodies[current].append(line)
+        elif current is not None:
+            yield index, current, line
+
+
+def subckt_bodies(lines):
+    bodies = {}
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            bodies[words[1]] = []
+    for _, subckt, line in inner_lines(lines):
+        bodies[subckt].append(line)
     return bodies
 
 
@@ -230,7 +240,7 @@ def device_subckts(bodies):
     found = set()
     for name, body in bodies.items():
         devices = [line for line in body if not line.lstrip().startswith(".")]
-        if devices and all(line.lstrip()[:1].lower() not in ("x",) for line in devices) \
+        if devices and all(line.lstrip()[:1].lower() != "x" for line in devices) \
                 and not any(re.search(r"\bm\s*=", line, re.IGNORECASE) for line in devices):
             found.add(name)
     return found
@@ -262,26 +272,15 @@ def merge_fingers(text):
     defined = set(bodies)
     devices = device_subckts(bodies)
 
-    groups, current = {}, None
-    instances = {}
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1]
-            continue
-        if head == ".ends":
-            current = None
-            continue
-        if current is None or head[:1] != "x":
+    groups, instances = {}, {}
+    for index, subckt, line in inner_lines(lines):
+        if line.lstrip()[:1].lower() != "x":
             continue
         instance = Instance.parse(line)
         instances[index] = instance
         if instance.multiplied or (instance.target in defined and instance.target not in devices):
             continue
-        groups.setdefault((current, instance.key()), []).append(index)
+        groups.setdefault((subckt, instance.key()), []).append(index)
 
     merged_lines, dropped, merged_subckts, found = {}, set(), set(), []
     for (subckt, _), indices in groups.items():
