@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
@@ -26,17 +27,18 @@ run: venv
 	mkdir -p liberty
 	cp build/liberty/trips_$(CI_CORNER).lib liberty/
 
-# the tests, the CI sample and its sign-off, with the time of each stage
+# the tests, the CI sample and its sign-off, with the wall and CPU time of each stage; the CPU time
+# holds every process the stage waited for, ngspice included
 test: test-venv
 	@echo "cores: $(CORES)"
-	@start=$$(date +%s); $(BIN)/python -m pytest -q -n $(CORES) --dist worksteal --durations=15; status=$$?; \
-	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); $(BIN)/trips characterise --corner $(CI_CORNER) --cores $(CORES); status=$$?; \
-	  echo "stage characterise: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); $(BIN)/trips characterise --corner $(CI_CORNER) --cores $(CORES) --require-cache; status=$$?; \
-	  echo "stage characterise again, warm cache: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); signoff run signoff/trips.toml -j $(CORES); status=$$?; \
-	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
+	@TIMEFORMAT="stage pytest: %0R s wall, %0U s user and %0S s system CPU"; \
+	  time $(BIN)/python -m pytest -q -n $(CORES) --dist worksteal --durations=15
+	@TIMEFORMAT="stage characterise: %0R s wall, %0U s user and %0S s system CPU"; \
+	  time $(BIN)/trips characterise --corner $(CI_CORNER) --cores $(CORES)
+	@TIMEFORMAT="stage characterise again, warm cache: %1R s wall, %1U s user and %1S s system CPU"; \
+	  time $(BIN)/trips characterise --corner $(CI_CORNER) --cores $(CORES) --require-cache
+	@TIMEFORMAT="stage signoff: %0R s wall, %0U s user and %0S s system CPU"; \
+	  time signoff run signoff/trips.toml -j $(CORES); status=$$?; \
 	  $(BIN)/python -m trips.checks.pending --config signoff/trips.toml --misses build/trips/*/misses.txt \
 	  || status=1; exit $$status
 
