@@ -265,5 +265,65 @@ def test_cells_file_includes_a_merged_copy(built, tmp_path):
     assert len(included) == 1 and Path(included[0]).parent == (tmp_path / "bench" / "netlist").resolve()
     assert Path(included[0]).read_text().endswith(netlist.merge_fingers(built)[0])
     cells.write_text("* cells\n")
-    with pytest.raises(netlist.MergeError, match="includes no netlist"):
+    with pytest.raises(netlist.MergeError, match="includes 0 files"):
+        netlist.merged_cells_file(cells, tmp_path / "bench")
+
+
+# cases from the review of the merge
+
+PAIR = ".subckt clamp a b\nX1 a b sg13_hv_nmos w=4.4u l=0.6u\nX2 a b sg13_hv_nmos w=4.4u l=0.6u\n.ends clamp\n"
+
+
+def merged_subckts(text):
+    return [subckt for subckt, _, _ in netlist.merge_fingers(text)[1]]
+
+
+def test_a_cell_named_in_another_case_is_still_a_cell():
+    assert merged_subckts(PAIR + ".subckt pad a b\nXA a b CLAMP\nXB a b CLAMP\n.ends pad\n") == ["clamp"]
+    with pytest.raises(netlist.MergeError, match="XA carries m"):
+        netlist.merge_fingers(PAIR + ".subckt pad a b\nXA a b CLAMP m=2\n.ends pad\n")
+
+
+def test_a_top_level_instance_with_m_that_reaches_merged_lines_fails():
+    with pytest.raises(netlist.MergeError, match="XTOP carries m"):
+        netlist.merge_fingers(PAIR + "XTOP p q clamp m=2\n")
+
+
+def test_an_indented_continuation_belongs_to_its_instance():
+    text = (".subckt clamp a b\nX1 a b sg13_hv_nmos l=0.6u\n  + w=4.4u\n"
+            "X2 a b sg13_hv_nmos l=0.6u\n  + w=8.8u\n.ends clamp\n")
+    assert merged_subckts(text) == []
+
+
+def test_an_inline_comment_neither_hides_m_nor_names_the_target():
+    text, _ = netlist.merge_fingers(".subckt fing a b\nX1 a b 0 rppd ; finger\nX2 a b 0 rppd ; finger\n.ends fing\n")
+    assert "X1 a b 0 rppd m=2" in text.splitlines()
+    assert merged_subckts(PAIR + ".subckt pad a b\nXA a b clamp $ north\nXB a b clamp $ north\n.ends pad\n") \
+        == ["clamp"]
+
+
+def test_an_instance_with_a_params_word_is_not_merged():
+    pad = ".subckt pad a b\nXA a b clamp params: w=4.4u\nXB a b clamp params: w=4.4u\n.ends pad\n"
+    assert merged_subckts(PAIR + pad) == ["clamp"]
+
+
+def test_a_subckt_of_lines_that_m_does_not_scale_is_not_a_device():
+    own = ".subckt own d g s b\nN1 d g s b sg13g2_hv_nmos_psp w=4.4u l=0.6u\n.ends own\n"
+    assert merged_subckts(own + ".subckt cell d g s b\nX1 d g s b own\nX2 d g s b own\n.ends cell\n") == []
+
+
+def test_a_netlist_that_reads_another_file_is_refused():
+    with pytest.raises(netlist.MergeError, match="reads another file"):
+        netlist.merge_fingers('.include "clamps.sp"\n.subckt pad a b\nXA a b clamp\nXB a b clamp\n.ends pad\n')
+
+
+def test_a_cells_file_with_two_includes_or_a_relative_one_is_refused(tmp_path):
+    (tmp_path / "clamps.sp").write_text(PAIR)
+    (tmp_path / "pads.sp").write_text(".subckt pad a b\nXA a b clamp\nXB a b clamp\n.ends pad\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'.include "{tmp_path / "clamps.sp"}"\n.include "{tmp_path / "pads.sp"}"\n')
+    with pytest.raises(netlist.MergeError, match="includes 2 files"):
+        netlist.merged_cells_file(cells, tmp_path / "bench")
+    cells.write_text('.include "clamps.sp"\n')
+    with pytest.raises(netlist.MergeError, match="relative path"):
         netlist.merged_cells_file(cells, tmp_path / "bench")

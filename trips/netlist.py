@@ -158,6 +158,11 @@ def subckt_names(text):
 
 MERGED_NAME = "sg13g2_io_merged.sp"
 MERGED_MARK = "* merged:"
+# ngspice multiplies these device lines by the m of the instance that places their subcircuit, and
+# leaves out others, such as OSDI (N) lines, which would then conduct one finger for the group
+SCALED_DEVICES = ("c", "d", "r")
+INLINE_COMMENT = re.compile(r"\s(;|\$(?=\s|$)|//).*$|^\s*(;|//).*$")
+INCLUDE_WORDS = (".include", ".inc", ".lib")
 
 
 class MergeError(ValueError):
@@ -170,14 +175,18 @@ class Instance:
     nodes: tuple
     target: str
     parameters: tuple
+    params_word: bool = False
 
     @classmethod
     def parse(cls, line):
         words = line.split()
-        plain, parameters = [], []
+        plain, parameters, params_word = [], [], False
         for word in words[1:]:
+            if word.lower() == "params:":
+                params_word = True
+                continue
             if "=" not in word:
-                if parameters:
+                if parameters or params_word:
                     raise MergeError(f"nodes after parameters in {line!r}")
                 plain.append(word)
                 continue
@@ -187,7 +196,7 @@ class Instance:
             parameters.append((key.lower(), value.lower()))
         if not plain:
             raise MergeError(f"instance line without a subcircuit: {line!r}")
-        return cls(words[0], tuple(plain[:-1]), plain[-1], tuple(sorted(parameters)))
+        return cls(words[0], tuple(plain[:-1]), plain[-1], tuple(sorted(parameters)), params_word)
 
     @property
     def multiplied(self):
@@ -198,30 +207,39 @@ class Instance:
 
 
 def logical_lines(text):
-    """Lines with continuations joined, so every instance is one line."""
+    """Lines as ngspice reads them: continuations joined, inline comments dropped."""
     lines = []
     for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] = lines[-1] + " " + line[1:].strip()
+        if not line.lstrip().startswith("*"):
+            line = INLINE_COMMENT.sub("", line)
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] = lines[-1].rstrip() + " " + line.lstrip()[1:].strip()
         else:
             lines.append(line)
     return lines
 
 
 def inner_lines(lines):
-    """(index, subcircuit, line) of every line inside a .subckt, comments and blank lines left out."""
-    current = None
+    """(index, subcircuit, line) of every line that is no comment, with None outside any .subckt.
+
+    Subcircuit names are in lower case, as ngspice compares them.
+    """
+    nesting = []
     for index, line in enumerate(lines):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            current = words[1]
+            if len(words) < 2:
+                raise MergeError(f"a .subckt line without a name: {line!r}")
+            nesting.append(words[1].lower())
         elif head == ".ends":
-            current = None
-        elif current is not None:
-            yield index, current, line
+            if not nesting:
+                raise MergeError(f".ends without a .subckt: {line!r}")
+            nesting.pop()
+        else:
+            yield index, nesting[-1] if nesting else None, line
 
 
 def subckt_bodies(lines):
@@ -229,18 +247,25 @@ def subckt_bodies(lines):
     for line in lines:
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt":
-            bodies[words[1]] = []
+            if words[1].lower() in bodies:
+                raise MergeError(f"subcircuit {words[1]} is defined twice")
+            bodies[words[1].lower()] = []
     for _, subckt, line in inner_lines(lines):
-        bodies[subckt].append(line)
+        if subckt is not None:
+            bodies[subckt].append(line)
     return bodies
 
 
+def is_instance(line):
+    return line.lstrip()[:1].lower() == "x"
+
+
 def device_subckts(bodies):
-    """Subcircuits of the file that hold device lines only, none of them with m."""
+    """Subcircuits of the file whose lines are devices that an instance m scales, none carrying m."""
     found = set()
     for name, body in bodies.items():
         devices = [line for line in body if not line.lstrip().startswith(".")]
-        if devices and all(line.lstrip()[:1].lower() != "x" for line in devices) \
+        if devices and all(line.lstrip()[:1].lower() in SCALED_DEVICES for line in devices) \
                 and not any(re.search(r"\bm\s*=", line, re.IGNORECASE) for line in devices):
             found.add(name)
     return found
@@ -254,31 +279,36 @@ def merges_into(name, bodies, merged, seen=None):
     if name in seen or name not in bodies:
         return False
     seen.add(name)
-    for line in bodies[name]:
-        if line.lstrip()[:1].lower() == "x" and merges_into(Instance.parse(line).target, bodies, merged, seen):
-            return True
-    return False
+    return any(is_instance(line) and merges_into(Instance.parse(line).target.lower(), bodies, merged, seen)
+               for line in bodies[name])
 
 
 def merge_fingers(text):
     """Writes each group of equal instances of a device subcircuit as one instance with m.
 
     Returns the text and the groups as (subcircuit, instance names, target). Instances of
-    subcircuits defined in the file are merged only where those hold device lines alone, because
-    ngspice replaces an m inside a subcircuit by the instance's m instead of multiplying them.
+    subcircuits defined in the file are merged only where those hold scaled device lines alone,
+    because ngspice replaces an m inside a subcircuit by the instance's m instead of multiplying them.
     """
     lines = logical_lines(text)
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() in INCLUDE_WORDS:
+            raise MergeError(f"the netlist reads another file ({line.strip()}), whose subcircuits the merge "
+                             f"cannot see")
     bodies = subckt_bodies(lines)
-    defined = set(bodies)
     devices = device_subckts(bodies)
+    spelled = {words[1].lower(): words[1] for words in map(str.split, lines)
+               if len(words) > 1 and words[0].lower() == ".subckt"}
 
     groups, instances = {}, {}
     for index, subckt, line in inner_lines(lines):
-        if line.lstrip()[:1].lower() != "x":
+        if not is_instance(line):
             continue
         instance = Instance.parse(line)
         instances[index] = instance
-        if instance.multiplied or (instance.target in defined and instance.target not in devices):
+        target = instance.target.lower()
+        if subckt is None or instance.multiplied or instance.params_word or (target in bodies and target not in devices):
             continue
         groups.setdefault((subckt, instance.key()), []).append(index)
 
@@ -288,13 +318,15 @@ def merge_fingers(text):
             continue
         first = instances[indices[0]]
         names = [instances[index].name for index in indices]
-        merged_lines[indices[0]] = [f"{MERGED_MARK} {' '.join(names)}", f"{lines[indices[0]]} m={len(indices)}"]
+        merged_lines[indices[0]] = [f"{MERGED_MARK} {' '.join(names)}",
+                                    f"{lines[indices[0]].rstrip()} m={len(indices)}"]
         dropped.update(indices[1:])
         merged_subckts.add(subckt)
-        found.append((subckt, tuple(names), first.target))
+        found.append((spelled[subckt], tuple(names), first.target))
 
-    for index, instance in instances.items():
-        if instance.multiplied and instance.target in defined and merges_into(instance.target, bodies, merged_subckts):
+    for instance in instances.values():
+        target = instance.target.lower()
+        if instance.multiplied and target in bodies and merges_into(target, bodies, merged_subckts):
             raise MergeError(f"{instance.name} carries m and reaches merged lines in {instance.target}; "
                              f"ngspice would replace their m instead of multiplying it")
 
@@ -325,43 +357,44 @@ def build_merged_netlist(netlist: Path, out: Path) -> Path:
 def merged_groups(text, cell):
     """Groups merged inside a cell, as (subcircuit, target, fingers, placements in the cell)."""
     bodies = subckt_bodies(logical_lines(text))
-    if cell not in bodies:
+    if cell.lower() not in bodies:
         raise MergeError(f"the netlist has no .subckt {cell}")
     placements = {}
 
     def walk(name, count):
         placements[name] = placements.get(name, 0) + count
         for line in bodies[name]:
-            if line.lstrip()[:1].lower() == "x":
-                target = Instance.parse(line).target
+            if is_instance(line):
+                target = Instance.parse(line).target.lower()
                 if target in bodies:
                     walk(target, count)
 
-    walk(cell, 1)
+    walk(cell.lower(), 1)
     _, groups = merge_fingers(text)
-    return [(subckt, target, len(names), placements[subckt])
-            for subckt, names, target in groups if subckt in placements]
+    return [(subckt, target, len(names), placements[subckt.lower()])
+            for subckt, names, target in groups if subckt.lower() in placements]
 
 
 CELLS_INCLUDE = re.compile(r'^(\s*\.inc(?:lude)?\s+)"?([^"\s]+)"?\s*$', re.IGNORECASE)
 
 
 def merged_cells_file(cells_file, folder):
-    """A copy of the sign-off's cells file in which every included netlist is a merged copy."""
+    """A copy of the sign-off's cells file that includes a merged copy of its one netlist.
+
+    A relative include is refused, because the library's netlist hash is taken from the path as
+    written and ngspice would look for the file beside the cells file.
+    """
     cells_file, folder = Path(cells_file).resolve(), Path(folder).resolve()
-    lines, count = [], 0
-    for line in cells_file.read_text().splitlines():
-        match = CELLS_INCLUDE.match(line)
-        if match is None:
-            lines.append(line)
-            continue
-        included = Path(match.group(2))
-        included = included if included.is_absolute() else cells_file.parent / included
-        merged = build_merged_netlist(included, folder / "netlist" / f"{included.stem}_{count}_merged.sp")
-        lines.append(f'{match.group(1)}"{merged}"')
-        count += 1
-    if count == 0:
-        raise MergeError(f"{cells_file} includes no netlist to merge")
+    text = cells_file.read_text()
+    included = [match for match in map(CELLS_INCLUDE.match, text.splitlines()) if match]
+    if len(included) != 1:
+        raise MergeError(f"{cells_file} includes {len(included)} files, not the one netlist to merge")
+    netlist = Path(included[0].group(2))
+    if not netlist.is_absolute():
+        raise MergeError(f"{cells_file} includes {netlist} by a relative path")
+    merged = build_merged_netlist(netlist, folder / "netlist" / f"{netlist.stem}_merged.sp")
+    lines = [f'{match.group(1)}"{merged}"' if match else line
+             for line, match in ((line, CELLS_INCLUDE.match(line)) for line in text.splitlines())]
     out = folder / "netlist" / "cells_merged.spice"
     out.write_text("\n".join(lines) + "\n")
     return out
