@@ -420,3 +420,60 @@ Before the merged netlist was built, the plan was changed to write each group of
      - low
      - m is written only on instances of device subcircuits, a subcircuit of the netlist with an m on a device line is not one, and the build stops where an instance carrying m reaches merged lines at any depth.
      - ``tests/test_netlist.py::test_an_instance_with_m_that_reaches_merged_lines_fails`` and ``test_a_subckt_with_an_inner_m_is_not_a_device``
+
+Review of the merged-finger code
+--------------------------------
+
+A reviewer who had no part in the change was given the architecture's section on merged fingers and the code that builds it, and hunted inputs for which the merge writes a circuit that is not the one it was given, or accepts what it should refuse. The reviewer ran small ngspice operating points of the kit's models for the cases where equivalence was in doubt. None of the cases occurs in the kit's netlist, whose merged copy is unchanged by the fixes (the same SHA-256).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R26
+     - Subcircuit names were compared with their case, which ngspice ignores. Two instances of a cell named ``CLAMP`` where it is defined as ``clamp`` were merged into one with m=2, which conducted 3.43 mA against 6.85 mA with both instances, and an instance ``XA a b CLAMP m=2`` over merged lines was not refused.
+     - medium
+     - Subcircuit names and targets are compared in lower case.
+     - ``tests/test_netlist.py::test_a_cell_named_in_another_case_is_still_a_cell``
+   * - R27
+     - Instances outside every subcircuit were never looked at, so ``XTOP p q clamp m=2`` above merged lines passed and conducted half the current.
+     - low
+     - Every instance is checked, inside or outside a subcircuit and at any nesting of ``.subckt``. Only instances inside a subcircuit are merged.
+     - ``tests/test_netlist.py::test_a_top_level_instance_with_m_that_reaches_merged_lines_fails``
+   * - R28
+     - An indented continuation line (``  + w=8.8u``), as the kit's model files write them, was not joined, so two instances with different widths were merged (6.81 mA against 5.12 mA).
+     - medium
+     - A line whose first character after blanks is ``+`` continues the line before.
+     - ``tests/test_netlist.py::test_an_indented_continuation_belongs_to_its_instance``
+   * - R29
+     - Inline comments were read as words. ``X1 a b 0 rppd ; finger`` got its m inside the comment, and ``XA a b clamp $ north`` took ``north`` for the subcircuit, so a cell was merged.
+     - low
+     - Inline comments (``;``, ``$`` followed by a blank, ``//``) are dropped before a line is read.
+     - ``tests/test_netlist.py::test_an_inline_comment_neither_hides_m_nor_names_the_target``
+   * - R30
+     - ``XA a b clamp params: w=4.4u``, which ngspice accepts, was read with ``params:`` as the subcircuit, so two cell instances were merged.
+     - low
+     - An instance with a ``params:`` word is read with it and never merged.
+     - ``tests/test_netlist.py::test_an_instance_with_a_params_word_is_not_merged``
+   * - R31
+     - A subcircuit of the netlist counted as a device when it held device lines only, but ngspice multiplies only some device letters by the m of an instance. A subcircuit holding one OSDI line (``N1 ... sg13g2_hv_nmos_psp``), placed twice and merged, conducted 1.99 mA against 3.98 mA.
+     - medium
+     - Only diode, resistor and capacitor lines make a subcircuit of the netlist a device. The kit's own device subcircuits are defined in its model libraries and are not affected.
+     - ``tests/test_netlist.py::test_a_subckt_of_lines_that_m_does_not_scale_is_not_a_device``
+   * - R32
+     - A subcircuit defined in another file was taken for a kit device, so a netlist with an ``.include``, or a cells file including two netlists merged one by one, could put m on a cell placed from the other file.
+     - low
+     - A netlist that reads another file is refused, and so is a cells file that includes more than one file.
+     - ``tests/test_netlist.py::test_a_netlist_that_reads_another_file_is_refused`` and ``test_a_cells_file_with_two_includes_or_a_relative_one_is_refused``
+   * - R33
+     - The netlist hash check resolves a relative include from the working folder, while the merged copy resolved it beside the cells file, so the tie could pass on one file while the check simulated another. The sign-off writes absolute paths, so the case was not reached.
+     - low
+     - The merged copy refuses a relative include.
+     - ``tests/test_netlist.py::test_a_cells_file_with_two_includes_or_a_relative_one_is_refused``
+
+The reviewer also noted that the merged hash in the header is recorded but not checked. It is the hash of the file the characteriser ran, and the checks tie a library to the netlist the sign-off simulates, so it stays a record.
