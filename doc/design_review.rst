@@ -421,6 +421,26 @@ Before the merged netlist was built, the plan was changed to write each group of
      - m is written only on instances of device subcircuits, a subcircuit of the netlist with an m on a device line is not one, and the build stops where an instance carrying m reaches merged lines at any depth.
      - ``tests/test_netlist.py::test_an_instance_with_m_that_reaches_merged_lines_fails`` and ``test_a_subckt_with_an_inner_m_is_not_a_device``
 
+Budget finding of the review of the step change
+-----------------------------------------------
+
+A later review of the plan, of the step change that follows the merged fingers, raised one finding on the budgets that this release takes up. The review's other findings concern the step change, the stand-in checks and the corners, and go into this table with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 18
+     - CI on 2 cores does not fit. At 3000 ngspice CPU s and a core use of 0.8 the nominal characterisation alone takes about 31 minutes on 2 cores, and the sign-off (553 s on 8 cores) adds 30 to 35 minutes, about 85 to 110 minutes against the 120-minute limit of a CI run. Only the receive family's gain had been measured at a setting the step study accepts.
+     - high
+     - The budgets are measured under ``taskset -c 0,1`` as well as on 8 cores, with the CPU seconds of every stage, and the 2-core target of ``.ci/run`` is 100 minutes. A missed target stands in ``signoff/pending`` with its figure (budget:characterise_cpu, budget:bench_2_cores, budget:make_run). The gain of every family at its chosen step is the step study's, which comes with the step change.
+     - ``.ci/run`` of commit 644de20 under ``taskset -c 0,1``, 57.5 minutes, and the 8-core run, with their stage figures in section Budgets of "Measurement method"
+
 Review of the merged-finger code
 --------------------------------
 

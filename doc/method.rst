@@ -775,6 +775,54 @@ Benchmark
 
 The step per point gains less than the hold would suggest, because most points have a fast output transition and run at or near the floor. Most of the gain in wall time comes from the split. A launch (the model load) costs 0.70 CPU s against a mean transient of 2.28 s for drive and 0.29 s for receive, so a load is 24 % of a one-point drive deck and 26 % of a seven-point receive deck. The CPU times were taken with 8 ngspice processes at once, which makes each slower than alone.
 
+Budgets
+~~~~~~~
+
+The budgets are targets, measured by the stages that spend them and never by a timed test. ``trips characterise`` prints its ngspice CPU seconds and core use in its summary line, and ``make test`` prints the wall and CPU time of every stage, where the CPU time holds every process the stage waited for, ngspice included. The figures below come from ``.ci/run`` on clean clones with an empty HOME, on 8 cores (commit da955bb) and under ``taskset -c 0,1``, so that ``nproc`` gives 2 (commit 644de20, which differs from da955bb in tests, the merge's handling of netlists the kit does not contain, the stage timer of ``make test`` and documents only). The figures before the merged fingers come from the CI run of commit 16e1188 on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Stage
+     - Before, 8 cores
+     - 8 cores
+     - 2 cores
+     - Target, 8 and 2 cores
+   * - pytest
+     - 570 s on one core
+     - PYTEST8
+     - 320 s, 2 workers
+     - 4 minutes on 8 cores
+   * - characterisation, nominal, six cells
+     - 1057 s, 7283 CPU s, core use 0.86
+     - CHAR8
+     - 1960 s, 3886 CPU s, core use 0.99
+     - 3000 CPU s, core use 0.8
+   * - rerun with a warm cache
+     - 30 s
+     - WARM8
+     - 5 s
+     - 10 s
+   * - sign-off of signoff/trips.toml
+     - 553 s
+     - SIGN8
+     - 1107 s
+     -
+   * - ``.ci/run``
+     - 37.5 minutes
+     - CI8
+     - 57.5 minutes (3452 s)
+     - 25 and 100 minutes
+
+The merged netlist cut the ngspice CPU time of the nominal characterisation from 7283 s to 4865 s on 8 cores, where a run of the same commit (``trips characterise --corner nominal --cores 8`` at commit 644de20) took 754 s at a core use of 0.81, and every deck and point was the same as before. With 8 ngspice processes at once each runs slower than with 2, so the same 1574 transients took 3886 CPU s on 2 cores. The target of 3000 CPU s is not met, and it stands in ``signoff/pending`` as budget:characterise_cpu until the time step is left to truncation-error control.
+
+On 2 cores the sign-off ran its benches two at a time. The bench offgrid_receive, which simulates 300 receive points of the InOut cells, took 1027 s, inside the sign-off's 30-minute limit for a bench command but past the 10 minutes aimed at, and it stands in ``signoff/pending`` as budget:bench_2_cores. The other benches took at most 416 s (offgrid_enable). The 60-minute target of ``make run`` over three corners cannot be measured until the corners are built (budget:make_run).
+
+The warm rerun took 30 s before, most of it in the cache key, which read and hashed every model file a deck includes once for each of the 336 decks. The key now keeps each file's hash and include names and reuses them while the file's device, inode, size, mtime and ctime are unchanged and its ctime was at least 2 s old when it was read, so a file changed within one timestamp tick is read again. With the same decks the keys took 0.3 s to 0.5 s against 14 s to 21 s before, and they are identical.
+
+pytest runs across the cores with pytest-xdist (``-n`` the core count, ``--dist worksteal``) and ``make test`` prints its 15 slowest tests. Every test that writes files writes them under its own temporary folder. Tests of the characteriser and of the checks that simulate tables run on the merged netlist, as the product does.
+
 Not built yet
 -------------
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from trips import cells, characterise, decks, kit
 from trips.corners import get_corner
-from trips.netlist import MERGED_NAME, build_merged_netlist, build_netlist
+from trips.netlist import build_netlists
 from trips.ngspice import available_cores, run_pool, set_slots
 
 BUILD = Path("build") / "bench"
@@ -94,8 +94,7 @@ def bench(cores, build):
     set_slots(cores)
     corner = get_corner(CORNER)
     build = Path(build).resolve()
-    fingers = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
-    netlist = build_merged_netlist(fingers, build / "netlist" / MERGED_NAME)
+    _, netlist = build_netlists(kit.netlist_path(), build)
     kit_library = kit.read_kit_library(kit.kit_library_path(corner).path)
 
     arcs = [arc for arc in cells.built_arcs(kit_library) if (arc.cell, arc.family) in ARCS]

@@ -11,7 +11,7 @@ from trips.capacitance import CapacitanceError, measure_pin_capacitance
 from trips.characterise import characterise_arc, table_record, Counter
 from trips.corners import get_corner
 from trips.liberty import write_library
-from trips.netlist import MERGED_NAME, build_merged_netlist, build_netlist
+from trips.netlist import build_netlists
 from trips.readback import ReadbackPoint
 from trips.ngspice import available_cores, file_hash, processes_launched, run_pool, set_slots
 
@@ -71,8 +71,7 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
     corner = get_corner(corner_name)
     build = Path(build).resolve()
     cache = build / "cache"
-    signed = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
-    netlist = build_merged_netlist(signed, build / "netlist" / MERGED_NAME)
+    signed, netlist = build_netlists(kit.netlist_path(), build)
     located = kit.kit_library_path(corner)
     kit_library = kit.read_kit_library(located.path)
 
@@ -182,8 +181,7 @@ def main(argv=None):
 def pin_capacitance(corner_name, cell, pin, build):
     corner = get_corner(corner_name)
     build = build.resolve()
-    signed = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
-    netlist = build_merged_netlist(signed, build / "netlist" / MERGED_NAME)
+    signed, netlist = build_netlists(kit.netlist_path(), build)
     cases = side_levels(cell, pin, corner)
     jobs = [(measure_pin_capacitance, (cell, pin, corner, netlist,
                                        build / "runs" / corner.name / cell / "_".join(filter(None, ("capacitance", pin, label))),

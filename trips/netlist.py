@@ -354,6 +354,12 @@ def build_merged_netlist(netlist: Path, out: Path) -> Path:
     return out
 
 
+def build_netlists(kit_netlist: Path, build: Path):
+    """The errata netlist the sign-off simulates and its merged copy, under build/netlist."""
+    fingers = build_netlist(kit_netlist, Path(build) / "netlist" / "sg13g2_io.sp")
+    return fingers, build_merged_netlist(fingers, Path(build) / "netlist" / MERGED_NAME)
+
+
 def merged_groups(text, cell):
     """Groups merged inside a cell, as (subcircuit, target, fingers, placements in the cell)."""
     bodies = subckt_bodies(logical_lines(text))

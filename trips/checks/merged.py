@@ -7,7 +7,7 @@ from trips import decks, kit
 from trips.cells import CELL_FAMILIES, built_arcs, subckt_ports_cached
 from trips.characterise import PILOT_RETRIES, HOLD_GROWTH, hold_failure, point_values, release_failure, run_points
 from trips.corners import CornerError, get_corner, load_corners
-from trips.netlist import MERGED_NAME, build_merged_netlist, build_netlist
+from trips.netlist import build_netlists
 from trips.ngspice import available_cores, run_pool, set_slots
 
 # one fixed fine step for both netlists; at a step left to the truncation error the two take
@@ -81,8 +81,7 @@ def worst(differences):
 
 def compare(corner_names, cells, build, cores):
     build = Path(build).resolve()
-    fingers = build_netlist(kit.netlist_path(), build / "netlist" / "sg13g2_io.sp")
-    netlists = {"fingers": fingers, "merged": build_merged_netlist(fingers, build / "netlist" / MERGED_NAME)}
+    netlists = dict(zip(NETLISTS, build_netlists(kit.netlist_path(), build)))
     jobs = []
     for name in corner_names:
         corner = get_corner(name)
