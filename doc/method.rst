@@ -778,7 +778,7 @@ The step per point gains less than the hold would suggest, because most points h
 Budgets
 ~~~~~~~
 
-The budgets are targets, measured by the stages that spend them and never by a timed test. ``trips characterise`` prints its ngspice CPU seconds and core use in its summary line, and ``make test`` prints the wall and CPU time of every stage, where the CPU time holds every process the stage waited for, ngspice included. The figures below come from ``.ci/run`` on clean clones with an empty HOME, on 8 cores (commit da955bb) and under ``taskset -c 0,1``, so that ``nproc`` gives 2 (commit 644de20, which differs from da955bb in tests, the merge's handling of netlists the kit does not contain, the stage timer of ``make test`` and documents only). The figures before the merged fingers come from the CI run of commit 16e1188 on 8 cores.
+The budgets are targets, measured by the stages that spend them and never by a timed test. ``trips characterise`` prints its ngspice CPU seconds and core use in its summary line, and ``make test`` prints the wall and CPU time of every stage, where the CPU time holds every process the stage waited for, ngspice included. The figures below come from ``.ci/run`` on clean clones with an empty HOME, on 8 cores (commit da955bb) and under ``taskset -c 0,1``, so that ``nproc`` gives 2 (commit 644de20, which differs from da955bb in tests, the merge's handling of netlists the kit does not contain, the stage timer of ``make test``, ``signoff/pending`` and documents only). The figures before the merged fingers come from the CI run of commit 16e1188 on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -791,31 +791,31 @@ The budgets are targets, measured by the stages that spend them and never by a t
      - Target, 8 and 2 cores
    * - pytest
      - 570 s on one core
-     - PYTEST8
+     - 135 s, 8 workers
      - 320 s, 2 workers
      - 4 minutes on 8 cores
    * - characterisation, nominal, six cells
      - 1057 s, 7283 CPU s, core use 0.86
-     - CHAR8
+     - 629 s, 4417 CPU s, core use 0.88
      - 1960 s, 3886 CPU s, core use 0.99
      - 3000 CPU s, core use 0.8
    * - rerun with a warm cache
      - 30 s
-     - WARM8
+     - 6.1 s
      - 5 s
      - 10 s
    * - sign-off of signoff/trips.toml
      - 553 s
-     - SIGN8
+     - 318 s, 2252 CPU s
      - 1107 s
      -
    * - ``.ci/run``
      - 37.5 minutes
-     - CI8
+     - 19.0 minutes (1142 s)
      - 57.5 minutes (3452 s)
      - 25 and 100 minutes
 
-The merged netlist cut the ngspice CPU time of the nominal characterisation from 7283 s to 4865 s on 8 cores, where a run of the same commit (``trips characterise --corner nominal --cores 8`` at commit 644de20) took 754 s at a core use of 0.81, and every deck and point was the same as before. With 8 ngspice processes at once each runs slower than with 2, so the same 1574 transients took 3886 CPU s on 2 cores. The target of 3000 CPU s is not met, and it stands in ``signoff/pending`` as budget:characterise_cpu until the time step is left to truncation-error control.
+The merged netlist cut the ngspice CPU time of the nominal characterisation from 7283 s to 4417 s on 8 cores, with the same 1574 transients in 336 ngspice runs as before. A run of commit 644de20 (``trips characterise --corner nominal --cores 8``) beside another job took 4865 CPU s in 754 s. With 8 ngspice processes at once each runs slower than with 2, so the same transients took 3886 CPU s on 2 cores. The sign-off took 318 s against 553 s. Its own benches, most of which simulate tables on the merged netlist, took 279 s against 509 s, the logic check 155 s against 186 s and the arcs check 157 s against 204 s. The target of 3000 CPU s is not met, and it stands in ``signoff/pending`` as budget:characterise_cpu until the time step is left to truncation-error control.
 
 On 2 cores the sign-off ran its benches two at a time. The bench offgrid_receive, which simulates 300 receive points of the InOut cells, took 1027 s, inside the sign-off's 30-minute limit for a bench command but past the 10 minutes aimed at, and it stands in ``signoff/pending`` as budget:bench_2_cores. The other benches took at most 416 s (offgrid_enable). The 60-minute target of ``make run`` over three corners cannot be measured until the corners are built (budget:make_run).
 

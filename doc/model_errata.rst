@@ -356,6 +356,6 @@ that family with the most merged fingers.
      - 0.000 ps
 
 The figures come from ``python -m trips.checks.merged`` (64 delays and transitions per corner) at
-the commit that added the merged netlist. ngspice prints six significant digits, so values above
+commit 4a47d05, whose runs came from the run cache of the command's first run on the same netlists. ngspice prints six significant digits, so values above
 1 ns are resolved to 0.01 ps, and a difference of 0.010 ps is one step of the last digit. The
 worst, 0.015 ps, is the p2c rise transition of sg13g2_IOPadInOut30mA at cold-start.
