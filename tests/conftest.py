@@ -16,10 +16,11 @@ def fingers_netlist(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def netlist(fingers_netlist):
-    return fingers_netlist
-
-
-@pytest.fixture(scope="module")
 def merged_netlist(fingers_netlist):
     return build_merged_netlist(fingers_netlist, fingers_netlist.parent / MERGED_NAME)
+
+
+# the characteriser and the checks that simulate tables run on the merged netlist
+@pytest.fixture(scope="module")
+def netlist(merged_netlist):
+    return merged_netlist

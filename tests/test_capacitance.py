@@ -15,12 +15,6 @@ from trips.capacitance import (
 )
 
 
-# the characteriser and the checks that simulate tables run on the merged netlist
-@pytest.fixture(scope="module")
-def netlist(merged_netlist):
-    return merged_netlist
-
-
 PLAIN = 100e-15
 
 

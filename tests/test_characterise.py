@@ -13,12 +13,6 @@ from trips.corners import get_corner
 from trips.ngspice import run_deck, run_pool
 
 
-# the characteriser and the checks that simulate tables run on the merged netlist
-@pytest.fixture(scope="module")
-def netlist(merged_netlist):
-    return merged_netlist
-
-
 # the chosen step must agree with a fifth of it within 0.5 ps or 0.1 %, whichever is larger
 STEP_SECONDS = 0.5e-12
 STEP_SHARE = 1e-3

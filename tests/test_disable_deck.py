@@ -10,12 +10,6 @@ from trips.checks.disable_deck import (
 from trips.checks.kit_tables import KitCompareError
 
 
-# the characteriser and the checks that simulate tables run on the merged netlist
-@pytest.fixture(scope="module")
-def netlist(merged_netlist):
-    return merged_netlist
-
-
 CASES = Path(__file__).parent / "cases"
 ZERO_Z, ONE_Z = EDGES
 

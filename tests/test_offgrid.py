@@ -14,12 +14,6 @@ from trips.netlist import MERGED_NAME
 from trips.tables import interpolator
 
 
-# the characteriser and the checks that simulate tables run on the merged netlist
-@pytest.fixture(scope="module")
-def netlist(merged_netlist):
-    return merged_netlist
-
-
 # made-up tables whose corners all differ
 VALUES = {
     "cell_rise": "\"1.0, 1.2, 1.5\", \"2.0, 2.3, 2.9\"",

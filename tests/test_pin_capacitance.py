@@ -23,6 +23,13 @@ from trips.checks.pin_capacitance import (
     worst_ratios,
 )
 
+
+# gmin is added per instance, so this check simulates the netlist with its fingers, as the sign-off hands it
+@pytest.fixture(scope="module")
+def netlist(fingers_netlist):
+    return fingers_netlist
+
+
 CASES = Path(__file__).parent / "cases"
 FEMTO = 1e-15
 

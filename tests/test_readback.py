@@ -7,12 +7,6 @@ from trips.characterise import Counter, characterise_arc
 from trips.readback import Readback, ReadbackError, ReadbackPoint, parse_wave
 
 
-# the characteriser and the checks that simulate tables run on the merged netlist
-@pytest.fixture(scope="module")
-def netlist(merged_netlist):
-    return merged_netlist
-
-
 CELL = "sg13g2_IOPadInOut16mA"
 HEADER = "Index   time            v(pad)          "
 DASHES = "-" * 80

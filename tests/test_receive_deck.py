@@ -14,12 +14,6 @@ from trips.checks.receive_deck import (
 from trips.decks import model_lines
 
 
-# the characteriser and the checks that simulate tables run on the merged netlist
-@pytest.fixture(scope="module")
-def netlist(merged_netlist):
-    return merged_netlist
-
-
 CASES = Path(__file__).parent / "cases"
 SIXTEEN, THIRTY = "sg13g2_IOPadInOut16mA", "sg13g2_IOPadInOut30mA"
 

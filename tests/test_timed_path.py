@@ -9,12 +9,6 @@ from trips.checks.timed_path import (
 from trips.corners import Corner
 
 
-# the characteriser and the checks that simulate tables run on the merged netlist
-@pytest.fixture(scope="module")
-def netlist(merged_netlist):
-    return merged_netlist
-
-
 CASES = Path(__file__).parent / "cases"
 PADS = CASES / "timed_path_pads.lib"
 PATH = {path.name: path for path in PATHS}

@@ -11,6 +11,13 @@ from trips.checks.z_state import (
     run_one, worst, z_state_deck,
 )
 
+
+# gmin is added per instance, so this check simulates the netlist with its fingers, as the sign-off hands it
+@pytest.fixture(scope="module")
+def netlist(fingers_netlist):
+    return fingers_netlist
+
+
 CASES = Path(__file__).parent / "cases"
 SWING = 3.3
 

@@ -477,7 +477,12 @@ def cell_grid(kit_library, cell, related_pin, pin):
 
 def arc_grid(kit_library, arc):
     """The kit's grid of an arc in seconds and farads."""
-    index_1, index_2 = cell_grid(kit_library, arc.cell, arc.related_pin, arc.pin)
+    return pin_grid(kit_library, arc.cell, arc.related_pin, arc.pin)
+
+
+def pin_grid(kit_library, cell, related_pin, pin):
+    """The kit's grid of the timing from related_pin to pin in seconds and farads."""
+    index_1, index_2 = cell_grid(kit_library, cell, related_pin, pin)
     time_scale = unit_scale(kit_library.units["time_unit"])
     load_scale = unit_scale(kit_library.units["capacitive_load_unit"])
     return [value * time_scale for value in index_1], [value * load_scale for value in index_2]

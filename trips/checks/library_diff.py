@@ -136,12 +136,9 @@ def describe_point(point):
 def kit_grid(kit_library, key):
     cell, related_pin, pin, _ = key
     try:
-        index_1, index_2 = kit.cell_grid(kit_library, cell, related_pin, pin)
-        time_scale = unit_scale(kit_library.units["time_unit"])
-        load_scale = unit_scale(kit_library.units["capacitive_load_unit"])
+        return kit.pin_grid(kit_library, cell, related_pin, pin)
     except (kit.KitError, ValueError) as error:
         raise LibraryDiffError(f"no kit grid for {describe_key(key)}: {error}") from None
-    return [value * time_scale for value in index_1], [value * load_scale for value in index_2]
 
 
 def positions(axis, points, other, place, across):
