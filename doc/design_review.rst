@@ -41,12 +41,12 @@ The design review of the plan was held before any design work and found the twel
      - Runs fail for reasons other than the diodes, with "timestep too small" at the stop time and at a source breakpoint.
      - medium
      - Fixed option set, measured maximum step, and retries that halve the step and move the input edge by a third of the new step. "Model errata" describes the diode cause.
-     - ``tests/test_characterise.py::test_retry_halves_the_point_step_then_falls_to_the_floor`` and ``test_retry_deck_carries_step_and_edge``. In an early run of ``trips characterise --corner nominal``, before the stop time was moved (section Time step), 17 points stopped with "timestep too small" at the stop time and gave numbers on the first retry. In the CI run of commit c4ae900 no transient of the four built cells failed, and the only reruns were two pilot points given a longer hold (figure 3 of "Antenna diode model errata").
+     - ``tests/test_characterise.py::test_retry_runs_at_the_finer_set_then_at_the_reference`` and ``test_retry_deck_carries_step_and_edge``. In an early run of ``trips characterise --corner nominal``, before the stop time was moved (section Time step), 17 points stopped with "timestep too small" at the stop time and gave numbers on the first retry. In the CI run of commit c4ae900 no transient of the four built cells failed, and the only reruns were two pilot points given a longer hold (figure 3 of "Antenna diode model errata").
    * - 7
      - The time step eats the specification's 2 ps. At a maximum step of 100 ps the p2c rise slew of sg13g2_IOPadInOut30mA at 0.12 ns and 24 fF was 67.8 ps against 56.5 ps.
      - medium
-     - A maximum step measured per family, 5 ps for drive and 2 ps for receive (section Time step).
-     - ``tests/test_characterise.py::test_floor_step_matches_one_picosecond_at_the_fastest_point``, at the fastest point of each of the four families.
+     - A maximum step measured per family, 5 ps for drive and 2 ps for receive, since replaced by the option sets that the step study chose (section Time step).
+     - ``tests/test_step.py``, at the fastest point of each of the four families at each corner against the reference set (0.4 ps, reltol 1e-5), and the step study (section Time step).
    * - 8
      - The cache key misses model code, such as an edit of psp103.osdi or sg13g2_moshv_parm.lib.
      - medium
@@ -176,13 +176,13 @@ The plan was changed before this release to split the points of a step over seve
    * - 15
      - A step set per point removes the step at which first-try completion was shown. sg13g2_IOPadTriOut4mA at burn-in and 10 pF (kit transition 14.2 ns) would get a step of over 100 ps, and retries at a half and a quarter of it would never reach the floor.
      - medium
-     - The second retry runs at the family's floor. First-try completion is counted over every point of a corner and printed in the summary line of ``trips characterise``.
-     - ``tests/test_characterise.py::test_retry_halves_the_point_step_then_falls_to_the_floor``, and the nominal characterisation of the CI run, whose summary line gives the first-try count (section Results at nominal of "Measurement method")
+     - The second retry runs at the reference set (before the step study, at the family's floor). First-try completion is counted over every point of a corner and printed in the summary line of ``trips characterise``.
+     - ``tests/test_characterise.py::test_retry_runs_at_the_finer_set_then_at_the_reference``, and the nominal characterisation of the CI run, whose summary line gives the first-try count (section Results at nominal of "Measurement method")
    * - 16
      - A step check at the fastest and slowest point and two middle points along one time scale never meets a slow ramp into a fast output. A step set by a 4.4 ns ramp can exceed the 0.13 ns p2c edge of sg13g2_IOPadIn at 3.5 ns and 24 fF.
      - medium
-     - The step is 0.015 of the smaller of the input slew and the expected fast transition, and never below the family's floor (section Time step). The step check runs at the four corners and the middle of each family's grid.
-     - ``tests/test_characterise.py::test_chosen_step_matches_a_fifth_of_it`` (ten points, 0.5 ps or 0.1 %) and ``test_step_follows_the_smaller_time_scale_in_either_order``
+     - The maximum step is a share of the smaller of the input slew and the expected fast transition (0.015 with a floor per family, and since the step study the chosen set's share), and the step is checked at the four corners and the middle of each family's grid (section Time step).
+     - The step study at the four corners and the middle of every arc's grid at three corners against the reference (0.5 ps or 0.1 %), ``tests/test_step.py`` and ``tests/test_characterise.py::test_step_follows_the_smaller_time_scale_in_either_order``
    * - 17
      - The main job cannot end within 16 minutes. Two core-hours of characterisation fill 8 cores for 15 minutes only with perfect packing, and the release sign-off adds about 45 core-minutes.
      - medium
@@ -227,7 +227,7 @@ A reviewer given only the architecture and this change (the pilot, the step and 
      - The tables per family (floor step, starting hold, expected CPU) have no enable or disable entry, and the settle check reads a voltage, so a disable pilot on a pad held at half the supply would pass it without a 10 % crossing of the current.
      - medium
      - Fixed with the enable and disable arcs. Both families have a floor of 5 ps, measured at their fastest point against 1 ps, a starting hold and an expected CPU time (sections Time step and Transition measurement of "Measurement method"). The disable settle check reads the driver current, which must fall below 1 % of its value before the edge, and the disable pilot runs at one load.
-     - ``tests/test_characterise.py::test_floor_step_matches_one_picosecond_at_the_fastest_point``, ``test_chosen_step_matches_a_fifth_of_it`` for enable and disable, ``test_driver_current_just_inside_and_just_past_one_percent`` and ``test_disable_runs_each_slew_once_and_writes_it_at_every_load``
+     - ``tests/test_step.py`` for enable and disable at each corner, ``tests/test_characterise.py::test_driver_current_just_inside_and_just_past_one_percent`` and ``test_disable_runs_each_slew_once_and_writes_it_at_every_load``
    * - R6
      - The pilot runs before the grid and its two points are simulated again as grid points. At burn-in the drive pilot took 11.6 s of an 85 s run.
      - low
@@ -421,10 +421,10 @@ Before the merged netlist was built, the plan was changed to write each group of
      - m is written only on instances of device subcircuits, a subcircuit of the netlist with an m on a device line is not one, and the build stops where an instance carrying m reaches merged lines at any depth.
      - ``tests/test_netlist.py::test_an_instance_with_m_that_reaches_merged_lines_fails`` and ``test_a_subckt_with_an_inner_m_is_not_a_device``
 
-Budget finding of the review of the step change
------------------------------------------------
+Findings of the review of the step change
+-----------------------------------------
 
-A later review of the plan, of the step change that follows the merged fingers, raised one finding on the budgets that this release takes up. The review's other findings concern the step change, the stand-in checks and the corners, and go into this table with those parts.
+A later review of the plan, of the step change that follows the merged fingers, raised findings on the time step and on the budgets, which are entered here with the parts that take them up. The review's findings on the stand-in checks and the corners go into this table with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -440,6 +440,11 @@ A later review of the plan, of the step change that follows the merged fingers, 
      - high
      - The budgets are measured under ``taskset -c 0,1`` as well as on 8 cores, with the CPU seconds of every stage, and the 2-core target of ``.ci/run`` is 100 minutes. A missed target stands in ``signoff/pending`` with its figure (budget:characterise_cpu, budget:bench_2_cores, budget:make_run). The gain of every family at its chosen step is the step study's, which comes with the step change.
      - ``.ci/run`` of commit 644de20 under ``taskset -c 0,1``, 57.5 minutes, and the 8-core run, with their stage figures in section Budgets of "Measurement method"
+   * - 21
+     - The rest of the chain keeps the old step. A study at nominal and burn-in only would miss cold-start, which has the sharpest edges. The pilot, the retry floor, the read-back replay and the own off-grid runs named the old floor step, and model errata figure 3 was measured at the old option set.
+     - medium
+     - The step study runs all three corners. Every deck writer takes its option set from ``trips/options.py``: the pilot and the table points run at the family's chosen set, a failed point reruns at the finer set of the same kind and then at the reference, and the off-grid, second-deck, read-back, timed-path, Z-state and capacitance decks take their sets from the same module. The library header lists the set of each kind of deck. Model errata figure 3 was measured again at nominal with the chosen sets.
+     - ``make step-study`` (section Time step of "Measurement method"), ``tests/test_step.py`` (one point per family at each corner against the reference), ``tests/test_characterise.py`` (retry sets), and the nominal characterisation of figure 3
 
 Review of the merged-finger code
 --------------------------------

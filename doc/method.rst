@@ -329,7 +329,7 @@ Every deck has the same frame.
    * - Substrate
      - tied to ground inside the errata netlist
    * - Options
-     - ``.option method=gear trtol=0.15 reltol=1e-3``
+     - ``.option method=gear trtol=0.15`` with the reltol of the family's chosen set (section Time step), repeated by ``option`` before each point's ``tran``, so that a retried point can run at its own set
    * - Threads
      - ``set num_threads=1`` in ``.control``, and OMP_NUM_THREADS=1
    * - Environment
@@ -342,34 +342,138 @@ The rppd resistors of the cells connect to a substrate node sub!. ngspice has no
 Time step
 ---------
 
-The transient runs with ``tran STEP STOP 0 STEP``, so the maximum step equals the print step. Each point has its own maximum step, 0.015 times the smaller of its two time scales, the input slew (index_1) and the expected fast transition of its load from the pilot. The step never falls below the family's floor. The output transition enters because a slow ramp can drive a fast output, as on sg13g2_IOPadIn, where a 3.5 ns pad ramp into 24 fF gives a p2c edge of about 0.13 ns.
+Each transient leaves its time step to ngspice's truncation-error control under a tight reltol and bounds it only by a maximum step that follows the point's own time scales, so that the holds, in which nothing moves, are crossed in a few long steps. The transient runs with ``tran STEP STOP 0 STEP``, where STEP is the point's maximum step: a share of the smaller of its input slew (index_1) and the expected fast transition of its load from the pilot, never below 0.4 ps. The output transition enters because a slow ramp can drive a fast output, as on sg13g2_IOPadIn, where a 3.5 ns pad ramp into 24 fF gives a p2c edge of about 0.13 ns. The pilot has no expected transition yet and takes the share of its input slew. Every option set is defined in ``trips/options.py``, and the library header lists the set of each kind of deck.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 40 30
+   :widths: 16 14 12 58
 
    * - Family
-     - Floor
-     - Fastest point, where the floor was measured
-     - Expected CPU per transient
+     - reltol
+     - Share
+     - Retry sets
    * - drive
-     - 5 ps
-     - sg13g2_IOPadOut16mA, 0.02 ns, 1 pF
-     - 3.0 s
+     - 3e-5
+     - 3
+     - reltol 1e-5 and share 1.5, then the reference
    * - receive
-     - 2 ps
-     - sg13g2_IOPadIn, 0.12 ns, 0.024 pF
-     - 1.5 s
+     - 1e-5
+     - 1
+     - reltol 1e-5 and share 0.5, then the reference
    * - enable
-     - 5 ps
-     - sg13g2_IOPadTriOut30mA, 0.02 ns, 1 pF
-     - 3.0 s
+     - 3e-5
+     - 1
+     - reltol 1e-5 and share 0.5, then the reference
    * - disable
-     - 5 ps
-     - sg13g2_IOPadTriOut30mA, 0.02 ns, 1 pF
-     - 3.0 s
+     - 1e-5
+     - 1
+     - reltol 1e-5 and share 0.5, then the reference
 
-The floor is the step at which the fastest point of the family agreed with a run at 1 ps within 0.5 ps in all four quantities, and at which the nominal characterisation completed on the first try. ``tests/test_characterise.py::test_floor_step_matches_one_picosecond_at_the_fastest_point`` repeats this at nominal for the four families. For enable and disable at 0.02 ns and 1 pF, the floor agreed with 1 ps within 0.26 ps on both TriOut cells in a run of this release. The factor was chosen at nominal by running the four corners and the middle of each family's kit grid at the chosen step and at one fifth of it, for the factors 0.1, 0.05, 0.025, 0.015 and 0.01. The bound is 0.5 ps or 0.1 %, whichever is larger. At 0.025 the drive point at 2.5 ns and 15 pF missed it (cell_rise 4.96 ps apart, 1.2 times the bound), and at 0.015 every quantity of the ten points was within 0.46 times the bound. ``tests/test_characterise.py::test_chosen_step_matches_a_fifth_of_it`` repeats this comparison at the same ten points with the pilot's expectations, and the characterisation does not repeat it.
+Every set uses ``method=gear trtol=0.15``. The charge-over-swing capacitance decks keep a fixed 10 ps step at reltol 1e-3, at which halving the step moved no pin or capacitor result by more than 0.01 %, and the AC sweeps of the pad capacitance run at reltol 1e-3. The own checks take the set of the family they re-simulate (off-grid, second decks, read-back). The Z check takes the disable set's reltol with its own step of a 400th of the pad's time constant, and the timed path takes the set of least reltol with a maximum step of at most 10 ps.
+
+The sets were chosen by the step study, ``make step-study``. For each arc of the six cells at nominal, burn-in and cold-start it runs the four corners and the middle of the arc's kit grid (the disable family at its first load only, since its table does not depend on load) at each candidate set, at the set used before it (reltol 1e-3 and a maximum step of 0.015 of the same time scale, at least 5 ps for drive, enable and disable and 2 ps for receive) and at the reference set (a fixed 0.4 ps maximum step, reltol 1e-5). All sets of a point share the hold from one pilot at the set before, so that only the step differs. The candidates are reltol 1e-4, 3e-5 and 1e-5 with shares of 0.1, 0.3, 1 and 3. A set passes a family when every delay and transition of every point lies within 0.5 ps or 0.1 % of the reference, whichever is larger, at all three corners, and the passing set with the fewest ngspice CPU seconds over the family is chosen. A failed point is run once more at its set with the input edge moved by a third of its step, and a failed reference point again at 0.3 ps.
+
+The table gives the chosen set of each family at each corner with its CPU seconds over the family's arcs (five points each) against the set before, its worst difference from the reference as a share of the bound, and the point of that difference. It comes from ``make step-study`` at commit STUDY_COMMIT. The first run, with shares up to 1, took 3457 s on 7 cores. The shares of 3 were added in a second run on 8 cores, 174 s, which took every other deck from the cache, together with the CPU seconds of the run that made it. The CPU seconds were measured with 7 or 8 ngspice processes at once. The whole printout is in ``doc/step_study.txt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 11 9 9 7 14 40
+
+   * - Family
+     - Corner
+     - CPU s
+     - CPU s before
+     - Ratio
+     - Worst (share of bound)
+     - Point
+   * - drive
+     - nominal
+     - 41.2
+     - 75.8
+     - 0.54
+     - 1.44 ps (0.42)
+     - sg13g2_IOPadTriOut4mA, 0.33 ns, 4 pF, fall_transition
+   * - drive
+     - burn-in
+     - 40.6
+     - 95.6
+     - 0.42
+     - 1.52 ps (0.67)
+     - sg13g2_IOPadOut16mA, 0.02 ns, 1 pF, cell_fall
+   * - drive
+     - cold-start
+     - 45.4
+     - 58.7
+     - 0.77
+     - 0.87 ps (0.47)
+     - sg13g2_IOPadOut16mA, 2.5 ns, 1 pF, cell_rise
+   * - receive
+     - nominal
+     - 14.6
+     - 41.8
+     - 0.35
+     - 0.26 ps (0.52)
+     - sg13g2_IOPadIn, 3.5 ns, 0.24 pF, fall_transition
+   * - receive
+     - burn-in
+     - 11.2
+     - 38.5
+     - 0.29
+     - 0.30 ps (0.61)
+     - sg13g2_IOPadInOut30mA, 0.6 ns, 0.144 pF, fall_transition
+   * - receive
+     - cold-start
+     - 13.7
+     - 40.4
+     - 0.34
+     - 0.27 ps (0.54)
+     - sg13g2_IOPadInOut30mA, 3.5 ns, 0.24 pF, fall_transition
+   * - enable
+     - nominal
+     - 58.7
+     - 116.2
+     - 0.51
+     - 0.35 ps (0.53)
+     - sg13g2_IOPadTriOut30mA, 0.33 ns, 4 pF, fall_transition
+   * - enable
+     - burn-in
+     - 64.6
+     - 135.1
+     - 0.48
+     - 0.39 ps (0.75)
+     - sg13g2_IOPadTriOut30mA, 2.5 ns, 1 pF, fall_transition
+   * - enable
+     - cold-start
+     - 58.5
+     - 97.4
+     - 0.60
+     - 0.27 ps (0.54)
+     - sg13g2_IOPadTriOut30mA, 0.33 ns, 4 pF, fall_transition
+   * - disable
+     - nominal
+     - 28.6
+     - 43.3
+     - 0.66
+     - 0.19 ps (0.38)
+     - sg13g2_IOPadTriOut4mA, 2.5 ns, fall_transition
+   * - disable
+     - burn-in
+     - 29.1
+     - 53.3
+     - 0.55
+     - 0.39 ps (0.75)
+     - sg13g2_IOPadTriOut4mA, 0.33 ns, fall_transition
+   * - disable
+     - cold-start
+     - 31.0
+     - 40.1
+     - 0.77
+     - 0.13 ps (0.25)
+     - sg13g2_IOPadInOut16mA, 0.33 ns, fall_transition
+
+Over the three corners the chosen sets take 0.55 of the CPU time of the set before for drive, 0.33 for receive, 0.52 for enable and 0.65 for disable. reltol 1e-4 missed the bound in every family (up to 3.3 times it for receive at burn-in), and reltol 3e-5 missed it for receive (1.5 times at burn-in) and disable (1.6 times at burn-in), so those two families run at 1e-5. Beyond a share of 1 the maximum step no longer sets the step in the edges, and shares of 1 and 3 differ by less than 3 % in CPU time. The reference runs of the study took 1453 s (drive), 342 s (receive), 1943 s (enable) and 638 s (disable) of CPU time at nominal alone. Three reference points of sg13g2_IOPadIn and the InOut cells stopped with "timestep too small" at the end of the 4.375 ns pad ramp at 0.4 ps, with the edge moved or not, and completed at 0.3 ps, which agreed with 0.5 ps to 1 fs at one of them. One disable point stopped in the same way at reltol 1e-5 and a share of 0.3 at burn-in, a set that was not chosen.
+
+``tests/test_step.py`` keeps the smallest slew into the smallest load of each family (sg13g2_IOPadOut16mA drive, sg13g2_IOPadIn receive, sg13g2_IOPadTriOut30mA enable and disable) within the bound of the reference at each of the three corners, and a value just past the bound fails its comparison. The expected CPU time of a transient per family, which sets the stall guard, stays 3.0 s for drive, enable and disable and 1.5 s for receive.
 
 The stop time lies a whole number of maximum steps and a quarter after the last input corner, both as written to the deck. A stop a whole number of steps and a half after that corner makes ngspice end the transient with "timestep too small" at the stop time, which stopped 17 points of the first nominal runs. With the stop placed so, the nominal characterisation needs no retry.
 
@@ -399,7 +503,7 @@ Every point echoes a mark before its transient, and the log is cut into one sect
 
 The stall guard reads the CPU time of the ngspice process every 0.1 s and kills its process group beyond 50 times the expected CPU time. The expected time of a point is the family's time per transient, scaled up where the run holds more than 4000 maximum steps, and a deck expects the sum over its points. The CPU time of a finished process is read when it is reaped.
 
-Failed points are rerun together, split over decks as on the first try, at most twice, and pilot points at most four times. A point that did not settle, or whose output crossing is missing from the run ("out of interval" from a measurement), is rerun with its hold doubled and the same step, because a shorter step cannot help it. The same holds for a disable point whose 10 % crossing is missing or whose current has not fallen below 1 %. An enable or disable point that missed its state before a measured edge is rerun with its release wait doubled. Any other failure comes from a breakpoint rather than from tolerance, so the point is rerun with the input edge moved later by a third of the new step, the first time at half the point's own step and the second time at the family's floor, where first-try completion was shown. A point that still fails leaves its arc out of the library. The arc is then written to ``misses.txt`` as ``CELL/RELATED->PIN/CORNER`` with the reason and the run folder of the last attempt. A failed pilot point leaves its arc out in the same way.
+Failed points are rerun together, split over decks as on the first try, at most twice, and pilot points at most four times. A point that did not settle, or whose output crossing is missing from the run ("out of interval" from a measurement), is rerun with its hold doubled and the same step, because a shorter step cannot help it. The same holds for a disable point whose 10 % crossing is missing or whose current has not fallen below 1 %. An enable or disable point that missed its state before a measured edge is rerun with its release wait doubled. Any other failure comes from a breakpoint rather than from tolerance, so the point is rerun with the input edge moved later by a third of the new step, the first time at the finer set of the same kind as the family's chosen set (a third of its reltol, half its share and floor, never finer than the reference) and the second time at the reference set (section Time step). A point that still fails leaves its arc out of the library. The arc is then written to ``misses.txt`` as ``CELL/RELATED->PIN/CORNER`` with the reason and the run folder of the last attempt. A failed pilot point leaves its arc out in the same way.
 
 Run cache
 ---------

@@ -19,7 +19,7 @@ v{{ port }} {{ port }} 0 pwl({{ points }})
 cload_{{ port }} {{ port }} 0 {{ load | spice }}
 {% endfor %}
 
-.option method=gear trtol=0.15 reltol=1e-3
+{{ option_line }}
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from trips import bench, characterise, decks
+from trips import bench, characterise, decks, options
 from trips.cells import make_arc
 from trips.characterise import Expectation
 from trips.ngspice import RunResult
@@ -95,6 +95,18 @@ def test_bench_prints_figures_of_fake_runs(monkeypatch, tmp_path, capsys):
     assert "4.20 in one looped deck" in out
     assert "5.60 in 8 single runs" in out
     assert "core use" in out
+    assert "before the study" in out and "at the chosen set" in out
+
+
+def test_the_set_before_the_study_runs_the_same_point_at_its_own_step():
+    expectation = Expectation((1e-12, 15e-12), (1e-9, 3e-9), (0.4e-9, 3e-9), (0.5e-9, 3.2e-9))
+    for family in ("drive", "receive"):
+        chosen = expectation.point(family, "p0", 2.5e-9, 8e-12)
+        before = bench.before_study(chosen, family)
+        assert before.options == options.BEFORE[family]
+        assert before.max_step == pytest.approx(options.BEFORE[family].max_step(1.7e-9))
+        assert (before.name, before.slew, before.load, before.hold, before.scale) == (
+            chosen.name, chosen.slew, chosen.load, chosen.hold, chosen.scale)
 
 
 @pytest.mark.parametrize("failing", ["deck3", "whole", "loop", "single7"])

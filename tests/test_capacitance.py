@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from trips import options
 from trips.capacitance import (
     BALANCE_LIMIT,
     SETTLE,
@@ -29,6 +30,14 @@ def test_plain_capacitor(corner, netlist, tmp_path, supply):
 def test_garbled_instance_raises(corner, netlist, tmp_path):
     with pytest.raises(CapacitanceError, match="failed"):
         measure_instance("xdut pin 0 no_such_cell", "pin", corner.vdd, corner, netlist, tmp_path)
+
+
+def test_deck_takes_the_capacitance_set(corner, netlist):
+    deck = capacitance_deck("cdut pin 0 100f", "pin", corner.vdd, corner, netlist)
+    assert options.CAPACITANCE.option_line in deck.splitlines()
+    step = options.CAPACITANCE.floor
+    assert re.search(rf"(?m)^tran {step:g} \S+ 0 {step:g}$", deck)
+    assert "set num_threads=1" in deck
 
 
 def test_missing_value_raises(corner, netlist, tmp_path):

@@ -1,23 +1,16 @@
 import math
 import random
 import re
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from trips import characterise, decks, kit, ngspice
+from trips import characterise, decks, kit, ngspice, options
 from trips.cells import make_arc, subckt_ports_cached
 from trips.characterise import Counter, characterise_arc, retry_point, simulate_points
 from trips.corners import get_corner
 from trips.ngspice import run_deck, run_pool
 
-
-# the chosen step must agree with a fifth of it within 0.5 ps or 0.1 %, whichever is larger
-STEP_SECONDS = 0.5e-12
-STEP_SHARE = 1e-3
-FAMILY_CELLS = {"drive": "sg13g2_IOPadOut16mA", "receive": "sg13g2_IOPadIn", "enable": "sg13g2_IOPadTriOut30mA",
-                "disable": "sg13g2_IOPadTriOut30mA"}
 ACTIVE_HIGH = "c2p_en'"
 
 
@@ -40,18 +33,23 @@ def failed(point, reason, step_retries=0):
     return retry_point(point, point, reason, step_retries, "receive")
 
 
-def test_retry_halves_the_point_step_then_falls_to_the_floor():
-    point = decks.Point("p3", 2.4e-9, 0.24e-12, 8e-12, hold=3e-9)
+def test_retry_runs_at_the_finer_set_then_at_the_reference():
+    chosen = options.chosen("receive")
+    point = decks.Point.with_options("p3", 2.4e-9, 0.24e-12, chosen, 0.5e-9, hold=3e-9)
 
     first, count = failed(point, "timestep too small")
     assert count == 1
-    assert first.max_step == pytest.approx(4e-12)
+    assert first.options == options.finer(chosen)
+    assert first.max_step == pytest.approx(options.finer(chosen).max_step(0.5e-9))
+    assert first.max_step < point.max_step
     assert first.edge_shift == pytest.approx(first.max_step / 3)
-    assert (first.name, first.slew, first.load, first.hold) == (point.name, point.slew, point.load, point.hold)
+    assert (first.name, first.slew, first.load, first.hold, first.scale) == (
+        point.name, point.slew, point.load, point.hold, point.scale)
 
     second, count = retry_point(first, point, "timestep too small", count, "receive")
     assert count == 2
-    assert second.max_step == pytest.approx(decks.STEP_FLOOR["receive"])
+    assert second.options == options.REFERENCE
+    assert second.max_step == pytest.approx(options.REFERENCE.max_step(0.5e-9))
     assert second.edge_shift == pytest.approx(second.max_step / 3)
 
 
@@ -66,30 +64,39 @@ def test_a_point_that_did_not_settle_gets_a_longer_hold(reason):
 
 
 def test_retry_deck_carries_step_and_edge(receive, corner, tmp_path):
-    point, _ = failed(decks.Point("p0", 0.12e-9, 0.024e-12, 4e-12, hold=1e-9), "timestep too small")
+    chosen = decks.Point.with_options("p0", 0.12e-9, 0.024e-12, options.chosen("receive"), hold=1e-9)
+    point, _ = failed(chosen, "timestep too small")
+    finer = options.finer(options.chosen("receive"))
+    step = finer.max_step(0.12e-9)
     deck = receive_deck(receive, corner, tmp_path / "sg13g2_io.sp", [point])
 
+    assert re.search(r"^option (.*)$", deck, re.MULTILINE).group(1) == finer.options
     tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.MULTILINE)
-    assert float(tran.group(1)) == pytest.approx(2e-12)
-    assert float(tran.group(3)) == pytest.approx(2e-12)
+    assert float(tran.group(1)) == pytest.approx(step)
+    assert float(tran.group(3)) == pytest.approx(step)
 
     wave = re.search(r"^alter @vin\[pwl\] = \[ (.*) \]$", deck, re.MULTILINE)
     rise_start = float(wave.group(1).split()[2])
-    assert rise_start == pytest.approx(decks.EDGE_START + 2e-12 / 3)
+    assert rise_start == pytest.approx(decks.EDGE_START + step / 3)
 
 
 # step and hold rules
 
-def test_step_is_the_floor_just_inside_its_limit_and_grows_just_past_it():
-    limit = decks.STEP_FLOOR["drive"] / decks.STEP_FACTOR
-    assert decks.point_step("drive", 0.99 * limit, 10e-9) == decks.STEP_FLOOR["drive"]
-    assert decks.point_step("drive", 1.01 * limit, 10e-9) == pytest.approx(1.01 * decks.STEP_FLOOR["drive"])
+@pytest.mark.parametrize("family", ["drive", "receive", "enable", "disable"])
+def test_step_is_the_floor_just_inside_its_limit_and_grows_just_past_it(family):
+    chosen = options.chosen(family)
+    limit = chosen.floor / chosen.share
+    assert chosen.max_step(0.99 * limit, 10e-9) == chosen.floor
+    assert chosen.max_step(1.01 * limit, 10e-9) == pytest.approx(1.01 * chosen.floor)
+    assert chosen.max_step(10e-9, 0.99 * limit) == chosen.floor
+    assert chosen.max_step(10e-9, 1.01 * limit) == pytest.approx(1.01 * chosen.floor)
 
 
 def test_step_follows_the_smaller_time_scale_in_either_order():
     # a slow ramp into a fast output, and a fast ramp into a slow output
-    assert decks.point_step("receive", 3.5e-9, 0.4e-9) == pytest.approx(decks.STEP_FACTOR * 0.4e-9)
-    assert decks.point_step("receive", 0.4e-9, 3.5e-9) == pytest.approx(decks.STEP_FACTOR * 0.4e-9)
+    chosen = options.chosen("receive")
+    assert chosen.max_step(3.5e-9, 0.4e-9) == pytest.approx(chosen.share * 0.4e-9)
+    assert chosen.max_step(0.4e-9, 3.5e-9) == pytest.approx(chosen.share * 0.4e-9)
 
 
 def test_hold_covers_a_delay_that_does_not_depend_on_load():
@@ -103,7 +110,9 @@ def test_expectation_is_linear_in_load_and_held_beyond_the_ends():
     assert expectation.at(8e-12) == pytest.approx((2e-9, 1.7e-9, 1.85e-9))
     assert expectation.at(20e-12) == pytest.approx((3e-9, 3e-9, 3.2e-9))
     point = expectation.point("drive", "p0", 2.5e-9, 8e-12)
-    assert point.max_step == pytest.approx(decks.STEP_FACTOR * 1.7e-9)
+    assert point.options == options.chosen("drive")
+    assert point.scale == pytest.approx(1.7e-9)
+    assert point.max_step == pytest.approx(options.chosen("drive").max_step(1.7e-9))
     assert point.hold == pytest.approx(decks.point_hold(2.5e-9, 2e-9, 1.85e-9))
 
 
@@ -227,7 +236,7 @@ def test_measured_edges_follow_their_windows(family):
 
 def test_disable_deck_senses_the_termination_current(corner, tmp_path):
     arc = make_arc("sg13g2_IOPadTriOut30mA", "disable", ACTIVE_HIGH)
-    point = decks.Point("p0", 0.1e-9, 2e-12, 10e-12, hold=4e-9)
+    point = decks.Point.with_options("p0", 0.1e-9, 2e-12, options.chosen("disable"), hold=4e-9)
     deck = decks.transition_deck(arc, corner, tmp_path / "sg13g2_io.sp", subckt_ports_cached(arc.cell), [point])
     assert f"vterm pad 0 {decks.spice_number(corner.iovdd / 2)}" in deck
     assert "let drive = i(vterm)" in deck
@@ -318,7 +327,8 @@ def test_a_garbled_value_in_a_split_deck_fails_its_own_point_only(receive, corne
     seen = []
     monkeypatch.setitem(characterise.DECK_FLOOR, "receive", 3)
     monkeypatch.setattr(characterise, "run_deck", garbling_run("p4", seen))
-    points = [decks.Point(f"p{index}", 1e-10 * (index + 1), 1e-13, 2e-12, hold=1e-9) for index in range(9)]
+    points = [decks.Point.with_options(f"p{index}", 1e-10 * (index + 1), 1e-13, options.chosen("receive"), hold=1e-9)
+              for index in range(9)]
     with pytest.raises(characterise.PointFailure) as failure:
         simulate_points(receive, corner, "net.sp", (), points, tmp_path, None, Counter(), 3)
     assert "does not parse" in failure.value.reason
@@ -344,7 +354,8 @@ def test_a_missing_value_in_a_split_deck_fails_its_own_point_only(receive, corne
 
     monkeypatch.setitem(characterise.DECK_FLOOR, "receive", 3)
     monkeypatch.setattr(characterise, "run_deck", fake)
-    points = [decks.Point(f"p{index}", 1e-10 * (index + 1), 1e-13, 2e-12, hold=1e-9) for index in range(9)]
+    points = [decks.Point.with_options(f"p{index}", 1e-10 * (index + 1), 1e-13, options.chosen("receive"), hold=1e-9)
+              for index in range(9)]
     counter = Counter()
     results = simulate_points(receive, corner, "net.sp", (), points, tmp_path, None, counter, 3)
     assert len(results) == 9
@@ -384,42 +395,10 @@ def test_stalled_arc_is_a_listed_miss(receive, corner, netlist, tmp_path, monkey
     assert Path(result.folder) == folder
     assert (folder / "run.log").is_file()
     assert counter.ngspice_runs == characterise.PILOT_RETRIES + 1
-    assert f"tran {decks.STEP_FLOOR['receive']} " in (folder / "deck.sp").read_text()
-
-
-# time step
-
-def step_points(family, corner, netlist, folder):
-    """The chosen points at the four corners and the middle of the family's kit grid."""
-    cell = FAMILY_CELLS[family]
-    arc = make_arc(cell, family, ACTIVE_HIGH)
-    index_1, index_2 = kit.arc_grid(kit.read_kit_library(kit.kit_library_path(corner).path), arc)
-    ports = subckt_ports_cached(cell)
-    expectation = characterise.pilot(arc, corner, netlist, ports, (index_1, index_2), folder / "pilot", None,
-                                     Counter(), 2)
-    chosen = [(index_1[i], index_2[j]) for i in (0, -1) for j in (0, -1)]
-    chosen.append((index_1[len(index_1) // 2], index_2[len(index_2) // 2]))
-    return arc, ports, [expectation.point(family, f"p{index}", slew, load)
-                        for index, (slew, load) in enumerate(chosen)]
-
-
-@pytest.mark.parametrize("family", ["drive", "receive", "enable", "disable"])
-def test_chosen_step_matches_a_fifth_of_it(family, corner, netlist, tmp_path):
-    arc, ports, points = step_points(family, corner, netlist, tmp_path)
-    fine = [replace(point, max_step=point.max_step / 5) for point in points]
-    normal, reference = run_pool([
-        (simulate_points, (arc, corner, netlist, ports, points, tmp_path / "normal", None, Counter(), len(points))),
-        (simulate_points, (arc, corner, netlist, ports, fine, tmp_path / "fine", None, Counter(), len(points))),
-    ], workers=2)
-    misses = {}
-    for point in points:
-        key = (point.slew, point.load)
-        for quantity in decks.QUANTITIES:
-            bound = max(STEP_SECONDS, STEP_SHARE * abs(reference[key][quantity]))
-            error = abs(normal[key][quantity] - reference[key][quantity])
-            if error > bound:
-                misses[(key, quantity)] = (error, bound)
-    assert misses == {}
+    # the last retry runs at the reference set
+    deck = (folder / "deck.sp").read_text()
+    assert f"option {options.REFERENCE.options}\n" in deck
+    assert f"tran {decks.spice_number(options.REFERENCE.max_step(slews[0]))} " in deck
 
 
 # settling at the burn-in corner
@@ -459,7 +438,7 @@ def substrate_logs(receive, corner, netlist, tmp_path_factory):
     assert " 0 rppd " in text and " sub! " not in text
     floating = folder / "floating.sp"
     floating.write_text(text.replace(" 0 rppd ", " sub! rppd "))
-    point = decks.Point("p0", 0.12e-9, 0.024e-12, decks.STEP_FLOOR["receive"])
+    point = decks.Point.with_options("p0", 0.12e-9, 0.024e-12, options.chosen("receive"))
     seconds = characterise.POINT_SECONDS["receive"]
     tied_run, untied_run = run_pool([
         (run_deck, (receive_deck(receive, corner, netlist, [point]), folder / "tied", seconds, expected([point]))),
@@ -496,15 +475,18 @@ def test_stop_lies_a_quarter_step_past_the_last_corner():
     generator = random.Random(1)
     for _ in range(500):
         family = generator.choice(("drive", "receive", "enable", "disable"))
-        point = decks.Point("p0", generator.uniform(0.02e-9, 3.5e-9), generator.uniform(0.02e-12, 15e-12),
-                            decks.STEP_FLOOR[family] / generator.choice((1, 2, 4)), generator.uniform(0, 2e-12))
+        option_set = options.retry_set(family, generator.choice((0, 1, 2)))
+        slew = generator.uniform(0.02e-9, 3.5e-9)
+        point = decks.Point.with_options("p0", slew, generator.uniform(0.02e-12, 15e-12), option_set,
+                                         slew * generator.uniform(0.05, 1), edge_shift=generator.uniform(0, 2e-12))
         assert 0.2 < stop_phase(point, family) < 0.3
 
 
 def test_stop_that_ended_in_timestep_too_small(receive, corner, netlist, tmp_path):
     # with the stop half a step past a whole number of steps after the last corner, this point
-    # ended with "timestep too small" at the stop time
-    point = decks.Point("p0", 0.400427e-9, 0.024e-12, decks.STEP_FLOOR["receive"])
+    # ended with "timestep too small" at the stop time, at the 2 ps floor of the set before the study
+    before = options.BEFORE["receive"]
+    point = decks.Point("p0", 0.400427e-9, 0.024e-12, before.floor, options=before)
     result = run_deck(receive_deck(receive, corner, netlist, [point]), tmp_path, 10, expected([point]))
     assert result.ok, result.failure or result.point_failures
 
@@ -522,33 +504,6 @@ def test_slow_corner_disable_point_gets_a_number_on_the_first_try(netlist, tmp_p
     values = simulate_points(arc, corner, netlist, ports, [point], tmp_path / "point", None, counter, 1)
     assert (counter.first_try, counter.retried_points) == (1, 0)
     assert values[(0.02e-9, 1e-12)]["cell_fall"] > 1e-9
-
-
-def test_floor_step_matches_one_picosecond_at_the_fastest_point(corner, netlist, tmp_path):
-    # the fastest point of each family, 0.02 ns or 0.12 ns into the smallest load, with a hold
-    # long enough for every family at nominal
-    jobs, keys = [], []
-    for family, cell in FAMILY_CELLS.items():
-        arc = make_arc(cell, family, ACTIVE_HIGH)
-        index_1, index_2 = kit.arc_grid(kit.read_kit_library(kit.kit_library_path(corner).path), arc)
-        for step in (decks.STEP_FLOOR[family], 1e-12):
-            point = decks.Point("p0", index_1[0], index_2[0], step, hold=8e-9)
-            jobs.append((characterise.run_points, (arc, corner, netlist, subckt_ports_cached(cell), [point],
-                                                   tmp_path / f"{family}_{step * 1e12:.0f}ps", None)))
-            keys.append((family, arc))
-    results = run_pool(jobs, workers=len(jobs))
-    misses = {}
-    for index in range(0, len(results), 2):
-        family, arc = keys[index]
-        floor, reference = (characterise.point_values(arc, corner, ["p0"], results[index + offset])
-                            for offset in (0, 1))
-        assert floor[1] == {} and reference[1] == {}, (family, floor[1], reference[1])
-        for quantity in decks.QUANTITIES:
-            error = abs(floor[0]["p0"][quantity] - reference[0]["p0"][quantity])
-            if error > STEP_SECONDS:
-                misses[(family, quantity)] = error
-    assert misses == {}
-
 
 
 def test_a_run_failure_voids_every_point_beside_a_failed_one(corner, tmp_path):

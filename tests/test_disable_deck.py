@@ -1,13 +1,16 @@
 import hashlib
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from trips import options
 from trips.checks.disable_deck import (
-    EDGE_START, EDGES, DisableDeckError, Point, check, disable_tables, errors, falling_crossing, grid_point,
-    header_lines, included_ports, main, measure, read_waveform, widest)
+    EDGE_START, EDGES, SETTLE, DisableDeckError, Point, check, disable_deck, disable_tables, errors,
+    falling_crossing, grid_point, header_lines, included_ports, main, measure, point_step, read_waveform, widest)
 from trips.checks.kit_tables import KitCompareError
+from trips.options import OptionSet
 
 
 CASES = Path(__file__).parent / "cases"
@@ -136,6 +139,38 @@ def test_the_worst_figure_is_chosen_in_either_order():
 def test_a_simulated_value_of_zero_fails():
     with pytest.raises(DisableDeckError, match="0Z delay"):
         errors(point(), {"zero_z": (0.0, 0.5e-9), "one_z": (2.0e-9, 1.0e-9)})
+
+
+# deck text
+
+PORTS = ("vss", "vdd", "iovss", "iovdd", "c2p", "c2p_en", "pad")
+
+
+def test_the_deck_takes_the_option_line_and_step_of_the_chosen_disable_set(corner, tmp_path):
+    chosen = options.chosen("disable")
+    text = disable_deck(point(), PORTS, ONE_Z, corner, [], tmp_path / "cells.spice")
+    assert f"\n{chosen.option_line}\n" in text and "set num_threads=1" in text
+    step, _, _, largest = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", text).groups()
+    # the c2p_en transition of 0.17 ns against the faster pad transition of 0.4 ns
+    assert float(step) == float(largest) == pytest.approx(chosen.max_step(0.17e-9, 0.4e-9))
+
+
+def test_the_step_is_the_set_share_of_the_smaller_of_the_enable_and_pad_transitions():
+    wide = OptionSet("wide", 1e-4, 0.5, 1e-15)
+    assert point_step(point(), wide) == pytest.approx(0.5 * 0.17e-9)
+    assert point_step(point(rise_transition=0.1e-9), wide) == pytest.approx(0.5 * 0.1e-9)
+    assert point_step(point(fall_transition=0.05e-9), wide) == pytest.approx(0.5 * 0.05e-9)
+
+
+@pytest.mark.parametrize("share", [0.05, 0.1, 0.37])
+def test_the_stop_lies_a_quarter_step_past_a_whole_number_of_steps_and_keeps_the_window(corner, tmp_path, share):
+    wide = OptionSet("wide", 1e-4, share, 1e-15)
+    text = disable_deck(point(), PORTS, ZERO_Z, corner, [], tmp_path / "cells.spice", wide)
+    step, stop, _, _ = (float(value) for value in re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", text).groups())
+    ramp_end = float(re.search(r"pwl\(0 \S+ \S+ \S+ (\S+) 0\)", text).group(1))
+    steps = (stop - ramp_end) / step
+    assert steps - np.floor(steps) == pytest.approx(0.25, abs=1e-3)
+    assert stop - ramp_end >= SETTLE
 
 
 # waveform measurement

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from trips import errata
+from trips import errata, options
 
 
 def caps(function):
@@ -46,6 +46,20 @@ def test_grids_come_from_the_kit():
     assert slews[0] == pytest.approx(0.02e-9) and loads[-1] == pytest.approx(15e-12)
     slews, loads = errata.grid(errata.RECEIVE)
     assert slews[-1] == pytest.approx(3.5e-9) and loads[0] == pytest.approx(0.024e-12)
+
+
+def test_transition_decks_take_the_chosen_set_of_their_family(netlist):
+    for arc, slew in ((errata.DRIVE, 0.02e-9), (errata.RECEIVE, 0.12e-9)):
+        chosen = options.chosen(arc.family)
+        lines = errata.transition_deck(arc, netlist, slew, 1e-12, ("rise",)).splitlines()
+        assert chosen.option_line in lines and "set num_threads=1" in lines
+        step = chosen.max_step(slew)
+        assert next(line for line in lines if line.startswith("tran ")).startswith(f"tran {step:.6g} ")
+
+
+def test_capacitance_decks_take_the_ac_option_line(netlist):
+    lines = errata.capacitance_deck("sg13g2_IOPadIn", netlist).splitlines()
+    assert options.AC.option_line in lines and "set num_threads=1" in lines
 
 
 def fake_runs(monkeypatch, pairs):

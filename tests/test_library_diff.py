@@ -2,7 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from trips.checks.library_diff import main
+from trips import kit, options
+from trips.characterise import Expectation
+from trips.checks import library_diff
+from trips.checks.library_diff import Difference, Judged, closer, main, reference_summary
+from trips.step_study import SetRun
 
 LIBRARY = (Path(__file__).parents[1] / "liberty" / "trips_nominal.lib").read_text()
 DRIVE = "sg13g2_IOPadTriOut4mA c2p->pad combinational cell_rise"
@@ -116,3 +120,63 @@ def test_failures(tmp_path, capsys, new_text, extra, message):
     assert code == 1
     assert message in err
     assert len(err.splitlines()) == 1
+
+
+# reference runs
+
+EXPECTATION = Expectation((1e-12, 2e-12), (1.4e-9, 1.8e-9), (0.2e-9, 0.3e-9), (0.3e-9, 0.4e-9))
+
+
+def judged(place, old, new, reference):
+    return Judged(Difference(place, (2e-11, 1e-12), old * 1e-12, new * 1e-12), reference * 1e-12)
+
+
+@pytest.mark.parametrize("old, new, verdict", [(1.0, 2.5, "new is closer"), (2.5, 1.0, "old is closer"),
+                                                (1.0, 3.0, "equal")])
+def test_the_closer_library(old, new, verdict):
+    assert closer(old, new, 2.0) == verdict
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_the_summary_names_the_worst_new_distance(swapped):
+    items = [judged("first", 15.0, 12.0, 11.0), judged("second", 10.0, 14.0, 11.0), judged("third", 11.5, 13.0, 11.0)]
+    summary = reference_summary(items[::-1] if swapped else items)
+    assert summary == ("reference: 3 points, new closer at 1, old closer at 2, equal at 0, "
+                       "worst |new - reference| 3.000 ps at second (0.02 ns, 1 pF)")
+
+
+def reference_run(monkeypatch, tmp_path, capsys, value=None, failure=None):
+    calls = []
+
+    def fake_run_set(arc, corner, netlist, ports, coordinates, expectation, option_set, folder, cache_dir):
+        calls.append((arc.name, coordinates, option_set))
+        if failure:
+            return SetRun(option_set, 0.0, failures=dict.fromkeys(coordinates, failure))
+        values = {coordinate: dict.fromkeys(kit.TABLES, value) for coordinate in coordinates}
+        return SetRun(option_set, 0.0, values=values)
+
+    monkeypatch.setattr(library_diff, "run_set", fake_run_set)
+    monkeypatch.setattr(library_diff, "pilot", lambda *arguments: EXPECTATION)
+    old, new = tmp_path / "old.lib", tmp_path / "new.lib"
+    old.write_text(LIBRARY)
+    new.write_text(edited((FIRST, RAISED[(FIRST, 3)])))
+    code = main(["--old", str(old), "--new", str(new), "--corner", "nominal", "--reference",
+                 "--build", str(tmp_path / "build"), "--cores", "1"])
+    assert calls == [("sg13g2_IOPadTriOut4mA/c2p->pad", [pytest.approx((2e-11, 1e-12))], options.REFERENCE)]
+    out, err = capsys.readouterr()
+    return code, out.splitlines(), err
+
+
+def test_the_reference_judges_each_point_over_the_bound(monkeypatch, tmp_path, capsys):
+    code, out, _ = reference_run(monkeypatch, tmp_path, capsys, value=1.376e-9)
+    assert code == 0
+    assert out[-2] == (f"  {DRIVE} (0.02 ns, 1 pF): old 1373.700 ps, new 1376.700 ps, reference 1376.000 ps, "
+                       "|old - reference| 2.300 ps, |new - reference| 0.700 ps, new is closer")
+    assert out[-1] == (f"reference: 1 points, new closer at 1, old closer at 0, equal at 0, "
+                       f"worst |new - reference| 0.700 ps at {DRIVE} (0.02 ns, 1 pF)")
+
+
+def test_a_failed_reference_run_fails(monkeypatch, tmp_path, capsys):
+    code, _, err = reference_run(monkeypatch, tmp_path, capsys, failure="timestep too small")
+    assert code == 1
+    assert err == f"library diff failed: the reference run failed at {DRIVE} (0.02 ns, 1 pF): timestep too small\n"

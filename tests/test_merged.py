@@ -34,6 +34,15 @@ def test_merged_netlist_matches_the_fingers_at_a_fixed_step(family, corner, netl
     assert all(item.fingers > 0 for item in found)
 
 
+def test_the_comparison_point_runs_at_the_fixed_fine_step(corner):
+    arc = make_arc("sg13g2_IOPadIn", "receive")
+    point = merged.comparison_point(arc, ([0.12e-9, 3.5e-9], [24e-15, 0.24e-12]))
+    assert (point.slew, point.load) == (0.12e-9, 24e-15)
+    assert point.options == merged.OPTIONS
+    assert (merged.OPTIONS.reltol, merged.OPTIONS.share, point.max_step) == (1e-3, 0.0, 2e-12)
+    assert merged.OPTIONS.options == "method=gear trtol=0.15 reltol=0.001"
+
+
 def test_worst_is_found_in_either_order():
     small, large = difference(0.01e-12), difference(-0.03e-12, quantity="cell_fall")
     assert worst([small, large]) is large

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from trips import characterise, decks
+from trips import characterise, decks, options
 from trips.characterise import Expectation, PointFailure
 from trips.cells import subckt_ports
 from trips.checks import offgrid
@@ -11,6 +11,7 @@ from trips.checks.kit_tables import KitCompareError
 from trips.checks.offgrid import (
     ArcTables, Error, OffGridError, cell_crossings, draw_points, errors, library_arcs, line_crossings, worst)
 from trips.netlist import MERGED_NAME
+from trips.options import OptionSet
 from trips.tables import interpolator
 
 
@@ -286,6 +287,17 @@ def test_worst_is_the_largest_share_of_the_bound_not_the_most_picoseconds_in_bot
     assert worst([slow_edge, near_zero]) is near_zero
 
 
+def table_steps(arc_tables, points, family):
+    """The chosen set's maximum step at each point, from the smaller of the table's transitions there."""
+    chosen = options.chosen(family)
+    steps = []
+    for point in points:
+        transition = min(float(interpolator(arc_tables.index_1, arc_tables.index_2, arc_tables.values[quantity])(
+            (point.slew, point.load))) for quantity in ("rise_transition", "fall_transition"))
+        steps.append(chosen.max_step(point.slew, transition))
+    return steps
+
+
 def fake_runs(tmp_path, monkeypatch, corner, offset=1e-12):
     """Direct runs that return the table's own values, cell_rise moved by offset; records the decks."""
     lib = tmp_path / "trips.lib"
@@ -299,7 +311,8 @@ def fake_runs(tmp_path, monkeypatch, corner, offset=1e-12):
 
     def simulate(arc, corner_used, netlist_used, ports, points, *rest):
         rendered.append(decks.transition_deck(arc, corner, netlist_used, ports, points))
-        assert {point.max_step for point in points} == {decks.STEP_FLOOR["receive"]}
+        assert [point.max_step for point in points] == pytest.approx(table_steps(arc_tables, points, "receive"))
+        assert {point.options for point in points} == {options.chosen("receive")}
         found = {}
         for point in points:
             direct = {quantity: float(interpolator(arc_tables.index_1, arc_tables.index_2,
@@ -592,7 +605,8 @@ def test_enable_runs_drive_c2p_en_of_the_inout_cell_and_print_the_worst(tmp_path
     assert np.array([(point.slew, point.load) for point in pilot_points]) == pytest.approx(
         np.array([(0.02e-9, 1e-12), (0.02e-9, 10e-12)]))
     for point in pilot_points:
-        assert point.max_step == decks.STEP_FLOOR["enable"]
+        assert point.options == options.chosen("enable")
+        assert point.max_step == options.chosen("enable").max_step(point.slew)
         assert point.hold == decks.start_hold("enable", point.slew, point.load)
     # the characteriser's own step and hold, set from the pilot
     (arc_tables,) = library_arcs(enable_case("cells"), "enable")
@@ -602,7 +616,7 @@ def test_enable_runs_drive_c2p_en_of_the_inout_cell_and_print_the_worst(tmp_path
     assert len(points) == 9
     for point in points:
         assert point == expectation.point("enable", point.name, point.slew, point.load)
-    assert max(point.max_step for point in points) > decks.STEP_FLOOR["enable"]
+    assert max(point.max_step for point in points) > options.chosen("enable").floor
     output = capsys.readouterr().out
     assert "sg13g2_IOPadTriOut30mA" not in output
     assert output.count(f"{SIXTEEN} cell_fall at ") == 9
@@ -626,10 +640,39 @@ def test_receive_names_the_inout_cell_without_a_receive_arc(tmp_path, monkeypatc
     arguments, rendered, sent = fake_check(tmp_path, monkeypatch, corner, enable_case("cells"), "receive")
     assert offgrid.main(arguments) == 0
     assert len(rendered) == 1 and f" {SIXTEEN}\n" in rendered[0]
-    assert {point.max_step for point in sent[0]} == {decks.STEP_FLOOR["receive"]}
+    (arc_tables,) = library_arcs(enable_case("cells"), "receive")
+    assert [point.max_step for point in sent[0]] == pytest.approx(table_steps(arc_tables, sent[0], "receive"))
     output = capsys.readouterr().out
     assert f"not compared: {THIRTY} has no receive arc in the library\n" in output
     assert "receive_worst_ratio = 0.0000\n" in output
+
+
+def test_disable_points_take_their_step_from_the_table_transition(tmp_path, monkeypatch, corner):
+    # a share large enough that the step follows the time scale and not the floor
+    wide = OptionSet("wide", 1e-4, 0.5, 1e-15)
+    monkeypatch.setitem(options.CHOSEN, "disable", wide)
+    arguments, rendered, sent = fake_check(tmp_path, monkeypatch, corner,
+                                           library().replace("pad_cell", "sg13g2_IOPadTriOut30mA"), "disable")
+    assert offgrid.main(arguments) == 0
+    (arc_tables,) = library_arcs(library(), "disable")
+    (points,) = sent
+    scales = [min(point.slew, float(interpolator(arc_tables.index_1, arc_tables.index_2,
+                                                 arc_tables.values["rise_transition"])((point.slew, point.load))))
+              for point in points]
+    # the rise transitions of the table lie below its fall transitions everywhere
+    assert [point.scale for point in points] == pytest.approx(scales)
+    assert [point.max_step for point in points] == pytest.approx([0.5 * scale for scale in scales])
+    assert any(point.slew > point.scale for point in points) and any(point.slew == point.scale for point in points)
+    assert all(f"option {wide.options}\n" in deck for deck in rendered)
+
+
+def test_a_table_transition_that_is_not_positive_fails(tmp_path, monkeypatch, capsys, corner):
+    values = dict(VALUES, fall_transition="\"-0.25, -0.35, -0.55\", \"-0.45, -0.65, -0.75\"")
+    arguments, _, _ = fake_check(tmp_path, monkeypatch, corner,
+                                 library(values).replace("pad_cell", "sg13g2_IOPadTriOut30mA"), "disable")
+    assert offgrid.main(arguments) == 1
+    captured = capsys.readouterr()
+    assert "not a time scale" in captured.err and "_worst_ratio" not in captured.out
 
 
 def test_disable_prints_no_not_compared_line(tmp_path, monkeypatch, capsys, corner):

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from trips import options
 from trips.capacitance import measure_pin_capacitance
 from trips.checks.pin_capacitance import (
     LibraryPin,
@@ -177,6 +178,12 @@ def test_ac_mean_agrees_with_charge_over_swing(corner, netlist, tmp_path):
     ac = measure_ac("sg13g2_IOPadIn", "pad", corner, netlist, tmp_path / "ac", {})
     charge = measure_pin_capacitance("sg13g2_IOPadIn", "pad", corner, netlist, tmp_path / "charge")
     assert error_ratio(charge.mean, ac) <= 1
+
+
+def test_the_ac_deck_takes_the_ac_option_line(corner, netlist):
+    deck = ac_deck("sg13g2_IOPadIn", "pad", cell_ports(netlist, "sg13g2_IOPadIn"), {}, corner, netlist)
+    assert options.AC.option_line in deck.splitlines()
+    assert deck.count(".option ") == 1 and "set num_threads=1" in deck
 
 
 def test_a_missing_bias_value_fails(corner, netlist, tmp_path):

@@ -1,9 +1,12 @@
+import re
+
 import numpy as np
 import pytest
 
-from trips import characterise, decks, readback
+from trips import characterise, decks, options, readback
 from trips.cells import make_arc, subckt_ports_cached
 from trips.characterise import Counter, characterise_arc
+from trips.options import OptionSet
 from trips.readback import Readback, ReadbackError, ReadbackPoint, parse_wave
 
 
@@ -172,7 +175,7 @@ def test_replay_tells_the_driven_edge_from_a_ramp_of_the_same_slew(corner, netli
     assert same.ratio(same.worst) < 0.2
 
 
-def fake_runs(failures):
+def fake_runs(failures, decks_seen=None):
     """run_deck stand-in: each folder named in failures fails with its reason, the rest give values."""
     seen = []
 
@@ -180,6 +183,8 @@ def fake_runs(failures):
         from trips.ngspice import RunResult
         name = next(iter(expected_by_point))
         seen.append(folder.name)
+        if decks_seen is not None:
+            decks_seen[folder.name] = deck
         result = RunResult(folder=folder, log=wave_log(ROWS))
         if folder.name in failures:
             result.point_failures = {name: failures[folder.name]}
@@ -202,6 +207,24 @@ def test_a_driven_run_short_of_its_window_is_rerun_with_twice_the_hold(monkeypat
     assert seen == ["driven0", "driven1", "replayed"]
     assert result.point.hold == pytest.approx(2 * POINT.hold)
     assert result.pad_transitions == {"rise": 475e-12, "fall": 548e-12}
+
+
+def test_both_runs_take_the_receive_set_at_their_own_time_scale(monkeypatch, corner, tmp_path):
+    wide = OptionSet("wide", 1e-4, 0.5, 1e-15)
+    monkeypatch.setitem(options.CHOSEN, "receive", wide)
+    texts = {}
+    run, seen = fake_runs({}, texts)
+    monkeypatch.setattr(readback, "run_deck", run)
+    readback.compare(CELL, corner, tmp_path / "sg13g2_io.sp", ("vss",), POINT, tmp_path, None)
+    assert seen == ["driven0", "replayed"]
+    steps = {}
+    for name, text in texts.items():
+        lines = text.splitlines()
+        assert wide.option_line in lines and "set num_threads=1" in lines
+        steps[name] = [float(value) for value in re.search(r"(?m)^tran (\S+) \S+ 0 (\S+)$", text).groups()]
+    # the c2p slew of 0.02 ns drives the first, and the faster p2c transition of 60 ps the replay
+    assert steps["driven0"] == pytest.approx([0.5 * 0.02e-9] * 2)
+    assert steps["replayed"] == pytest.approx([0.5 * 60e-12] * 2)
 
 
 def test_a_driven_run_that_failed_otherwise_is_not_rerun(monkeypatch, corner, tmp_path):
@@ -244,3 +267,14 @@ def test_table_errors_take_each_edge_at_its_own_pad_transition():
         assert result.table_errors[quantity] == pytest.approx(
             result.driven[quantity] - table.interpolate(quantity, slew, POINT.p2c_load))
     assert result.table_errors["cell_rise"] != result.table_errors["cell_fall"]
+
+
+def test_thin_drops_corners_closer_than_the_spacing_and_keeps_both_ends():
+    times = [0.0, 1e-15, 2e-15, 0.2e-12, 0.25e-12, 0.4e-12, 0.45e-12]
+    wave = np.array([[time, index * 0.1] for index, time in enumerate(times)])
+    kept = readback.thin(wave, 0.1e-12)
+    assert kept[0].tolist() == wave[0].tolist() and kept[-1].tolist() == wave[-1].tolist()
+    assert np.all(np.diff(kept[:, 0]) >= 0.1e-12)
+    assert kept[:, 0].tolist() == [0.0, 0.2e-12, 0.45e-12]
+    # a waveform of two close points keeps both
+    assert readback.thin(wave[:2], 0.1e-12).tolist() == wave[:2].tolist()

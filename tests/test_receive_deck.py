@@ -5,17 +5,20 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from trips import options
 from trips.checks import receive_deck
 from trips.checks.kit_tables import KitCompareError
 from trips.checks.receive_deck import (
-    MAX_STEP, TABLES, Point, ReceiveDeckError, cell_ports, check, crossing, edge_timing, errors,
-    grid_points, header_supplies, main, measure, read_waveform, receive_deck as deck_text, receive_tables,
-    simulate, widest, widest_of_each_cell)
+    TABLES, Point, ReceiveDeckError, cell_ports, check, crossing, edge_timing, errors, grid_points,
+    header_supplies, main, measure, point_step, read_waveform, receive_deck as deck_text, receive_tables, simulate,
+    widest, widest_of_each_cell)
+from trips.options import OptionSet
 from trips.decks import model_lines
 
 
 CASES = Path(__file__).parent / "cases"
 SIXTEEN, THIRTY = "sg13g2_IOPadInOut16mA", "sg13g2_IOPadInOut30mA"
+STEP = options.chosen("receive").floor
 
 
 def case(name):
@@ -300,17 +303,19 @@ def test_a_simulated_delay_of_zero_or_a_transition_not_above_zero_fails():
 # deck text
 
 def test_the_deck_ramps_the_pad_rail_to_rail_with_the_index_1_transition(tmp_path):
-    timing = edge_timing(3.5e-9, MAX_STEP, receive_deck.SETTLE)
+    chosen = options.chosen("receive")
+    step = point_step(point(), chosen)
+    timing = edge_timing(3.5e-9, step, receive_deck.SETTLE)
     ports = ("vss", "vdd", "iovss", "iovdd", "p2c", "c2p", "c2p_en", "pad")
-    text = deck_text(point(), ports, 1.2, 3.3, tmp_path / "header.spice", tmp_path / "cells.spice", timing, MAX_STEP)
+    text = deck_text(point(), ports, 1.2, 3.3, tmp_path / "header.spice", tmp_path / "cells.spice", timing, chosen)
     assert text.startswith("* ")
     assert "set num_threads=1" in text
-    assert ".option method=gear trtol=0.15 reltol=1e-3" in text
+    assert f"\n{chosen.option_line}\n" in text
     assert f"x1 {' '.join(ports)} {SIXTEEN}" in text
     assert re.search(r"(?m)^v_c2p c2p 0 dc 0$", text) and re.search(r"(?m)^v_c2p_en c2p_en 0 dc 0$", text)
     assert re.search(r"(?m)^c_p2c p2c 0 2\.4e-14$", text)
     step, stop, _, largest = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", text).groups()
-    assert float(largest) <= 2e-12 and float(step) <= 2e-12
+    assert float(largest) == pytest.approx(timing.max_step) and float(step) == pytest.approx(timing.max_step)
     assert float(stop) == pytest.approx(timing.stop)
     pairs = [float(value) for value in re.search(r"v_pad pad 0 pwl\(([^)]*)\)", text).group(1).split()]
     times, volts = pairs[0::2], pairs[1::2]
@@ -320,10 +325,20 @@ def test_the_deck_ramps_the_pad_rail_to_rail_with_the_index_1_transition(tmp_pat
     assert times[3] - times[2] == pytest.approx(receive_deck.SETTLE)
 
 
-def test_the_stop_lies_a_quarter_step_past_a_whole_number_of_steps():
-    timing = edge_timing(1.2e-9, MAX_STEP, 2.5e-9)
-    steps = (timing.stop - timing.fall_end) / MAX_STEP
+@pytest.mark.parametrize("step", [STEP, 2.1e-12, 3.7e-12, 0.4e-12])
+def test_the_stop_lies_a_quarter_step_past_a_whole_number_of_steps_and_keeps_the_window(step):
+    timing = edge_timing(1.2e-9, step, 2.5e-9)
+    steps = (timing.stop - timing.fall_end) / step
     assert steps - np.floor(steps) == pytest.approx(0.25, abs=1e-6)
+    assert timing.stop - timing.fall_end >= 2.5e-9
+
+
+def test_the_step_is_the_set_share_of_the_smaller_of_the_pad_and_p2c_transitions():
+    wide = OptionSet("wide", 1e-4, 0.5, 1e-15)
+    # the pad transition of 3.5 ns against p2c transitions of 0.01 ns and 1 ns
+    assert point_step(point(), wide) == pytest.approx(0.5 * 0.01e-9)
+    assert point_step(point(rise_transition=5e-9, fall_transition=6e-9), wide) == pytest.approx(0.5 * 3.5e-9)
+    assert point_step(point(), options.chosen("receive")) == options.chosen("receive").max_step(3.5e-9, 0.01e-9)
 
 
 # waveform measurement
@@ -339,7 +354,7 @@ def waveform(timing, vdd=1.2, iovdd=3.3, p2c_top=1.2, samples=20001):
     return time, pad, p2c
 
 
-TIMING = edge_timing(1.0e-9, MAX_STEP, 2.5e-9)
+TIMING = edge_timing(1.0e-9, STEP, 2.5e-9)
 
 
 def test_delay_and_transition_of_linear_edges_with_a_negative_rise_delay():
@@ -601,7 +616,7 @@ def test_either_pair_exchanged_alone_exceeds_ten_percent(inout_run, pair):
 
 
 def test_a_window_too_short_for_p2c_to_settle_fails(cells, header, tmp_path):
-    short = Point(SIXTEEN, 0, 0, 0.12e-9, 0.24e-12, {})
+    short = Point(SIXTEEN, 0, 0, 0.12e-9, 0.24e-12, {"rise_transition": 0.1e-9, "fall_transition": 0.1e-9})
     ports = cell_ports(cells, SIXTEEN)
     with pytest.raises(ReceiveDeckError, match="p2c"):
         simulate(short, ports, 1.2, 3.3, header, cells, tmp_path, settle=0.1e-9)
@@ -612,7 +627,7 @@ def test_a_run_that_fails_in_ngspice_fails(cells, header, tmp_path):
     broken.write_text(f'* cells\n.include "{tmp_path / "pads.sp"}"\n')
     (tmp_path / "pads.sp").write_text(f".subckt {SIXTEEN} vss vdd iovss iovdd p2c c2p c2p_en pad\n"
                                       "x2 pad p2c nocell\n.ends\n")
-    short = Point(SIXTEEN, 0, 0, 0.12e-9, 0.24e-12, {})
+    short = Point(SIXTEEN, 0, 0, 0.12e-9, 0.24e-12, {"rise_transition": 0.1e-9, "fall_transition": 0.1e-9})
     with pytest.raises(ReceiveDeckError, match="failed"):
         simulate(short, cell_ports(broken, SIXTEEN), 1.2, 3.3, header, broken, tmp_path / "run")
 

@@ -2,11 +2,13 @@ from pathlib import Path
 
 import pytest
 
+from trips import options
 from trips.checks import timed_path
 from trips.checks.timed_path import (
     PATHS, TimedPathError, figures, held_levels, parse_sta, percent_error, read_verilog, spice_delays,
     sta_arrivals)
 from trips.corners import Corner
+from trips.options import OptionSet
 
 
 CASES = Path(__file__).parent / "cases"
@@ -323,7 +325,9 @@ def test_the_deck_and_opensta_get_the_same_load_and_clock(corner, netlist, tmp_p
     preamble = timed_path.sta_preamble(PADS, timed_path.stdcell_file(corner, "lib"))
     lines = deck.splitlines()
     assert lines[0].startswith("* trips timed path")
-    assert ".option method=gear trtol=0.15 reltol=1e-3" in lines
+    assert timed_path.option_set().option_line in lines
+    tran = next(line for line in lines if line.startswith("tran ")).split()
+    assert float(tran[1]) == float(tran[4]) == pytest.approx(timed_path.max_step())
     assert lines[lines.index(".control") + 1] == "set num_threads=1"
     for port in ("data_pad", "high_pad", "low_pad"):
         assert f"cload_{port} {port} 0 5e-12" in lines
@@ -334,12 +338,35 @@ def test_the_deck_and_opensta_get_the_same_load_and_clock(corner, netlist, tmp_p
     assert "2e-08 0 2.0125e-08 1.2" in clock
 
 
-def test_the_run_stops_after_every_measurement_and_off_the_half_step():
-    stop = timed_path.stop_time()
+@pytest.mark.parametrize("step", [None, 10e-12, 3.3e-12, 0.4e-12])
+def test_the_run_stops_after_every_measurement_and_off_the_half_step(step):
+    stop = timed_path.stop_time(step)
+    step = step or timed_path.max_step()
     assert all(path.end < stop for path in PATHS)
     last = max(time for levels in (timed_path.clock_levels(), *timed_path.INPUT_LEVELS.values())
                for time, _ in levels) + timed_path.RAMP
-    assert (stop - last) / timed_path.MAX_STEP % 1 == pytest.approx(0.25)
+    assert (stop - last) / step % 1 == pytest.approx(0.25, abs=1e-6)
+
+
+def test_the_deck_takes_the_least_reltol_of_the_chosen_sets_and_its_step_at_the_clock(monkeypatch):
+    for family in timed_path.FAMILIES:
+        monkeypatch.setitem(options.CHOSEN, family, OptionSet(family, 1e-4, 1.0, 0.4e-12))
+    tight = OptionSet("tight", 1e-5, 0.05, 0.4e-12)
+    monkeypatch.setitem(options.CHOSEN, "enable", tight)
+    assert timed_path.option_set() == tight
+    assert timed_path.max_step() == pytest.approx(0.05 * timed_path.CLOCK_TRANSITION)
+    # a share that allows more than the limit is held at it
+    monkeypatch.setitem(options.CHOSEN, "enable", OptionSet("loose", 1e-5, 1.0, 0.4e-12))
+    assert timed_path.max_step() == timed_path.STEP_LIMIT
+    # of equal reltol, the first family's set
+    for family in timed_path.FAMILIES:
+        monkeypatch.setitem(options.CHOSEN, family, OptionSet(family, 1e-4, 0.02 if family == "drive" else 0.05,
+                                                               1e-12))
+    assert timed_path.option_set().name == "drive"
+    assert timed_path.max_step() == pytest.approx(0.02 * timed_path.CLOCK_TRANSITION)
+    monkeypatch.setitem(options.CHOSEN, "disable", OptionSet("disable", 3e-5, 0.05, 1e-12))
+    assert timed_path.option_set().name == "disable"
+    assert timed_path.max_step() == pytest.approx(0.05 * timed_path.CLOCK_TRANSITION)
 
 
 def test_a_header_at_another_temperature_fails(corner, tmp_path):

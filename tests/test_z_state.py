@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from trips import options
 from trips.cells import subckt_ports_cached
 from trips.checks import z_state
 from trips.checks.z_state import (
@@ -158,6 +159,10 @@ def test_levels_are_read_after_the_middle_of_each_edge(corner, netlist):
     assert "vc2p_en c2p_en 0 0.0" in lines
     assert f"vc2p c2p 0 {corner.vdd}" in lines
     assert lines.index("set num_threads=1") == lines.index(".control") + 1
+    # reltol of the disable arcs, and the pull's own step
+    assert options.chosen("disable").option_line in lines
+    step = 0.1e-6 / z_state.STEPS_PER_TAU
+    assert f"tran {step:.9g} " in deck and deck.count(".option ") == 1
 
 
 # command

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from trips import cells, characterise, decks, kit
+from trips import cells, characterise, kit, options
 from trips.corners import get_corner
 from trips.netlist import build_netlists
 from trips.ngspice import available_cores, run_pool, set_slots
@@ -87,6 +87,12 @@ def expect(arc, corner, netlist, grid, folder, cores):
         raise BenchFailure(f"pilot of {arc.name}: {failure}") from failure
 
 
+def before_study(point, family):
+    """The point at the family's set before the step study, on the same time scale and hold."""
+    option_set = options.BEFORE[family]
+    return replace(point, max_step=option_set.max_step(point.scale), options=option_set)
+
+
 # bench
 
 def bench(cores, build):
@@ -102,12 +108,11 @@ def bench(cores, build):
     expectations = run_pool([(expect, (arc, corner, netlist, grids[arc], build / arc.family / "pilot", cores))
                              for arc in arcs], workers=len(arcs))
 
-    # grid points at the point step and at the floor step
+    # grid points at the chosen set and at the set before the step study
     planned = {arc: [expectation.point(arc.family, f"p{index}", x, y)
                      for index, (x, y) in enumerate((x, y) for x in grids[arc][0] for y in grids[arc][1])]
                for arc, expectation in zip(arcs, expectations)}
-    floored = {arc: [replace(point, max_step=decks.STEP_FLOOR[arc.family]) for point in points]
-               for arc, points in planned.items()}
+    before = {arc: [before_study(point, arc.family) for point in points] for arc, points in planned.items()}
 
     def split(points_by_arc, label):
         return [(arc, group, build / arc.family / label / f"deck{index}")
@@ -115,9 +120,9 @@ def bench(cores, build):
                 for index, group in enumerate(characterise.deck_groups(points, cores,
                                                                      characterise.DECK_FLOOR[arc.family]))]
 
-    floor_jobs, point_jobs = split(floored, "floor"), split(planned, "point")
+    before_jobs, point_jobs = split(before, "before"), split(planned, "point")
     whole_jobs = [(arc, points, build / arc.family / "whole") for arc, points in planned.items()]
-    floor_runs, _ = run_phase(corner, netlist, floor_jobs)
+    before_runs, _ = run_phase(corner, netlist, before_jobs)
     point_runs, split_wall = run_phase(corner, netlist, point_jobs)
     whole_runs, whole_wall = run_phase(corner, netlist, whole_jobs)
 
@@ -134,10 +139,10 @@ def bench(cores, build):
     rows = [("figure", "reference", "measured", "gain")]
     for family in [arc.family for arc in arcs] + [None]:
         transients = sum(len(points) for arc, points in planned.items() if family in (None, arc.family))
-        floor_rate = per_core_second(transients, cpu_seconds(floor_jobs, floor_runs, family))
+        before_rate = per_core_second(transients, cpu_seconds(before_jobs, before_runs, family))
         point_rate = per_core_second(transients, cpu_seconds(point_jobs, point_runs, family))
-        rows.append((f"transients per core-second, {family or 'both'}", f"{floor_rate:.3f} at floor step",
-                     f"{point_rate:.3f} at point step", f"{point_rate / floor_rate:.2f}x"))
+        rows.append((f"transients per core-second, {family or 'both'}", f"{before_rate:.3f} before the study",
+                     f"{point_rate:.3f} at the chosen set", f"{point_rate / before_rate:.2f}x"))
     whole_use = core_use(cpu_seconds(whole_jobs, whole_runs), whole_wall, cores)
     split_use = core_use(cpu_seconds(point_jobs, point_runs), split_wall, cores)
     rows.append(("core use", f"{whole_use:.3f} one deck per family", f"{split_use:.3f} {len(point_jobs)} split decks",
@@ -158,7 +163,7 @@ def bench(cores, build):
         decks_run = sum(1 for job_arc, _, _ in point_jobs if job_arc == arc)
         transient = (cpu_seconds(point_jobs, point_runs, arc.family) - decks_run * overhead) / len(planned[arc])
         floor = characterise.DECK_FLOOR[arc.family]
-        lines.append(f"{arc.family}: mean {transient:.3f} CPU s per transient at the point step, one model load "
+        lines.append(f"{arc.family}: mean {transient:.3f} CPU s per transient at the chosen set, one model load "
                      f"is {load_share(overhead, transient, floor):.1%} of a deck of {floor} points (the floor)")
     lines.append(f"bench wall time: {time.monotonic() - started:.0f} s")
     return lines

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from trips import options
 from trips.cells import subckt_ports_cached
 from trips.decks import environment, model_lines, swing
 from trips.ngspice import run_deck
@@ -9,8 +10,6 @@ RAMP = 3e-9
 EDGE_START = 1e-9
 SETTLE = 5e-9
 STEADY_WINDOW = 0.5e-9
-# halving the step moves no pin or capacitor result by more than 0.01 %
-MAX_STEP = 10e-12
 EXPECTED_CPU_S = 2.0
 SETTLE_LIMIT = 1e-3
 BALANCE_LIMIT = 1e-2
@@ -68,13 +67,15 @@ def timing():
 
 
 def capacitance_deck(instance, pin, level, corner, netlist, side_pins=None, name="pin", title=None,
-                     max_step=MAX_STEP):
+                     option_set=None):
     """Deck that ramps pin from 0 V to level and back; instance holds the device under test."""
+    option_set = option_set or options.CAPACITANCE
     template = environment.get_template("capacitance.sp.j2")
     return template.render(
         title=title or pin, name=name, instance=instance, pin=pin, swing=level, corner=corner,
         model_lines=model_lines(corner), netlist=Path(netlist).resolve(), side_pins=side_pins or {},
-        max_step=max_step, quantities=QUANTITIES, **timing())
+        option_line=option_set.option_line, max_step=option_set.max_step(RAMP), quantities=QUANTITIES,
+        **timing())
 
 
 def edge_charges(values):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from trips import decks, readback
+from trips import decks, options, readback
 from trips.ngspice import run_deck, run_pool
 from trips.tables import Table, refine, worst
 
@@ -84,15 +84,17 @@ def retry_point(point, first, reason, step_retries, family):
 
     A point that did not settle or missed a crossing gets a longer hold, and one whose pad did not
     float or whose driver current was not steady before the edge a longer release. Any other failure
-    is rerun with the input edge moved by a third of the new step, first at half the point's own
-    step and then at the family's floor, where first-try completion was measured.
+    is rerun with the input edge moved by a third of the new step, first at the finer set of the
+    same kind as the family's chosen set and then at the reference set (trips.options.retry_set).
     """
     if release_failure(reason):
         return replace(point, release=point.timing_release() * HOLD_GROWTH), step_retries
     if hold_failure(reason):
         return replace(point, hold=point.timing_hold(family) * HOLD_GROWTH), step_retries
-    step = first.max_step / 2 if step_retries == 0 else decks.STEP_FLOOR[family]
-    return replace(point, max_step=step, edge_shift=step / 3), step_retries + 1
+    retry = options.retry_set(family, step_retries + 1)
+    scale = first.scale if first.scale is not None else first.slew
+    step = retry.max_step(scale)
+    return replace(point, max_step=step, options=retry, scale=scale, edge_shift=step / 3), step_retries + 1
 
 
 def expected_seconds(family, points):
@@ -219,17 +221,21 @@ class Expectation:
 
     def point(self, family, name, slew, load):
         delay, fast, slow = self.at(load)
-        return decks.Point(name, slew, load, decks.point_step(family, slew, fast),
-                           hold=decks.point_hold(slew, delay, slow))
+        return decks.Point.with_options(name, slew, load, options.chosen(family), min(slew, fast),
+                                        hold=decks.point_hold(slew, delay, slow))
 
 
-def pilot(arc, corner, netlist, ports, grid, folder, cache_dir, counter, cores):
-    """Simulates the smallest slew at both end loads at the family's floor step."""
+def pilot(arc, corner, netlist, ports, grid, folder, cache_dir, counter, cores, option_set=None):
+    """Simulates the smallest slew at both end loads at the family's chosen set.
+
+    No output transition is known yet, so the maximum step is the set's share of the input slew.
+    """
     slew, loads = grid[0][0], (grid[1][0], grid[1][-1])
     if arc.family in LOAD_FREE:
         loads = loads[:1]
-    points = [decks.Point(f"pilot{index}", slew, load, decks.STEP_FLOOR[arc.family],
-                          hold=decks.start_hold(arc.family, slew, load))
+    option_set = option_set or options.chosen(arc.family)
+    points = [decks.Point.with_options(f"pilot{index}", slew, load, option_set,
+                                       hold=decks.start_hold(arc.family, slew, load))
               for index, load in enumerate(loads)]
     measured = simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores,
                                PILOT_RETRIES)

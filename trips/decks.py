@@ -14,18 +14,6 @@ CHECKS = {
     "disable": ("released_high", "steady_low", "released_low"),
 }
 
-# the floor of the maximum step per family, at which first-try completion and accuracy were
-# measured ("Measurement method", section Time step)
-STEP_FLOOR = {
-    "drive": 5e-12,
-    "receive": 2e-12,
-    "enable": 5e-12,
-    "disable": 5e-12,
-}
-# maximum step over the smaller of the input slew and the expected output transition; 0.025
-# missed the one-fifth step check on the slowest drive point, 0.015 passed all ten
-STEP_FACTOR = 0.015
-
 # starting hold of the pilot points: base plus a share per farad of load plus one ramp
 SETTLE = {
     "drive": (3e-9, 0.6e3),
@@ -46,11 +34,6 @@ SETUP_RAMP = 25e-12
 SETTLE_TAUS = 9.2
 EDGE_START = 0.1e-9
 STOP_PHASE = 0.25
-
-
-def point_step(family, slew, transition):
-    """Maximum step of a point, never below the family's floor."""
-    return max(STEP_FLOOR[family], STEP_FACTOR * min(slew, transition))
 
 
 def point_hold(slew, delay, transition):
@@ -101,6 +84,16 @@ class Point:
     edge_shift: float = 0.0
     hold: float | None = None
     release: float | None = None
+    # the option set of the point's transient (trips.options), written before its tran line
+    options: object = None
+    # the smaller of the input slew and the expected output transition, which set max_step
+    scale: float | None = None
+
+    @classmethod
+    def with_options(cls, name, slew, load, options, scale=None, **timing):
+        """A point whose maximum step follows its option set and time scale."""
+        scale = slew if scale is None else scale
+        return cls(name, slew, load, options.max_step(scale), options=options, scale=scale, **timing)
 
     def timing_hold(self, family):
         return self.hold if self.hold is not None else start_hold(family, self.slew, self.load)
@@ -110,8 +103,9 @@ class Point:
 
     def stop(self, last_corner, hold):
         # ngspice stops with "timestep too small" at the stop time when the stop lies a whole number
-        # of maximum steps and a half after the last input corner, so it is placed a quarter past
-        return last_corner + (math.floor(hold / self.max_step) + STOP_PHASE) * self.max_step
+        # of maximum steps and a half after the last input corner, so it is placed a quarter past;
+        # a maximum step longer than the hold still leaves the whole hold in the window
+        return last_corner + (math.ceil(hold / self.max_step) + STOP_PHASE) * self.max_step
 
     def timing(self, family):
         if family == "enable":
@@ -216,13 +210,16 @@ def transition_deck(arc, corner, netlist, ports, points):
         side_pins["c2p"] = 0
     rendered = []
     for point in points:
+        if point.options is None:
+            raise ValueError(f"{arc.name}: point {point.name} has no option set")
         timing = point.timing(arc.family)
         rendered.append({"name": point.name, "load": point.load, "max_step": point.max_step,
-                         **timing})
+                         "options": point.options.options, **timing})
     template = environment.get_template(TEMPLATES[arc.family])
     return template.render(
         cell=arc.cell, family=arc.family, related_pin=arc.related_pin, pin=arc.pin,
         corner=corner, model_lines=model_lines(corner), netlist=netlist, ports=ports,
+        options=points[0].options.options,
         side_pins=side_pins, in_swing=swing(corner, arc.related_pin),
         out_swing=swing(corner, arc.pin), points=rendered, data_pin="c2p", setup_ramp=SETUP_RAMP,
         quantities=QUANTITIES + CHECKS[arc.family])

@@ -4,11 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from trips import kit
+from trips import kit, options
 from trips.cells import make_arc, subckt_ports_cached
 from trips.characterise import POINT_SECONDS
 from trips.corners import get_corner
-from trips.decks import EDGE_START, SETTLE, STEP_FLOOR, model_lines, swing
+from trips.decks import EDGE_START, SETTLE, model_lines, swing
 from trips.netlist import build_netlist
 from trips.ngspice import run_deck, run_pool
 
@@ -52,9 +52,8 @@ def supplies(cell):
     ]
 
 
-def control(lines):
-    return ["", ".option method=gear trtol=0.15 reltol=1e-3", "", ".control", "set num_threads=1",
-            *lines, "quit", ".endc", ".end", ""]
+def control(lines, option_set):
+    return ["", option_set.option_line, "", ".control", "set num_threads=1", *lines, "quit", ".endc", ".end", ""]
 
 
 # transitions
@@ -73,7 +72,8 @@ def transition_deck(arc, netlist, slew, load, edges=("rise", "fall"), window=Non
     if window is not None:
         hold = window
     high = swing(CORNER, arc.related_pin)
-    max_step = STEP_FLOOR[arc.family]
+    option_set = options.chosen(arc.family)
+    max_step = option_set.max_step(slew)
     if edges == ("rise",):
         wave = f"0 0 {rise:.6g} 0 {rise + ramp:.6g} {high}"
         stop = rise + ramp + hold
@@ -101,7 +101,7 @@ def transition_deck(arc, netlist, slew, load, edges=("rise", "fall"), window=Non
             f'echo "{edge}_delay_s = $&{edge}_delay"',
             f'echo "{edge}_slew_s = $&{edge}_slew"',
         ]
-    return "\n".join(lines + control(measures))
+    return "\n".join(lines + control(measures, option_set))
 
 
 def run_transition(folder, arc, netlist, slew, load, edges=("rise", "fall"), window=None):
@@ -135,7 +135,7 @@ def capacitance_deck(cell, netlist, c2p=None):
             f'echo "cap_{index:02d} = $&cap"',
             "destroy all",
         ]
-    return "\n".join(lines + control(steps))
+    return "\n".join(lines + control(steps, options.AC))
 
 
 def mean_capacitance(values):

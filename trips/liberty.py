@@ -5,10 +5,10 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from trips import kit as kit_reader
+from trips import options
 from trips.decks import environment
 from trips.units import to_library
 
-OPTIONS = "method=gear trtol=0.15 reltol=1e-3"
 TIME_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 READBACK_TOLERANCE = 1e-5
 
@@ -104,10 +104,11 @@ def render(corner, kit_library, kit_exact, areas, arcs_by_cell, capacitances, co
     digits = "".join(character for character in load_unit if character.isdigit() or character == ".")
     capacitance_unit = (digits, load_unit[len(digits):])
     thresholds = [(key, number(value)) for key, value in kit_library.thresholds.items()]
+    described = [(kind, option_set.describe()) for kind, option_set in options.kinds().items()]
     return environment.get_template("library.lib.j2").render(
         name=library_name(corner), corner=corner, kit=kit_library, kit_exact=kit_exact, cells=cells,
         templates=list(templates.values()), thresholds=thresholds, capacitance_unit=capacitance_unit,
-        options=OPTIONS, command=command, netlist_name=Path(netlist["path"]).name, netlist_hash=netlist["sha256"],
+        options=described, command=command, netlist_name=Path(netlist["path"]).name, netlist_hash=netlist["sha256"],
         merged_name=Path(netlist["merged_path"]).name, merged_hash=netlist["merged_sha256"])
 
 

@@ -61,6 +61,9 @@ class RunResult:
     failure: str | None = None
     point_failures: dict = field(default_factory=dict)
     cpu_seconds: float = 0.0
+    # CPU seconds of the ngspice run that made the log, also when the log came from the cache
+    # (None for an entry stored before they were kept)
+    run_cpu_seconds: float | None = None
     cached: bool = False
 
     @property
@@ -403,10 +406,12 @@ def run_deck(deck_text, folder, expected_cpu_s, expected_by_point=None, cache_di
     hit = "log" in stored
     if hit:
         log, cpu, stopped = stored["log"], 0.0, None
+        run_cpu = stored.get("cpu_seconds")
         (folder / "run.log").write_text(log)
     else:
         log, cpu, stopped = run_ngspice(deck_path, expected_cpu_s)
-    result = RunResult(folder=folder, log=log, cpu_seconds=cpu, cached=hit)
+        run_cpu = cpu
+    result = RunResult(folder=folder, log=log, cpu_seconds=cpu, cached=hit, run_cpu_seconds=run_cpu)
     if expected_by_point is None:
         result.failure = stopped or log_failure(log)
         if result.failure is None:
@@ -425,7 +430,7 @@ def run_deck(deck_text, folder, expected_cpu_s, expected_by_point=None, cache_di
     # one stopped by the stall guard or by a signal depends on the machine and is not
     if stopped is None and cached is not None and not hit:
         cached.parent.mkdir(parents=True, exist_ok=True)
-        cached.write_text(json.dumps({"log": log, "folder": str(folder)}))
+        cached.write_text(json.dumps({"log": log, "folder": str(folder), "cpu_seconds": cpu}))
     return result
 
 

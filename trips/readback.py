@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from trips import decks
+from trips import decks, options
 from trips.ngspice import run_deck
 
 # the receive tables are written without a when condition only if p2c follows the same pad waveform
@@ -22,6 +22,11 @@ WAVE = re.compile(r"trips wave begin\s*\n(.*?)\ntrips wave end", re.DOTALL)
 WAVE_ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s*$")
 # expected CPU seconds of one run, for the stall guard
 RUN_SECONDS = 60.0
+# least spacing of the replayed pad corners; under reltol 1e-5 the driven run restarts after each
+# source corner with steps of about 1 fs, and a pwl with corners that close stopped the replay with
+# "timestep too small" at the first of them
+WAVE_SPACING = 0.1e-12
+FAMILY = "receive"
 
 
 class ReadbackError(RuntimeError):
@@ -36,14 +41,18 @@ class ReadbackPoint:
     p2c_load: float
     hold: float
 
-    def timing(self, max_step):
+    def timing(self, option_set, scale=None):
+        """Edge times of the run at the set's step. Without a scale the step follows the c2p slew."""
+        scale = self.slew if scale is None else scale
+        max_step = option_set.max_step(scale)
         ramp = self.slew / 0.8
         rise_start = decks.EDGE_START
         rise_end = rise_start + ramp
         fall_start = rise_end + self.hold
         fall_end = float(decks.spice_number(fall_start + ramp))
         return {"rise_start": rise_start, "rise_end": rise_end, "fall_start": fall_start, "fall_end": fall_end,
-                "settle_check": fall_end + 0.99 * self.hold,
+                "settle_check": fall_end + 0.99 * self.hold, "max_step": max_step,
+                "option_line": option_set.option_line,
                 "stop": decks.Point("driven", self.slew, self.pad_load, max_step).stop(fall_end, self.hold)}
 
 
@@ -145,6 +154,20 @@ def parse_wave(log):
     return wave
 
 
+def thin(wave, spacing=WAVE_SPACING):
+    """The waveform without points closer than spacing to the last point kept; the last point stays."""
+    kept = [0]
+    for index in range(1, len(wave) - 1):
+        if wave[index, 0] - wave[kept[-1], 0] >= spacing:
+            kept.append(index)
+    last = len(wave) - 1
+    if last > 0:
+        if wave[last, 0] - wave[kept[-1], 0] < spacing and len(kept) > 1:
+            kept.pop()
+        kept.append(last)
+    return wave[kept]
+
+
 def settle_failure(name, values, corner):
     level = 1e-3 * corner.vdd
     high, low = values[f"{name}_settled_high"], values[f"{name}_settled_low"]
@@ -179,13 +202,16 @@ def compare(cell, corner, netlist, ports, point, folder, cache_dir):
     """Pad to p2c with the cell's own driver moving the pad, then the same pad waveform with c2p_en low.
 
     A driven run that misses a crossing or does not settle is run again with its hold doubled. The
-    replay has the driven run's window, so any failure of it is final.
+    replay has the driven run's window, so any failure of it is final. Both runs take the receive
+    family's chosen set. The driven run's maximum step follows the c2p slew, and the replay's the
+    smaller of the driven pad's and p2c's transitions.
     """
     folder = Path(folder)
+    option_set = options.chosen(FAMILY)
     base = {"cell": cell, "corner": corner, "model_lines": decks.model_lines(corner), "netlist": netlist,
-            "ports": ports, "p2c_load": point.p2c_load, "max_step": decks.STEP_FLOOR["receive"]}
+            "ports": ports, "p2c_load": point.p2c_load}
     for attempt in range(HOLD_TRIES):
-        timing = point.timing(base["max_step"])
+        timing = point.timing(option_set)
         context = {**base, **timing, "pad_load": point.pad_load}
         driven, failure = run_state("driven", "readback_driven.sp.j2", context, folder / f"driven{attempt}",
                                     cache_dir)
@@ -195,14 +221,16 @@ def compare(cell, corner, netlist, ports, point, folder, cache_dir):
     if failure:
         raise ReadbackError(f"the driven run in {folder / f'driven{attempt}'} failed: {failure}")
 
-    wave = parse_wave(driven.log)
-    context = {**base, **timing, "wave": wave.tolist()}
+    values = driven.values["driven"]
+    pad_transitions = {edge: values[f"driven_pad_{edge}_transition"] for edge in ("rise", "fall")}
+    scale = min(*pad_transitions.values(), *(values[f"driven_{edge}_transition"] for edge in ("rise", "fall")))
+    wave = thin(parse_wave(driven.log))
+    context = {**base, **point.timing(option_set, scale), "wave": wave.tolist()}
     replayed, failure = run_state("replayed", "readback_replay.sp.j2", context, folder / "replayed", cache_dir)
     if failure:
         raise ReadbackError(f"the replayed run in {folder / 'replayed'} failed: {failure}")
-    values = driven.values["driven"]
     return Readback(cell, point,
                     {quantity: values[f"driven_{quantity}"] for quantity in decks.QUANTITIES},
                     {quantity: replayed.values["replayed"][f"replayed_{quantity}"]
                      for quantity in decks.QUANTITIES},
-                    pad_transitions={edge: values[f"driven_pad_{edge}_transition"] for edge in ("rise", "fall")})
+                    pad_transitions=pad_transitions)

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -7,6 +8,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from trips import options
 from trips.cells import subckt_ports
 from trips.checks.header import HeaderError, corner_header
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
@@ -20,8 +22,8 @@ from trips.units import unit_scale
 POINT = (2, 0)
 EDGE_START = 1e-9
 SETTLE = 10e-9
-# halving the step moves no figure by more than 0.03 % at c2p_en transitions of 0.02 to 2.5 ns
-MAX_STEP = 2.5e-12
+STOP_PHASE = 0.25
+FAMILY = "disable"
 EXPECTED_CPU_S = 6.0
 
 UPPER_LEVEL = 0.9
@@ -165,14 +167,28 @@ def ramp_length(transition):
     return transition / 0.8
 
 
-def disable_deck(point, ports, edge, corner, header, netlist, max_step=MAX_STEP, settle=SETTLE):
+def point_step(point, option_set):
+    """The set's maximum step at the point's c2p_en transition and the library's faster pad transition."""
+    return option_set.max_step(point.transition,
+                               min(point.values["rise_transition"], point.values["fall_transition"]))
+
+
+def stop_time(ramp_end, max_step, settle):
+    # ngspice can end in "timestep too small" when the stop lies half a step past a whole number of
+    # maximum steps from the last corner of a source, so the stop is placed a quarter step past
+    return ramp_end + (math.ceil(settle / max_step) + STOP_PHASE) * max_step
+
+
+def disable_deck(point, ports, edge, corner, header, netlist, option_set=None, settle=SETTLE):
+    option_set = option_set or options.chosen(FAMILY)
+    max_step = point_step(point, option_set)
     ramp_end = EDGE_START + ramp_length(point.transition)
-    stop = ramp_end + settle
+    stop = stop_time(ramp_end, max_step, settle)
     lines = [
         f"* {point.cell} three_state_disable {edge.label} at {corner.name}",
         *header,
         f'.include "{Path(netlist).resolve()}"',
-        ".option method=gear trtol=0.15 reltol=1e-3",
+        option_set.option_line,
         "",
         f"xdut {' '.join(ports)} {point.cell}",
         "vvss vss 0 0",
@@ -191,7 +207,7 @@ def disable_deck(point, ports, edge, corner, header, netlist, max_step=MAX_STEP,
         "set num_threads=1",
         "set wr_singlescale",
         "save v(c2p_en) i(vammeter)",
-        f"tran {max_step:.6e} {stop:.6e} 0 {max_step:.6e}",
+        f"tran {max_step:.6e} {stop:.9e} 0 {max_step:.6e}",
         f'echo "trips point {edge.name}"',
         "let samples = length(time)",
         "print samples",
@@ -255,8 +271,8 @@ def read_waveform(path, samples):
     return data.T
 
 
-def simulate(point, ports, edge, corner, header, netlist, folder, max_step=MAX_STEP, settle=SETTLE):
-    deck = disable_deck(point, ports, edge, corner, header, netlist, max_step, settle)
+def simulate(point, ports, edge, corner, header, netlist, folder, option_set=None, settle=SETTLE):
+    deck = disable_deck(point, ports, edge, corner, header, netlist, option_set, settle)
     result = run_deck(deck, folder, EXPECTED_CPU_S, {edge.name: ["samples"]})
     if not result.ok:
         problems = [result.failure] if result.failure else []
@@ -269,9 +285,9 @@ def simulate(point, ports, edge, corner, header, netlist, folder, max_step=MAX_S
     return measure(time, enable, current, edge, corner.vdd)
 
 
-def simulate_edges(point, ports, corner, header, netlist, folder, max_step=MAX_STEP, settle=SETTLE):
+def simulate_edges(point, ports, corner, header, netlist, folder, option_set=None, settle=SETTLE):
     """{edge name: (delay, transition)} of both disable edges, run side by side."""
-    jobs = [(simulate, (point, ports, edge, corner, header, netlist, Path(folder) / edge.name, max_step, settle))
+    jobs = [(simulate, (point, ports, edge, corner, header, netlist, Path(folder) / edge.name, option_set, settle))
             for edge in EDGES]
     return dict(zip((edge.name for edge in EDGES), run_pool(jobs)))
 
@@ -292,13 +308,13 @@ def errors(point, simulated):
     return figures
 
 
-def check(library_text, corner, netlist, header, folder, max_step=MAX_STEP, settle=SETTLE):
+def check(library_text, corner, netlist, header, folder, option_set=None, settle=SETTLE):
     tables, seconds, farads = disable_tables(library_text)
     points = [grid_point(cell, found, seconds, farads) for cell, found in tables.items()]
     point = widest(points)
     ports = included_ports(netlist, point.cell)
     simulated = simulate_edges(point, ports, corner, header_lines(header, corner), netlist, folder,
-                               max_step, settle)
+                               option_set, settle)
     return point, simulated, errors(point, simulated)
 
 

@@ -7,11 +7,17 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
-from trips import kit
+from trips import cells as cell_table
+from trips import kit, options
+from trips.characterise import LOAD_FREE, Counter, PointFailure, pilot
 from trips.checks.kit_tables import KitCompareError, family, table, text, timings
 from trips.corners import CornerError, get_corner
+from trips.netlist import MergeError, build_netlists
+from trips.ngspice import available_cores, run_pool, set_slots
+from trips.step_study import run_set
 from trips.units import unit_scale
 
+BUILD = Path("build")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 CLASSES = ("drive", "receive", "enable", "disable")
 # step noise of a rebuild: a difference counts when it is larger than both
@@ -41,6 +47,9 @@ class Difference:
     point: tuple | None
     old: float
     new: float
+    # library key and table name of a timing value, None for a pin capacitance
+    key: tuple | None = None
+    quantity: str | None = None
 
     @property
     def change(self):
@@ -194,7 +203,8 @@ def compare(old, new, kit_library):
         for name in names:
             old_values = at_kit_points(old, timing, name, place, grid)
             new_values = at_kit_points(new, new.timings[key], name, place, grid)
-            found = [Difference(f"{place} {name}", (slew, load), float(old_values[i, j]), float(new_values[i, j]))
+            found = [Difference(f"{place} {name}", (slew, load), float(old_values[i, j]), float(new_values[i, j]),
+                                key, name)
                      for i, slew in enumerate(grid[0]) for j, load in enumerate(grid[1])]
             tables[f"{place} {name}"] = (arc_class, found)
 
@@ -269,13 +279,145 @@ def report(tables, capacitances, kit_path):
     return lines
 
 
+# reference runs
+
+@dataclass(frozen=True)
+class Judged:
+    difference: Difference
+    reference: float
+
+    @property
+    def old_distance(self):
+        return abs(self.difference.old - self.reference)
+
+    @property
+    def new_distance(self):
+        return abs(self.difference.new - self.reference)
+
+    @property
+    def verdict(self):
+        return closer(self.difference.old, self.difference.new, self.reference)
+
+
+def closer(old, new, reference):
+    old_distance, new_distance = abs(old - reference), abs(new - reference)
+    if new_distance < old_distance:
+        return "new is closer"
+    if old_distance < new_distance:
+        return "old is closer"
+    return "equal"
+
+
+def library_arc(key, kit_library):
+    cell, related_pin, pin, timing_type = key
+    arc_family = family(timing_type, related_pin, pin)
+    try:
+        arcs = cell_table.built_arcs(kit_library)
+    except (KeyError, cell_table.ThreeStateError) as error:
+        raise LibraryDiffError(f"the kit arcs do not build: {error}") from None
+    for arc in arcs:
+        if (arc.cell, arc.family, arc.related_pin, arc.pin) == (cell, arc_family, related_pin, pin):
+            return arc
+    raise LibraryDiffError(f"{describe_key(key)} is not an arc that TRIPS characterises")
+
+
+def run_coordinate(arc, grid, point):
+    # a load-free arc is characterised at the first load only, and that value stands at every load
+    if arc.family in LOAD_FREE:
+        return (point[0], grid[1][0])
+    return point
+
+
+def reference_run(arc, corner, netlist, grid, coordinates, folder, cache, counter, cores):
+    try:
+        ports = cell_table.subckt_ports(netlist, arc.cell)
+    except KeyError as error:
+        raise LibraryDiffError(str(error.args[0])) from None
+    try:
+        expectation = pilot(arc, corner, netlist, ports, grid, folder / "pilot", cache, counter, cores,
+                            options.BEFORE[arc.family])
+    except PointFailure as failure:
+        reason = str(failure.reason).splitlines() or ["no reason given"]
+        raise LibraryDiffError(f"the pilot of {arc.name} ({arc.family}) failed at "
+                               f"{describe_point(failure.point)}: {reason[0]}") from None
+    return run_set(arc, corner, netlist, ports, coordinates, expectation, options.REFERENCE,
+                   folder / "reference", cache)
+
+
+def judge(past, corner, kit_library, kit_name, build, cores):
+    """[Judged] of every difference in past, in its order, from one reference run per arc."""
+    if not past:
+        return []
+    set_slots(cores)
+    build = Path(build).resolve()
+    _, netlist = build_netlists(kit.netlist_path(kit_name), build)
+
+    # one run per arc
+    plans = {}
+    for difference in past:
+        if difference.key not in plans:
+            arc = library_arc(difference.key, kit_library)
+            plans[difference.key] = (arc, kit.arc_grid(kit_library, arc), [])
+        arc, grid, coordinates = plans[difference.key]
+        coordinate = run_coordinate(arc, grid, difference.point)
+        if coordinate not in coordinates:
+            coordinates.append(coordinate)
+    counter = Counter()
+    jobs = [(reference_run, (arc, corner, netlist, grid, coordinates,
+                             build / "library_diff" / corner.name / arc.cell / arc.family, build / "cache",
+                             counter, cores))
+            for arc, grid, coordinates in plans.values()]
+    runs = dict(zip(plans, run_pool(jobs, workers=len(jobs))))
+
+    # reference value of each difference
+    judged = []
+    for difference in past:
+        arc, grid, _ = plans[difference.key]
+        run = runs[difference.key]
+        coordinate = run_coordinate(arc, grid, difference.point)
+        where = f"{difference.place} {describe_point(difference.point)}"
+        if coordinate in run.failures or coordinate not in run.values:
+            reason = str(run.failures.get(coordinate, "")).splitlines() or ["no values"]
+            raise LibraryDiffError(f"the reference run failed at {where}: {reason[0]}")
+        reference = number(run.values[coordinate][difference.quantity], f"the reference at {where}")
+        judged.append(Judged(difference, reference))
+    return judged
+
+
+def reference_line(item):
+    difference = item.difference
+    return (f"  {difference.place} {describe_point(difference.point)}: "
+            f"old {difference.old * 1e12:.3f} ps, new {difference.new * 1e12:.3f} ps, "
+            f"reference {item.reference * 1e12:.3f} ps, |old - reference| {item.old_distance * 1e12:.3f} ps, "
+            f"|new - reference| {item.new_distance * 1e12:.3f} ps, {item.verdict}")
+
+
+def reference_summary(judged):
+    if not judged:
+        return "reference: 0 points, none over the bound"
+    counts = {verdict: sum(item.verdict == verdict for item in judged)
+              for verdict in ("new is closer", "old is closer", "equal")}
+    # max keeps the first of equal ones
+    worst = max(judged, key=lambda item: item.new_distance)
+    return (f"reference: {len(judged)} points, new closer at {counts['new is closer']}, "
+            f"old closer at {counts['old is closer']}, equal at {counts['equal']}, "
+            f"worst |new - reference| {worst.new_distance * 1e12:.3f} ps at "
+            f"{worst.difference.place} {describe_point(worst.difference.point)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trips-library-diff")
     parser.add_argument("--old", required=True, help="the library being replaced")
     parser.add_argument("--new", required=True, help="the rebuilt library")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--kit", default=kit.KIT)
+    parser.add_argument("--reference", action="store_true",
+                        help="run the reference set at every point over the bound")
+    parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--cores", type=int, default=available_cores())
     arguments = parser.parse_args(argv)
+    if arguments.cores < 1:
+        parser.error("--cores must be at least 1")
     try:
         corner = get_corner(arguments.corner)
         kit_path = kit.kit_library_path(corner, arguments.kit).path
@@ -291,6 +433,19 @@ def main(argv=None):
         return 1
     for line in report(tables, capacitances, kit_path):
         print(line)
+    if not arguments.reference:
+        return 0
+
+    past = over_bound([difference for _, found in tables.values() for difference in found])
+    print(f"reference set: {options.REFERENCE.describe()}", flush=True)
+    try:
+        judged = judge(past, corner, kit_library, arguments.kit, arguments.build, arguments.cores)
+    except (LibraryDiffError, KitCompareError, kit.KitError, MergeError, OSError) as error:
+        print(f"library diff failed: {error}", file=sys.stderr)
+        return 1
+    for item in judged:
+        print(reference_line(item))
+    print(reference_summary(judged))
     return 0
 
 

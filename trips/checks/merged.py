@@ -9,10 +9,11 @@ from trips.characterise import PILOT_RETRIES, HOLD_GROWTH, hold_failure, point_v
 from trips.corners import CornerError, get_corner, load_corners
 from trips.netlist import build_netlists
 from trips.ngspice import available_cores, run_pool, set_slots
+from trips.options import OptionSet
 
 # one fixed fine step for both netlists; at a step left to the truncation error the two take
 # different steps and differ by up to 0.56 ps, which is step noise and not the circuit
-STEP = 2e-12
+OPTIONS = OptionSet("merged check", 1e-3, 0.0, 2e-12)
 BOUND = 0.05e-12
 NETLISTS = ("fingers", "merged")
 
@@ -40,7 +41,7 @@ class Difference:
 def comparison_point(arc, grid):
     """The fastest input into the smallest load, where step noise shows first."""
     slew, load = grid[0][0], grid[1][0]
-    return decks.Point("p0", slew, load, STEP, hold=decks.start_hold(arc.family, slew, load))
+    return decks.Point.with_options("p0", slew, load, OPTIONS, hold=decks.start_hold(arc.family, slew, load))
 
 
 def simulate(arc, corner, netlist, point, folder, cache):

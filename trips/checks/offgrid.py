@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from trips import decks
+from trips import decks, options
 from trips.cells import ARC_PINS, CELL_FAMILIES, ThreeStateError, make_arc, subckt_ports_cached
 from trips.characterise import LOAD_FREE, Counter, PointFailure, pilot, simulate_points
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
@@ -35,7 +35,8 @@ TIMING_TYPES = {"disable": "three_state_disable", "enable": "three_state_enable"
 INOUT_ARCS = {"enable": "three_state_enable", "receive": "receive"}
 # taken from the cell table, so that a library with a wrong pad direction cannot drop a cell
 INOUT_CELLS = tuple(cell for cell, families in CELL_FAMILIES.items() if {"receive", "enable"} <= set(families))
-# families run at the step and hold that the characteriser's pilot sets per point, not at the floor
+# families run at the step and hold that the characteriser's pilot sets per point; the others take
+# the expected transition from the library under check and the family's starting hold
 PILOTED = ("enable",)
 # samples per cell side when looking for a point of a cell's zero contour
 CONTOUR_SAMPLES = 200
@@ -307,11 +308,23 @@ def chosen_points(arc_tables, family):
                                                    family in LOAD_FREE)]
 
 
+def expected_transition(arc_tables, point):
+    """The smaller of the table's rise and fall transition at the point; one that is not positive fails."""
+    found = min(float(interpolator(arc_tables.index_1, arc_tables.index_2, arc_tables.values[quantity])(point))
+                for quantity in ("rise_transition", "fall_transition"))
+    if not np.isfinite(found) or found <= 0:
+        raise OffGridError(f"{arc_tables.cell}: the library's transition at {point[0] * 1e9:.4g} ns, "
+                           f"{point[1] * 1e12:.4g} pF is {found:.4g} s, not a time scale")
+    return found
+
+
 def direct_runs(arc_tables, family, coordinates, corner, netlist, folder, cores):
     """Runs every point with the project's deck and side pins.
 
     Points of a piloted family get the step and hold the characteriser gives them after its own pilot
-    run, and the others the family's floor step and starting hold.
+    run. The others get the family's chosen option set with the maximum step of the characteriser's
+    table points, from the smaller of the slew and the table's expected output transition there, and
+    the family's starting hold.
     """
     try:
         arc = make_arc(arc_tables.cell, family, arc_tables.three_state)
@@ -332,8 +345,10 @@ def direct_runs(arc_tables, family, coordinates, corner, netlist, folder, cores)
             points = [expectation.point(family, f"p{index}", slew, load)
                       for index, (slew, load) in enumerate(coordinates)]
         else:
-            points = [decks.Point(f"p{index}", slew, load, decks.STEP_FLOOR[family],
-                                  hold=decks.start_hold(family, slew, load))
+            option_set = options.chosen(family)
+            points = [decks.Point.with_options(f"p{index}", slew, load, option_set,
+                                               min(slew, expected_transition(arc_tables, (slew, load))),
+                                               hold=decks.start_hold(family, slew, load))
                       for index, (slew, load) in enumerate(coordinates)]
         measured = simulate_points(arc, corner, netlist, ports, points, runs, None, Counter(), cores)
     except PointFailure as failure:

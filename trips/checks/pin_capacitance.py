@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from trips import options
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, text
 from trips.corners import get_corner
 from trips.decks import environment, model_lines, spice_number, swing
@@ -169,7 +170,7 @@ def ac_deck(cell, pin, ports, side_pins, corner, netlist):
     return template.render(
         cell=cell, pin=pin, ports=ports, side_pins=side_pins, corner=corner,
         model_lines=model_lines(corner), netlist=Path(netlist).resolve(), points=points,
-        frequency=FREQUENCY)
+        frequency=FREQUENCY, option_line=options.AC.option_line)
 
 
 def mean_capacitance(biases, capacitances):

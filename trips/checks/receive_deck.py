@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
+from trips import options
 from trips.checks.header import HeaderError, corner_header
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
@@ -25,7 +27,8 @@ DELAY_FLOOR = 20e-12
 
 EDGE_START = 0.5e-9
 SETTLE = 2.5e-9
-MAX_STEP = 2e-12
+STOP_PHASE = 0.25
+FAMILY = "receive"
 EXPECTED_CPU_S = 30.0
 # p2c must lie this close to its rail, as a share of vdd, before each edge and at the end
 SETTLED = 0.01
@@ -209,6 +212,13 @@ class Timing:
     fall_start: float
     fall_end: float
     stop: float
+    max_step: float
+
+
+def point_step(point, option_set):
+    """The set's maximum step at the point's pad transition and the library's faster p2c transition."""
+    return option_set.max_step(point.transition,
+                               min(point.values["rise_transition"], point.values["fall_transition"]))
 
 
 def edge_timing(transition, max_step, settle):
@@ -218,11 +228,12 @@ def edge_timing(transition, max_step, settle):
     fall_end = fall_start + ramp
     # ngspice 45 can end in "timestep too small" when the stop lies half a step past a whole number
     # of maximum steps from the last corner of a source, so the stop is placed a quarter step past
-    stop = fall_end + (round(settle / max_step) + 0.25) * max_step
-    return Timing(EDGE_START, rise_end, fall_start, fall_end, stop)
+    stop = fall_end + (math.ceil(settle / max_step) + STOP_PHASE) * max_step
+    return Timing(EDGE_START, rise_end, fall_start, fall_end, stop, max_step)
 
 
-def receive_deck(point, ports, vdd, iovdd, header, netlist, timing, max_step):
+def receive_deck(point, ports, vdd, iovdd, header, netlist, timing, option_set):
+    max_step = timing.max_step
     levels = {"vss": 0.0, "vdd": vdd, "iovss": 0.0, "iovdd": iovdd, "c2p": 0.0, "c2p_en": 0.0}
     corners = [(0.0, 0.0), (timing.rise_start, 0.0), (timing.rise_end, iovdd), (timing.fall_start, iovdd),
                (timing.fall_end, 0.0)]
@@ -230,7 +241,7 @@ def receive_deck(point, ports, vdd, iovdd, header, netlist, timing, max_step):
         f"* {point.cell} pad to p2c, second deck at {point.transition * 1e9:.4g} ns and {point.load * 1e12:.4g} pF",
         f'.include "{Path(header).resolve()}"',
         f'.include "{Path(netlist).resolve()}"',
-        ".option method=gear trtol=0.15 reltol=1e-3",
+        option_set.option_line,
         "",
         f"x1 {' '.join(ports)} {point.cell}",
         *(f"v_{pin} {pin} 0 dc {level:.9g}" for pin, level in levels.items()),
@@ -313,10 +324,11 @@ def read_waveform(path, samples):
     return data.T
 
 
-def simulate(point, ports, vdd, iovdd, header, netlist, folder, max_step=MAX_STEP, settle=SETTLE):
+def simulate(point, ports, vdd, iovdd, header, netlist, folder, option_set=None, settle=SETTLE):
     folder = Path(folder)
-    timing = edge_timing(point.transition, max_step, settle)
-    deck = receive_deck(point, ports, vdd, iovdd, header, netlist, timing, max_step)
+    option_set = option_set or options.chosen(FAMILY)
+    timing = edge_timing(point.transition, point_step(point, option_set), settle)
+    deck = receive_deck(point, ports, vdd, iovdd, header, netlist, timing, option_set)
     (folder / WAVEFORM).unlink(missing_ok=True)
     result = run_deck(deck, folder, EXPECTED_CPU_S)
     if not result.ok:
@@ -346,7 +358,7 @@ def errors(point, simulated):
     return figures
 
 
-def check(library_text, corner, netlist, header, folder, max_step=MAX_STEP, settle=SETTLE):
+def check(library_text, corner, netlist, header, folder, option_set=None, settle=SETTLE):
     """(point, simulated, figures) of each InOut cell that has the arc, and the cells without it."""
     found, missing = receive_tables(library_text)
     points = widest_of_each_cell(found, grid_points(found))
@@ -354,7 +366,8 @@ def check(library_text, corner, netlist, header, folder, max_step=MAX_STEP, sett
     compared = []
     for point in points:
         ports = cell_ports(netlist, point.cell)
-        simulated = simulate(point, ports, vdd, iovdd, header, netlist, Path(folder) / point.cell, max_step, settle)
+        simulated = simulate(point, ports, vdd, iovdd, header, netlist, Path(folder) / point.cell, option_set,
+                             settle)
         compared.append((point, simulated, errors(point, simulated)))
     return compared, missing
 

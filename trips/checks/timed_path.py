@@ -10,6 +10,7 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
+from trips import options
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit
 from trips.corners import get_corner
 from trips.decks import model_lines, spice_number
@@ -30,7 +31,9 @@ RAMP = CLOCK_TRANSITION / 0.8
 LOAD = 5e-12
 PERIOD = 20e-9
 SETUP = 5e-9
-MAX_STEP = 10e-12
+# largest maximum step, which the tightest chosen set can only lower
+STEP_LIMIT = 10e-12
+FAMILIES = ("drive", "receive", "enable", "disable")
 EXPECTED_CPU_S = 45.0
 STA_SECONDS = 300
 
@@ -97,12 +100,23 @@ def clock_levels():
     return levels
 
 
-def stop_time():
+def option_set():
+    """The chosen set of least reltol, the first of equal ones in the order of FAMILIES."""
+    return min((options.chosen(family) for family in FAMILIES), key=lambda chosen: chosen.reltol)
+
+
+def max_step():
+    # every input ramps at the clock transition, the fastest slew of the path
+    return min(STEP_LIMIT, option_set().max_step(CLOCK_TRANSITION))
+
+
+def stop_time(step=None):
     # a stop that lies a whole number of steps and a half past the last input corner ends in
     # "timestep too small", so the stop is put a quarter step past
+    step = step or max_step()
     last = max(time for levels in (clock_levels(), *INPUT_LEVELS.values()) for time, _ in levels) + RAMP
-    steps = math.floor(((CLOCK_EDGES + 1) * PERIOD - last) / MAX_STEP)
-    return last + (steps + 0.25) * MAX_STEP
+    steps = math.floor(((CLOCK_EDGES + 1) * PERIOD - last) / step)
+    return last + (steps + 0.25) * step
 
 
 def level_at(levels, time):
@@ -284,11 +298,12 @@ def spice_deck(design, corner, netlist, header=None):
     environment = Environment(loader=FileSystemLoader(STA_FOLDER), undefined=StrictUndefined,
                               trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     environment.filters["spice"] = spice_number
+    step = max_step()
     return environment.get_template(DECK).render(
         corner=corner, header=header_lines(corner, header), cell_spice=cell_spice,
         netlist=Path(netlist).resolve(), instances=spice_instances(design, ports_by_cell),
         sources=input_sources(design, corner), outputs=design.outputs, load=LOAD, point=POINT,
-        max_step=MAX_STEP, stop=stop_time(), paths=PATHS)
+        option_line=option_set().option_line, max_step=step, stop=stop_time(step), paths=PATHS)
 
 
 def spice_quantities():

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
+from trips import options
 from trips.cells import subckt_ports_cached
 from trips.checks.kit_tables import KitCompareError, same_circuit
 from trips.corners import get_corner
@@ -34,6 +35,9 @@ STEPS_PER_TAU = 400
 # a pad that starts a pull 0.1 % of the swing off its rail moves the distance at the
 # predicted time by 0.01 % of the swing
 SETTLE_LIMIT = 1e-3
+# the option line of the disable arcs, which also leave the driver off. The maximum step stays the
+# pull's own (STEPS_PER_TAU).
+FAMILY = "disable"
 EXPECTED_CPU_S = 10.0
 
 LEVELS = (0, 1)
@@ -60,7 +64,7 @@ rpull pad pull {{ resistance | spice }}
 vpull pull 0 pwl(0 0 {{ rise_start | spice }} 0 {{ rise_end | spice }} {{ corner.iovdd }}
 + {{ fall_start | spice }} {{ corner.iovdd }} {{ fall_end | spice }} 0)
 
-.option method=gear trtol=0.15 reltol=1e-3
+{{ option_line }}
 
 .control
 set num_threads=1
@@ -193,7 +197,8 @@ def z_state_deck(pad, level, corner, netlist, ports, c2p_en=0.0):
     return environment.from_string(DECK).render(
         cell=pad.cell, name=point_name(pad.cell, level), corner=corner, model_lines=model_lines(corner),
         netlist=Path(netlist).resolve(), ports=ports, c2p=corner.vdd * level, c2p_en=c2p_en,
-        resistance=PULL_OHMS, quantities=QUANTITIES, **timing(pad))
+        resistance=PULL_OHMS, quantities=QUANTITIES, option_line=options.chosen(FAMILY).option_line,
+        **timing(pad))
 
 
 def distance(level, rail, swing):

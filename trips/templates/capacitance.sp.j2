@@ -15,7 +15,7 @@ v{{ pin }} {{ pin }} 0 {{ level }}
 {% endfor %}
 vpin {{ pin }} 0 pwl(0 0 {{ cycle_rise }} 0 {{ cycle_high }} {{ swing }} {{ cycle_fall }} {{ swing }} {{ cycle_low }} 0 {{ rise_start }} 0 {{ rise_end }} {{ swing }} {{ fall_start }} {{ swing }} {{ fall_end }} 0)
 
-.option method=gear trtol=0.15 reltol=1e-3
+{{ option_line }}
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ vdata {{ data_pin }} 0 pwl(0 {{ in_swing }} 1 {{ in_swing }})
 vterm {{ pin }} 0 {{ (out_swing * 0.5) | spice }}
 cload {{ pin }} 0 1p
 
-.option method=gear trtol=0.15 reltol=1e-3
+.option {{ options }}
 
 .control
 set num_threads=1
@@ -26,6 +26,7 @@ echo "trips point {{ point.name }}"
 alter @ven[pwl] = [ 0 {{ in_swing | spice }} {{ point.first_start | spice }} {{ in_swing | spice }} {{ point.first_end | spice }} 0 {{ point.second_on | spice }} 0 {{ (point.second_on + setup_ramp) | spice }} {{ in_swing | spice }} {{ point.second_start | spice }} {{ in_swing | spice }} {{ point.second_end | spice }} 0 ]
 alter @vdata[pwl] = [ 0 {{ in_swing | spice }} {{ point.data | spice }} {{ in_swing | spice }} {{ (point.data + setup_ramp) | spice }} 0 ]
 alter cload = {{ point.load | spice }}
+option {{ point.options }}
 tran {{ point.max_step | spice }} {{ point.stop | spice }} 0 {{ point.max_step | spice }}
 * driver current into the termination
 let drive = i(vterm)

@@ -14,7 +14,7 @@ ven {{ related_pin }} 0 pwl(0 {{ in_swing }} 1 {{ in_swing }})
 vdata {{ data_pin }} 0 pwl(0 0 1 0)
 cload {{ pin }} 0 1p
 
-.option method=gear trtol=0.15 reltol=1e-3
+.option {{ options }}
 
 .control
 set num_threads=1
@@ -24,6 +24,7 @@ echo "trips point {{ point.name }}"
 alter @ven[pwl] = [ 0 {{ in_swing | spice }} {{ point.first_off | spice }} {{ in_swing | spice }} {{ (point.first_off + setup_ramp) | spice }} 0 {{ point.first_start | spice }} 0 {{ point.first_end | spice }} {{ in_swing | spice }} {{ point.second_off | spice }} {{ in_swing | spice }} {{ (point.second_off + setup_ramp) | spice }} 0 {{ point.second_start | spice }} 0 {{ point.second_end | spice }} {{ in_swing | spice }} ]
 alter @vdata[pwl] = [ 0 0 {{ point.first_data | spice }} 0 {{ (point.first_data + setup_ramp) | spice }} {{ in_swing | spice }} {{ point.second_data | spice }} {{ in_swing | spice }} {{ (point.second_data + setup_ramp) | spice }} 0 ]
 alter cload = {{ point.load | spice }}
+option {{ point.options }}
 tran {{ point.max_step | spice }} {{ point.stop | spice }} 0 {{ point.max_step | spice }}
 meas tran in_rise when v({{ related_pin }})={{ (in_swing * 0.5) | spice }} rise=1
 meas tran in_fall when v({{ related_pin }})={{ (in_swing * 0.5) | spice }} rise=2

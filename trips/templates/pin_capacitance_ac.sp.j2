@@ -15,7 +15,7 @@ v{{ name }} {{ name }} 0 {{ level | spice }}
 {% endfor %}
 vpin {{ pin }} 0 dc 0 ac 1
 
-.option method=gear trtol=0.15 reltol=1e-3
+{{ option_line }}
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ vc2p c2p 0 pwl(0 0 {{ rise_start | spice }} 0 {{ rise_end | spice }} {{ corner.v
 cpad pad 0 {{ pad_load | spice }}
 cp2c p2c 0 {{ p2c_load | spice }}
 
-.option method=gear trtol=0.15 reltol=1e-3
+{{ option_line }}
 
 .control
 set num_threads=1

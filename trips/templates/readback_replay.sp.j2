@@ -19,7 +19,7 @@ vpad pad 0 pwl(
 + )
 cp2c p2c 0 {{ p2c_load | spice }}
 
-.option method=gear trtol=0.15 reltol=1e-3
+{{ option_line }}
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ v{{ pin }} {{ pin }} 0 {{ level }}
 vin {{ related_pin }} 0 pwl(0 0 1 0)
 cload {{ pin }} 0 1p
 
-.option method=gear trtol=0.15 reltol=1e-3
+.option {{ options }}
 
 .control
 set num_threads=1
@@ -24,6 +24,7 @@ set num_threads=1
 echo "trips point {{ point.name }}"
 alter @vin[pwl] = [ 0 0 {{ point.rise_start | spice }} 0 {{ point.rise_end | spice }} {{ in_swing | spice }} {{ point.fall_start | spice }} {{ in_swing | spice }} {{ point.fall_end | spice }} 0 ]
 alter cload = {{ point.load | spice }}
+option {{ point.options }}
 tran {{ point.max_step | spice }} {{ point.stop | spice }} 0 {{ point.max_step | spice }}
 meas tran in_rise when v({{ related_pin }})={{ (in_swing * 0.5) | spice }} rise=1
 meas tran in_fall when v({{ related_pin }})={{ (in_swing * 0.5) | spice }} fall=1

@@ -16,12 +16,13 @@ This release characterises all six cells at the nominal corner: sg13g2_IOPadOut1
 |---|---|
 | `make run` | creates .venv, installs TRIPS, compares the merged netlist with the errata netlist at every corner, characterises the nominal corner, runs the sign-off and copies the library to liberty/ only if the sign-off fails nothing outside signoff/pending |
 | `make test` | creates .venv with the test extras, runs pytest across the cores (pytest-xdist) and prints its 15 slowest tests, characterises the CI sample twice (the second run must come from the cache), runs `signoff run signoff/trips.toml` and prints signoff/pending, with the time of each stage |
-| `make bench` | with the cache off, at nominal, compares the fixed step with the step per point, split decks with one deck per family, and a looped deck with single runs (not part of `make test`) |
+| `make bench` | with the cache off, at nominal, compares the option set before the step study with the chosen set, split decks with one deck per family, and a looped deck with single runs (not part of `make test`) |
+| `make step-study` | runs the candidate option sets of every arc family at the four corners and the middle of each kit grid at nominal, burn-in and cold-start against the reference set, prints CPU seconds and worst differences, and names the cheapest set within 0.5 ps or 0.1 % per family (not part of `make test`) |
 | `trips characterise --corner NAME --cells ... --cores N` | one corner, chosen cells, at most N ngspice runs at once; the summary line gives the core use and the points that gave a number on their first try |
 | `trips liberty --corner NAME` | writes the library of a corner again from build/trips |
 | `trips capacitance --corner NAME --cell CELL --pin PIN` | measures one pin's capacitance in each of its side states |
 | `python -m trips.checks.merged` | compares the merged netlist with the errata netlist at one point of each arc family of each cell, at every corner, at a fixed 2 ps step |
-| `python -m trips.checks.library_diff --old OLD --new NEW --corner NAME` | the difference of a rebuilt library from the one it replaces, at every kit grid point |
+| `python -m trips.checks.library_diff --old OLD --new NEW --corner NAME [--reference]` | the difference of a rebuilt library from the one it replaces, at every kit grid point; with `--reference`, every point past 0.5 ps or 0.1 % is run at the reference set to show which library is closer |
 
 CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 
