@@ -220,9 +220,9 @@ prints how many points needed a retry.
    * - The same for ``sg13g2_IOPadOut16mA`` with ``c2p`` low / high (driver on, for reference)
      - 1 %
      - 0.056 % / 0.042 %
-   * - 3. Transients that stop or stall with the errata
+   * - 3. Transients that stop or stall with the errata, at the chosen option sets
      - 0
-     - 0 of 1574 transients
+     - 1 of 1575 transients (0 of 1574 at the fixed set before the step study)
 
 Figure 1 compares 6 delays and slews: the rising pad edges of ``sg13g2_IOPadOut16mA`` into 1 pF
 with input transitions of 0.02, 0.1 and 0.17 ns. The drive runs end 1.7 ns after the input ramp,
@@ -235,7 +235,7 @@ points 0.1 V apart from 0 V to 3.3 V, averaged by the trapezoidal rule (111.30 f
 against 111.56 fF with the PDK cards on ``sg13g2_IOPadIn``). On ``sg13g2_IOPadOut16mA`` the
 driver cannot be turned off, so the source works against the driver at a fixed ``c2p`` level.
 
-Figure 3 comes from the CI run of commit 7f3a92f and covers every arc of the six cells on their kit
+Figure 3 was first measured at the fixed option set (reltol 1e-3 and a maximum step of at least 5 ps, or 2 ps for receive) in the CI run of commit 7f3a92f. It covers every arc of the six cells on their kit
 grids: the drive arc of ``sg13g2_IOPadOut16mA``, the receive arc of ``sg13g2_IOPadIn``, the drive,
 enable and disable arcs of ``sg13g2_IOPadTriOut4mA`` and ``sg13g2_IOPadTriOut30mA``, and the same
 three arcs and the receive arc of ``sg13g2_IOPadInOut16mA`` and ``sg13g2_IOPadInOut30mA``, with the
@@ -251,8 +251,17 @@ transient lies a whole number of maximum steps and a quarter after the last inpu
 stop half a step past ended 17 points of the first runs with ``timestep too small`` at the stop
 time, with the errata and the PDK cards alike.
 
-The burn-in and cold-start corners have not been run with the errata in the characterisation yet
-(signoff/pending, row ``errata:first_try``).
+With the option sets chosen by the step study ("Measurement method", section Time step), figure 3
+was measured again at nominal with ``trips characterise --corner nominal --cores 8`` at commit
+c01c970, with the cache off. One of the 1575 transients stopped with ``timestep too small``: the
+disable point of ``sg13g2_IOPadInOut16mA`` at 0.02 ns, at the source corner where ``c2p_en`` starts
+to rise again (4.59 ns) under reltol 1e-5 and a 20 ps maximum step. Its first retry, at the finer set
+(a 10 ps maximum step) with the edge moved by a third of the step, gave its numbers. The stop lies at a
+source breakpoint, a failure the architecture assigns to the step rather than to the diode cards.
+The only other reruns lengthened the hold of the same two pilot points of ``sg13g2_IOPadTriOut4mA``
+at 10 pF as before. Figure 3 therefore misses its bound of 0 at the chosen sets, and the burn-in and
+cold-start corners have not been run with the errata in the characterisation yet (signoff/pending,
+row ``errata:first_try``).
 
 Merged fingers
 --------------
