@@ -843,6 +843,33 @@ class median shows. The measured enable and disable delays lie below the kit's (
 runs to the 10 % point of the driver current, not to a pad level), by a median of 10.4 % and
 10.7 %.
 
+Change at the step study
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The committed nominal library was rebuilt with the chosen option sets (``trips characterise --corner nominal --cores 8`` at commit c01c970) and compared with the library it replaces at every kit grid point with ``python -m trips.checks.library_diff --old OLD --new liberty/trips_nominal.lib --corner nominal --reference``. The tables and capacitances above come from the earlier run they name, and the rebuilt tables differ from them by these amounts at the kit points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Arc class
+     - Largest change
+     - Largest change in percent
+   * - drive
+     - 3.15 ps, sg13g2_IOPadTriOut4mA fall_transition at 1.26 ns and 10 pF
+     - 0.106 %, sg13g2_IOPadTriOut4mA cell_fall at 2.5 ns and 3 pF
+   * - receive
+     - 0.24 ps, sg13g2_IOPadInOut30mA fall_transition at 0.12 ns and 0.144 pF
+     - 2.04 % (under 0.5 ps), sg13g2_IOPadIn cell_rise at 0.6 ns and 0.024 pF, where the delay is near zero
+   * - enable
+     - 3.90 ps, sg13g2_IOPadTriOut4mA cell_fall at 2.5 ns and 10 pF
+     - 0.147 %, sg13g2_IOPadTriOut4mA cell_fall at 2.5 ns and 3 pF
+   * - disable
+     - 0.38 ps, sg13g2_IOPadTriOut30mA cell_rise at 0.1 ns and 1 pF
+     - 0.035 %, sg13g2_IOPadInOut16mA cell_rise at 0.1 ns and 1 pF
+
+No pin capacitance changed. Four of the 2688 kit points changed by more than 0.5 ps and 0.1 % of the old value, all of them cell_fall of sg13g2_IOPadTriOut4mA at 2.5 ns (enable at 2, 3 and 4 pF, drive at 3 pF). At each of them the reference set (0.4 ps, reltol 1e-5) lies within 0.30 ps of the new value and 2.1 ps to 3.5 ps from the old one (enable at 3 pF: old 2211.47 ps, new 2214.71 ps, reference 2214.98 ps), so the new library is the closer one at all four. These slow points of the weakest driver lie between the points of the step study, and the set before it (reltol 1e-3 with a maximum step of about 37 ps at these points) was up to 0.16 % off there.
+
 Benchmark
 ---------
 

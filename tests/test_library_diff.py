@@ -8,7 +8,8 @@ from trips.checks import library_diff
 from trips.checks.library_diff import Difference, Judged, closer, main, reference_summary
 from trips.step_study import SetRun
 
-LIBRARY = (Path(__file__).parents[1] / "liberty" / "trips_nominal.lib").read_text()
+# the nominal library of commit c739c21, kept here so that a rebuild of liberty/ leaves these cases alone
+LIBRARY = (Path(__file__).parent / "cases" / "library_diff_nominal.lib").read_text()
 DRIVE = "sg13g2_IOPadTriOut4mA c2p->pad combinational cell_rise"
 RECEIVE = "sg13g2_IOPadIn pad->p2c combinational cell_rise"
 
