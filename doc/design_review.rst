@@ -502,3 +502,55 @@ A reviewer who had no part in the change was given the architecture's section on
      - ``tests/test_netlist.py::test_a_cells_file_with_two_includes_or_a_relative_one_is_refused``
 
 The reviewer also noted that the merged hash in the header is recorded but not checked. It is the hash of the file the characteriser ran, and the checks tie a library to the netlist the sign-off simulates, so it stays a record.
+
+Review of the step-change code
+------------------------------
+
+A reviewer who had no part in the change was given the architecture's Simulation section and the code of the option sets, the step study, the retries, the read-back replay and the own checks that take their sets from one module. The reviewer ran decks built by the code with ngspice, two at a time on two cores, and found no fault of high severity. The per-point ``option`` line was run in decks whose points used different sets, in both orders, and each point reproduced its values from a deck of its own, so a retried point in a mixed deck runs at the set it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R34
+     - The last retry ran at the reference's fixed 0.4 ps, which stops with "timestep too small" at the end of the 4.375 ns pad ramp of sg13g2_IOPadIn at 3.5 ns and 0.24 pF, with the edge moved or not. A receive point at that slew that failed twice would leave its arc out.
+     - medium
+     - The last retry runs at the reference's reltol with a fixed 0.3 ps step, which completes there, as the step study's own reference retry does.
+     - ``tests/test_characterise.py::test_last_retry_completes_where_the_reference_step_stopped`` and ``tests/test_options.py::test_retry_order``
+   * - R35
+     - The study chose a set by accuracy and CPU time only. The disable set it chose (reltol 1e-5, share 1) had one point of sg13g2_IOPadInOut30mA stop on its first try in the study, and it stopped at the 0.02 ns point of sg13g2_IOPadInOut16mA in the nominal characterisation, so model errata figure 3 missed its bound. The method text said that the only such stop was at a set not chosen.
+     - medium
+     - A set passes only when every point of its family completed on its first try. The study now chooses reltol 1e-5 with a share of 3 for disable, which completed both points, and the text was corrected. The nominal library was rebuilt.
+     - ``tests/test_step_study.py::test_a_cheaper_set_with_a_retried_point_loses``, ``make step-study`` and the nominal characterisation of the CI run, whose summary line gives the first-try count
+   * - R36
+     - The shares 1 and 3 differ in CPU time by 0.2 % to 2.6 % per family, less than the spread of repeated runs of one deck (11 % on an enable deck, where the order of the two shares came out reversed).
+     - low
+     - None. Every chosen set is within the bound at every point and corner, so the choice between shares of near-equal cost changes the cost, not the accuracy. The Time step section of "Measurement method" says so.
+     - ``make step-study``
+   * - R37
+     - A point's retries refined the family's chosen set, not the set the point first ran at. A receive pilot at the set before the study (2 ps) got a first retry at 60 ps, and the finer set of the reference's 0.3 ps retry was 0.4 ps.
+     - low
+     - The retries refine the set the point first ran at, and the finer set of a set at the reference's reltol with a fixed step is the set itself. Pilot retries after the second repeat its deck, which only a hold or release retry changes, and are left as they are because a pilot step failure has not occurred.
+     - ``tests/test_options.py::test_retry_order`` and ``test_finer_of_a_reference_is_itself``
+   * - R38
+     - The choice summed and judged only the rows it was given, so a set run at one corner could beat a set run at three. No test tied the chosen sets in the code to the study's choice.
+     - low
+     - A set without a row at every corner of its family stops the study. A test compares the chosen sets with the committed printout of the study.
+     - ``tests/test_step_study.py::test_a_set_without_a_row_at_a_corner_fails`` and ``test_the_chosen_sets_are_those_of_the_committed_study``
+   * - R39
+     - Numbers from a retry set were not recorded with that set. The header listed only the chosen sets.
+     - low
+     - Each arc's record in ``arcs.json`` lists its points whose numbers came from a retry set with that set and the run folder, and the header gives their count.
+     - ``tests/test_characterise.py::test_a_point_from_a_retry_set_is_recorded_with_its_set`` and ``tests/test_liberty.py::test_header_counts_the_points_from_a_retry_set``
+   * - R40
+     - The stop of the errata decks is not placed a quarter step past the last corner. The receive deck at 48 fF ends 19.517 maximum steps after it.
+     - low
+     - None. The run completed, and the errata decks give figures 1 and 2 of "Antenna diode model errata", not tables.
+     - ``python -m trips.errata``
+
+The reviewer also checked that the stop time keeps the whole hold when the maximum step exceeds it, that ``finer`` of every chosen set differs from it, that thinning the replayed pad waveform dropped 62 to 63 of about 1790 points with an interpolation difference of at most 25 nV, and that the printed rows reproduce each family's choice.

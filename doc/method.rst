@@ -105,7 +105,7 @@ Transition measurement
 
 One transient measures both edges of a grid point. The input is a straight ramp from 0 V to the swing of the related pin, and the ramp lasts index_1/0.8, so its 10 % to 90 % time equals index_1. The rising ramp starts at 0.1 ns. The input then holds for the hold time, falls with the same ramp and holds again, and the run stops at the end of the second hold. The load is a capacitor of index_2 from the pin to ground.
 
-Before the grid of an arc is simulated, a pilot simulates two points at the smallest index_1 and the smallest and largest index_2 of the grid, at the family's floor step (see Time step). From the pilot, each load is given an expected delay (the larger of cell_rise and cell_fall), an expected fast transition (the smaller of rise_transition and fall_transition) and an expected slow transition (the larger), interpolated linearly in load and held constant beyond the two loads. The pilot is rerun at every corner, so the hold follows the pad's time constant there.
+Before the grid of an arc is simulated, a pilot simulates two points at the smallest index_1 and the smallest and largest index_2 of the grid, at the family's chosen option set with the maximum step taken from the input slew alone (see Time step). From the pilot, each load is given an expected delay (the larger of cell_rise and cell_fall), an expected fast transition (the smaller of rise_transition and fall_transition) and an expected slow transition (the larger), interpolated linearly in load and held constant beyond the two loads. The pilot is rerun at every corner, so the hold follows the pad's time constant there.
 
 The hold of a point is one input ramp, plus the expected delay where it is positive, plus 9.2 time constants of the slow transition, where a time constant is the 10 % to 90 % time over ln 9. A single pole settles to 0.1 % of the swing in 6.9 time constants. With 4.6 time constants, sg13g2_IOPadTriOut4mA at burn-in, 0.02 ns and 10 pF kept 0.078 % of its swing before the falling edge, which moved cell_fall by 6.95 ps (0.083 %), in a run of the review of this change (finding R4 of "Design review findings"). The expected delay is added because some delays do not depend on the load, such as the kit's disable delays of sg13g2_IOPadTriOut30mA at burn-in (3.45 ns to 3.90 ns at every load, against 0.74 ns for the pad's transition at 1 pF). The pilot points themselves start with a hold of a base plus a share per unit of load plus one ramp, and are rerun up to four times, each time with the hold doubled if they did not settle, because a weak driver at a slow corner can need several times that hold.
 
@@ -205,7 +205,7 @@ Receive with the driver on
 The receive arc of an InOut cell is measured with c2p_en and c2p at 0 V, as for sg13g2_IOPadIn, and written without a when condition. A condition ``when : "!c2p_en"`` would drop the arc while the driver is on, so OpenSTA would not time a path from the pad to p2c with c2p_en tied high, as ``tests/test_readback_path.py`` shows on a copy of the library with that condition. Before the arc is written, the receiver is compared across the two enable states on the same pad waveform:
 
 1. With c2p_en at vdd, c2p rises and falls with the fastest drive slew of the grid (0.02 ns), the cell's own driver moves pad into the smallest drive load (1 pF), and p2c drives the smallest receive load (24 fF). The pad voltage is printed at every time point of the run.
-2. That waveform is replayed as a PWL source on pad with c2p_en and c2p at 0 V, with the same p2c load, the same step (2 ps, the receive floor) and the same options.
+2. That waveform is replayed as a PWL source on pad with c2p_en and c2p at 0 V, with the same p2c load and the receive family's option set, its maximum step taken from the smaller of the driven pad's and p2c's transitions. Time points closer than 0.1 ps to the last one kept are dropped from the PWL, because under reltol 1e-5 the driven run restarts after each source corner with steps of about 1 fs, and a PWL with corners that close stopped the replay with "timestep too small".
 3. Delays and transitions from pad to p2c of both runs are compared. If all four agree within the off-grid bound (5 % or 2 ps, whichever is larger), the arc is written. If not, or if either run fails, the arc is left out and listed with the difference.
 
 The driven edge is not a ramp, and the receiver switches far from the pad's 50 % point, so a ramp would not isolate the enable state. A ramp through the 10 % and 90 % points of the driven edge moved the delays by 12.9 ps (cell_rise) and 61.1 ps (cell_fall) on sg13g2_IOPadInOut16mA and by 6.8 ps and 164.1 ps on sg13g2_IOPadInOut30mA (``tests/test_readback.py::test_replay_tells_the_driven_edge_from_a_ramp_of_the_same_slew``). A table measured in the driven state cannot be placed on the index grid either, because the driver sets the pad's slew.
@@ -355,23 +355,23 @@ Each transient leaves its time step to ngspice's truncation-error control under 
    * - drive
      - 3e-5
      - 3
-     - reltol 1e-5 and share 1.5, then the reference
+     - reltol 1e-5 and share 1.5, then reltol 1e-5 at 0.3 ps
    * - receive
      - 1e-5
      - 1
-     - reltol 1e-5 and share 0.5, then the reference
+     - reltol 1e-5 and share 0.5, then reltol 1e-5 at 0.3 ps
    * - enable
      - 3e-5
      - 1
-     - reltol 1e-5 and share 0.5, then the reference
+     - reltol 1e-5 and share 0.5, then reltol 1e-5 at 0.3 ps
    * - disable
      - 1e-5
-     - 1
-     - reltol 1e-5 and share 0.5, then the reference
+     - 3
+     - reltol 1e-5 and share 1.5, then reltol 1e-5 at 0.3 ps
 
 Every set uses ``method=gear trtol=0.15``. The charge-over-swing capacitance decks keep a fixed 10 ps step at reltol 1e-3, at which halving the step moved no pin or capacitor result by more than 0.01 %, and the AC sweeps of the pad capacitance run at reltol 1e-3. The own checks take the set of the family they re-simulate (off-grid, second decks, read-back). The Z check takes the disable set's reltol with its own step of a 400th of the pad's time constant, and the timed path takes the set of least reltol with a maximum step of at most 10 ps.
 
-The sets were chosen by the step study, ``make step-study``. For each arc of the six cells at nominal, burn-in and cold-start it runs the four corners and the middle of the arc's kit grid (the disable family at its first load only, since its table does not depend on load) at each candidate set, at the set used before it (reltol 1e-3 and a maximum step of 0.015 of the same time scale, at least 5 ps for drive, enable and disable and 2 ps for receive) and at the reference set (a fixed 0.4 ps maximum step, reltol 1e-5). All sets of a point share the hold from one pilot at the set before, so that only the step differs. The candidates are reltol 1e-4, 3e-5 and 1e-5 with shares of 0.1, 0.3, 1 and 3. A set passes a family when every delay and transition of every point lies within 0.5 ps or 0.1 % of the reference, whichever is larger, at all three corners, and the passing set with the fewest ngspice CPU seconds over the family is chosen. A failed point is run once more at its set with the input edge moved by a third of its step, and a failed reference point again at 0.3 ps.
+The sets were chosen by the step study, ``make step-study``. For each arc of the six cells at nominal, burn-in and cold-start it runs the four corners and the middle of the arc's kit grid (the disable family at its first load only, since its table does not depend on load) at each candidate set, at the set used before it (reltol 1e-3 and a maximum step of 0.015 of the same time scale, at least 5 ps for drive, enable and disable and 2 ps for receive) and at the reference set (a fixed 0.4 ps maximum step, reltol 1e-5). All sets of a point share the hold from one pilot at the set before, so that only the step differs. The candidates are reltol 1e-4, 3e-5 and 1e-5 with shares of 0.1, 0.3, 1 and 3. A set passes a family when every delay and transition of every point lies within 0.5 ps or 0.1 % of the reference, whichever is larger, at all three corners, and every point completed on its first try, and the passing set with the fewest ngspice CPU seconds over the family is chosen. A failed point is run once more at its set with the input edge moved by a third of its step, and a failed reference point again at 0.3 ps.
 
 The table gives the chosen set of each family at each corner with its CPU seconds over the family's arcs (five points each) against the set before, its worst difference from the reference as a share of the bound, and the point of that difference. It comes from ``make step-study`` at commit c01c970, which found every deck in the cache and took the CPU seconds of the runs that made them. Those runs were two earlier runs of the same decks on the working tree before that commit, the first with shares up to 1 (3457 s on 7 cores) and the second with the shares of 3 added (174 s on 8 cores), so the CPU seconds were measured with 7 or 8 ngspice processes at once. The whole printout is in ``doc/step_study.txt``, which ``make step-study`` writes as ``build/step_study/report.txt``.
 
@@ -451,27 +451,27 @@ The table gives the chosen set of each family at each corner with its CPU second
      - sg13g2_IOPadTriOut30mA, 0.33 ns, 4 pF, fall_transition
    * - disable
      - nominal
-     - 28.6
+     - 29.5
      - 43.3
-     - 0.66
+     - 0.68
      - 0.19 ps (0.38)
      - sg13g2_IOPadTriOut4mA, 2.5 ns, fall_transition
    * - disable
      - burn-in
-     - 29.1
+     - 29.7
      - 53.3
-     - 0.55
+     - 0.56
      - 0.39 ps (0.75)
      - sg13g2_IOPadTriOut4mA, 0.33 ns, fall_transition
    * - disable
      - cold-start
-     - 31.0
+     - 31.3
      - 40.1
-     - 0.77
+     - 0.78
      - 0.13 ps (0.25)
      - sg13g2_IOPadInOut16mA, 0.33 ns, fall_transition
 
-Over the three corners the chosen sets take 0.55 of the CPU time of the set before for drive, 0.33 for receive, 0.52 for enable and 0.65 for disable. reltol 1e-4 missed the bound in every family (up to 3.3 times it for receive at burn-in), and reltol 3e-5 missed it for receive (1.5 times at burn-in) and disable (1.6 times at burn-in), so those two families run at 1e-5. Beyond a share of 1 the maximum step no longer sets the step in the edges, and shares of 1 and 3 differ by less than 3 % in CPU time. The reference runs of the study took 1453 s (drive), 342 s (receive), 1943 s (enable) and 638 s (disable) of CPU time at nominal alone. Three reference points of sg13g2_IOPadIn and the InOut cells stopped with "timestep too small" at the end of the 4.375 ns pad ramp at 0.4 ps, with the edge moved or not, and completed at 0.3 ps, which agreed with 0.5 ps to 1 fs at one of them. One disable point stopped in the same way at reltol 1e-5 and a share of 0.3 at burn-in, a set that was not chosen.
+Over the three corners the chosen sets take 0.55 of the CPU time of the set before for drive, 0.33 for receive, 0.52 for enable and 0.66 for disable. reltol 1e-4 missed the bound in every family (up to 3.3 times it for receive at burn-in), and reltol 3e-5 missed it for receive (1.5 times at burn-in) and disable (1.6 times at burn-in), so those two families run at 1e-5. Beyond a share of 1 the maximum step no longer sets the step in the edges, and shares of 1 and 3 differ by less than 3 % in CPU time, which is less than the spread of repeated runs of one deck (11 % on an enable deck of sg13g2_IOPadTriOut30mA), so the choice between them is a matter of cost, not of accuracy. For disable, reltol 1e-5 with a share of 1 was cheaper by 2 %, but one point of sg13g2_IOPadInOut30mA at nominal stopped with "timestep too small" on its first try, and the same set stopped at the 0.02 ns point of sg13g2_IOPadInOut16mA in the nominal characterisation, so the share of 3, which completed both, is chosen. The reference runs of the study took 1453 s (drive), 342 s (receive), 1943 s (enable) and 638 s (disable) of CPU time at nominal alone. Three reference points of sg13g2_IOPadIn and the InOut cells stopped with "timestep too small" at the end of the 4.375 ns pad ramp at 0.4 ps, with the edge moved or not, and completed at 0.3 ps, which agreed with 0.5 ps to 1 fs at one of them. At burn-in one disable point stopped in the same way at reltol 1e-5 and a share of 0.3, also after its edge was moved.
 
 ``tests/test_step.py`` keeps the smallest slew into the smallest load of each family (sg13g2_IOPadOut16mA drive, sg13g2_IOPadIn receive, sg13g2_IOPadTriOut30mA enable and disable) within the bound of the reference at each of the three corners, and a value just past the bound fails its comparison. The expected CPU time of a transient per family, which sets the stall guard, stays 3.0 s for drive, enable and disable and 1.5 s for receive.
 
@@ -503,7 +503,7 @@ Every point echoes a mark before its transient, and the log is cut into one sect
 
 The stall guard reads the CPU time of the ngspice process every 0.1 s and kills its process group beyond 50 times the expected CPU time. The expected time of a point is the family's time per transient, scaled up where the run holds more than 4000 maximum steps, and a deck expects the sum over its points. The CPU time of a finished process is read when it is reaped.
 
-Failed points are rerun together, split over decks as on the first try, at most twice, and pilot points at most four times. A point that did not settle, or whose output crossing is missing from the run ("out of interval" from a measurement), is rerun with its hold doubled and the same step, because a shorter step cannot help it. The same holds for a disable point whose 10 % crossing is missing or whose current has not fallen below 1 %. An enable or disable point that missed its state before a measured edge is rerun with its release wait doubled. Any other failure comes from a breakpoint rather than from tolerance, so the point is rerun with the input edge moved later by a third of the new step, the first time at the finer set of the same kind as the family's chosen set (a third of its reltol, half its share and floor, never finer than the reference) and the second time at the reference set (section Time step). A point that still fails leaves its arc out of the library. The arc is then written to ``misses.txt`` as ``CELL/RELATED->PIN/CORNER`` with the reason and the run folder of the last attempt. A failed pilot point leaves its arc out in the same way.
+Failed points are rerun together, split over decks as on the first try, at most twice, and pilot points at most four times. A point that did not settle, or whose output crossing is missing from the run ("out of interval" from a measurement), is rerun with its hold doubled and the same step, because a shorter step cannot help it. The same holds for a disable point whose 10 % crossing is missing or whose current has not fallen below 1 %. An enable or disable point that missed its state before a measured edge is rerun with its release wait doubled. Any other failure comes from a breakpoint rather than from tolerance, so the point is rerun with the input edge moved later by a third of the new step, the first time at the finer set of the same kind as the set the point first ran at (a third of its reltol, half its share and floor, never finer than the reference) and the second time at the reference's reltol of 1e-5 with a fixed 0.3 ps step (section Time step). The last try does not use the reference's 0.4 ps, which stopped with "timestep too small" at the end of the 4.375 ns pad ramp of sg13g2_IOPadIn at 3.5 ns and 0.24 pF, where 0.3 ps completes (``tests/test_characterise.py::test_last_retry_completes_where_the_reference_step_stopped``). A point whose numbers come from a retry set is listed with that set under "reruns" in ``arcs.json``, and the library header gives their count. A point that still fails leaves its arc out of the library. The arc is then written to ``misses.txt`` as ``CELL/RELATED->PIN/CORNER`` with the reason and the run folder of the last attempt. A failed pilot point leaves its arc out in the same way.
 
 Run cache
 ---------
@@ -608,13 +608,13 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
      - median relative error of each table class interpolated at the kit's own points of the same arc: drive, receive and enable delay and slew, and disable delay. The kit's disable transition tables equal its disable delay tables value for value, so disable slews are not compared, and the check fails if a kit disable transition differs from its delay
      - 25 %
    * - offgrid (``trips.checks.offgrid``)
-     - worst error of every disable table against direct runs of the disable deck at the floor step, at points drawn with a fixed seed off every grid line and clear of the midpoints that refinement simulated, two in every index_1 interval, one between 10 % and 40 % of it and one between 60 % and 90 %, each at a load drawn at random, because the table is flat along index_2 and every row must weigh at least 0.6 at one point, and those in the last index_1 interval also in the last index_2 interval, as a share of 5 % or 2 ps, whichever is larger
+     - worst error of every disable table against direct runs of the disable deck at the disable family's chosen set, with the maximum step from the point's slew and the table's transition, at points drawn with a fixed seed off every grid line and clear of the midpoints that refinement simulated, two in every index_1 interval, one between 10 % and 40 % of it and one between 60 % and 90 %, each at a load drawn at random, because the table is flat along index_2 and every row must weigh at least 0.6 at one point, and those in the last index_1 interval also in the last index_2 interval, as a share of 5 % or 2 ps, whichever is larger
      - 1
    * - offgrid_receive (``trips.checks.offgrid --family receive``)
      - worst error of every receive table of the InOut cells against direct runs of the receive deck with c2p_en and c2p at 0 V, at one fixed-seed point near every grid node (0.1 to 0.4 of each interval away from it, in the cell above and right of it or below and left of it on the last line, so that the node weighs at least 0.36 there and the point is clear of every grid line and cell midpoint), at the interpolated zero crossings of cell_rise and cell_fall along every grid line, and at one point on the zero contour inside every cell whose corners change sign, as a share of 5 % or 2 ps, whichever is larger. The crossings along grid lines are points that refinement had checked, and the points near nodes and the crossings inside cells are points it never simulated. Each error line names the origin of its point. Both off-grid checks take the InOut cells from the project's cell table, fail on a pad written with a direction other than inout, and print a not compared line for an InOut cell whose arc was left out of the library
      - 1
    * - offgrid_enable (``trips.checks.offgrid --family enable``)
-     - worst error of every enable table of the InOut cells, which the sign-off does not simulate, against direct runs of the enable deck with the step and hold that the characteriser's pilot gives, at one fixed-seed point near every grid node, placed as for receive, as a share of 5 % or 2 ps, whichever is larger. It sees the interpolation error, and the step error is left to the one-fifth step check
+     - worst error of every enable table of the InOut cells, which the sign-off does not simulate, against direct runs of the enable deck with the step and hold that the characteriser's pilot gives, at one fixed-seed point near every grid node, placed as for receive, as a share of 5 % or 2 ps, whichever is larger. It sees the interpolation error, and the step error is left to the step study and ``tests/test_step.py``
      - 1
    * - receive_deck (``trips.checks.receive_deck``)
      - at one grid point of each InOut cell's receive table, cell_rise, cell_fall and both transitions against a deck written apart from the template (own sources, waveforms written with wrdata, crossings found with numpy), at the point of that table where exchanging either the two delays or the two transitions moves the larger value most, among points whose delays are both at least 20 ps from zero. A cell whose receive arc was left out of the library is printed as not compared
@@ -866,14 +866,14 @@ The committed nominal library was rebuilt with the chosen option sets (``trips c
      - 0.147 %, sg13g2_IOPadTriOut4mA cell_fall at 2.5 ns and 3 pF
    * - disable
      - 0.38 ps, sg13g2_IOPadTriOut30mA cell_rise at 0.1 ns and 1 pF
-     - 0.035 %, sg13g2_IOPadInOut16mA cell_rise at 0.1 ns and 1 pF
+     - 0.035 %, sg13g2_IOPadTriOut4mA cell_rise at 0.1 ns and 1 pF
 
 No pin capacitance changed. Four of the 2688 kit points changed by more than 0.5 ps and 0.1 % of the old value, all of them cell_fall of sg13g2_IOPadTriOut4mA at 2.5 ns (enable at 2, 3 and 4 pF, drive at 3 pF). At each of them the reference set (0.4 ps, reltol 1e-5) lies within 0.30 ps of the new value and 2.1 ps to 3.5 ps from the old one (enable at 3 pF: old 2211.47 ps, new 2214.71 ps, reference 2214.98 ps), so the new library is the closer one at all four. These slow points of the weakest driver lie between the points of the step study, and the set before it (reltol 1e-3 with a maximum step of about 37 ps at these points) was up to 0.16 % off there.
 
 Benchmark
 ---------
 
-``make bench`` runs the grids of the drive arc of sg13g2_IOPadOut16mA and the receive arc of sg13g2_IOPadIn at nominal with the cache off, after a pilot per arc that is not counted. It keeps to these two arcs, so that its figures stay comparable from one release to the next. The figures below come from one run at commit 3416df7 on 8 cores (``make bench``, 177 s).
+``make bench`` runs the grids of the drive arc of sg13g2_IOPadOut16mA and the receive arc of sg13g2_IOPadIn at nominal with the cache off, after a pilot per arc that is not counted. It keeps to these two arcs, so that its figures stay comparable from one release to the next. The figures below come from one run at commit 3416df7 on 8 cores (``make bench``, 177 s), when the bench compared the family's floor step with the step per point. Since the step study it compares the option set before the study with the chosen set, and it has not been run in that form. The gain of the chosen sets is given per family in section Time step.
 
 .. list-table::
    :header-rows: 1

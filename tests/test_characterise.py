@@ -48,8 +48,8 @@ def test_retry_runs_at_the_finer_set_then_at_the_reference():
 
     second, count = retry_point(first, point, "timestep too small", count, "receive")
     assert count == 2
-    assert second.options == options.REFERENCE
-    assert second.max_step == pytest.approx(options.REFERENCE.max_step(0.5e-9))
+    assert second.options == options.REFERENCE_RETRY
+    assert second.max_step == pytest.approx(options.REFERENCE_RETRY.max_step(0.5e-9))
     assert second.edge_shift == pytest.approx(second.max_step / 3)
 
 
@@ -61,6 +61,16 @@ def test_a_point_that_did_not_settle_gets_a_longer_hold(reason):
     assert count == 0
     assert longer.hold == pytest.approx(2 * point.hold)
     assert (longer.max_step, longer.edge_shift) == (point.max_step, point.edge_shift)
+
+
+def test_last_retry_completes_where_the_reference_step_stopped(receive, corner, netlist, tmp_path):
+    # sg13g2_IOPadIn at 3.5 ns and 0.24 pF, whose 4.375 ns pad ramp stopped at a fixed 0.4 ps
+    point = decks.Point.with_options("p0", 3.5e-9, 0.24e-12, options.chosen("receive"), 0.5e-9, hold=6e-9)
+    first, count = failed(point, "timestep too small")
+    last, _ = retry_point(first, point, "timestep too small", count, "receive")
+    values = simulate_points(receive, corner, netlist, subckt_ports_cached(receive.cell), [last], tmp_path, None,
+                             Counter(), 1, retries=0)
+    assert values[(3.5e-9, 0.24e-12)]["cell_fall"] > 0
 
 
 def test_retry_deck_carries_step_and_edge(receive, corner, tmp_path):
@@ -338,6 +348,24 @@ def test_a_garbled_value_in_a_split_deck_fails_its_own_point_only(receive, corne
     assert seen[3:] == [["p4"], ["p4"]]
 
 
+def test_a_point_from_a_retry_set_is_recorded_with_its_set(receive, corner, monkeypatch, tmp_path):
+    runs = []
+
+    def fake(deck, folder, seconds, expected, cache_dir=None):
+        runs.append(folder)
+        if len(runs) == 1:
+            return ngspice.RunResult(Path(folder), "", {}, None, {"p0": "timestep too small"})
+        return garbling_run(None, [])(deck, folder, seconds, expected, cache_dir)
+
+    monkeypatch.setattr(characterise, "run_deck", fake)
+    point = decks.Point.with_options("p0", 1e-10, 1e-13, options.chosen("receive"), hold=1e-9)
+    counter = Counter()
+    simulate_points(receive, corner, "net.sp", (), [point], tmp_path, None, counter, 1)
+    assert counter.reruns == {receive.name: [{"slew": 1e-10, "load": 1e-13,
+                                              "options": options.finer(options.chosen("receive")).describe(),
+                                              "folder": str(tmp_path / "retry1" / "deck0")}]}
+
+
 def test_a_missing_value_in_a_split_deck_fails_its_own_point_only(receive, corner, monkeypatch, tmp_path):
     calls = []
 
@@ -397,8 +425,8 @@ def test_stalled_arc_is_a_listed_miss(receive, corner, netlist, tmp_path, monkey
     assert counter.ngspice_runs == characterise.PILOT_RETRIES + 1
     # the last retry runs at the reference set
     deck = (folder / "deck.sp").read_text()
-    assert f"option {options.REFERENCE.options}\n" in deck
-    assert f"tran {decks.spice_number(options.REFERENCE.max_step(slews[0]))} " in deck
+    assert f"option {options.REFERENCE_RETRY.options}\n" in deck
+    assert f"tran {decks.spice_number(options.REFERENCE_RETRY.max_step(slews[0]))} " in deck
 
 
 # settling at the burn-in corner
@@ -475,7 +503,7 @@ def test_stop_lies_a_quarter_step_past_the_last_corner():
     generator = random.Random(1)
     for _ in range(500):
         family = generator.choice(("drive", "receive", "enable", "disable"))
-        option_set = options.retry_set(family, generator.choice((0, 1, 2)))
+        option_set = options.retry_set(options.chosen(family), generator.choice((0, 1, 2)))
         slew = generator.uniform(0.02e-9, 3.5e-9)
         point = decks.Point.with_options("p0", slew, generator.uniform(0.02e-12, 15e-12), option_set,
                                          slew * generator.uniform(0.05, 1), edge_shift=generator.uniform(0, 2e-12))

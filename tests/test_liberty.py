@@ -23,7 +23,7 @@ def table(base):
 def record(cell, related_pin, pin, index_1, index_2, base):
     return {"cell": cell, "family": "drive", "related_pin": related_pin, "pin": pin,
             "timing_type": "combinational", "timing_sense": "positive_unate",
-            "rounds": 0, "checks": 4, "miss": None, "folder": "", "index_1": index_1, "index_2": index_2,
+            "rounds": 0, "checks": 4, "miss": None, "folder": "", "reruns": [], "index_1": index_1, "index_2": index_2,
             "values": {name: table(base * (k + 1)) for k, name in enumerate(writer.TIME_TABLES)}}
 
 
@@ -212,3 +212,23 @@ def test_inout_pad_carries_both_voltage_groups_and_a_receive_arc_without_when(bu
     assert timing["when"] is None
     out = library.get_group("cell", "sg13g2_IOPadOut16mA").get_group("pin", "pad")
     assert (pad["input_voltage"] is not None, out["input_voltage"]) == (True, None)
+
+
+def test_header_counts_the_points_from_a_retry_set(build):
+    _, text = written(build)
+    assert "Every number comes from a transient at the chosen set of its kind of deck." in text
+    results = build / "trips" / "nominal" / "arcs.json"
+    arcs = json.loads(results.read_text())
+    arcs[1]["reruns"] = [{"slew": 1.2e-10, "load": 2.4e-14, "options": "finer", "folder": "runs"}]
+    results.write_text(json.dumps(arcs))
+    _, text = written(build)
+    assert "Points whose numbers come from a retry at a finer set: 1, listed" in text
+
+
+def test_an_arc_record_without_its_reruns_is_refused(build):
+    results = build / "trips" / "nominal" / "arcs.json"
+    arcs = json.loads(results.read_text())
+    del arcs[0]["reruns"]
+    results.write_text(json.dumps(arcs))
+    with pytest.raises(KeyError, match="reruns"):
+        written(build)

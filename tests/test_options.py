@@ -48,16 +48,20 @@ def test_finer_is_finer_and_stops_at_the_reference(option_set):
         assert refined.max_step(slew) >= REFERENCE.max_step(slew)
 
 
-def test_finer_of_the_reference_is_the_reference():
+def test_finer_of_a_reference_is_itself():
     assert finer(REFERENCE) is REFERENCE
+    assert finer(options.REFERENCE_RETRY) is options.REFERENCE_RETRY
 
 
 @pytest.mark.parametrize("family", sorted(BEFORE))
 def test_retry_order(family):
-    assert retry_set(family, 0) == options.chosen(family)
-    assert retry_set(family, 1) == finer(options.chosen(family))
-    assert retry_set(family, 2) == REFERENCE
-    assert retry_set(family, 5) == REFERENCE
+    chosen = options.chosen(family)
+    assert retry_set(chosen, 0) == chosen
+    assert retry_set(chosen, 1) == finer(chosen)
+    assert retry_set(chosen, 2) == options.REFERENCE_RETRY
+    assert retry_set(chosen, 5) == options.REFERENCE_RETRY
+    # a point that first ran at another set refines that set
+    assert retry_set(BEFORE[family], 1) == finer(BEFORE[family])
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -125,7 +125,7 @@ def test_receiver_that_agrees_keeps_its_table_and_record(monkeypatch, corner, tm
     result = characterise_arc(make_arc(CELL, "receive"), corner, tmp_path / "sg13g2_io.sp", ("vss",), GRID,
                               tmp_path, None, Counter(), 4, POINT)
     assert result.miss is None and result.table is not None
-    record = characterise.table_record(result)
+    record = characterise.table_record(result, [])
     assert record["readback"]["worst"] == "cell_rise"
     assert set(record["readback"]["table_errors"]) == set(decks.QUANTITIES)
     assert "when" not in record

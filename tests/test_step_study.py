@@ -1,8 +1,11 @@
 import math
+import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
+from trips import options
 from trips.options import REFERENCE, OptionSet
 from trips.step_study import (
     COMPARED, Difference, SetRun, StudyError, choose, compare, family_table, study_points, worse)
@@ -99,9 +102,9 @@ def test_a_garbled_value_is_a_miss():
 
 # choose
 
-def rows(option_set, cpus, ratios):
-    return [(option_set, corner, cpu, difference(ratio))
-            for corner, cpu, ratio in zip(("nominal", "burn-in", "cold-start"), cpus, ratios)]
+def rows(option_set, cpus, ratios, retried=(0, 0, 0)):
+    return [(option_set, corner, cpu, difference(ratio), count)
+            for corner, cpu, ratio, count in zip(("nominal", "burn-in", "cold-start"), cpus, ratios, retried)]
 
 
 @pytest.mark.parametrize("cheap_first", [True, False])
@@ -124,12 +127,24 @@ def test_equal_cpu_keeps_the_first():
 
 
 def test_no_passing_set_gives_none():
-    assert choose(rows(CHEAP, (10,), (1.5,)) + [(DEAR, "nominal", 30, difference(math.inf, "no values"))]) is None
+    assert choose(rows(CHEAP, (10,), (1.5,)) + [(DEAR, "nominal", 30, difference(math.inf, "no values"), 0)]) is None
 
 
 def test_missing_cpu_fails():
     with pytest.raises(StudyError, match="no CPU seconds for dear"):
-        choose(rows(CHEAP, (10,), (0.1,)) + [(DEAR, "nominal", None, difference(0.1))])
+        choose(rows(CHEAP, (10,), (0.1,)) + [(DEAR, "nominal", None, difference(0.1), 0)])
+
+
+@pytest.mark.parametrize("cheap_first", [True, False])
+def test_a_cheaper_set_with_a_retried_point_loses(cheap_first):
+    cheap, dear = rows(CHEAP, (10, 10), (0.1, 0.1), (0, 1)), rows(DEAR, (30, 30), (0.1, 0.1))
+    assert choose(cheap + dear if cheap_first else dear + cheap) == DEAR
+
+
+def test_a_set_without_a_row_at_a_corner_fails():
+    # a set run at nominal only would otherwise win on its smaller sum
+    with pytest.raises(StudyError, match="cheap has no row at burn-in"):
+        choose(rows(CHEAP, (10,), (0.1,)) + rows(DEAR, (8, 8), (0.1, 0.1)))
 
 
 # worse
@@ -168,3 +183,9 @@ def test_family_table_sums_cpu_and_keeps_the_worst_arc(reverse):
     cpu, worst, arc, retried = table[(CHEAP, "nominal")]
     assert (cpu, worst.ratio, arc.name, retried) == (7.0, 0.7, "out_fall", 3)
     assert table[(CHEAP, "burn-in")][0] == 5.0
+
+
+def test_the_chosen_sets_are_those_of_the_committed_study():
+    printout = (Path(__file__).parents[1] / "doc" / "step_study.txt").read_text()
+    found = dict(re.findall(r"^(\w+): chosen (.*)$", printout, re.MULTILINE))
+    assert found == {family: options.chosen(family).describe() for family in ("drive", "receive", "enable", "disable")}

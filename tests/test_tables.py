@@ -139,7 +139,7 @@ def test_a_table_that_misses_is_left_out_and_listed(monkeypatch, tmp_path):
     assert "after 3 rounds" in result.miss
     miss = worst(characterise_module.refine(*step_table()).misses)
     assert f"against a limit of {miss.limit * 1e12:.2f} ps" in result.miss
-    record = characterise_module.table_record(result)
+    record = characterise_module.table_record(result, [])
     assert record["miss"] == result.miss and "values" not in record
 
 

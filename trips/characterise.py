@@ -46,7 +46,14 @@ class Counter:
     first_try: int = 0
     # first tries that completed but needed a longer hold or release
     window_retries: int = 0
+    # points whose numbers came from a retry at another option set, per arc name
+    reruns: dict = field(default_factory=dict)
     lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
+
+    def rerun(self, arc, point, option_set, folder):
+        with self.lock:
+            self.reruns.setdefault(arc.name, []).append(
+                {"slew": point.slew, "load": point.load, "options": option_set.describe(), "folder": str(folder)})
 
     def add(self, result, points):
         with self.lock:
@@ -85,13 +92,14 @@ def retry_point(point, first, reason, step_retries, family):
     A point that did not settle or missed a crossing gets a longer hold, and one whose pad did not
     float or whose driver current was not steady before the edge a longer release. Any other failure
     is rerun with the input edge moved by a third of the new step, first at the finer set of the
-    same kind as the family's chosen set and then at the reference set (trips.options.retry_set).
+    same kind as the set the point first ran at and then at the reference's reltol with a 0.3 ps step
+    (trips.options.retry_set).
     """
     if release_failure(reason):
         return replace(point, release=point.timing_release() * HOLD_GROWTH), step_retries
     if hold_failure(reason):
         return replace(point, hold=point.timing_hold(family) * HOLD_GROWTH), step_retries
-    retry = options.retry_set(family, step_retries + 1)
+    retry = options.retry_set(first.options or options.chosen(family), step_retries + 1)
     scale = first.scale if first.scale is not None else first.slew
     step = retry.max_step(scale)
     return replace(point, max_step=step, options=retry, scale=scale, edge_shift=step / 3), step_retries + 1
@@ -149,6 +157,8 @@ def simulate_points(arc, corner, netlist, ports, points, folder, cache_dir, coun
         for group, deck_folder, (values, deck_failures) in zip(groups, folders, outcomes):
             for name, quantities in values.items():
                 results[(first[name].slew, first[name].load)] = quantities
+                if tries[name][0].options != first[name].options:
+                    counter.rerun(arc, first[name], tries[name][0].options, deck_folder)
             failures.update(deck_failures)
             places.update({point.name: deck_folder for point in group})
         if attempt == 0:
@@ -310,12 +320,13 @@ def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counte
     return result
 
 
-def table_record(result):
+def table_record(result, reruns):
+    """The arc's record; reruns lists its points whose numbers came from a retry set."""
     arc = result.arc
     record = {"cell": arc.cell, "family": arc.family, "related_pin": arc.related_pin, "pin": arc.pin,
               "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
               "rounds": result.rounds, "checks": result.checks,
-              "miss": result.miss, "folder": result.folder}
+              "miss": result.miss, "folder": result.folder, "reruns": reruns}
     if result.table is not None:
         table = result.table
         record["index_1"] = np.asarray(table.index_1, dtype=float).tolist()

@@ -100,7 +100,8 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
 
     out = build / "trips" / corner.name
     out.mkdir(parents=True, exist_ok=True)
-    (out / "arcs.json").write_text(json.dumps([table_record(result) for result in arc_results], indent=1))
+    (out / "arcs.json").write_text(json.dumps([table_record(result, counter.reruns.get(result.arc.name, []))
+                                                for result in arc_results], indent=1))
     measured = {}
     for (cell, pin), found in pins.items():
         label, value = larger(found)

@@ -91,7 +91,7 @@ def cell_model(cell_name, kit_library, areas, arcs, capacitances, units):
             "resources": resources, "pins": pins}, templates
 
 
-def render(corner, kit_library, kit_exact, areas, arcs_by_cell, capacitances, command, netlist):
+def render(corner, kit_library, kit_exact, areas, arcs_by_cell, capacitances, command, netlist, reruns):
     units = kit_library.units
     load_unit = units["capacitive_load_unit"].strip('"')
     cells, templates = [], {}
@@ -108,7 +108,7 @@ def render(corner, kit_library, kit_exact, areas, arcs_by_cell, capacitances, co
     return environment.get_template("library.lib.j2").render(
         name=library_name(corner), corner=corner, kit=kit_library, kit_exact=kit_exact, cells=cells,
         templates=list(templates.values()), thresholds=thresholds, capacitance_unit=capacitance_unit,
-        options=described, command=command, netlist_name=Path(netlist["path"]).name, netlist_hash=netlist["sha256"],
+        options=described, reruns=reruns, command=command, netlist_name=Path(netlist["path"]).name, netlist_hash=netlist["sha256"],
         merged_name=Path(netlist["merged_path"]).name, merged_hash=netlist["merged_sha256"])
 
 
@@ -235,7 +235,8 @@ def write_library(corner, build, command, out=None):
     for cell in capacitances:
         arcs_by_cell.setdefault(cell, [])
     netlist = json.loads((results / "netlist.json").read_text())
-    text = render(corner, kit_library, located.exact, areas, arcs_by_cell, capacitances, command, netlist)
+    reruns = sum(len(record["reruns"]) for record in arcs if record["miss"] is None)
+    text = render(corner, kit_library, located.exact, areas, arcs_by_cell, capacitances, command, netlist, reruns)
     read_back(text, arcs_by_cell, capacitances, kit_library.units)
     read_back_kit_attributes(text, kit_library, arcs_by_cell)
     out = Path(out) if out else Path(build) / "liberty" / f"{library_name(corner)}.lib"

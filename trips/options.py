@@ -82,7 +82,7 @@ CHOSEN = {
     "drive": candidate(3e-5, 3.0),
     "receive": candidate(1e-5, 1.0),
     "enable": candidate(3e-5, 1.0),
-    "disable": candidate(1e-5, 1.0),
+    "disable": candidate(1e-5, 3.0),
 }
 
 
@@ -91,22 +91,29 @@ def chosen(family):
 
 
 def finer(options):
-    """The retry set of the same kind: a third of the reltol and half the share, never past the reference."""
-    if options == REFERENCE:
-        return REFERENCE
+    """The retry set of the same kind: a third of the reltol and half the share and floor, never past
+    the reference; a set at the reference's reltol with a fixed step is returned as it is."""
+    if options.share == 0 and options.reltol <= REFERENCE_RELTOL:
+        return options
     reltol = max(REFERENCE_RELTOL, options.reltol / 3)
     share = options.share / 2
     floor = max(REFERENCE_STEP, options.floor / 2)
     return replace(options, name=f"{options.name}, finer", reltol=reltol, share=share, floor=floor)
 
 
-def retry_set(family, retries):
-    """The set of a point's retry after a failed run: the chosen set, then a finer one, then the reference."""
+def retry_set(first, retries):
+    """The set of a point's retry after a failed run: the set it first ran at, then the finer set of
+    the same kind, then the reference's reltol at 0.3 ps.
+
+    The last try does not use the reference's 0.4 ps, because that step stopped with "timestep too
+    small" at the end of the 4.375 ns pad ramp of sg13g2_IOPadIn (3.5 ns, 0.24 pF at nominal) with the
+    edge moved or not, where 0.3 ps completed.
+    """
     if retries <= 0:
-        return chosen(family)
+        return first
     if retries == 1:
-        return finer(chosen(family))
-    return REFERENCE
+        return finer(first)
+    return REFERENCE_RETRY
 
 
 def bound(reference):

@@ -66,12 +66,10 @@ class SetRun:
 
 
 def retry(point):
-    """A failed reference point runs again at 0.3 ps; any other with its input edge moved by a third
-    of its step at the same set.
+    """A failed reference point runs again at 0.3 ps (trips.options.retry_set); any other with its
+    input edge moved by a third of its step at the same set.
 
-    The fixed 0.4 ps step of the reference stopped with "timestep too small" at the end of the 4.375 ns
-    pad ramp of sg13g2_IOPadIn at nominal (3.5 ns, 0.24 pF), with the edge moved or not, while 0.3 ps
-    and 0.5 ps completed with equal delays to 1 fs.
+    0.3 ps and 0.5 ps gave delays equal to 1 fs at the point where 0.4 ps stopped.
     """
     if point.options == options.REFERENCE:
         return replace(point, options=options.REFERENCE_RETRY, max_step=options.REFERENCE_RETRY.floor)
@@ -141,19 +139,28 @@ def compare(run, reference):
 
 
 def choose(family_rows):
-    """The cheapest set whose every row lies within the bound; rows are (set, corner, cpu, difference).
+    """The cheapest set whose every row lies within the bound with no point retried; rows are
+    (set, corner, cpu, difference, retried).
 
-    Equal CPU seconds keep the first set in the order given. Returns None when no set is within.
+    A set that needed a retry anywhere does not pass, because a chosen set must complete on the first
+    try. Every set must have a row at every corner of the family. Equal CPU seconds keep the first
+    set in the order given. Returns None when no set passes.
     """
-    totals, passing, order = {}, {}, []
-    for option_set, _, cpu, difference in family_rows:
+    totals, passing, corners, order = {}, {}, {}, []
+    for option_set, corner, cpu, difference, retried in family_rows:
         if option_set not in totals:
             order.append(option_set)
-            totals[option_set], passing[option_set] = 0.0, True
+            totals[option_set], passing[option_set], corners[option_set] = 0.0, True, set()
         if cpu is None:
             raise StudyError(f"no CPU seconds for {option_set.name}")
         totals[option_set] += cpu
-        passing[option_set] = passing[option_set] and difference.within
+        corners[option_set].add(corner)
+        passing[option_set] = passing[option_set] and difference.within and retried == 0
+    every = set().union(*corners.values()) if corners else set()
+    for option_set in order:
+        if corners[option_set] != every:
+            missing = ", ".join(sorted(every - corners[option_set]))
+            raise StudyError(f"{option_set.name} has no row at {missing}")
     candidates = [option_set for option_set in order if passing[option_set]]
     if not candidates:
         return None
@@ -250,7 +257,8 @@ def report(rows):
         table = family_table(rows, family)
         if not table:
             continue
-        pick = choose([(option_set, corner, cpu, worst) for (option_set, corner), (cpu, worst, _, _) in table.items()])
+        pick = choose([(option_set, corner, cpu, worst, retried)
+                       for (option_set, corner), (cpu, worst, _, retried) in table.items()])
         chosen[family] = pick
         for (option_set, corner), (cpu, worst, arc, retried) in table.items():
             before = table[(options.BEFORE[family], corner)][0]
