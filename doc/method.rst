@@ -373,7 +373,7 @@ Every set uses ``method=gear trtol=0.15``. The charge-over-swing capacitance dec
 
 The sets were chosen by the step study, ``make step-study``. For each arc of the six cells at nominal, burn-in and cold-start it runs the four corners and the middle of the arc's kit grid (the disable family at its first load only, since its table does not depend on load) at each candidate set, at the set used before it (reltol 1e-3 and a maximum step of 0.015 of the same time scale, at least 5 ps for drive, enable and disable and 2 ps for receive) and at the reference set (a fixed 0.4 ps maximum step, reltol 1e-5). All sets of a point share the hold from one pilot at the set before, so that only the step differs. The candidates are reltol 1e-4, 3e-5 and 1e-5 with shares of 0.1, 0.3, 1 and 3. A set passes a family when every delay and transition of every point lies within 0.5 ps or 0.1 % of the reference, whichever is larger, at all three corners, and every point completed on its first try, and the passing set with the fewest ngspice CPU seconds over the family is chosen. A failed point is run once more at its set with the input edge moved by a third of its step, and a failed reference point again at 0.3 ps.
 
-The table gives the chosen set of each family at each corner with its CPU seconds over the family's arcs (five points each) against the set before, its worst difference from the reference as a share of the bound, and the point of that difference. It comes from ``make step-study`` at commit c01c970, which found every deck in the cache and took the CPU seconds of the runs that made them. Those runs were two earlier runs of the same decks on the working tree before that commit, the first with shares up to 1 (3457 s on 7 cores) and the second with the shares of 3 added (174 s on 8 cores), so the CPU seconds were measured with 7 or 8 ngspice processes at once. The whole printout is in ``doc/step_study.txt``, which ``make step-study`` writes as ``build/step_study/report.txt``.
+The table gives the chosen set of each family at each corner with its CPU seconds over the family's arcs (five points each) against the set before, its worst difference from the reference as a share of the bound, and the point of that difference. It comes from ``make step-study`` at commit d3b8797, which found every deck in the cache and took the CPU seconds of the runs that made them. Those runs were two earlier runs of the same decks on the working tree before commit c01c970, the first with shares up to 1 (3457 s on 7 cores) and the second with the shares of 3 added (174 s on 8 cores), so the CPU seconds were measured with 7 or 8 ngspice processes at once. The whole printout is in ``doc/step_study.txt``, which ``make step-study`` writes as ``build/step_study/report.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -846,7 +846,7 @@ runs to the 10 % point of the driver current, not to a pad level), by a median o
 Change at the step study
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The committed nominal library was rebuilt with the chosen option sets (``trips characterise --corner nominal --cores 8`` at commit c01c970) and compared with the library it replaces at every kit grid point with ``python -m trips.checks.library_diff --old OLD --new liberty/trips_nominal.lib --corner nominal --reference``. The tables and capacitances above come from the earlier run they name, and the rebuilt tables differ from them by these amounts at the kit points.
+The committed nominal library was rebuilt with the chosen option sets (``trips characterise --corner nominal --cores 8`` at commit d3b8797, whose disable decks ran and whose other decks came from the cache of the same decks at commit c01c970) and compared with the library it replaces at every kit grid point with ``python -m trips.checks.library_diff --old OLD --new liberty/trips_nominal.lib --corner nominal --reference``. The tables and capacitances above come from the earlier run they name, and the rebuilt tables differ from them by these amounts at the kit points.
 
 .. list-table::
    :header-rows: 1
