@@ -65,23 +65,13 @@ def test_retry_order(family):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_bound_of_half_a_picosecond(sign):
-    reference = sign * 100e-12
-    assert bound(reference) == pytest.approx(0.5e-12)
-    assert within(reference + 0.49e-12, reference)
-    assert within(reference - 0.49e-12, reference)
-    assert not within(reference + 0.51e-12, reference)
-    assert not within(reference - 0.51e-12, reference)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_bound_of_a_thousandth(sign):
-    reference = sign * 1e-9
-    assert bound(reference) == pytest.approx(1e-12)
-    assert within(reference + 0.99e-12, reference)
-    assert within(reference - 0.99e-12, reference)
-    assert not within(reference + 1.01e-12, reference)
-    assert not within(reference - 1.01e-12, reference)
+@pytest.mark.parametrize("magnitude, limit", [(100e-12, 0.5e-12), (1e-9, 1e-12)], ids=["picoseconds", "share"])
+def test_bound_just_inside_and_just_past(sign, magnitude, limit):
+    reference = sign * magnitude
+    assert bound(reference) == pytest.approx(limit)
+    for side in (1, -1):
+        assert within(reference + side * 0.99 * limit, reference)
+        assert not within(reference + side * 1.01 * limit, reference)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])

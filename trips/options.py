@@ -1,10 +1,4 @@
-"""The option sets of every deck TRIPS writes, in one place ("Measurement method", section Time step).
-
-A transient's time step is left to ngspice's truncation-error control under the set's reltol; its
-maximum step is a share of the point's own time scales, the smaller of the input slew and the
-expected output transition, never below the set's floor. The step study (`make step-study`,
-trips/step_study.py) chooses the set of each arc family against the reference set.
-"""
+"""Option sets of every deck TRIPS writes ("Measurement method", section Time step)."""
 import math
 from dataclasses import dataclass, replace
 

@@ -1,16 +1,4 @@
-"""The step study: candidate option sets of each arc family against the reference set.
-
-For each arc of the six cells at each corner, the four corners and the middle of the arc's kit grid
-run at every candidate set, at the set before the study and at the reference set (0.4 ps maximum
-step, reltol 1e-5). Every delay and transition of a set must lie within 0.5 ps or 0.1 % of the
-reference, the larger, at every point of its family at every corner; the cheapest such set by ngspice
-CPU seconds is the family's choice. All sets of a point share its hold, taken from a pilot at the
-set before the study, so that only the step differs.
-
-    python -m trips.step_study [--corners ...] [--cells ...] [--cores N]
-
-writes build/step_study/study.json and prints one line per family, corner and set.
-"""
+"""The step study behind the option sets of trips.options (make step-study)."""
 import argparse
 import json
 import math
@@ -22,7 +10,7 @@ from pathlib import Path
 
 from trips import cells as cell_table
 from trips import decks, kit, options
-from trips.characterise import Counter, pilot, run_points, point_values
+from trips.characterise import LOAD_FREE, Counter, pilot, run_points, point_values
 from trips.corners import get_corner
 from trips.netlist import build_netlists
 from trips.ngspice import available_cores, run_pool, set_slots
@@ -42,7 +30,7 @@ def study_points(grid, family):
     slews, loads = grid
     middle = (slews[len(slews) // 2], loads[len(loads) // 2])
     picked = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]), middle]
-    if family in ("disable",):
+    if family in LOAD_FREE:
         picked = [(slew, loads[0]) for slew, _ in picked]
     unique = []
     for point in picked:
