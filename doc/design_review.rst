@@ -439,7 +439,7 @@ A later review of the plan, of the step change that follows the merged fingers, 
      - CI on 2 cores does not fit. At 3000 ngspice CPU s and a core use of 0.8 the nominal characterisation alone takes about 31 minutes on 2 cores, and the sign-off (553 s on 8 cores) adds 30 to 35 minutes, about 85 to 110 minutes against the 120-minute limit of a CI run. Only the receive family's gain had been measured at a setting the step study accepts.
      - high
      - The budgets are measured under ``taskset -c 0,1`` as well as on 8 cores, with the CPU seconds of every stage, and the 2-core target of ``.ci/run`` is 100 minutes. A missed target stands in ``signoff/pending`` with its figure (budget:characterise_cpu, budget:bench_2_cores, budget:make_run). The gain of every family at its chosen step is the step study's, which comes with the step change.
-     - ``.ci/run`` of commit 644de20 under ``taskset -c 0,1``, 57.5 minutes, and the 8-core run, with their stage figures in section Budgets of "Measurement method"
+     - ``.ci/run`` of commit 644de20 under ``taskset -c 0,1``, 57.5 minutes, and the 8-core run, with their stage figures in section Budgets of "Measurement method". With the option sets of the step study, ``.ci/run`` took 13.5 minutes on 8 cores (commit 19dcdd1) and 34.6 minutes on 2 cores (commit 076567e), the nominal characterisation 2503 and 2236 ngspice CPU s, and the longest own bench 317 s on 2 cores, so budget:characterise_cpu and budget:bench_2_cores left ``signoff/pending``. The step study gives the gain of every family at its chosen set (section Time step)
    * - 21
      - The rest of the chain keeps the old step. A study at nominal and burn-in only would miss cold-start, which has the sharpest edges. The pilot, the retry floor, the read-back replay and the own off-grid runs named the old floor step, and model errata figure 3 was measured at the old option set.
      - medium

@@ -870,6 +870,8 @@ The committed nominal library was rebuilt with the chosen option sets (``trips c
 
 No pin capacitance changed. Four of the 2688 kit points changed by more than 0.5 ps and 0.1 % of the old value, all of them cell_fall of sg13g2_IOPadTriOut4mA at 2.5 ns (enable at 2, 3 and 4 pF, drive at 3 pF). At each of them the reference set (0.4 ps, reltol 1e-5) lies within 0.30 ps of the new value and 2.1 ps to 3.5 ps from the old one (enable at 3 pF: old 2211.47 ps, new 2214.71 ps, reference 2214.98 ps), so the new library is the closer one at all four. These slow points of the weakest driver lie between the points of the step study, and the set before it (reltol 1e-3 with a maximum step of about 37 ps at these points) was up to 0.16 % off there.
 
+The sign-off of the rebuilt library in the CI run of commit 19dcdd1 gave the own-check figures of the table above within a few hundredths of them: kit medians of 8.7 % and 4.2 % (drive), 4.6 % and 6.0 % (receive), 10.4 % and 4.3 % (enable) and 10.7 % (disable), off-grid figures of 0.057 (disable), 0.259 (receive) and 0.158 (enable), second decks of 0.007 % (disable) and 0.004 % (receive), pad capacitances of 0.034 and 0.020, and a timed path of 0.469 %. The Z check gave 0.100688, as before.
+
 Benchmark
 ---------
 
@@ -909,46 +911,52 @@ The step per point gains less than the hold would suggest, because most points h
 Budgets
 ~~~~~~~
 
-The budgets are targets, measured by the stages that spend them and never by a timed test. ``trips characterise`` prints its ngspice CPU seconds and core use in its summary line, and ``make test`` prints the wall and CPU time of every stage, where the CPU time holds every process the stage waited for, ngspice included. The figures below come from ``.ci/run`` on clean clones with an empty HOME, on 8 cores (commit da955bb) and under ``taskset -c 0,1``, so that ``nproc`` gives 2 (commit 644de20, which differs from da955bb in tests, the merge's handling of netlists the kit does not contain, the stage timer of ``make test``, ``signoff/pending`` and documents only). The figures before the merged fingers come from the CI run of commit 16e1188 on 8 cores.
+The budgets are targets, measured by the stages that spend them and never by a timed test. ``trips characterise`` prints its ngspice CPU seconds and core use in its summary line, and ``make test`` prints the wall and CPU time of every stage, where the CPU time holds every process the stage waited for, ngspice included, and prints the sign-off's stage time before the step study beside its own. The figures below come from ``.ci/run`` on clean clones with an empty HOME, on 8 cores and under ``taskset -c 0,1``, so that ``nproc`` gives 2. With the merged fingers and the fixed option set they come from commits da955bb (8 cores) and 644de20 (2 cores, which differs from da955bb in tests, the merge's handling of netlists the kit does not contain, the stage timer of ``make test``, ``signoff/pending`` and documents only). With the option sets of the step study they come from commits 19dcdd1 (8 cores) and 076567e (2 cores, which differs from 19dcdd1 in two module docstrings and one test only). The figures before the merged fingers come from the CI run of commit 16e1188 on 8 cores (pytest 570 s on one core, characterisation 1057 s with 7283 ngspice CPU s, warm rerun 30 s, sign-off 553 s, 37.5 minutes in all).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 20 17 17 17 17 12
 
    * - Stage
-     - Before, 8 cores
-     - 8 cores
-     - 2 cores
-     - Target, 8 and 2 cores
+     - Merged, 8 cores
+     - Merged, 2 cores
+     - Step study, 8 cores
+     - Step study, 2 cores
+     - Target
    * - pytest
-     - 570 s on one core
-     - 135 s, 8 workers
-     - 320 s, 2 workers
+     - 135 s
+     - 320 s
+     - 152 s
+     - 273 s
      - 4 minutes on 8 cores
    * - characterisation, nominal, six cells
-     - 1057 s, 7283 CPU s, core use 0.86
      - 629 s, 4417 CPU s, core use 0.88
      - 1960 s, 3886 CPU s, core use 0.99
+     - 353 s, 2503 CPU s, core use 0.89
+     - 1130 s, 2236 CPU s, core use 0.99
      - 3000 CPU s, core use 0.8
    * - rerun with a warm cache
-     - 30 s
      - 6.1 s
      - 5 s
+     - 9.1 s
+     - 5.4 s
      - 10 s
    * - sign-off of signoff/trips.toml
-     - 553 s
      - 318 s, 2252 CPU s
      - 1107 s
+     - 231 s, 1445 CPU s
+     - 610 s, 1207 CPU s
      -
    * - ``.ci/run``
-     - 37.5 minutes
      - 19.0 minutes (1142 s)
      - 57.5 minutes (3452 s)
+     - 13.5 minutes (810 s)
+     - 34.6 minutes (2074 s)
      - 25 and 100 minutes
 
-The merged netlist cut the ngspice CPU time of the nominal characterisation from 7283 s to 4417 s on 8 cores, with the same 1574 transients in 336 ngspice runs as before. A run of commit 644de20 (``trips characterise --corner nominal --cores 8``) beside another job took 4865 CPU s in 754 s. With 8 ngspice processes at once each runs slower than with 2, so the same transients took 3886 CPU s on 2 cores. The sign-off took 318 s against 553 s. Its own benches, most of which simulate tables on the merged netlist, took 279 s against 509 s, the logic check 155 s against 186 s and the arcs check 157 s against 204 s. The target of 3000 CPU s is not met, and it stands in ``signoff/pending`` as budget:characterise_cpu until the time step is left to truncation-error control.
+The option sets of the step study cut the ngspice CPU time of the nominal characterisation from 4417 s to 2503 s on 8 cores and from 3886 s to 2236 s on 2 cores, with 1574 transients in 336 ngspice runs (132 on 2 cores, whose decks hold more points each), so the target of 3000 CPU s is met on both. The merged netlist had cut it from 7283 s to 4417 s before. With 8 ngspice processes at once each runs slower than with 2, which is why the same transients take more CPU time on 8 cores. The sign-off took 231 s against 318 s on 8 cores and 610 s against 1107 s on 2 cores. On 8 cores the logic check took 170 s, the arcs check 173 s and the own benches 179 s, and on 2 cores 389 s, 419 s and 548 s.
 
-On 2 cores the sign-off ran its benches two at a time. The bench offgrid_receive, which simulates 300 receive points of the InOut cells, took 1027 s, inside the sign-off's 30-minute limit for a bench command but past the 10 minutes aimed at, and it stands in ``signoff/pending`` as budget:bench_2_cores. The other benches took at most 416 s (offgrid_enable). The 60-minute target of ``make run`` over three corners cannot be measured until the corners are built (budget:make_run).
+On 2 cores the sign-off ran its benches two at a time. By the times of the first and last files in their run folders, the longest own benches took 317 s (offgrid_receive, 1027 s before) and 306 s (offgrid_enable), so every own bench ends within the 10 minutes aimed at. The 60-minute target of ``make run`` over three corners cannot be measured until the corners are built (budget:make_run in ``signoff/pending``).
 
 The warm rerun took 30 s before, most of it in the cache key, which read and hashed every model file a deck includes once for each of the 336 decks. The key now keeps each file's hash and include names and reuses them while the file's device, inode, size, mtime and ctime are unchanged and its ctime was at least 2 s old when it was read, so a file changed within one timestamp tick is read again. With the same decks the keys took 0.3 s to 0.5 s against 14 s to 21 s before, and they are identical.
 

@@ -223,7 +223,7 @@ prints how many points needed a retry.
      - 0.056 % / 0.042 %
    * - 3. Transients that stop or stall with the errata, at the chosen option sets
      - 0
-     - 0 of 1575 transients at nominal (0 of 1574 at the fixed set before the step study)
+     - 0 of 1574 transients at nominal (0 of 1574 at the fixed set before the step study)
 
 Figure 1 compares 6 delays and slews: the rising pad edges of ``sg13g2_IOPadOut16mA`` into 1 pF
 with input transitions of 0.02, 0.1 and 0.17 ns. The drive runs end 1.7 ns after the input ramp,
@@ -253,7 +253,7 @@ stop half a step past ended 17 points of the first runs with ``timestep too smal
 time, with the errata and the PDK cards alike.
 
 With the option sets chosen by the step study ("Measurement method", section Time step), figure 3
-was measured again at nominal in the CI run of commit CI_COMMIT on 8 cores, which calls
+was measured again at nominal in the CI run of commit 19dcdd1 on 8 cores, which calls
 ``trips characterise --corner nominal --cores 8`` with an empty cache. No transient stopped, and the
 only reruns lengthened the hold of the same two pilot points of ``sg13g2_IOPadTriOut4mA`` at 10 pF
 as before. A first choice of the disable set (reltol 1e-5 with a share of 1) had stopped one of the
