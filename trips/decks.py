@@ -42,6 +42,14 @@ def point_hold(slew, delay, transition):
     return slew / 0.8 + max(delay, 0.0) + SETTLE_TAUS * tau
 
 
+def stop_time(last_corner, hold, max_step):
+    """The stop of a transient that holds for hold after its last source corner."""
+    # ngspice stops with "timestep too small" at the stop time when the stop lies a whole number of
+    # maximum steps and a half after the last source corner, so it is placed a quarter past; a
+    # maximum step longer than the hold still leaves the whole hold in the window
+    return last_corner + (math.ceil(hold / max_step) + STOP_PHASE) * max_step
+
+
 def start_hold(family, slew, load):
     base, per_farad = SETTLE[family]
     return base + per_farad * load + slew / 0.8
@@ -102,10 +110,7 @@ class Point:
         return self.release if self.release is not None else RELEASE
 
     def stop(self, last_corner, hold):
-        # ngspice stops with "timestep too small" at the stop time when the stop lies a whole number
-        # of maximum steps and a half after the last input corner, so it is placed a quarter past;
-        # a maximum step longer than the hold still leaves the whole hold in the window
-        return last_corner + (math.ceil(hold / self.max_step) + STOP_PHASE) * self.max_step
+        return stop_time(last_corner, hold, self.max_step)
 
     def timing(self, family):
         if family == "enable":

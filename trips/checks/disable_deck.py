@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -13,7 +12,7 @@ from trips.cells import subckt_ports
 from trips.checks.header import HeaderError, corner_header
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
-from trips.decks import model_lines
+from trips.decks import model_lines, stop_time
 from trips.netlist import MergeError, merged_cells_file
 from trips.ngspice import run_deck, run_pool
 from trips.units import unit_scale
@@ -22,7 +21,6 @@ from trips.units import unit_scale
 POINT = (2, 0)
 EDGE_START = 1e-9
 SETTLE = 10e-9
-STOP_PHASE = 0.25
 FAMILY = "disable"
 EXPECTED_CPU_S = 6.0
 
@@ -173,17 +171,11 @@ def point_step(point, option_set):
                                min(point.values["rise_transition"], point.values["fall_transition"]))
 
 
-def stop_time(ramp_end, max_step, settle):
-    # ngspice can end in "timestep too small" when the stop lies half a step past a whole number of
-    # maximum steps from the last corner of a source, so the stop is placed a quarter step past
-    return ramp_end + (math.ceil(settle / max_step) + STOP_PHASE) * max_step
-
-
 def disable_deck(point, ports, edge, corner, header, netlist, option_set=None, settle=SETTLE):
     option_set = option_set or options.chosen(FAMILY)
     max_step = point_step(point, option_set)
     ramp_end = EDGE_START + ramp_length(point.transition)
-    stop = stop_time(ramp_end, max_step, settle)
+    stop = stop_time(ramp_end, settle, max_step)
     lines = [
         f"* {point.cell} three_state_disable {edge.label} at {corner.name}",
         *header,

@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import sys
@@ -13,6 +12,7 @@ from trips import options
 from trips.checks.header import HeaderError, corner_header
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
 from trips.corners import get_corner
+from trips.decks import stop_time
 from trips.kit import KitError, _unit
 from trips.netlist import MergeError, merged_cells_file
 from trips.ngspice import run_deck
@@ -27,7 +27,6 @@ DELAY_FLOOR = 20e-12
 
 EDGE_START = 0.5e-9
 SETTLE = 2.5e-9
-STOP_PHASE = 0.25
 FAMILY = "receive"
 EXPECTED_CPU_S = 30.0
 # p2c must lie this close to its rail, as a share of vdd, before each edge and at the end
@@ -226,9 +225,7 @@ def edge_timing(transition, max_step, settle):
     rise_end = EDGE_START + ramp
     fall_start = rise_end + settle
     fall_end = fall_start + ramp
-    # ngspice 45 can end in "timestep too small" when the stop lies half a step past a whole number
-    # of maximum steps from the last corner of a source, so the stop is placed a quarter step past
-    stop = fall_end + (math.ceil(settle / max_step) + STOP_PHASE) * max_step
+    stop = stop_time(fall_end, settle, max_step)
     return Timing(EDGE_START, rise_end, fall_start, fall_end, stop, max_step)
 
 
