@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from trips import decks, kit
-from trips.cells import ThreeStateError, built_arcs, make_arc, subckt_ports_cached, three_state_sense
+from trips.cells import CELL_FAMILIES, ThreeStateError, built_arcs, capacitance_pins, make_arc, subckt_ports_cached, three_state_sense
 
 CASES = Path(__file__).parent / "cases"
 
@@ -67,3 +67,18 @@ def test_inout_cells_have_four_families_and_no_when(corner):
         assert not hasattr(receive, "when")
         assert arcs[(cell, "enable")].timing_sense == "positive_unate"
         assert arcs[(cell, "disable")].timing_sense == "negative_unate"
+
+
+def test_capacitance_pins_follow_the_kit_directions(corner):
+    from trips.cli import capacitance_pins as kit_pins
+    library = kit.read_kit_library(kit.kit_library_path(corner).path)
+    for cell in CELL_FAMILIES:
+        assert sorted(capacitance_pins(cell)) == sorted(kit_pins(library, cell)), cell
+    directions = {"pad_input": "input", "three_state_pad": "output", "bidirectional_pad": "inout"}
+    for cell in ("sg13g2_IOPadIn", "sg13g2_IOPadTriOut4mA", "sg13g2_IOPadInOut30mA"):
+        assert library.cells[cell].pins["pad"].direction == directions[capacitance_pins(cell)["pad"]]
+
+
+def test_capacitance_pins_of_an_unknown_cell_fail():
+    with pytest.raises(KeyError, match="nocell"):
+        capacitance_pins("nocell")

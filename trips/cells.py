@@ -16,6 +16,9 @@ CELL_FAMILIES = {
     "sg13g2_IOPadInOut30mA": ("drive", "enable", "disable", "receive"),
 }
 
+CORE_INPUT_CLASSES = {"drive": "c2p", "enable": "c2p_en"}
+PAD_CLASSES = ("pad_input", "three_state_pad", "bidirectional_pad")
+
 THREE_STATE_TYPES = {"enable": "three_state_enable", "disable": "three_state_disable"}
 # a single pin, inverted by a trailing quote or a leading ! as Liberty writes it
 THREE_STATE = re.compile(r"^\s*(?P<bang>!)?\s*(?P<pin>[A-Za-z_]\w*)\s*(?P<quote>')?\s*$")
@@ -26,6 +29,26 @@ ARC_PINS = {
     "enable": ("c2p_en", "pad"),
     "disable": ("c2p_en", "pad"),
 }
+
+
+def pad_class(cell):
+    """The pin class of the cell's pad, or None for a pad that is only driven."""
+    families = CELL_FAMILIES[cell]
+    if "enable" in families:
+        return "bidirectional_pad" if "receive" in families else "three_state_pad"
+    return "pad_input" if "receive" in families else None
+
+
+def capacitance_pins(cell):
+    """Pins of the cell that carry a capacitance, each with its class: the core inputs of its
+    drive and enable arcs and every pad that is not only driven."""
+    if cell not in CELL_FAMILIES:
+        raise KeyError(f"{cell} is not one of the cells TRIPS characterises")
+    families = CELL_FAMILIES[cell]
+    pins = {ARC_PINS[family][0]: name for family, name in CORE_INPUT_CLASSES.items() if family in families}
+    if pad_class(cell):
+        pins["pad"] = pad_class(cell)
+    return pins
 
 
 @dataclass(frozen=True)
