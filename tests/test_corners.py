@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from trips import corners
 from trips.corners import Corner, CornerError, get_corner, load_corners
 
 CASES = Path(__file__).parent / "cases"
@@ -55,3 +56,16 @@ def test_text_voltage_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(CornerError, match="corners.toml is missing"):
         load_corners(tmp_path / "corners.toml")
+
+
+def test_wrong_key_names_both_keys():
+    with pytest.raises(CornerError, match="corner nominal has no vdd and has unknown keys vcc"):
+        load_corners(CASES / "corners_wrong_key.toml")
+
+
+def test_corner_file_is_read_at_call_time(monkeypatch):
+    monkeypatch.setattr(corners, "CORNERS_FILE", CASES / "corners_unknown_mos.toml")
+    with pytest.raises(CornerError, match="corners_unknown_mos.toml: corner skewed: MOS corner 'sf'"):
+        load_corners()
+    with pytest.raises(CornerError, match="corners_unknown_mos.toml: corner skewed: MOS corner 'sf'"):
+        get_corner("nominal")

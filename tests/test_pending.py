@@ -61,8 +61,9 @@ def test_a_spec_row_that_exists_is_refused(config):
     assert accuracy_rows({"check:timed_path": "not built yet"}, [config]) == []
 
 
-def test_the_z_state_row_may_stand_open(config):
-    assert accuracy_rows({"trips:spec:z_state_distance": "misses by 0.0002"}, [config]) == []
+def test_every_spec_row_is_refused(config):
+    assert accuracy_rows({"trips:spec:z_state_distance": "misses by 0.0002"}, [config]) == [
+        "trips:spec:z_state_distance"]
     assert accuracy_rows({"trips:spec:*": "x"}, [config]) == ["trips:spec:*"]
 
 

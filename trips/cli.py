@@ -6,16 +6,49 @@ import time
 from pathlib import Path
 
 from trips import cells as cell_table
+from trips import corners as corner_table
 from trips import decks, kit
 from trips.capacitance import CapacitanceError, measure_pin_capacitance
 from trips.characterise import characterise_arc, table_record, Counter
-from trips.corners import get_corner
+from trips.corners import CornerError
 from trips.liberty import write_library
 from trips.netlist import build_netlists
 from trips.readback import ReadbackPoint
 from trips.ngspice import available_cores, file_hash, processes_launched, run_pool, set_slots
 
 BUILD = Path("build")
+
+
+class Refusal(Exception):
+    """A wrong argument or setup, reported on one line before any netlist is built."""
+
+
+def chosen_corner(name):
+    try:
+        corners = corner_table.load_corners()
+    except CornerError as error:
+        raise Refusal(f"{error} (correct the corner file)") from error
+    if name not in corners:
+        raise Refusal(f"{corner_table.CORNERS_FILE} has no corner {name} "
+                      f"(give --corner one of {', '.join(corners)})")
+    return corners[name]
+
+
+def check_cells(cells, option):
+    unknown = sorted(set(cells) - set(cell_table.CELL_FAMILIES))
+    if not unknown:
+        return
+    subject = f"{unknown[0]} is not a cell" if len(unknown) == 1 else f"{', '.join(unknown)} are not cells"
+    choice = "one or more of" if option == "--cells" else "one of"
+    known = ", ".join(cell_table.CELL_FAMILIES)
+    raise Refusal(f"{subject} that TRIPS characterises (give {option} {choice} {known})")
+
+
+def check_kit():
+    try:
+        kit.io_root()
+    except kit.KitError as error:
+        raise Refusal(str(error)) from error
 
 
 def capacitance_pins(kit_library, cell):
@@ -63,12 +96,11 @@ def children_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=None):
+def characterise(corner, cells, build=BUILD, require_cache=False, cores=None):
     started = time.monotonic()
     cpu_started = children_cpu_seconds()
     cores = cores or available_cores()
     set_slots(cores)
-    corner = get_corner(corner_name)
     build = Path(build).resolve()
     cache = build / "cache"
     signed, netlist = build_netlists(kit.netlist_path(), build)
@@ -76,9 +108,6 @@ def characterise(corner_name, cells, build=BUILD, require_cache=False, cores=Non
     kit_library = kit.read_kit_library(located.path)
 
     arcs = [arc for arc in cell_table.built_arcs(kit_library) if arc.cell in cells]
-    unknown = set(cells) - set(cell_table.CELL_FAMILIES)
-    if unknown:
-        raise SystemExit(f"not a cell of sg13g2_io: {', '.join(sorted(unknown))}")
     counter = Counter()
     launched = processes_launched()
     jobs = []
@@ -167,20 +196,31 @@ def main(argv=None):
     write.add_argument("--corner", required=True)
     write.add_argument("--build", default=str(BUILD))
     arguments = parser.parse_args(argv)
+    if arguments.command == "characterise" and arguments.cores < 1:
+        parser.error("--cores must be at least 1")
+
+    # corner, cells and kit
+    try:
+        corner = chosen_corner(arguments.corner)
+        if arguments.command == "characterise":
+            check_cells(arguments.cells, "--cells")
+        elif arguments.command == "capacitance":
+            check_cells([arguments.cell], "--cell")
+        check_kit()
+    except Refusal as refusal:
+        print("trips: " + " ".join(str(refusal).splitlines()), file=sys.stderr)
+        return 2
+
     if arguments.command == "characterise":
-        if arguments.cores < 1:
-            parser.error("--cores must be at least 1")
-        return characterise(arguments.corner, arguments.cells, Path(arguments.build), arguments.require_cache,
+        return characterise(corner, arguments.cells, Path(arguments.build), arguments.require_cache,
                             arguments.cores)
     if arguments.command == "capacitance":
-        return pin_capacitance(arguments.corner, arguments.cell, arguments.pin, Path(arguments.build))
-    corner = get_corner(arguments.corner)
+        return pin_capacitance(corner, arguments.cell, arguments.pin, Path(arguments.build))
     print(f"wrote {write_library(corner, Path(arguments.build).resolve(), library_command(corner))}")
     return 0
 
 
-def pin_capacitance(corner_name, cell, pin, build):
-    corner = get_corner(corner_name)
+def pin_capacitance(corner, cell, pin, build):
     build = build.resolve()
     signed, netlist = build_netlists(kit.netlist_path(), build)
     cases = side_levels(cell, pin, corner)

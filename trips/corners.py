@@ -70,8 +70,8 @@ class Corner:
         return not low <= self.temperature <= high
 
 
-def load_corners(path=CORNERS_FILE):
-    path = Path(path)
+def load_corners(path=None):
+    path = Path(CORNERS_FILE if path is None else path)
     if not path.is_file():
         raise CornerError(f"corner file {path} is missing")
     try:
@@ -86,11 +86,14 @@ def load_corners(path=CORNERS_FILE):
         if not isinstance(entry, dict):
             raise CornerError(f"{path}: {name} must be a table of {', '.join(KEYS)}")
         missing = [key for key in KEYS if key not in entry]
-        if missing:
-            raise CornerError(f"{path}: corner {name} has no {', '.join(missing)}")
         unknown = sorted(set(entry) - set(KEYS))
+        problems = []
+        if missing:
+            problems.append(f"has no {', '.join(missing)}")
         if unknown:
-            raise CornerError(f"{path}: corner {name} has unknown keys {', '.join(unknown)}")
+            problems.append(f"has unknown keys {', '.join(unknown)}")
+        if problems:
+            raise CornerError(f"{path}: corner {name} {' and '.join(problems)}")
         try:
             corners[name] = Corner(name=name, **entry)
         except CornerError as error:
@@ -98,7 +101,8 @@ def load_corners(path=CORNERS_FILE):
     return corners
 
 
-def get_corner(name, path=CORNERS_FILE):
+def get_corner(name, path=None):
+    path = Path(CORNERS_FILE if path is None else path)
     corners = load_corners(path)
     if name not in corners:
         raise CornerError(f"{path} has no corner {name} (known: {', '.join(corners)})")

@@ -136,12 +136,22 @@ class KitCorner(NamedTuple):
 def kit_root(kit=KIT):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError(f"PDK_ROOT is not set, so kit {kit} cannot be found")
+        raise KitError(f"PDK_ROOT is not set, so kit {kit} cannot be found "
+                       f"(set PDK_ROOT to the folder that holds {kit})")
     path = Path(root) / kit
     if kit != KIT:
         raise KitError(f"kit {kit} at {path} is not supported (TRIPS reads {KIT} only)")
     if not path.is_dir():
-        raise KitError(f"kit {kit} is missing at {path}")
+        raise KitError(f"kit {kit} is missing at {path} (set PDK_ROOT to the folder that holds {kit})")
+    return path
+
+
+def io_root(kit=KIT):
+    root = kit_root(kit)
+    path = root / "libs.ref" / "sg13g2_io"
+    if not path.is_dir():
+        raise KitError(f"kit {kit} at {root} has no I/O library libs.ref/sg13g2_io "
+                       f"(install the kit with its sg13g2_io library or set PDK_ROOT to a kit that has it)")
     return path
 
 
@@ -169,7 +179,7 @@ def kit_library_path(corner, kit=KIT):
     if family is None:
         raise KitError(f"corner {corner.name}: MOS corner {corner.mos} has no kit library (known: tt, ss, ff)")
 
-    folder = kit_root(kit) / "libs.ref" / "sg13g2_io" / "lib"
+    folder = io_root(kit) / "lib"
     candidates = []
     for path in sorted(folder.glob("sg13g2_io_*.lib")):
         match = LIBRARY_NAME.fullmatch(path.name)

@@ -126,6 +126,10 @@ CAPACITANCE = OptionSet("capacitance", 1e-3, 0.0, 10e-12)
 # the AC sweeps of the pad capacitance; an AC analysis has no time step, and reltol sets its
 # operating point
 AC = OptionSet("ac", 1e-3, 0.0, 0.0)
+# the periodic deck of the core input check: a fixed 1 ns step, at which halving the step moved no
+# rise or fall capacitance of the nine core inputs at nominal by more than 0.13 %, and none lay more
+# than 0.29 % from reltol 1e-5 at 0.25 ns
+CORE_INPUT = OptionSet("core input", 1e-3, 0.0, 1e-9)
 
 
 def kinds():

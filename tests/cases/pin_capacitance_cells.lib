@@ -12,6 +12,15 @@ library (pin_capacitance_cells) {
       fall_capacitance : 0.26;
     }
   }
+  cell (sg13g2_IOPadOut16mA) {
+    pin (pad) {
+      direction : output;
+    }
+    pin (c2p) {
+      direction : input;
+      capacitance : 0.04;
+    }
+  }
   cell (sg13g2_IOPadTriOut4mA) {
     pin (pad) {
       direction : output;
@@ -27,6 +36,26 @@ library (pin_capacitance_cells) {
     pin (c2p_en) {
       direction : input;
       capacitance : 0.03;
+    }
+  }
+  cell (sg13g2_IOPadInOut16mA) {
+    pin (pad) {
+      direction : inout;
+      three_state : "c2p_en'";
+      capacitance : 0.18;
+      rise_capacitance : 0.17;
+      fall_capacitance : 0.19;
+    }
+    pin (c2p) {
+      direction : input;
+      capacitance : 0.02;
+    }
+    pin (c2p_en) {
+      direction : input;
+      capacitance : "garbled";
+    }
+    pin (p2c) {
+      direction : output;
     }
   }
 }

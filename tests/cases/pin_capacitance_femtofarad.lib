@@ -5,6 +5,8 @@ library (pin_capacitance_femtofarad) {
     pin (pad) {
       direction : input;
       capacitance : 250;
+      rise_capacitance : 250;
+      fall_capacitance : 250;
     }
   }
 }

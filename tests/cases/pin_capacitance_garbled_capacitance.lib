@@ -5,6 +5,8 @@ library (pin_capacitance_garbled_capacitance) {
     pin (pad) {
       direction : input;
       capacitance : 0.2x5;
+      rise_capacitance : 0.25;
+      fall_capacitance : 0.25;
     }
   }
 }

@@ -5,6 +5,8 @@ library (pin_capacitance_garbled_unit) {
     pin (pad) {
       direction : input;
       capacitance : 0.25;
+      rise_capacitance : 0.25;
+      fall_capacitance : 0.25;
     }
   }
 }

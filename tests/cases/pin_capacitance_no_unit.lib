@@ -4,6 +4,8 @@ library (pin_capacitance_no_unit) {
     pin (pad) {
       direction : input;
       capacitance : 0.25;
+      rise_capacitance : 0.25;
+      fall_capacitance : 0.25;
     }
   }
 }

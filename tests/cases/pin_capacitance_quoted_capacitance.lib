@@ -5,6 +5,8 @@ library (pin_capacitance_quoted_capacitance) {
     pin (pad) {
       direction : input;
       capacitance : "0.25";
+      rise_capacitance : 0.25;
+      fall_capacitance : 0.25;
     }
   }
 }

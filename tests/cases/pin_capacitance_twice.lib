@@ -6,6 +6,8 @@ library (pin_capacitance_twice) {
       direction : input;
       capacitance : 0.25;
       capacitance : 0.26;
+      rise_capacitance : 0.25;
+      fall_capacitance : 0.25;
     }
   }
 }

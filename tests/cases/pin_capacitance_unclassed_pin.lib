@@ -9,6 +9,8 @@ library (pin_capacitance_unclassed_pin) {
     pin (pad) {
       direction : input;
       capacitance : 0.25;
+      rise_capacitance : 0.25;
+      fall_capacitance : 0.25;
     }
   }
 }

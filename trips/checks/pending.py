@@ -8,8 +8,6 @@ from pathlib import Path
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 # sign-off checks that judge accuracy; a row under them would hide a missed figure
 ACCURACY_CHECKS = ("arcs", "reference", "goals")
-# spec rows that judge function rather than accuracy, and may stand open with their reason
-FUNCTION_SPECS = ("z_state_distance",)
 
 
 class PendingError(RuntimeError):
@@ -55,7 +53,7 @@ def accuracy_rows(rows, configurations):
         if parts[1] in ACCURACY_CHECKS:
             found.append(key)
         elif parts[1] == "spec" and len(parts) > 2 and any(
-                fnmatch.fnmatch(config, parts[0]) and fnmatch.fnmatch(name, parts[2]) and name not in FUNCTION_SPECS
+                fnmatch.fnmatch(config, parts[0]) and fnmatch.fnmatch(name, parts[2])
                 for config, name in specs):
             found.append(key)
     return found

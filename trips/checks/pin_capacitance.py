@@ -10,6 +10,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from trips import options
+from trips.cells import CELL_FAMILIES, PAD_CLASSES, capacitance_pins, pad_class
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, text
 from trips.corners import get_corner
 from trips.decks import environment, model_lines, spice_number, swing
@@ -28,7 +29,17 @@ EXPECTED_CPU_S = 5.0
 
 UNITS = {"pf": 1e-12, "ff": 1e-15}
 CORE_INPUTS = ("c2p", "c2p_en")
-CLASSES = ("core_input", "pad_input", "three_state_pad")
+PAD = "pad"
+CAPACITANCES = ("rise_capacitance", "fall_capacitance", "capacitance")
+
+# direction of the pad and whether it has a three_state, per class
+PAD_PINS = {
+    "pad_input": ("input", False),
+    "three_state_pad": ("output", True),
+    "bidirectional_pad": ("inout", True),
+}
+DRIVER_OFF_CLASSES = ("three_state_pad", "bidirectional_pad")
+
 DEFAULT_OUT = Path("build/checks/pin_capacitance")
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 
@@ -43,6 +54,8 @@ class LibraryPin:
     pin: str
     pin_class: str
     capacitance: float
+    rise_capacitance: float
+    fall_capacitance: float
 
 
 @dataclass(frozen=True)
@@ -50,6 +63,7 @@ class Result:
     pin: LibraryPin
     ac_by_c2p: dict
     ac: float
+    ratios: dict
     ratio: float
 
 
@@ -79,39 +93,82 @@ def load_unit(library):
     return scale * UNITS[name]
 
 
-def pin_class(cell, pin):
-    name = text(pin.args[0])
-    if name in CORE_INPUTS:
-        return "core_input"
-    if name == "pad" and pin.get_attributes("three_state"):
-        return "three_state_pad"
-    if name == "pad" and text(pin["direction"]) == "input":
-        return "pad_input"
-    raise PinCapacitanceError(f"{cell} pin {name} has a capacitance but is no core input, input pad or three-state pad")
+def single_attribute(group, name, place):
+    found = group.get_attributes(name)
+    if len(found) > 1:
+        raise PinCapacitanceError(f"{place} has {len(found)} {name} attributes")
+    return found[0] if found else None
+
+
+def pad_value(pin, name, place, unit):
+    found = single_attribute(pin, name, place)
+    if found is None:
+        raise PinCapacitanceError(f"{place} has no {name}")
+    value = number(found, f"the {name} of {place}") * unit
+    if value <= 0:
+        raise PinCapacitanceError(f"the {name} of {place} is {found}")
+    return value
+
+
+def cell_pins(cell_name, cell):
+    pins = {}
+    for pin in cell.get_groups("pin"):
+        name = text(pin.args[0])
+        if name in pins:
+            raise PinCapacitanceError(f"{cell_name} pin {name} is given twice")
+        pins[name] = pin
+    return pins
+
+
+def pad_pin(cell_name, cell, unit):
+    """The cell's pad as the library writes it, or None for a pad without a class."""
+    pins = cell_pins(cell_name, cell)
+
+    # core inputs are judged by another check, but no other pin may carry a capacitance
+    expected = capacitance_pins(cell_name)
+    for name, pin in pins.items():
+        if name not in expected and any(pin.get_attributes(attribute) for attribute in CAPACITANCES):
+            raise PinCapacitanceError(f"{cell_name} pin {name} has a capacitance, but the cell table gives it none")
+
+    pin_class = pad_class(cell_name)
+    if pin_class is None:
+        return None
+    if PAD not in pins:
+        raise PinCapacitanceError(f"{cell_name} has no pad pin, where its {pin_class} needs a capacitance")
+    pin = pins[PAD]
+    place = f"{cell_name} pin {PAD}"
+
+    direction, three_state = PAD_PINS[pin_class]
+    written = single_attribute(pin, "direction", place)
+    if written is None:
+        raise PinCapacitanceError(f"{place} has no direction, where a {pin_class} is {direction}")
+    if text(written) != direction:
+        raise PinCapacitanceError(f"{place} has direction {text(written)}, where a {pin_class} is {direction}")
+    if (single_attribute(pin, "three_state", place) is not None) != three_state:
+        wanted = "a three_state" if three_state else "no three_state"
+        raise PinCapacitanceError(f"{place} is a {pin_class}, which has {wanted}")
+
+    values = {name: pad_value(pin, name, place, unit) for name in CAPACITANCES}
+    return LibraryPin(cell_name, PAD, pin_class, **values)
 
 
 def library_pins(library_text):
+    """Pads of the library's cells that carry a capacitance by the cell table."""
     library = parse_liberty(library_text)
     unit = load_unit(library)
-    pins = []
-    for cell in library.get_groups("cell"):
-        cell_name = text(cell.args[0])
-        for pin in cell.get_groups("pin"):
-            found = pin.get_attributes("capacitance")
-            if not found:
-                continue
-            place = f"{cell_name} pin {text(pin.args[0])}"
-            if len(found) != 1:
-                raise PinCapacitanceError(f"{place} has {len(found)} capacitance attributes")
-            value = number(found[0], f"the capacitance of {place}") * unit
-            if value <= 0:
-                raise PinCapacitanceError(f"the capacitance of {place} is {found[0]}")
-            if any((known.cell, known.pin) == (cell_name, text(pin.args[0])) for known in pins):
-                raise PinCapacitanceError(f"{place} is given twice")
-            pins.append(LibraryPin(cell_name, text(pin.args[0]), pin_class(cell_name, pin), value))
-    if not pins:
-        raise PinCapacitanceError("the library has no pin with a capacitance")
-    return pins
+    cells = library.get_groups("cell")
+    names = [text(cell.args[0]) for cell in cells]
+    unknown = [name for name in names if name not in CELL_FAMILIES]
+    if unknown:
+        raise PinCapacitanceError(f"{', '.join(unknown)} is not in the cell table")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise PinCapacitanceError(f"{', '.join(twice)} is given twice")
+
+    pads = [pad for pad in (pad_pin(name, cell, unit) for name, cell in zip(names, cells)) if pad is not None]
+    if not pads:
+        raise PinCapacitanceError("the library has no cell whose pad carries a capacitance")
+    return pads
 
 
 # netlist
@@ -140,32 +197,34 @@ def cell_ports(netlist, cell):
 
 
 def side_settings(pin, ports, corner):
-    """Levels of the other core inputs, one setting per AC run.
+    """Levels of the core inputs, one setting per AC run.
 
-    The pad of a three-state cell is measured with the driver off (c2p_en low) at both levels of
-    c2p, as the library writer does, and the larger mean is compared.
+    A three-state or bidirectional pad is measured with the driver off (c2p_en low) at both levels
+    of c2p, as the library writer does, and the larger mean is compared.
     """
     if pin.pin not in ports:
         raise PinCapacitanceError(f"{pin.cell} has no port {pin.pin} in the netlist")
-    held = {name: 0.0 for name in CORE_INPUTS if name in ports and name != pin.pin}
-    if pin.pin_class != "three_state_pad":
+    held = {name: 0.0 for name in CORE_INPUTS if name in ports}
+    if pin.pin_class not in DRIVER_OFF_CLASSES:
         return [held]
     if set(CORE_INPUTS) - set(ports):
-        raise PinCapacitanceError(f"{pin.cell} has a three-state pad but not both of {', '.join(CORE_INPUTS)}")
+        raise PinCapacitanceError(f"{pin.cell} has a {pin.pin_class} but not both of {', '.join(CORE_INPUTS)}")
     return [{**held, "c2p": 0.0}, {**held, "c2p": corner.vdd}]
 
 
 # AC measurement
 
-def bias_points(level):
-    """Bias points from 0 V to level inclusive, no more than MAX_BIAS_STEP apart."""
-    count = math.ceil(round(level / MAX_BIAS_STEP, 9))
+def bias_points(level, max_bias_step=MAX_BIAS_STEP):
+    """Bias points from 0 V to level inclusive, no more than max_bias_step apart."""
+    if not max_bias_step > 0:
+        raise PinCapacitanceError(f"bias step {max_bias_step} V is not positive")
+    count = math.ceil(round(level / max_bias_step, 9))
     return np.linspace(0.0, level, count + 1)
 
 
-def ac_deck(cell, pin, ports, side_pins, corner, netlist):
+def ac_deck(cell, pin, ports, side_pins, corner, netlist, max_bias_step=MAX_BIAS_STEP):
     points = [{"name": f"bias_{index:02d}", "bias": float(bias)}
-              for index, bias in enumerate(bias_points(swing(corner, pin)))]
+              for index, bias in enumerate(bias_points(swing(corner, pin), max_bias_step))]
     template = environment.get_template("pin_capacitance_ac.sp.j2")
     return template.render(
         cell=cell, pin=pin, ports=ports, side_pins=side_pins, corner=corner,
@@ -178,10 +237,14 @@ def mean_capacitance(biases, capacitances):
     return float(np.trapezoid(capacitances, biases)) / float(biases[-1])
 
 
-def run_ac(deck, level, folder):
-    biases = bias_points(level)
+def run_ac(deck, level, folder, max_bias_step=MAX_BIAS_STEP):
+    """Biases and capacitances of one AC deck, in volts and farads."""
+    biases = bias_points(level, max_bias_step)
     expected = {f"bias_{index:02d}": ["cap"] for index in range(len(biases))}
-    result = run_deck(deck, folder, EXPECTED_CPU_S, expected)
+
+    # the stall guard scales with the number of bias points
+    expected_cpu = EXPECTED_CPU_S * max(1.0, MAX_BIAS_STEP / max_bias_step)
+    result = run_deck(deck, folder, expected_cpu, expected)
     if not result.ok:
         problems = [result.failure] if result.failure else []
         problems += [f"{point}: {message}" for point, message in sorted(result.point_failures.items())]
@@ -194,13 +257,18 @@ def run_ac(deck, level, folder):
     if negative.size:
         bias = biases[negative[0]]
         raise PinCapacitanceError(f"AC run in {folder} gave {capacitances[negative[0]]:.4g} F at {bias:.4g} V")
-    return mean_capacitance(biases, capacitances)
+    return biases, capacitances
+
+
+def measure_ac_curve(cell, pin, corner, netlist, folder, side_pins, max_bias_step=MAX_BIAS_STEP):
+    """C(V) of a pin over its swing, as arrays of volts and farads."""
+    ports = cell_ports(netlist, cell)
+    deck = ac_deck(cell, pin, ports, side_pins, corner, netlist, max_bias_step)
+    return run_ac(deck, swing(corner, pin), folder, max_bias_step)
 
 
 def measure_ac(cell, pin, corner, netlist, folder, side_pins):
-    ports = cell_ports(netlist, cell)
-    deck = ac_deck(cell, pin, ports, side_pins, corner, netlist)
-    return run_ac(deck, swing(corner, pin), folder)
+    return mean_capacitance(*measure_ac_curve(cell, pin, corner, netlist, folder, side_pins))
 
 
 # comparison
@@ -214,24 +282,25 @@ def error_ratio(library, ac):
 
 
 def judge(pin, ac_by_c2p):
-    """The larger AC mean over the c2p levels against the library value."""
+    """Rise, fall and capacitance of the library against the larger AC mean over the c2p levels."""
     if not ac_by_c2p:
         raise PinCapacitanceError(f"{pin.cell} pin {pin.pin} has no AC result")
     ac = max(ac_by_c2p.values())
-    return Result(pin, dict(ac_by_c2p), ac, error_ratio(pin.capacitance, ac))
+    ratios = {name: error_ratio(getattr(pin, name), ac) for name in CAPACITANCES}
+    return Result(pin, dict(ac_by_c2p), ac, ratios, max(ratios.values()))
 
 
 def worst_ratios(results):
-    """The greatest ratio per pin class, for the classes the library has."""
+    """The greatest ratio per pad class, for the classes the library has."""
     by_class = {}
     for result in results:
         by_class.setdefault(result.pin.pin_class, []).append(result.ratio)
-    return {name: float(np.max(by_class[name])) for name in CLASSES if name in by_class}
+    return {name: float(np.max(by_class[name])) for name in PAD_CLASSES if name in by_class}
 
 
 def run_folder(pin, side_pins):
     name = f"{pin.cell}_{pin.pin}"
-    if pin.pin_class == "three_state_pad":
+    if pin.pin_class in DRIVER_OFF_CLASSES:
         name += f"_c2p_{spice_number(side_pins['c2p'])}"
     return name
 
@@ -255,13 +324,13 @@ def check(library_text, corner, netlist, out):
 def describe(result):
     pin = result.pin
     femto = 1e15
-    line = (f"{pin.cell} {pin.pin} ({pin.pin_class}): library {pin.capacitance * femto:.3f} fF, "
-            f"AC {result.ac * femto:.3f} fF, error {100 * abs(pin.capacitance - result.ac) / result.ac:.2f} %, "
-            f"{result.ratio:.3f} of the bound")
-    if pin.pin_class == "three_state_pad":
+    shown = ", ".join(f"{name.removesuffix('_capacitance')} {getattr(pin, name) * femto:.3f} fF "
+                      f"({result.ratios[name]:.3f} of the bound)" for name in CAPACITANCES)
+    line = f"{pin.cell} {pin.pin} ({pin.pin_class}): AC {result.ac * femto:.3f} fF, {shown}"
+    if pin.pin_class in DRIVER_OFF_CLASSES:
         levels = ", ".join(f"{result.ac_by_c2p[c2p] * femto:.3f} fF with c2p at {c2p:g} V"
                            for c2p in sorted(result.ac_by_c2p))
-        line += f" ({levels})"
+        line += f"; AC {levels}"
     return line
 
 

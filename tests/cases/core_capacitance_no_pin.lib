@@ -1,0 +1,19 @@
+/* Made-up values for the tests of the core input capacitance check; no number comes from a simulation or the kit. */
+library (core_capacitance_no_pin) {
+  capacitive_load_unit (1, pf);
+  cell (sg13g2_IOPadTriOut4mA) {
+    pin (pad) {
+      direction : output;
+      three_state : "c2p_en'";
+      capacitance : 0.1;
+      rise_capacitance : 0.1;
+      fall_capacitance : 0.1;
+    }
+    pin (c2p) {
+      direction : input;
+      capacitance : 0.025;
+      rise_capacitance : 0.025;
+      fall_capacitance : 0.025;
+    }
+  }
+}

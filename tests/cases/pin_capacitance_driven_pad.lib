@@ -1,0 +1,18 @@
+/* Made-up values for the tests of the pin capacitance check; no number comes from a simulation or the kit. */
+library (pin_capacitance_driven_pad) {
+  capacitive_load_unit (1, pf);
+  cell (sg13g2_IOPadIn) {
+    pin (pad) {
+      direction : input;
+      capacitance : 0.25;
+      rise_capacitance : 0.25;
+      fall_capacitance : 0.25;
+    }
+  }
+  cell (sg13g2_IOPadOut16mA) {
+    pin (pad) {
+      direction : output;
+      capacitance : 0.1;
+    }
+  }
+}
