@@ -25,8 +25,8 @@ The design review of the plan was held before any design work and found the twel
    * - 3
      - A floating pad cannot follow the pull of the sign-off's logic check, which is sized for about 22 fF. With 0.24 pF the pad reaches only 2.81 V and 0.94 V.
      - high
-     - The sign-off's floating-pad items of both TriOut cells stand as 'tool:' rows in ``signoff/pending`` with what was seen (3.098 V and 0.377 V after 4.05 ns for sg13g2_IOPadTriOut4mA, 2.850 V and 0.948 V after 11.7 ns for sg13g2_IOPadTriOut30mA). Pin levels are unchanged. The own Z check stands in (bench z_state, section Checks). It misses its bound by 0.0002 of the swing on the rising pull of sg13g2_IOPadTriOut30mA, because the pad's capacitance near iovdd is larger than its charge-over-swing value, and that row stands in ``signoff/pending`` as trips:spec:z_state_distance.
-     - The spec row z_state_distance and ``tests/test_z_state.py``, where a pad with its capacitance halved and a driver left on both fail.
+     - The sign-off's floating-pad items of both TriOut cells stand as 'tool:' rows in ``signoff/pending`` with what was seen (3.098 V and 0.377 V after 4.05 ns for sg13g2_IOPadTriOut4mA, 2.850 V and 0.948 V after 11.7 ns for sg13g2_IOPadTriOut30mA). Pin levels are unchanged. The own Z check stands in (bench z_state, section Checks). With the library's charge-over-swing capacitance it missed its bound by up to 0.0007 of the swing on the rising pull, because the pad's capacitance near iovdd is larger. It now times the pull with the greatest capacitance of its own AC sweep (finding 22), and the sign-off run at commit bcb4d32 gave 0.0788 of the swing at worst.
+     - The spec rows z_state_distance and z_state_settled and ``tests/test_z_state.py``, where the charge-over-swing timing misses and a copy with the driver left on fails.
    * - 4
      - Libraries of a corner hold only some of the cells, and corners are written that no configuration signs off.
      - high
@@ -424,7 +424,7 @@ Before the merged netlist was built, the plan was changed to write each group of
 Findings of the review of the step change
 -----------------------------------------
 
-A later review of the plan, of the step change that follows the merged fingers, raised findings on the time step and on the budgets, which are entered here with the parts that take them up. The review's findings on the stand-in checks and the corners go into this table with those parts.
+A later review of the plan, of the step change that follows the merged fingers, raised findings on the time step, the budgets, the stand-in checks and the corners, which are entered here with the parts that take them up. The findings on the corners go into this table with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -440,11 +440,21 @@ A later review of the plan, of the step change that follows the merged fingers, 
      - high
      - The budgets are measured under ``taskset -c 0,1`` as well as on 8 cores, with the CPU seconds of every stage, and the 2-core target of ``.ci/run`` is 100 minutes. A missed target stands in ``signoff/pending`` with its figure (budget:characterise_cpu, budget:bench_2_cores, budget:make_run). The gain of every family at its chosen step is the step study's, which comes with the step change.
      - ``.ci/run`` of commit 644de20 under ``taskset -c 0,1``, 57.5 minutes, and the 8-core run, with their stage figures in section Budgets of "Measurement method". With the option sets of the step study, ``.ci/run`` took 13.5 minutes on 8 cores (commit 19dcdd1) and 34.6 minutes on 2 cores (commit 076567e), the nominal characterisation 2503 and 2236 ngspice CPU s, and the longest own bench 317 s on 2 cores, so budget:characterise_cpu and budget:bench_2_cores left ``signoff/pending``. The step study gives the gain of every family at its chosen set (section Time step)
+   * - 20
+     - A pad whose capacitance run is refused could be written without a capacitance and pass every check. The pin-capacitance check skipped pins that carry no value, and OpenSTA would then load the net with 0 fF for that pad.
+     - high
+     - A refused capacitance run stops the corner, so no library is written. The pin_capacitance and core_capacitance checks take the pins they expect from the project's cell table and fail on a pad or core input that lacks rise_capacitance, fall_capacitance or capacitance. The planted fault capacitance_driver_on names the refusal that fires ("gave charges", the two edge charges of opposite sign).
+     - ``tests/test_pin_capacitance.py`` (pads without a capacitance, without rise_capacitance, and cells without a pad pin) and ``tests/test_core_capacitance.py`` (a core input without fall_capacitance, and a missing pin), and the [[fault]] entry capacitance_driver_on
    * - 21
      - The rest of the chain keeps the old step. A study at nominal and burn-in only would miss cold-start, which has the sharpest edges. The pilot, the retry floor, the read-back replay and the own off-grid runs named the old floor step, and model errata figure 3 was measured at the old option set.
      - medium
      - The step study runs all three corners. Every deck writer takes its option set from ``trips/options.py``: the pilot and the table points run at the family's chosen set, a failed point reruns at the finer set of the same kind and then at the reference, and the off-grid, second-deck, read-back, timed-path, Z-state and capacitance decks take their sets from the same module. The library header lists the set of each kind of deck. Model errata figure 3 was measured again at nominal with the chosen sets.
      - ``make step-study`` (section Time step of "Measurement method"), ``tests/test_step.py`` (one point per family at each corner against the reference), ``tests/test_characterise.py`` (retry sets), and the nominal characterisation of figure 3
+   * - 22
+     - The Z check cannot judge a hot pad and borrowed its capacitance. At 125 C the off-state current through 1 MOhm holds the pad millivolts off its rail, which a start limit of 0.1 % of the swing would refuse. Benches run in emptied folders in no fixed order, so the Z check cannot read the pin-capacitance bench's sweep. A second charge-over-swing deck for c2p_en would not be independent, and core inputs were not judged at the specification's bound.
+     - medium
+     - The Z check takes each pull's distance from the level the pad settles to after 20 R C and bounds that level's distance from the rail as a second figure (spec row z_state_settled), and it runs its own AC sweep at both c2p levels, timing the pull with the greatest capacitance. Core inputs are judged per class (c2p, c2p_en) at 5 % or 0.05 fF against a 1 MHz periodic ramp with rounded corners, whose slope charge holds the latch's switching charge. Pads are judged per class (input, three-state output, bidirectional). The library header already records the option set per kind of deck.
+     - ``tests/test_z_state.py::test_the_settled_level_at_burn_in`` (sg13g2_IOPadTriOut30mA, 2.8 mV above iovss), the spec rows z_state_distance, z_state_settled, core_input_capacitance_c2p, core_input_capacitance_c2p_en and the three pin_capacitance rows in the sign-off run at commit bcb4d32
 
 Review of the merged-finger code
 --------------------------------
