@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,8 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 KNOWN_CELLS = ", ".join(cell_table.CELL_FAMILIES)
 CORNER_CHOICE = "(give --corner one of nominal, burn-in, cold-start)"
+KIT_PARTS = ("libs.ref/sg13g2_io/spice", "libs.ref/sg13g2_io/lib", "libs.ref/sg13g2_io/lef",
+             "libs.tech/ngspice/models", "libs.tech/ngspice/osdi", "libs.tech/ngspice/.spiceinit")
 
 
 def case(mean):
@@ -39,14 +42,19 @@ def test_three_state_pad_is_measured_with_the_driver_off_at_both_levels(corner):
     assert cases == {"c2p_low": {"c2p_en": 0, "c2p": 0}, "c2p_high": {"c2p_en": 0, "c2p": corner.vdd}}
 
 
-@pytest.mark.parametrize("cell, pin, levels", [
-    ("sg13g2_IOPadTriOut30mA", "c2p", {"c2p_en": 0}),
-    ("sg13g2_IOPadTriOut30mA", "c2p_en", {"c2p": 0}),
-    ("sg13g2_IOPadOut16mA", "c2p", {}),
-    ("sg13g2_IOPadIn", "pad", {}),
+@pytest.mark.parametrize("cell, pin, other", [
+    ("sg13g2_IOPadTriOut30mA", "c2p", "c2p_en"),
+    ("sg13g2_IOPadTriOut4mA", "c2p_en", "c2p"),
+    ("sg13g2_IOPadInOut16mA", "c2p", "c2p_en"),
+    ("sg13g2_IOPadInOut30mA", "c2p_en", "c2p"),
 ])
-def test_other_pins_have_one_case(corner, cell, pin, levels):
-    assert cli.side_levels(cell, pin, corner) == {"": levels}
+def test_core_inputs_are_measured_at_both_levels_of_the_other(corner, cell, pin, other):
+    assert cli.side_levels(cell, pin, corner) == {f"{other}_low": {other: 0}, f"{other}_high": {other: corner.vdd}}
+
+
+@pytest.mark.parametrize("cell, pin", [("sg13g2_IOPadOut16mA", "c2p"), ("sg13g2_IOPadIn", "pad")])
+def test_pins_without_another_core_input_have_one_case(corner, cell, pin):
+    assert cli.side_levels(cell, pin, corner) == {"": {}}
 
 
 def test_capacitance_pins_take_inputs_and_three_state_outputs(corner):
@@ -133,6 +141,85 @@ def test_kit_without_the_io_library_is_refused(capsys, tmp_path, monkeypatch, no
                     "(install the kit with its sg13g2_io library or set PDK_ROOT to a kit that has it)")
 
 
+@pytest.fixture
+def kit_copy(tmp_path, monkeypatch):
+    """The kit files TRIPS reads, copied, with PDK_ROOT on the copy."""
+    copy = tmp_path / "pdk" / kit.KIT
+    for part in KIT_PARTS:
+        source = kit.kit_root() / part
+        if source.is_dir():
+            shutil.copytree(source, copy / part)
+        else:
+            shutil.copy(source, copy / part)
+    monkeypatch.setenv("PDK_ROOT", str(copy.parent))
+    return copy
+
+
+MODELS = "libs.tech/ngspice/models"
+NETLIST_MISSING = "kit ihp-sg13g2 has no file {kit}/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+LIBERTY_MISSING = "kit ihp-sg13g2 has no Liberty folder {kit}/libs.ref/sg13g2_io/lib"
+KIT_FAULTS = {
+    "empty_io": (("libs.ref/sg13g2_io/spice", "libs.ref/sg13g2_io/lib", "libs.ref/sg13g2_io/lef"),
+                 {"characterise": NETLIST_MISSING, "capacitance": NETLIST_MISSING, "liberty": LIBERTY_MISSING}),
+    "no_netlist": (("libs.ref/sg13g2_io/spice/sg13g2_io.spi",),
+                   {"characterise": NETLIST_MISSING, "capacitance": NETLIST_MISSING}),
+    "no_liberty": (("libs.ref/sg13g2_io/lib",), {"characterise": LIBERTY_MISSING, "liberty": LIBERTY_MISSING}),
+    "no_typ_liberty": (("libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib",
+                        "libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p5V_3p3V_25C.lib"),
+                       dict.fromkeys(("characterise", "liberty"),
+                                     "{kit}/libs.ref/sg13g2_io/lib holds no typ library for corner nominal")),
+    "no_lef": (("libs.ref/sg13g2_io/lef/sg13g2_io.lef",),
+               dict.fromkeys(("characterise", "liberty"),
+                             "kit ihp-sg13g2 has no file {kit}/libs.ref/sg13g2_io/lef/sg13g2_io.lef")),
+    "no_models": ((MODELS,), dict.fromkeys(("characterise", "capacitance"),
+                                           "kit ihp-sg13g2 has no file {kit}/" + MODELS + "/diodes.lib")),
+    "no_corner_library": ((f"{MODELS}/cornerMOShv.lib",), dict.fromkeys(
+        ("characterise", "capacitance"), "kit ihp-sg13g2 has no file {kit}/" + MODELS + "/cornerMOShv.lib")),
+    "no_included_library": ((f"{MODELS}/sg13g2_moshv_mod.lib",), dict.fromkeys(
+        ("characterise", "capacitance"), "kit ihp-sg13g2: sg13g2_moshv_mod.lib is read by ngspice "
+                                         "but found neither beside {kit}/" + MODELS + " nor on the sourcepath")),
+    "no_spiceinit": (("libs.tech/ngspice/.spiceinit",), dict.fromkeys(
+        ("characterise", "capacitance"), "kit ihp-sg13g2 has no file {kit}/libs.tech/ngspice/.spiceinit")),
+    "no_osdi": (("libs.tech/ngspice/osdi/psp103.osdi",), dict.fromkeys(
+        ("characterise", "capacitance"),
+        "kit ihp-sg13g2: {kit}/libs.tech/ngspice/osdi/psp103.osdi is loaded by .spiceinit but missing")),
+}
+
+
+@pytest.mark.parametrize("fault, command", [
+    (fault, command) for fault, (_, lines) in KIT_FAULTS.items()
+    for command in commands() if command[0] in lines
+], ids=lambda value: value if isinstance(value, str) else value[0])
+def test_kit_without_a_file_it_reads_is_refused(capsys, tmp_path, no_work, kit_copy, fault, command):
+    removed, lines = KIT_FAULTS[fault]
+    for part in removed:
+        path = kit_copy / part
+        if path.is_dir():
+            shutil.rmtree(path)
+        else:
+            path.unlink()
+    line = refusal(capsys, tmp_path, command)
+    assert line == "trips: " + lines[command[0]].format(kit=kit_copy)
+    assert not (tmp_path / "build").exists()
+
+
+def test_copied_kit_passes_the_checks(kit_copy, corner):
+    for command in ("characterise", "capacitance", "liberty"):
+        cli.check_kit(corner, command)
+
+
+@pytest.mark.parametrize("command", commands(), ids=lambda command: command[0])
+def test_kit_fault_found_during_the_work_is_one_line(capsys, tmp_path, monkeypatch, command, corner):
+    place = f"{kit.kit_library_path(corner).path}: cell sg13g2_IOPadTriOut30mA"
+
+    def fault(*arguments):
+        raise kit.KitError(f"{place} has no pin pad")
+    for name in ("characterise", "pin_capacitance", "write_library"):
+        monkeypatch.setattr(cli, name, fault)
+    line = refusal(capsys, tmp_path, command)
+    assert line == f"trips: {place} has no pin pad"
+
+
 def test_unknown_cells_are_refused(capsys, tmp_path, no_work):
     line = refusal(capsys, tmp_path, ["characterise", "--corner", "nominal", "--cells", "nocell"])
     assert line == f"trips: nocell is not a cell that TRIPS characterises (give --cells one or more of {KNOWN_CELLS})"
@@ -149,18 +236,42 @@ def test_unknown_capacitance_cell_is_refused(capsys, tmp_path, no_work):
     assert line == f"trips: nocell is not a cell that TRIPS characterises (give --cell one of {KNOWN_CELLS})"
 
 
+@pytest.mark.parametrize("cell, pin, choice", [
+    ("sg13g2_IOPadIn", "nopin", "pad"),
+    ("sg13g2_IOPadIn", "p2c", "pad"),
+    ("sg13g2_IOPadTriOut30mA", "nopin", "one of c2p, c2p_en, pad"),
+])
+def test_unknown_capacitance_pin_is_refused(capsys, tmp_path, no_work, cell, pin, choice):
+    line = refusal(capsys, tmp_path, ["capacitance", "--corner", "nominal", "--cell", cell, "--pin", pin])
+    assert line == f"trips: {pin} is not a pin of {cell} that TRIPS measures (give --pin {choice})"
+    assert not (tmp_path / "build").exists()
+
+
 @pytest.mark.parametrize("case, fault", [
     ("corners_not_toml.toml",
      " is not valid TOML (Expected '=' after a key in a key/value pair (at line 4, column 7))"),
     ("corners_missing_key.toml", ": corner nominal has no iovdd"),
     ("corners_wrong_key.toml", ": corner nominal has no vdd and has unknown keys vcc"),
     ("corners_text_voltage.toml", ": corner nominal: vdd must be a number, not '1.2 V'"),
-], ids=["not_toml", "missing_key", "wrong_key", "text_voltage"])
+    ("corners_list_mos.toml", ": corner nominal: mos must be a string, not ['tt']"),
+    ("corners_table_mos.toml", ": corner nominal: mos must be a string, not {'a': 1}"),
+], ids=["not_toml", "missing_key", "wrong_key", "text_voltage", "list_mos", "table_mos"])
 @pytest.mark.parametrize("command", commands(), ids=lambda command: command[0])
 def test_garbled_corner_file_is_refused(capsys, tmp_path, monkeypatch, no_work, command, case, fault):
     monkeypatch.setattr(corners, "CORNERS_FILE", CASES / case)
     line = refusal(capsys, tmp_path, command)
     assert line == f"trips: {CASES / case}{fault} (correct the corner file)"
+
+
+@pytest.mark.parametrize("command", commands(), ids=lambda command: command[0])
+def test_corner_file_that_is_not_utf8_is_refused(capsys, tmp_path, monkeypatch, no_work, command):
+    path = tmp_path / "corners.toml"
+    text = b'[nominal]\nmos = "t\xfft"\nvdd = 1.20\niovdd = 3.3\ntemperature = 25\n'
+    path.write_bytes(text)
+    monkeypatch.setattr(corners, "CORNERS_FILE", path)
+    line = refusal(capsys, tmp_path, command)
+    assert line == (f"trips: {path} is not UTF-8 text (byte 0xff at offset {text.index(0xff)}) "
+                    "(correct the corner file)")
 
 
 def test_unknown_corner_is_refused_by_the_command(tmp_path):

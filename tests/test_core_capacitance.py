@@ -18,7 +18,9 @@ from trips.checks.core_capacitance import (
     CoreCapacitanceError,
     LibraryPin,
     Measured,
+    check,
     compare,
+    larger,
     edge_charges,
     error_ratio,
     judged_charges,
@@ -27,6 +29,7 @@ from trips.checks.core_capacitance import (
     measure_periodic,
     periodic_deck,
     run_periodic,
+    side_settings,
     wave,
     windows,
     worst_ratios,
@@ -243,6 +246,24 @@ def test_the_deck_takes_the_core_input_set(corner, netlist):
     assert not re.search(r"(?m)^v\w* pad ", deck)
 
 
+def test_the_other_core_input_is_run_at_both_levels(corner, netlist):
+    ports = cell_ports(netlist, "sg13g2_IOPadTriOut4mA")
+    assert side_settings("sg13g2_IOPadTriOut4mA", "c2p", ports, corner) == [{"c2p_en": 0.0}, {"c2p_en": corner.vdd}]
+    assert side_settings("sg13g2_IOPadTriOut4mA", "c2p_en", ports, corner) == [{"c2p": 0.0}, {"c2p": corner.vdd}]
+    assert side_settings("sg13g2_IOPadOut16mA", "c2p", cell_ports(netlist, "sg13g2_IOPadOut16mA"), corner) == [{}]
+    deck = periodic_deck("sg13g2_IOPadTriOut4mA", "c2p", ports, corner, netlist, {"c2p_en": corner.vdd})
+    assert f"vc2p_en c2p_en 0 {corner.vdd:g}" in deck.splitlines()
+
+
+def test_the_larger_mean_is_compared_in_either_order():
+    low, high = Measured(25e-15, 26e-15), Measured(33e-15, 33.5e-15)
+    assert larger([("c2p_en_low", low), ("c2p_en_high", high)]) == ("c2p_en_high", high)
+    assert larger([("c2p_en_high", high), ("c2p_en_low", low)]) == ("c2p_en_high", high)
+    assert larger([("c2p_en_low", low), ("c2p_en_high", Measured(26e-15, 25e-15))])[0] == "c2p_en_low"
+    with pytest.raises(CoreCapacitanceError, match="no periodic run"):
+        larger([])
+
+
 def test_a_pin_the_netlist_lacks_fails(corner, netlist):
     with pytest.raises(CoreCapacitanceError, match="no port c2p_en"):
         periodic_deck("sg13g2_IOPadOut16mA", "c2p_en", cell_ports(netlist, "sg13g2_IOPadOut16mA"), corner, netlist)
@@ -328,3 +349,19 @@ def test_the_command_prints_only_the_classes_it_has(netlist, tmp_path, monkeypat
     for name in ("rise", "fall", "mean"):
         assert any(line.startswith(f"sg13g2_IOPadOut16mA c2p {name}: library 30.000 fF") for line in lines)
     assert (tmp_path / "runs" / "nominal" / "sg13g2_IOPadOut16mA_c2p" / "run.log").is_file()
+
+
+def test_core_inputs_written_at_the_other_input_low_fail(corner, netlist, tmp_path):
+    # with c2p_en high the latch behind c2p moves about a third more charge, so the values measured
+    # with the other core input low lie far below the load the drive arcs see
+    comparisons = check(case("low_state"), corner, netlist, tmp_path)
+    ratios = worst_ratios(comparisons)
+    assert ratios["c2p"] > 1 and ratios["c2p_en"] > 1
+    assert {comparison.setting for comparison in comparisons} == {"c2p_en_high", "c2p_high"}
+
+
+def test_an_unknown_corner_fails_on_one_line(tmp_path, capsys):
+    assert main(["--corner", "nokit", "--lib", str(CASES / "core_capacitance_cells.lib"),
+                 "--netlist", str(tmp_path / "cells.spice"), "--out", str(tmp_path / "runs")]) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and len(output.err.splitlines()) == 1 and "nokit" in output.err

@@ -69,3 +69,22 @@ def test_corner_file_is_read_at_call_time(monkeypatch):
         load_corners()
     with pytest.raises(CornerError, match="corners_unknown_mos.toml: corner skewed: MOS corner 'sf'"):
         get_corner("nominal")
+
+
+@pytest.mark.parametrize("case, shown", [
+    ("corners_list_mos.toml", "['tt']"),
+    ("corners_table_mos.toml", "{'a': 1}"),
+], ids=["list", "table"])
+def test_mos_that_is_not_a_string_fails(case, shown):
+    with pytest.raises(CornerError) as raised:
+        load_corners(CASES / case)
+    assert str(raised.value) == f"{CASES / case}: corner nominal: mos must be a string, not {shown}"
+
+
+def test_corner_file_that_is_not_utf8_fails(tmp_path):
+    path = tmp_path / "corners.toml"
+    text = b'[nominal]\nmos = "t\xfft"\nvdd = 1.20\niovdd = 3.3\ntemperature = 25\n'
+    path.write_bytes(text)
+    with pytest.raises(CornerError) as raised:
+        load_corners(path)
+    assert str(raised.value) == f"{path} is not UTF-8 text (byte 0xff at offset {text.index(0xff)})"

@@ -205,6 +205,25 @@ def test_nearest_kit_corner():
     assert not exact
 
 
+def test_kit_without_a_liberty_folder_fails(tmp_path, monkeypatch):
+    io = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_io"
+    io.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError) as raised:
+        kit_library_path(get_corner("nominal"))
+    assert str(raised.value) == f"kit ihp-sg13g2 has no Liberty folder {io / 'lib'}"
+
+
+def test_liberty_folder_without_the_family_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "lib"
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_io_slow_1p08V_3p0V_125C.lib").touch()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError) as raised:
+        kit_library_path(get_corner("nominal"))
+    assert str(raised.value) == f"{folder} holds no typ library for corner nominal"
+
+
 def test_missing_file_fails(tmp_path):
     missing = tmp_path / "sg13g2_io_absent.lib"
     with pytest.raises(KitError, match=re.escape(f"{missing.resolve()} is missing")):

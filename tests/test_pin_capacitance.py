@@ -86,6 +86,7 @@ def test_a_femtofarad_unit_is_read():
     ("driven_only", "no cell whose pad carries a capacitance"),
     ("unknown_cell", "sg13g2_IOPadInOut4mA is not in the cell table"),
     ("cell_twice", "sg13g2_IOPadIn is given twice"),
+    ("unparsed", "does not parse"),
 ])
 def test_a_bad_library_fails(name, message):
     with pytest.raises(PinCapacitanceError, match=message):
@@ -288,3 +289,10 @@ def test_the_check_prints_only_the_classes_it_has(netlist, tmp_path, monkeypatch
     assert float(figures["pad_input_worst_ratio"]) > 1
     (line,) = [line for line in lines if line.startswith("sg13g2_IOPadIn pad (pad_input): AC ")]
     assert "rise 250.000 fF" in line and "fall 250.000 fF" in line and "capacitance 250.000 fF" in line
+
+
+def test_an_unknown_corner_fails_on_one_line(tmp_path, capsys):
+    assert main(["--corner", "nokit", "--lib", str(CASES / "pin_capacitance_cells.lib"),
+                 "--netlist", str(tmp_path / "cells.spice"), "--out", str(tmp_path / "runs")]) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and len(output.err.splitlines()) == 1 and "nokit" in output.err

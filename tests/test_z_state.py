@@ -188,6 +188,8 @@ def test_levels_are_read_after_the_middle_of_each_edge(corner, netlist):
     rise_check = middle + 0.2e-6 * math.log(10)
     assert f"meas tran rise_level find v(pad) at={rise_check:.9g}" in lines
     assert "vc2p_en c2p_en 0 0" in lines
+    inverted = z_state_deck(cell, 1, 0.2e-12, corner, netlist, subckt_ports_cached(cell), disabled=1)
+    assert f"vc2p_en c2p_en 0 {corner.vdd}" in inverted.splitlines()
     assert f"vc2p c2p 0 {corner.vdd}" in lines
     assert lines.index("set num_threads=1") == lines.index(".control") + 1
     # reltol of the disable arcs, and the pull's own step
@@ -199,13 +201,19 @@ def test_levels_are_read_after_the_middle_of_each_edge(corner, netlist):
 # library
 
 def test_three_state_cells_in_library_order():
-    assert three_state_cells(case("two_cells")) == ["sg13g2_IOPadTriOut4mA", "sg13g2_IOPadInOut30mA"]
+    assert three_state_cells(case("two_cells")) == {"sg13g2_IOPadTriOut4mA": 0, "sg13g2_IOPadInOut30mA": 0}
+
+
+def test_the_disabling_level_follows_the_three_state_string():
+    assert three_state_cells(case("enable_inverted")) == {"sg13g2_IOPadTriOut4mA": 1}
 
 
 @pytest.mark.parametrize("name, message", [
     ("no_three_state", "no cell with a three-state pad"),
     ("not_three_state", "not three-state"),
     ("unknown_cell", "no enable arc"),
+    ("garbled_three_state", "does not depend on c2p_en"),
+    ("cell_twice", "given twice"),
 ])
 def test_a_library_that_disagrees_with_the_cell_table_fails(name, message):
     with pytest.raises(ZStateError, match=message):
@@ -262,7 +270,7 @@ def test_the_z_check_simulates_the_netlist_with_its_fingers(tmp_path, monkeypatc
 
     def record(pad_cells, corner, netlist, folder):
         simulated.append(Path(netlist))
-        pad = PadCurve(pad_cells[0], 0.12e-12, 3.3, 0)
+        pad = PadCurve(next(iter(pad_cells)), 0.12e-12, 3.3, 0)
         return {pad.cell: pad}, {"sg13g2_IOPadTriOut4mA_c2p0_rise_distance": 0.05,
                                  "sg13g2_IOPadTriOut4mA_c2p0_settled_high_distance": 0.001}
 
@@ -279,7 +287,7 @@ def test_the_z_check_simulates_the_netlist_with_its_fingers(tmp_path, monkeypatc
 # ngspice
 
 def test_a_triout4ma_pad_floats_within_both_bounds(corner, netlist, tmp_path):
-    pads, figures = measure(["sg13g2_IOPadTriOut4mA"], corner, netlist, tmp_path)
+    pads, figures = measure({"sg13g2_IOPadTriOut4mA": 0}, corner, netlist, tmp_path)
     pad = pads["sg13g2_IOPadTriOut4mA"]
     assert 0.1e-12 < pad.capacitance < 0.15e-12
     assert len(figures) == 8
@@ -302,7 +310,7 @@ def test_the_charge_over_swing_expectation_misses_on_the_rising_pull(corner, net
 def test_the_settled_level_at_burn_in(netlist, tmp_path):
     burn_in = get_corner("burn-in")
     cell = "sg13g2_IOPadTriOut30mA"
-    pads, figures = measure([cell], burn_in, netlist, tmp_path)
+    pads, figures = measure({cell: 0}, burn_in, netlist, tmp_path)
     settled_low = figures[f"{point_name(cell, 0)}_settled_low_distance"]
     # the off-state current at 125 C leaves the pad millivolts above iovss, past the 1e-3 of the
     # swing a start from the rail was once required to meet
@@ -340,4 +348,21 @@ def test_a_failed_ac_sweep_fails_the_check(corner, tmp_path):
     empty = tmp_path / "empty.sp"
     empty.write_text("* no cells\n")
     with pytest.raises(ZStateError):
-        measure(["sg13g2_IOPadTriOut4mA"], corner, empty, tmp_path / "runs")
+        measure({"sg13g2_IOPadTriOut4mA": 0}, corner, empty, tmp_path / "runs")
+
+
+def test_an_inverted_three_state_string_fails(corner, netlist, tmp_path):
+    # the check disables the driver at the level the library names, so a wrong sense leaves it on
+    try:
+        _, figures = measure(three_state_cells(case("enable_inverted")), corner, netlist, tmp_path)
+    except ZStateError:
+        return
+    assert worst(figures, SETTLED) > 0.8
+
+
+def test_an_unknown_corner_fails_on_one_line(tmp_path, capsys):
+    library, cells = signoff_files(tmp_path, "triout4ma")
+    assert main(["--corner", "nokit", "--lib", str(library), "--netlist", str(cells),
+                 "--out", str(tmp_path / "runs")]) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and len(output.err.splitlines()) == 1 and "nokit" in output.err

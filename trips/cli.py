@@ -7,12 +7,12 @@ from pathlib import Path
 
 from trips import cells as cell_table
 from trips import corners as corner_table
-from trips import decks, kit
+from trips import decks, kit, ngspice
 from trips.capacitance import CapacitanceError, measure_pin_capacitance
 from trips.characterise import characterise_arc, table_record, Counter
 from trips.corners import CornerError
 from trips.liberty import write_library
-from trips.netlist import build_netlists
+from trips.netlist import build_netlists, diodes_library
 from trips.readback import ReadbackPoint
 from trips.ngspice import available_cores, file_hash, processes_launched, run_pool, set_slots
 
@@ -44,11 +44,49 @@ def check_cells(cells, option):
     raise Refusal(f"{subject} that TRIPS characterises (give {option} {choice} {known})")
 
 
-def check_kit():
+def check_pin(cell, pin):
+    pins = list(cell_table.capacitance_pins(cell))
+    if pin in pins:
+        return
+    choice = pins[0] if len(pins) == 1 else f"one of {', '.join(pins)}"
+    raise Refusal(f"{pin} is not a pin of {cell} that TRIPS measures (give --pin {choice})")
+
+
+def check_kit(corner, command):
+    """Every kit file the command reads, before any netlist is built."""
+    simulated = command in ("characterise", "capacitance")
     try:
         kit.io_root()
+        if simulated:
+            kit.netlist_path()
+            diodes_library()
+        if command in ("characterise", "liberty"):
+            kit.read_kit_library(kit.kit_library_path(corner).path)
+            kit.read_lef_areas(kit.lef_path())
+        if simulated:
+            check_models(corner)
     except kit.KitError as error:
         raise Refusal(str(error)) from error
+
+
+def check_models(corner):
+    order = ngspice.search_order()
+    names = ngspice.line_names("\n".join(decks.model_lines(corner)), ngspice.INCLUDE_LINE)
+    for path in (*(ngspice.expand(name, order) for name in names), ngspice.spiceinit_path()):
+        if not Path(path).is_file():
+            raise kit.KitError(f"kit {kit.KIT} has no file {path}")
+
+    # includes and OSDI files, looked up as the deck cache looks them up
+    try:
+        ngspice.follow(names, str(kit.kit_root()), order, {}, set())
+        ngspice.osdi_files(order)
+    except OSError as error:
+        raise kit.KitError(f"kit {kit.KIT}: {error}") from error
+
+
+def refused(problem):
+    print("trips: " + " ".join(str(problem).splitlines()), file=sys.stderr)
+    return 2
 
 
 def capacitance_pins(kit_library, cell):
@@ -63,12 +101,16 @@ def side_levels(cell, pin, corner):
     ports = cell_table.subckt_ports_cached(cell)
     if pin == "pad" and "c2p_en" in ports:
         return pad_levels(corner)
-    levels = {}
-    if "c2p_en" in ports and pin != "c2p_en":
-        levels["c2p_en"] = 0
-    if "c2p" in ports and pin != "c2p":
-        levels["c2p"] = 0
-    return {"": levels}
+    others = [name for name in ("c2p_en", "c2p") if name in ports and name != pin]
+    if pin in ("c2p", "c2p_en") and others:
+        return core_levels(others[0], corner)
+    return {"": {name: 0 for name in others}}
+
+
+def core_levels(other, corner):
+    """The other core input at both levels, because the latch it sets changes the load: c2p of the
+    TriOut cells is about a third larger with c2p_en high, where the drive arcs are timed."""
+    return {f"{other}_low": {other: 0}, f"{other}_high": {other: corner.vdd}}
 
 
 def pad_levels(corner):
@@ -199,24 +241,28 @@ def main(argv=None):
     if arguments.command == "characterise" and arguments.cores < 1:
         parser.error("--cores must be at least 1")
 
-    # corner, cells and kit
+    # corner, cells, pin and kit
     try:
         corner = chosen_corner(arguments.corner)
         if arguments.command == "characterise":
             check_cells(arguments.cells, "--cells")
         elif arguments.command == "capacitance":
             check_cells([arguments.cell], "--cell")
-        check_kit()
+            check_pin(arguments.cell, arguments.pin)
+        check_kit(corner, arguments.command)
     except Refusal as refusal:
-        print("trips: " + " ".join(str(refusal).splitlines()), file=sys.stderr)
-        return 2
+        return refused(refusal)
 
-    if arguments.command == "characterise":
-        return characterise(corner, arguments.cells, Path(arguments.build), arguments.require_cache,
-                            arguments.cores)
-    if arguments.command == "capacitance":
-        return pin_capacitance(corner, arguments.cell, arguments.pin, Path(arguments.build))
-    print(f"wrote {write_library(corner, Path(arguments.build).resolve(), library_command(corner))}")
+    # kit faults found during the work
+    try:
+        if arguments.command == "characterise":
+            return characterise(corner, arguments.cells, Path(arguments.build), arguments.require_cache,
+                                arguments.cores)
+        if arguments.command == "capacitance":
+            return pin_capacitance(corner, arguments.cell, arguments.pin, Path(arguments.build))
+        print(f"wrote {write_library(corner, Path(arguments.build).resolve(), library_command(corner))}")
+    except kit.KitError as error:
+        return refused(error)
     return 0
 
 

@@ -36,6 +36,8 @@ class Corner:
     temperature: float
 
     def __post_init__(self):
+        if not isinstance(self.mos, str):
+            raise CornerError(f"corner {self.name}: mos must be a string, not {self.mos!r}")
         if self.mos not in SECTIONS:
             raise CornerError(f"corner {self.name}: MOS corner {self.mos!r} is not one of {', '.join(SECTIONS)}")
         for key in ("vdd", "iovdd", "temperature"):
@@ -75,7 +77,10 @@ def load_corners(path=None):
     if not path.is_file():
         raise CornerError(f"corner file {path} is missing")
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except UnicodeDecodeError as error:
+        raise CornerError(f"{path} is not UTF-8 text (byte 0x{error.object[error.start]:02x} "
+                          f"at offset {error.start})") from error
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path} is not valid TOML ({error})") from error
     if not data:

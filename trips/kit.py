@@ -180,6 +180,8 @@ def kit_library_path(corner, kit=KIT):
         raise KitError(f"corner {corner.name}: MOS corner {corner.mos} has no kit library (known: tt, ss, ff)")
 
     folder = io_root(kit) / "lib"
+    if not folder.is_dir():
+        raise KitError(f"kit {kit} has no Liberty folder {folder}")
     candidates = []
     for path in sorted(folder.glob("sg13g2_io_*.lib")):
         match = LIBRARY_NAME.fullmatch(path.name)

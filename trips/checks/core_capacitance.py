@@ -12,7 +12,7 @@ from trips import options
 from trips.cells import CELL_FAMILIES, CORE_INPUT_CLASSES, capacitance_pins
 from trips.checks.kit_tables import KitCompareError, same_circuit, text
 from trips.checks.pin_capacitance import PinCapacitanceError, cell_ports, load_unit, number
-from trips.corners import get_corner
+from trips.corners import CornerError, get_corner
 from trips.decks import environment, model_lines, stop_time
 from trips.ngspice import run_deck, run_pool
 
@@ -78,6 +78,9 @@ class Comparison:
     library: float
     measured: float
     ratio: float
+    # the run compared and the mean of every run, for the printout
+    setting: str = ""
+    settings: tuple = ()
 
 
 # library
@@ -177,19 +180,26 @@ def wave(level):
     return list(zip(np.concatenate(times).tolist(), np.concatenate(levels).tolist()))
 
 
-def side_pins(cell, pin, ports):
+def side_settings(cell, pin, ports, corner):
+    """The other core input at both levels, one setting per run; the pad floats."""
     if pin not in ports:
         raise CoreCapacitanceError(f"{cell} has no port {pin} in the netlist")
-    return {name: 0.0 for name in CLASSES if name in ports and name != pin}
+    others = [name for name in CLASSES if name in ports and name != pin]
+    if not others:
+        return [{}]
+    return [{others[0]: 0.0}, {others[0]: corner.vdd}]
 
 
-def periodic_deck(cell, pin, ports, corner, netlist, option_set=None):
+def periodic_deck(cell, pin, ports, corner, netlist, side_pins=None, option_set=None):
+    """Deck of one core input; side_pins gives the other core input's level, low by default."""
+    if side_pins is None:
+        side_pins = side_settings(cell, pin, ports, corner)[0]
     option_set = option_set or options.CORE_INPUT
     max_step = option_set.max_step(SLOPE)
     _, fall = measured_slopes()
     template = environment.get_template("core_input_periodic.sp.j2")
     return template.render(
-        cell=cell, pin=pin, ports=ports, side_pins=side_pins(cell, pin, ports), corner=corner,
+        cell=cell, pin=pin, ports=ports, side_pins=side_pins, corner=corner,
         model_lines=model_lines(corner), netlist=Path(netlist).resolve(), wave=wave(corner.vdd),
         option_line=option_set.option_line, max_step=max_step, name=POINT, windows=windows(),
         stop=stop_time(fall + SLOPE, FLAT, max_step))
@@ -229,11 +239,18 @@ def run_periodic(deck, level, folder):
     return Measured(rise / level, fall / level)
 
 
-def measure_periodic(cell, pin, corner, netlist, folder, option_set=None):
+def measure_periodic(cell, pin, corner, netlist, folder, side_pins=None, option_set=None):
     """Rise and fall capacitance of a core input over a 1 MHz periodic ramp, in farads."""
     ports = cell_ports(netlist, cell)
-    deck = periodic_deck(cell, pin, ports, corner, netlist, option_set)
+    deck = periodic_deck(cell, pin, ports, corner, netlist, side_pins, option_set)
     return run_periodic(deck, corner.vdd, folder)
+
+
+def larger(settings):
+    """The setting with the larger mean, the first of equal ones, as the library writer picks."""
+    if not settings:
+        raise CoreCapacitanceError("no periodic run to compare")
+    return max(settings, key=lambda item: item[1].mean)
 
 
 # comparison
@@ -246,11 +263,11 @@ def error_ratio(library, measured):
     return abs(library - measured) / allowed_error(measured)
 
 
-def compare(pin, measured):
+def compare(pin, measured, setting="", settings=()):
     found = []
     for name, attribute in EDGES.items():
         library, value = pin.values[attribute], getattr(measured, name)
-        found.append(Comparison(pin, name, library, value, error_ratio(library, value)))
+        found.append(Comparison(pin, name, library, value, error_ratio(library, value), setting, tuple(settings)))
     return found
 
 
@@ -262,20 +279,40 @@ def worst_ratios(comparisons):
     return {name: float(np.max(by_class[name])) for name in CLASSES if name in by_class}
 
 
+def setting_name(side_pins):
+    return "_".join(f"{name}_{'high' if level else 'low'}" for name, level in side_pins.items())
+
+
 def check(library_text, corner, netlist, out):
+    """Each pin against its run at the level of the other core input that gives the larger mean."""
     pins = library_pins(library_text)
-    jobs = [(measure_periodic, (pin.cell, pin.pin, corner, netlist, Path(out) / f"{pin.cell}_{pin.pin}"))
-            for pin in pins]
-    measured = run_pool(jobs)
-    return [comparison for pin, value in zip(pins, measured) for comparison in compare(pin, value)]
+    jobs, owners = [], []
+    for index, pin in enumerate(pins):
+        for side_pins in side_settings(pin.cell, pin.pin, cell_ports(netlist, pin.cell), corner):
+            folder = Path(out) / "_".join(filter(None, (pin.cell, pin.pin, setting_name(side_pins))))
+            jobs.append((measure_periodic, (pin.cell, pin.pin, corner, netlist, folder, side_pins)))
+            owners.append((index, setting_name(side_pins)))
+    runs = [[] for _ in pins]
+    for (index, name), value in zip(owners, run_pool(jobs)):
+        runs[index].append((name, value))
+    comparisons = []
+    for pin, found in zip(pins, runs):
+        name, value = larger(found)
+        comparisons += compare(pin, value, name, found)
+    return comparisons
 
 
 def describe(comparison):
     femto = 1e15
     error = 100 * abs(comparison.library - comparison.measured) / comparison.measured
-    return (f"{comparison.pin.cell} {comparison.pin.pin} {comparison.edge}: "
+    line = (f"{comparison.pin.cell} {comparison.pin.pin} {comparison.edge}: "
             f"library {comparison.library * femto:.3f} fF, measured {comparison.measured * femto:.3f} fF, "
             f"error {error:.2f} %, {comparison.ratio:.3f} of the bound")
+    if len(comparison.settings) > 1:
+        means = ", ".join(f"{value.mean * femto:.3f} fF with {name.replace('_', ' ')}"
+                          for name, value in comparison.settings)
+        line += f" (mean {means})"
+    return line
 
 
 def main(argv=None):
@@ -285,14 +322,14 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True, help="the sign-off's cells file ($SIGNOFF_NETLIST)")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="run folder when SIGNOFF_DIR is not set")
     arguments = parser.parse_args(argv)
-    corner = get_corner(arguments.corner)
-    out = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else arguments.out / corner.name
 
     try:
+        corner = get_corner(arguments.corner)
+        out = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else arguments.out / corner.name
         library_text = Path(arguments.lib).read_text()
         same_circuit(library_text, Path(arguments.netlist).read_text())
         comparisons = check(library_text, corner, arguments.netlist, out)
-    except (CoreCapacitanceError, PinCapacitanceError, KitCompareError, OSError) as error:
+    except (CoreCapacitanceError, PinCapacitanceError, KitCompareError, CornerError, OSError) as error:
         print(f"core input capacitance check failed: {error}", file=sys.stderr)
         return 1
 

@@ -7,12 +7,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 from trips import options
 from trips.cells import CELL_FAMILIES, PAD_CLASSES, capacitance_pins, pad_class
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, text
-from trips.corners import get_corner
+from trips.corners import CornerError, get_corner
 from trips.decks import environment, model_lines, spice_number, swing
 from trips.ngspice import run_deck, run_pool
 
@@ -154,7 +154,10 @@ def pad_pin(cell_name, cell, unit):
 
 def library_pins(library_text):
     """Pads of the library's cells that carry a capacitance by the cell table."""
-    library = parse_liberty(library_text)
+    try:
+        library = parse_liberty(library_text)
+    except LibertyParserError as error:
+        raise PinCapacitanceError(f"the library does not parse: {error}") from None
     unit = load_unit(library)
     cells = library.get_groups("cell")
     names = [text(cell.args[0]) for cell in cells]
@@ -341,14 +344,14 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True, help="the sign-off's cells file ($SIGNOFF_NETLIST)")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="run folder when SIGNOFF_DIR is not set")
     arguments = parser.parse_args(argv)
-    corner = get_corner(arguments.corner)
-    out = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else arguments.out / corner.name
 
     try:
+        corner = get_corner(arguments.corner)
+        out = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else arguments.out / corner.name
         library_text = Path(arguments.lib).read_text()
         same_circuit(library_text, Path(arguments.netlist).read_text())
         results = check(library_text, corner, arguments.netlist, out)
-    except (PinCapacitanceError, KitCompareError, OSError) as error:
+    except (PinCapacitanceError, KitCompareError, CornerError, OSError) as error:
         print(f"pin capacitance check failed: {error}", file=sys.stderr)
         return 1
 

@@ -10,10 +10,10 @@ import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
 from trips import options
-from trips.cells import CELL_FAMILIES, subckt_ports_cached
+from trips.cells import CELL_FAMILIES, ThreeStateError, enable_active_high, subckt_ports_cached
 from trips.checks import pin_capacitance
 from trips.checks.kit_tables import KitCompareError, same_circuit
-from trips.corners import get_corner
+from trips.corners import CornerError, get_corner
 from trips.decks import environment, model_lines
 from trips.ngspice import run_deck, run_pool
 
@@ -58,7 +58,7 @@ vvdd vdd 0 {{ corner.vdd }}
 viovss iovss 0 0
 viovdd iovdd 0 {{ corner.iovdd }}
 vc2p c2p 0 {{ c2p }}
-vc2p_en c2p_en 0 0
+vc2p_en c2p_en 0 {{ c2p_en | spice }}
 rpull pad pull {{ resistance | spice }}
 vpull pull 0 pwl(0 0 {{ rise_start | spice }} 0 {{ rise_end | spice }} {{ corner.iovdd }}
 + {{ fall_start | spice }} {{ corner.iovdd }} {{ fall_end | spice }} 0)
@@ -104,25 +104,34 @@ def text(value):
 
 
 def three_state_cells(library_text):
-    """Cells of the library whose pad is three-state, checked against the cell table."""
+    """Cells of the library whose pad is three-state, checked against the cell table, each with the
+    logic level of c2p_en at which its three_state string puts the pad in Z."""
     try:
         library = parse_liberty(library_text)
     except LibertyParserError as error:
         raise ZStateError(f"the library does not parse: {error}") from None
-    found = []
+    found = {}
     for cell in library.get_groups("cell"):
         name = text(cell.args[0])
+        if name in found:
+            raise ZStateError(f"{name} is given twice")
         pads = [pin for pin in cell.get_groups("pin") if [text(arg) for arg in pin.args] == ["pad"]]
         if len(pads) > 1:
             raise ZStateError(f"{name} has {len(pads)} pad pins")
-        three_state = bool(pads) and bool(pads[0].get_attributes("three_state"))
+        strings = pads[0].get_attributes("three_state") if pads else []
+        if len(strings) > 1:
+            raise ZStateError(f"{name}/pad has {len(strings)} three_state attributes")
+        three_state = bool(strings)
         expected = "enable" in CELL_FAMILIES.get(name, ())
         if three_state and not expected:
             raise ZStateError(f"{name} has a three-state pad, but the cell table gives it no enable arc")
         if expected and not three_state:
             raise ZStateError(f"{name} has an enable arc in the cell table, but its pad is not three-state")
         if three_state:
-            found.append(name)
+            try:
+                found[name] = 0 if enable_active_high(text(strings[0]), "c2p_en") else 1
+            except ThreeStateError as error:
+                raise ZStateError(f"{name}/pad: {error}") from None
     if not found:
         raise ZStateError("the library holds no cell with a three-state pad")
     return found
@@ -130,13 +139,14 @@ def three_state_cells(library_text):
 
 # AC sweep
 
-def side_pins(level, corner):
-    return {"c2p_en": 0.0, "c2p": corner.vdd * level}
+def side_pins(level, disabled, corner):
+    return {"c2p_en": corner.vdd * disabled, "c2p": corner.vdd * level}
 
 
-def ac_curve(cell, level, corner, netlist, folder):
+def ac_curve(cell, level, disabled, corner, netlist, folder):
     try:
-        return pin_capacitance.measure_ac_curve(cell, "pad", corner, netlist, folder, side_pins(level, corner))
+        return pin_capacitance.measure_ac_curve(cell, "pad", corner, netlist, folder,
+                                                side_pins(level, disabled, corner))
     except pin_capacitance.PinCapacitanceError as error:
         raise ZStateError(str(error)) from None
 
@@ -194,14 +204,15 @@ def point_name(cell, level):
     return NAME.sub("_", f"{cell}_c2p{level}")
 
 
-def z_state_deck(cell, level, capacitance, corner, netlist, ports):
-    """Deck of one cell with c2p at logic level 0 or 1, timed for the given pad capacitance."""
+def z_state_deck(cell, level, capacitance, corner, netlist, ports, disabled=0):
+    """Deck of one cell with c2p at logic level 0 or 1 and c2p_en at the level that disables the
+    driver, timed for the given pad capacitance."""
     missing = [port for port in ("c2p", "c2p_en", "pad") if port not in ports]
     if missing:
         raise ZStateError(f"{cell} has no port {', '.join(missing)}")
     return environment.from_string(DECK).render(
         cell=cell, name=point_name(cell, level), corner=corner, model_lines=model_lines(corner),
-        netlist=Path(netlist).resolve(), ports=ports, c2p=corner.vdd * level,
+        netlist=Path(netlist).resolve(), ports=ports, c2p=corner.vdd * level, c2p_en=corner.vdd * disabled,
         resistance=PULL_OHMS, quantities=QUANTITIES, option_line=options.chosen(FAMILY).option_line,
         **timing(capacitance))
 
@@ -241,9 +252,9 @@ def worst(figures, suffixes=("rise_distance", "fall_distance")):
     return float(values.max())
 
 
-def run_one(cell, level, capacitance, corner, netlist, folder, ports):
+def run_one(cell, level, capacitance, corner, netlist, folder, ports, disabled=0):
     name = point_name(cell, level)
-    deck = z_state_deck(cell, level, capacitance, corner, netlist, ports)
+    deck = z_state_deck(cell, level, capacitance, corner, netlist, ports, disabled)
     result = run_deck(deck, folder, EXPECTED_CPU_S, {name: [f"{name}_{quantity}" for quantity in QUANTITIES]})
     if not result.ok:
         problems = [result.failure] if result.failure else []
@@ -255,10 +266,12 @@ def run_one(cell, level, capacitance, corner, netlist, folder, ports):
 
 
 def measure(cells, corner, netlist, folder):
-    """Greatest AC capacitance per cell, then the distances per cell, c2p level and pull."""
+    """Greatest AC capacitance per cell, then the distances per cell, c2p level and pull; cells maps
+    each cell to the logic level of c2p_en that disables its driver."""
     folder = Path(folder)
     owners = [(cell, level) for cell in cells for level in LEVELS]
-    curves = run_pool([(ac_curve, (cell, level, corner, netlist, folder / f"{point_name(cell, level)}_ac"))
+    curves = run_pool([(ac_curve, (cell, level, cells[cell], corner, netlist,
+                                   folder / f"{point_name(cell, level)}_ac"))
                        for cell, level in owners])
     by_cell = {}
     for (cell, level), curve in zip(owners, curves):
@@ -266,7 +279,7 @@ def measure(cells, corner, netlist, folder):
     pads = {cell: greatest(cell, by_cell[cell]) for cell in cells}
 
     jobs = [(run_one, (cell, level, pads[cell].capacitance, corner, netlist, folder / point_name(cell, level),
-                       subckt_ports_cached(cell)))
+                       subckt_ports_cached(cell), cells[cell]))
             for cell, level in owners]
     figures = {}
     for found in run_pool(jobs):
@@ -287,15 +300,15 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True, help="the sign-off's cells file ($SIGNOFF_NETLIST)")
     parser.add_argument("--out", default="build/checks/z_state")
     arguments = parser.parse_args(argv)
-    corner = get_corner(arguments.corner)
     try:
+        corner = get_corner(arguments.corner)
         library_text = Path(arguments.lib).read_text()
         same_circuit(library_text, Path(arguments.netlist).read_text())
         cells = three_state_cells(library_text)
         pads, figures = measure(cells, corner, arguments.netlist, run_folder(arguments.out))
         worst_distance = worst(figures)
         worst_settled = worst(figures, ("settled_high_distance", "settled_low_distance"))
-    except (ZStateError, KitCompareError, OSError) as error:
+    except (ZStateError, KitCompareError, CornerError, OSError) as error:
         print(f"z_state: {error}", file=sys.stderr)
         return 1
     print(f"pull of {PULL_OHMS / 1e6:g} MOhm, levels read R C ln 10 after the middle of each edge, with C the "

@@ -1,0 +1,5 @@
+[nominal]
+mos = {a = 1}
+vdd = 1.20
+iovdd = 3.3
+temperature = 25

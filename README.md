@@ -24,7 +24,7 @@ This release characterises all six cells at the nominal corner: sg13g2_IOPadOut1
 | `python -m trips.checks.merged` | compares the merged netlist with the errata netlist at one point of each arc family of each cell, at every corner, at a fixed 2 ps step |
 | `python -m trips.checks.library_diff --old OLD --new NEW --corner NAME [--reference]` | the difference of a rebuilt library from the one it replaces, at every kit grid point; with `--reference`, every point past 0.5 ps or 0.1 % is run at the reference set to show which library is closer |
 
-An unknown corner or cell, a PDK_ROOT that is not set or holds no ihp-sg13g2 kit with its sg13g2_io library, and a corners.toml that does not read stop `trips` with one line on stderr that names the problem and what to do, and exit status 2.
+An unknown corner, cell or pin, a PDK_ROOT that is not set or holds no ihp-sg13g2 kit, a kit that lacks a file the command reads (netlist, Liberty, LEF, model libraries, .spiceinit or its OSDI files), and a corners.toml that does not read stop `trips` with one line on stderr that names the problem and what to do, and exit status 2.
 
 CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 
