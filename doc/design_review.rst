@@ -454,7 +454,7 @@ A later review of the plan, of the step change that follows the merged fingers, 
      - The Z check cannot judge a hot pad and borrowed its capacitance. At 125 C the off-state current through 1 MOhm holds the pad millivolts off its rail, which a start limit of 0.1 % of the swing would refuse. Benches run in emptied folders in no fixed order, so the Z check cannot read the pin-capacitance bench's sweep. A second charge-over-swing deck for c2p_en would not be independent, and core inputs were not judged at the specification's bound.
      - medium
      - The Z check takes each pull's distance from the level the pad settles to after 20 R C and bounds that level's distance from the rail as a second figure (spec row z_state_settled), and it runs its own AC sweep at both c2p levels, timing the pull with the greatest capacitance. Core inputs are judged per class (c2p, c2p_en) at 5 % or 0.05 fF against a 1 MHz periodic ramp with rounded corners, whose slope charge holds the latch's switching charge. Pads are judged per class (input, three-state output, bidirectional). The library header already records the option set per kind of deck.
-     - ``tests/test_z_state.py::test_the_settled_level_at_burn_in`` (sg13g2_IOPadTriOut30mA, 2.8 mV above iovss), the spec rows z_state_distance, z_state_settled, core_input_capacitance_c2p, core_input_capacitance_c2p_en and the three pin_capacitance rows in the sign-off run at commit bcb4d32
+     - ``tests/test_z_state.py::test_the_settled_level_at_burn_in`` (sg13g2_IOPadTriOut30mA, 2.8 mV above iovss), the spec rows z_state_distance, z_state_settled, core_input_capacitance_c2p, core_input_capacitance_c2p_en and the three pin_capacitance rows in the sign-off runs at commits bcb4d32 and 8a2a931
 
 Review of the merged-finger code
 --------------------------------
@@ -564,3 +564,65 @@ A reviewer who had no part in the change was given the architecture's Simulation
      - ``python -m trips.errata``
 
 The reviewer also checked that the stop time keeps the whole hold when the maximum step exceeds it, that ``finer`` of every chosen set differs from it, that thinning the replayed pad waveform dropped 62 to 63 of about 1790 points with an interpolation difference of at most 25 nV, and that the printed rows reproduce each family's choice.
+
+Review of the stand-in check code
+---------------------------------
+
+A reviewer who had no part in the change was given the architecture and the code of commit bcb4d32: the Z check, the core-input and pad capacitance checks and the one-line errors of ``trips``. The reviewer ran the checks' own functions with ngspice, at most two runs at a time, on all four three-state cells at the three corners, swept the pad's AC capacitance at steps down to 0.5 mV, ran the periodic deck in both side states, and ran ``trips`` on broken inputs. At burn-in and cold-start every cell passed the Z check (distances 0.068 to 0.081, settled levels within 0.00092 of the swing, a level still moving by at most 1.6e-7 of the swing at the end of a hold, against the limit of 1e-3). Integrating each slope of the periodic deck together with the flat part after it moved no core-input result by more than 0.46 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R41
+     - Core inputs were measured and checked with the other core input low only. On sg13g2_IOPadTriOut4mA at nominal the periodic deck gave c2p 25.77 fF with c2p_en low and 33.30 fF with c2p_en high, where the drive arcs are timed, and c2p_en 27.47 fF with c2p low and 34.13 fF with c2p high. The library wrote 25.51 fF and 27.50 fF and the check passed them, though they lie 4.7 and 3.9 times the bound below the larger state.
+     - high
+     - The characteriser measures each core input at both levels of the other core input and writes the larger mean, as it does for the pads, and the core-input check runs both levels and judges the library against the one with the larger mean. The nominal library was rebuilt: c2p of the TriOut and InOut cells is now 33.02 fF and c2p_en 34.17 fF (commit 8a2a931). No table changed.
+     - ``tests/test_core_capacitance.py::test_core_inputs_written_at_the_other_input_low_fail``, ``tests/test_cli.py::test_core_inputs_are_measured_at_both_levels_of_the_other``, and the spec rows core_input_capacitance_c2p and core_input_capacitance_c2p_en
+   * - R42
+     - The Z check did not read the three_state string. A library that wrote the pad of sg13g2_IOPadTriOut4mA as in Z while c2p_en is high passed it with the same figures as the right one, and the sign-off's floating-pad items, for which it stands in, are 'tool:' rows.
+     - high
+     - The Z check reads the string, refuses one that does not name c2p_en, and holds c2p_en at the level the string names for Z. An inverted string then leaves the driver on, and the settled level lies 0.99979 of the swing from its rail.
+     - ``tests/test_z_state.py::test_an_inverted_three_state_string_fails`` and ``test_the_disabling_level_follows_the_three_state_string``
+   * - R43
+     - The greatest AC capacitance is taken from samples 0.1 V apart. The receiver of the InOut cells adds a peak about 20 mV wide near its threshold, which the samples miss (sg13g2_IOPadInOut16mA at nominal: 199.31 fF at 3.3 V on the 0.1 V grid, 283.22 fF at 0.585 V on a 5 mV grid), so the capacitance the check times the pull with is not the greatest over the swing, and a sample that lands on the peak would lengthen the time by up to about 40 %.
+     - medium
+     - None. A capacitance below the true greatest shortens the predicted time, so the check asks the pad to arrive earlier than the bound argument needs, and a pass still shows that it floats. The peak holds about 2 fC of the pad's 600 fC over the swing. The grid is fixed (0 V to iovdd in steps of at most 0.1 V), so the figure does not move between runs. The documents call C the greatest capacitance of the sweep, not of the swing.
+     - The reviewer's sweeps; the sign-off run at commit 8a2a931 (worst distance 0.0788)
+   * - R44
+     - A corners.toml with a list or table for mos, or with a byte that is not UTF-8, ended ``trips`` in a traceback.
+     - medium
+     - mos must be a string, and a file that does not decode is refused, each on one line with status 2.
+     - ``tests/test_corners.py`` and ``tests/test_cli.py`` (corners_list_mos, corners_table_mos and a file with a 0xff byte)
+   * - R45
+     - A kit with an empty sg13g2_io folder, or without the model files the decks include, ended ``trips`` in a traceback, and ``trips capacitance`` built the netlists first.
+     - low
+     - Before any work ``trips`` checks every kit file the command reads (netlist, kit Liberty, LEF, model libraries with their includes, .spiceinit and its OSDI files), and a kit error raised later is printed on one line with status 2 as well.
+     - ``tests/test_cli.py`` (kits copied with one file or folder removed)
+   * - R46
+     - The pin-capacitance check ended in a traceback on a library that does not parse.
+     - low
+     - The parse error is refused with the check's own message.
+     - ``tests/test_pin_capacitance.py::test_a_bad_library_fails[unparsed]``
+   * - R47
+     - ``trips capacitance --pin nopin`` built the netlists and ended in a traceback.
+     - low
+     - The pin is checked against the cell table before any work.
+     - ``tests/test_cli.py`` (unknown pin)
+   * - R48
+     - The Z check accepted a cell written twice and would have run both copies into the same folders.
+     - low
+     - A cell given twice is refused.
+     - ``tests/test_z_state.py::test_a_library_that_disagrees_with_the_cell_table_fails[cell_twice]``
+   * - R49
+     - The z_state, pin_capacitance and core_capacitance commands ended in a traceback on an unknown corner (still with a non-zero status).
+     - low
+     - The corner is read inside the checks' error handling, and the failure is one line.
+     - ``test_an_unknown_corner_fails_on_one_line`` in ``tests/test_z_state.py``, ``tests/test_pin_capacitance.py`` and ``tests/test_core_capacitance.py``
+
+The reviewer also noted that a rise and fall exchange cannot show on a real core input, because the two edges move the same charge to within about 0.1 %, so the exchanged-edge test of the core-input check uses made-up values. ``trips liberty`` on a build folder without results still ends in a traceback (FileNotFoundError), which is not a kit or corner error and keeps the behaviour it had.

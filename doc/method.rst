@@ -291,7 +291,7 @@ The receive tables therefore hold for a pad driven by a ramp, as a board or a te
 Pin capacitance
 ---------------
 
-The capacitance of every input and inout pin of the cell, and of every output pin with a three_state string, is measured by charge over swing. In this release these are the pads of sg13g2_IOPadIn and of the TriOut and InOut cells (swing iovdd), and c2p and c2p_en (swing vdd). The pins and their classes come from the project's cell table: the input pad of sg13g2_IOPadIn, the three-state output pads of the TriOut cells, the bidirectional pads of the InOut cells, and the core inputs c2p (cells with a drive arc) and c2p_en (cells with an enable arc). Other core inputs of the cell are held at 0 V. The pad of a three-state cell is measured with the driver off (c2p_en at 0 V) twice, with c2p at 0 V and at vdd. The larger mean is written, the first of equal ones. Both are stored in ``capacitance.json`` and printed by ``trips characterise``, and ``trips capacitance --corner NAME --cell CELL --pin PIN`` measures one pin in each of its states.
+The capacitance of every input and inout pin of the cell, and of every output pin with a three_state string, is measured by charge over swing. In this release these are the pads of sg13g2_IOPadIn and of the TriOut and InOut cells (swing iovdd), and c2p and c2p_en (swing vdd). The pins and their classes come from the project's cell table: the input pad of sg13g2_IOPadIn, the three-state output pads of the TriOut cells, the bidirectional pads of the InOut cells, and the core inputs c2p (cells with a drive arc) and c2p_en (cells with an enable arc). A core input is measured twice, with the other core input at 0 V and at vdd, because the latch it sets changes the load (c2p of the TriOut cells is about a third larger with c2p_en high, where the drive arcs are timed), and the larger mean is written. The pad of a three-state cell is measured with the driver off (c2p_en at 0 V) twice, with c2p at 0 V and at vdd. The larger mean is written here too, the first of equal ones. Both are stored in ``capacitance.json`` and printed by ``trips characterise``, and ``trips capacitance --corner NAME --cell CELL --pin PIN`` measures one pin in each of its states.
 
 A source ramps the pin from 0 V to its swing in 3 ns, starting at 1 ns, holds it for 5 ns, ramps it back in 3 ns and holds it for 5 ns more. It then makes the same cycle again, and only the second cycle is measured, after which the pin is held low for another 5 ns. From the operating point the inner node of a stacked gate in the decoder can sit where no later cycle leaves it, and it kept part of the first edge's charge (1.2 % on c2p and 2.6 % on c2p_en of sg13g2_IOPadTriOut30mA at nominal, c2p_en then reading 26.77 fF rising against 27.50 fF on later edges). The current into the pin is integrated over each edge and its hold. Leakage is subtracted as the steady current averaged over the 0.5 ns before each edge, taken as the mean of the two levels during a ramp and as the level's own current during a hold. The rising and falling charges over the swing give rise_capacitance and fall_capacitance, and their mean gives capacitance.
 
@@ -629,10 +629,10 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
      - rise_capacitance, fall_capacitance and capacitance of each pad against the mean over the swing of the 1 MHz AC capacitance at bias points 0.1 V apart, with the driver off and the larger of the two c2p levels for a three-state or bidirectional pad, as a share of 5 % or 0.05 fF, whichever is larger, one row per class (input pad, three-state output pad, bidirectional pad)
      - 1
    * - core_capacitance (``trips.checks.core_capacitance``)
-     - rise_capacitance and fall_capacitance of each core input against the rise and fall charge over the swing of a 1 MHz periodic ramp with rounded corners, and capacitance against their mean, as a share of 5 % or 0.05 fF, whichever is larger, one row per class (c2p, c2p_en)
+     - rise_capacitance and fall_capacitance of each core input against the rise and fall charge over the swing of a 1 MHz periodic ramp with rounded corners, at the level of the other core input that gives the larger mean, and capacitance against their mean, as a share of 5 % or 0.05 fF, whichever is larger, one row per class (c2p, c2p_en)
      - 1
    * - z_state (``trips.checks.z_state``)
-     - driver off, c2p at 0 V and at vdd, a 1 MOhm pull to each rail and back: the pad's distance from the level it settles to, at R C ln 10 after the pull's edge, with C the greatest AC pad capacitance over the swing at either c2p level (row z_state_distance), and that settled level's distance from the rail (row z_state_settled), each as a share of the swing
+     - driver off, c2p at 0 V and at vdd, a 1 MOhm pull to each rail and back: the pad's distance from the level it settles to, at R C ln 10 after the pull's edge, with C the greatest AC pad capacitance of the sweep at either c2p level (row z_state_distance), and that settled level's distance from the rail (row z_state_settled), each as a share of the swing
      - 0.1 and 0.1
    * - timed_path (``trips.checks.timed_path``)
      - OpenSTA arrival at a sg13g2_IOPadTriOut30mA pad with 5 pF through a sg13g2_dfrbp_1 flip-flop, for data rise and fall and for Z1 and Z0 of the enable path, against ngspice of the same netlist
@@ -640,9 +640,9 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
 
 Both capacitance checks take the pins they expect from the cell table, so a pad or core input written without rise_capacitance, fall_capacitance or capacitance fails them, as does a pin with a capacitance that the table does not list or a pad whose direction or three_state disagrees with its class.
 
-Pads are judged against the small-signal AC mean, and core inputs against a large-signal measurement. A core input switches the latch of a level shifter, and the charge moved when the latch flips is not seen by an AC measurement at a DC bias (c2p of sg13g2_IOPadOut16mA at nominal: 40.36 fF by charge over swing, 34.07 fF by AC). Liberty's load model needs that charge, so the library keeps the charge-over-swing value. The core_capacitance check drives the pin from 0 V to vdd with a 1 MHz periodic ramp, 400 ns flat at each level with 100 ns slopes whose steepness rises and falls as a raised cosine over 10 ns at each end, with the other core input at 0 V and the pad floating. The corners are rounded because a probe made for the plan with a sharp triangle corner stopped ngspice with "timestep too small". At the chosen option set a sharp triangle and a sharp trapezoid both ran to the end, and the trapezoid gave values within 0.07 % of the rounded ramp, so the rounding is kept at no cost. One whole period runs before the measured one. The pin current averaged over each slope, less the flat current interpolated between the last 100 ns of the flat parts on either side, gives the charge of that edge, and the charge over vdd gives a rise and a fall capacitance. A run is refused when either charge is not positive, when the flat current over its last 100 ns differs from the 100 ns before by more than 1e-3 of the smaller slope charge, or when a measure is missing. This reaches c2p_en of the InOut cells, which the sign-off does not simulate.
+Pads are judged against the small-signal AC mean, and core inputs against a large-signal measurement. A core input switches the latch of a level shifter, and the charge moved when the latch flips is not seen by an AC measurement at a DC bias (c2p of sg13g2_IOPadOut16mA at nominal: 40.36 fF by charge over swing, 34.07 fF by AC). Liberty's load model needs that charge, so the library keeps the charge-over-swing value. The core_capacitance check drives the pin from 0 V to vdd with a 1 MHz periodic ramp, 400 ns flat at each level with 100 ns slopes whose steepness rises and falls as a raised cosine over 10 ns at each end, with the pad floating, once with the other core input at 0 V and once at vdd, and the library is judged against the run with the larger mean, as the characteriser writes it. The corners are rounded because a probe made for the plan with a sharp triangle corner stopped ngspice with "timestep too small". At the chosen option set a sharp triangle and a sharp trapezoid both ran to the end, and the trapezoid gave values within 0.07 % of the rounded ramp, so the rounding is kept at no cost. One whole period runs before the measured one. The pin current averaged over each slope, less the flat current interpolated between the last 100 ns of the flat parts on either side, gives the charge of that edge, and the charge over vdd gives a rise and a fall capacitance. A run is refused when either charge is not positive, when the flat current over its last 100 ns differs from the 100 ns before by more than 1e-3 of the smaller slope charge, or when a measure is missing. This reaches c2p_en of the InOut cells, which the sign-off does not simulate.
 
-The Z check runs its own AC sweep of the pad, driver off, at both c2p levels, because benches run in their own emptied folders in no fixed order, and takes the greatest capacitance C over the swing and both levels. The pad's capacitance rises towards iovdd (sg13g2_IOPadTriOut30mA at nominal: 0.226 pF at 0 V and 0.243 pF at 3.3 V in the check's sweep at commit bcb4d32, against 0.218 pF charge over swing in the library), and a pull through R into a capacitance that never exceeds C comes within 10 % of its end level no later than R C ln 10. The charge-over-swing value would predict too short a time for the rising pull (0.10068 of the swing on sg13g2_IOPadInOut30mA with the library's 0.236 pF, in a run of the check's pull deck at commit bcb4d32, kept as ``tests/test_z_state.py::test_the_charge_over_swing_expectation_misses_on_the_rising_pull``). Each pull holds for 20 R C, and the level at the end of the hold is the settled level. The distance of the pull is taken from that level, because the pad's off-state current through 1 MOhm holds it off the rail (2.8 mV above iovss on sg13g2_IOPadTriOut30mA at burn-in, in a run of the check's functions at commit bcb4d32), and the settled level's own distance from the rail is a separate figure. A run is refused when the level moves by more than 1e-3 of the swing in the last quarter of a hold, or when the pad starts further than that from the level the falling pull settles to. A driver that is still on holds the pad at the other rail, so its settled level lies 0.99997 of the swing from the rail it is pulled to on sg13g2_IOPadTriOut30mA (a run of the patched copy at commit bcb4d32, ``tests/faults/z_state_driver_on.patch``, applied to a copy by ``tests/test_z_state.py::test_a_copy_with_the_driver_left_on_fails``).
+The Z check runs its own AC sweep of the pad, driver off, at both c2p levels, because benches run in their own emptied folders in no fixed order, and takes the greatest capacitance C of the sweep (0 V to iovdd in steps of at most 0.1 V) at both levels. The pad's capacitance rises towards iovdd (sg13g2_IOPadTriOut30mA at nominal: 0.226 pF at 0 V and 0.243 pF at 3.3 V in the check's sweep at commit bcb4d32, against 0.218 pF charge over swing in the library), and a pull through R into a capacitance that never exceeds C comes within 10 % of its end level no later than R C ln 10. The receiver of the InOut cells adds a peak about 20 mV wide near its threshold that the sweep's steps miss (283 fF at 0.585 V on a 5 mV grid for sg13g2_IOPadInOut16mA at nominal, against 199 fF at 3.3 V, review finding R43). A C below the true greatest shortens the predicted time, so the check then asks the pad to arrive earlier than the bound needs, and a pass still shows that it floats. The charge-over-swing value would predict too short a time for the rising pull (0.10068 of the swing on sg13g2_IOPadInOut30mA with the library's 0.236 pF, in a run of the check's pull deck at commit bcb4d32, kept as ``tests/test_z_state.py::test_the_charge_over_swing_expectation_misses_on_the_rising_pull``). Each pull holds for 20 R C, and the level at the end of the hold is the settled level. The distance of the pull is taken from that level, because the pad's off-state current through 1 MOhm holds it off the rail (2.8 mV above iovss on sg13g2_IOPadTriOut30mA at burn-in, in a run of the check's functions at commit bcb4d32), and the settled level's own distance from the rail is a separate figure. A run is refused when the level moves by more than 1e-3 of the swing in the last quarter of a hold, or when the pad starts further than that from the level the falling pull settles to. A driver that is still on holds the pad at the other rail, so its settled level lies 0.99997 of the swing from the rail it is pulled to on sg13g2_IOPadTriOut30mA (a run of the patched copy at commit bcb4d32, ``tests/faults/z_state_driver_on.patch``, applied to a copy by ``tests/test_z_state.py::test_a_copy_with_the_driver_left_on_fails``).
 
 The planted faults are patches in ``tests/faults``, each opening with a line that says it is a deliberate test bug.
 
@@ -786,16 +786,16 @@ The results below come from the CI run of commit 7f3a92f on 8 cores (``.ci/run``
      - 236.05 fF
    * - TriOut and InOut cells
      - c2p
-     - 25.51 fF
-     - 25.51 fF
-     - 25.51 fF
+     - 33.02 fF
+     - 33.02 fF
+     - 33.02 fF
    * - TriOut and InOut cells
      - c2p_en
-     - 27.50 fF
-     - 27.49 fF
-     - 27.50 fF
+     - 34.17 fF
+     - 34.17 fF
+     - 34.17 fF
 
-The pad capacitances of the TriOut and InOut cells with c2p at 0 V and at vdd agree to 0.01 fF, and the value with c2p at 0 V is written.
+The pad capacitances of the TriOut and InOut cells with c2p at 0 V and at vdd agree to 0.01 fF, and the value with c2p at 0 V is written. The core inputs of these cells come from ``trips characterise --corner nominal`` at commit 8a2a931, which measured each at both levels of the other core input and wrote the larger: c2p 25.51 fF with c2p_en low and 33.02 fF with it high, c2p_en 27.50 fF with c2p low and 34.17 fF with it high. The pads and every table are those of the run named above.
 
 .. list-table:: Own checks of the sign-off run
    :header-rows: 1
@@ -832,13 +832,13 @@ The pad capacitances of the TriOut and InOut cells with c2p at 0 V and at vdd ag
      - 0.004 %
      - 10 %
    * - pin_capacitance_pad_input, pin_capacitance_three_state_pad, pin_capacitance_bidirectional_pad
-     - 0.038, 0.006, 0.021 (from the sign-off at commit bcb4d32)
+     - 0.038, 0.006, 0.021 (from the sign-off at commit 8a2a931)
      - 1
    * - core_input_capacitance_c2p, core_input_capacitance_c2p_en
-     - 0.201, 0.041 (from the sign-off at commit bcb4d32)
+     - 0.171, 0.026 (from the sign-off at commit 8a2a931)
      - 1
    * - z_state_distance, z_state_settled
-     - 0.0788, 0.00002 (from the sign-off at commit bcb4d32)
+     - 0.0788, 0.00002 (from the sign-off at commit 8a2a931)
      - 0.1, 0.1
    * - timed_path_worst
      - 0.52 %
@@ -849,7 +849,7 @@ The pad capacitances of the TriOut and InOut cells with c2p at 0 V and at vdd ag
 
 The receive off-grid check ran 150 points on each InOut cell, 119 near the grid nodes and 31 at zero crossings of cell_rise (cell_fall does not cross zero). Its worst error at a crossing was 0.38 ps inside a cell and 0.36 ps on a grid line. The receive second deck chose 0.12 ns and 24 fF on both InOut cells and gave 73.9, 56.6, 430.6 and 123.2 ps for rise delay, rise transition, fall delay and fall transition, as the library does to 0.004 %. The disable second deck found sg13g2_IOPadTriOut30mA to have the disable delays furthest apart (43.2 %, against 1.4 % for sg13g2_IOPadTriOut4mA) and gave, at 0.17 ns and 1 pF, 0Z 1209.1 ps delay and 483.6 ps transition and 1Z 1874.8 ps delay and 1141.8 ps transition, against 1208.9, 483.6, 1874.7 and 1141.9 ps in the library. The timed path gave 2345.8, 2053.6, 2444.3 and 1881.9 ps in OpenSTA against 2348.3, 2047.0, 2446.1 and 1872.2 ps in ngspice for data rise, data fall, Z1 and Z0.
 
-The capacitance and Z figures come from ``signoff run signoff/trips.toml -j 8`` on the build of commit bcb4d32, whose library equals the committed one. The Z check and the core-input check gave these values, the same with c2p at 0 V and at vdd, and the pad capacitance check those of the table under Pin capacitance within 0.2 fF.
+The capacitance and Z figures come from ``signoff run signoff/trips.toml -j 8`` on the build of commit 8a2a931, whose library equals the committed one. The Z check gave these values, the same with c2p at 0 V and at vdd, and the core-input check these values at the level of the other core input with the larger mean (c2p_en high for c2p, c2p high for c2p_en). The pad capacitance check gave the values of the table under Pin capacitance within 0.2 fF.
 
 .. list-table:: Z check and core inputs at nominal
    :header-rows: 1
@@ -868,25 +868,25 @@ The capacitance and Z figures come from ``signoff run signoff/trips.toml -j 8`` 
    * - sg13g2_IOPadTriOut4mA
      - 0.121 pF
      - 0.0788, 0.0785
-     - 25.77, 25.74 fF (25.51, 25.51)
-     - 27.47, 27.43 fF (27.50, 27.49)
+     - 33.30, 33.27 fF (33.02, 33.02)
+     - 34.13, 34.12 fF (34.17, 34.17)
    * - sg13g2_IOPadTriOut30mA
      - 0.243 pF
      - 0.0778, 0.0749
-     - 25.77, 25.74 fF (25.51, 25.51)
-     - 27.48, 27.44 fF (27.50, 27.49)
+     - 33.31, 33.27 fF (33.02, 33.02)
+     - 34.14, 34.13 fF (34.17, 34.17)
    * - sg13g2_IOPadInOut16mA
      - 0.199 pF
      - 0.0774, 0.0747
-     - 25.77, 25.74 fF (25.51, 25.51)
-     - 27.47, 27.43 fF (27.50, 27.49)
+     - 33.30, 33.27 fF (33.02, 33.02)
+     - 34.14, 34.13 fF (34.17, 34.17)
    * - sg13g2_IOPadInOut30mA
      - 0.265 pF
      - 0.0773, 0.0738
-     - 25.77, 25.74 fF (25.51, 25.51)
-     - 27.48, 27.44 fF (27.50, 27.49)
+     - 33.31, 33.27 fF (33.02, 33.02)
+     - 34.14, 34.13 fF (34.17, 34.17)
 
-The greatest pad capacitance lies at 3.3 V in every cell, and every settled level lies within 0.00002 of the swing from its rail. The largest core-input error is 1.01 % (rise of c2p in the TriOut and InOut cells).
+The greatest sample of the sweep lies at 3.3 V in every cell, and every settled level lies within 0.00002 of the swing from its rail. The largest core-input error is 0.86 % (rise of c2p in the 30 mA cells). With the other core input low the same check gives 25.75 fF for c2p and 27.45 fF for c2p_en.
 
 The receive delay class pools cell_rise and cell_fall. The kit's p2c cell_rise table does not
 change along index_1 (0.083 ns at 24 fF for every input transition), while the measured rise

@@ -216,6 +216,11 @@ def test_kit_fault_found_during_the_work_is_one_line(capsys, tmp_path, monkeypat
         raise kit.KitError(f"{place} has no pin pad")
     for name in ("characterise", "pin_capacitance", "write_library"):
         monkeypatch.setattr(cli, name, fault)
+    # results that trips liberty can read, so that only the fault under test is refused
+    results = tmp_path / "build" / "trips" / "nominal"
+    results.mkdir(parents=True)
+    for name in cli.RESULT_FILES:
+        (results / name).write_text("{}")
     line = refusal(capsys, tmp_path, command)
     assert line == f"trips: {place} has no pin pad"
 
@@ -291,7 +296,30 @@ def test_checked_arguments_reach_each_command(capsys, tmp_path, monkeypatch, cor
     monkeypatch.setattr(cli, "characterise", lambda *arguments: calls.append(arguments[:2]) or 0)
     monkeypatch.setattr(cli, "pin_capacitance", lambda *arguments: calls.append(arguments[:2]) or 0)
     monkeypatch.setattr(cli, "write_library", lambda *arguments: calls.append(arguments[:1]) or tmp_path / "out.lib")
+    results = tmp_path / "build" / "trips" / "nominal"
+    results.mkdir(parents=True)
+    for name in cli.RESULT_FILES:
+        (results / name).write_text("{}")
     for command in commands():
         assert cli.main(command + ["--build", str(tmp_path / "build")]) == 0
     assert calls == [(corner, ["sg13g2_IOPadTriOut30mA"]), (corner, "sg13g2_IOPadTriOut30mA"), (corner,)]
     assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("broken, words", [(None, "is missing"), ("{", "cannot be read"), (b"\xff", "cannot be read")])
+def test_liberty_without_readable_results_is_refused(capsys, tmp_path, broken, words):
+    results = tmp_path / "build" / "trips" / "nominal"
+    results.mkdir(parents=True)
+    for name in cli.RESULT_FILES:
+        (results / name).write_text("{}")
+    if broken is None:
+        (results / "capacitance.json").unlink()
+    elif isinstance(broken, bytes):
+        (results / "capacitance.json").write_bytes(broken)
+    else:
+        (results / "capacitance.json").write_text(broken)
+    assert cli.main(["liberty", "--corner", "nominal", "--build", str(tmp_path / "build")]) == 2
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and "Traceback" not in error
+    assert error.startswith("trips: ") and "capacitance.json" in error and words in error
+    assert "trips characterise --corner nominal" in error

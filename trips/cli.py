@@ -52,6 +52,23 @@ def check_pin(cell, pin):
     raise Refusal(f"{pin} is not a pin of {cell} that TRIPS measures (give --pin {choice})")
 
 
+RESULT_FILES = ("arcs.json", "capacitance.json", "netlist.json")
+
+
+def check_results(corner, build):
+    """The characterisation results that trips liberty writes a library from."""
+    folder = Path(build).resolve() / "trips" / corner.name
+    for name in RESULT_FILES:
+        path = folder / name
+        try:
+            json.loads(path.read_text())
+        except FileNotFoundError:
+            raise Refusal(f"{path} is missing (run trips characterise --corner {corner.name} first)") from None
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise Refusal(f"{path} cannot be read: {error} (run trips characterise --corner {corner.name} "
+                          f"again)") from None
+
+
 def check_kit(corner, command):
     """Every kit file the command reads, before any netlist is built."""
     simulated = command in ("characterise", "capacitance")
@@ -250,6 +267,8 @@ def main(argv=None):
             check_cells([arguments.cell], "--cell")
             check_pin(arguments.cell, arguments.pin)
         check_kit(corner, arguments.command)
+        if arguments.command == "liberty":
+            check_results(corner, arguments.build)
     except Refusal as refusal:
         return refused(refusal)
 

@@ -92,7 +92,7 @@ class ZStateError(RuntimeError):
 
 @dataclass(frozen=True)
 class PadCurve:
-    """Greatest incremental pad capacitance over the swing, driver off, at both c2p levels."""
+    """Greatest incremental pad capacitance of the AC sweep, driver off, at both c2p levels."""
     cell: str
     capacitance: float
     bias: float
@@ -312,7 +312,7 @@ def main(argv=None):
         print(f"z_state: {error}", file=sys.stderr)
         return 1
     print(f"pull of {PULL_OHMS / 1e6:g} MOhm, levels read R C ln 10 after the middle of each edge, with C the "
-          f"greatest AC pad capacitance over the swing at both c2p levels, driver off")
+          f"greatest AC pad capacitance of the sweep at both c2p levels, driver off")
     for pad in pads.values():
         print(f"{pad.cell} pad: greatest {pad.capacitance * 1e12:.6g} pF at {pad.bias:.3g} V with c2p at {pad.level}, "
               f"R C ln 10 = {predicted_time(PULL_OHMS, pad.capacitance) * 1e6:.4g} us")
