@@ -1006,7 +1006,7 @@ The budgets are targets, measured by the stages that spend them and never by a t
      - 34.6 minutes (2074 s)
      - 25 and 100 minutes
 
-With the Z check's own AC sweeps, the core-input check at both levels of the other core input and the capacitance decks of the core inputs at both levels, ``.ci/run`` of commit 625a24c on 8 cores took 12.7 minutes (759 s): pytest 148 s, characterisation 325 s with 2322 ngspice CPU s at a core use of 0.90 in 344 ngspice runs, warm rerun 6.6 s and sign-off 232 s (1456 CPU s). In the sign-off of commit 8a2a931 on the same 8 cores the z_state, pin_capacitance and core_capacitance benches took 213 s, 201 s and 155 s by their first and last files, running beside the other benches.
+With the Z check's own AC sweeps, the core-input check at both levels of the other core input and the capacitance decks of the core inputs at both levels, ``.ci/run`` of commit 625a24c on 8 cores took 12.7 minutes (759 s): pytest 148 s, characterisation 325 s with 2322 ngspice CPU s at a core use of 0.90 in 344 ngspice runs, warm rerun 6.6 s and sign-off 232 s (1456 CPU s). In that sign-off the z_state, pin_capacitance and core_capacitance benches took 163 s, 44 s and 77 s by the times of the first and last files in their run folders, running beside the other benches.
 
 The option sets of the step study cut the ngspice CPU time of the nominal characterisation from 4417 s to 2503 s on 8 cores and from 3886 s to 2236 s on 2 cores, with 1574 transients in 336 ngspice runs (132 on 2 cores, whose decks hold more points each), so the target of 3000 CPU s is met on both. The merged netlist had cut it from 7283 s to 4417 s before. With 8 ngspice processes at once each runs slower than with 2, which is why the same transients take more CPU time on 8 cores. The sign-off took 231 s against 318 s on 8 cores and 610 s against 1107 s on 2 cores. On 8 cores the logic check took 170 s, the arcs check 173 s and the own benches 179 s, and on 2 cores 389 s, 419 s and 548 s.
 
