@@ -273,12 +273,17 @@ def test_a_pin_the_netlist_lacks_fails(corner, netlist):
 
 def test_a_library_without_the_netlist_hash_fails(netlist, tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    cells = tmp_path / "cells.spice"
-    cells.write_text(f'* cells\n.include "{netlist}"\n')
+    cells = cells_file(netlist, tmp_path)
     code = main(["--corner", "nominal", "--lib", str(CASES / "core_capacitance_cells.lib"),
                  "--netlist", str(cells), "--out", str(tmp_path / "runs")])
     assert code == 1
     assert " = " not in capsys.readouterr().out
+
+
+def cells_file(netlist, folder):
+    cells = folder / "cells.spice"
+    cells.write_text(f'* cells\n.include "{netlist}"\n')
+    return cells
 
 
 def hashed(netlist, name, folder):
@@ -289,8 +294,7 @@ def hashed(netlist, name, folder):
 
 def test_an_unknown_cell_fails_the_command(netlist, tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    cells = tmp_path / "cells.spice"
-    cells.write_text(f'* cells\n.include "{netlist}"\n')
+    cells = cells_file(netlist, tmp_path)
     code = main(["--corner", "nominal", "--lib", str(hashed(netlist, "unknown_cell", tmp_path)),
                  "--netlist", str(cells), "--out", str(tmp_path / "runs")])
     assert code == 1
@@ -335,8 +339,7 @@ def test_a_failed_run_fails(corner, netlist, tmp_path):
 
 def test_the_command_prints_only_the_classes_it_has(netlist, tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    cells = tmp_path / "cells.spice"
-    cells.write_text(f'* cells\n.include "{netlist}"\n')
+    cells = cells_file(netlist, tmp_path)
     code = main(["--corner", "nominal", "--lib", str(hashed(netlist, "femtofarad", tmp_path)),
                  "--netlist", str(cells), "--out", str(tmp_path / "runs")])
     assert code == 0

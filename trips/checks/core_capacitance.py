@@ -11,7 +11,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 from trips import options
 from trips.cells import CELL_FAMILIES, CORE_INPUT_CLASSES, capacitance_pins
 from trips.checks.kit_tables import KitCompareError, same_circuit, text
-from trips.checks.pin_capacitance import PinCapacitanceError, cell_ports, load_unit, number
+from trips.checks.pin_capacitance import PinCapacitanceError, cell_ports, error_ratio, load_unit, number
 from trips.corners import CornerError, get_corner
 from trips.decks import environment, model_lines, stop_time
 from trips.ngspice import run_deck, run_pool
@@ -33,10 +33,6 @@ FLAT_WINDOW = FLAT / 4
 # two windows it moved by at most 1.3e-4 (nominal), 2.6e-4 (burn-in) and 0.8e-4 (cold-start) of the
 # edge charge over one slope
 SETTLE_LIMIT = 1e-3
-
-# the specification's bound on a core input capacitance against the periodic measurement
-RELATIVE_BOUND = 0.05
-FLOOR = 0.05e-15
 
 # c2p of sg13g2_IOPadInOut30mA took 7.3 s of CPU at nominal, with nine decks on eight cores
 EXPECTED_CPU_S = 7.0
@@ -254,14 +250,6 @@ def larger(settings):
 
 
 # comparison
-
-def allowed_error(measured):
-    return max(RELATIVE_BOUND * measured, FLOOR)
-
-
-def error_ratio(library, measured):
-    return abs(library - measured) / allowed_error(measured)
-
 
 def compare(pin, measured, setting="", settings=()):
     found = []
