@@ -18,6 +18,11 @@ v{{ port }} {{ port }} 0 pwl({{ points }})
 {% for port in outputs %}
 cload_{{ port }} {{ port }} 0 {{ load | spice }}
 {% endfor %}
+* each pull is a conductance, which injects no charge as it is switched
+{% for pull, points in pulls %}
+vpull_{{ pull.port }} pull_{{ pull.port }} 0 pwl({{ points }})
+bpull_{{ pull.port }} {{ pull.port }} {{ pull.rail }} i=v(pull_{{ pull.port }})*(v({{ pull.port }})-v({{ pull.rail }}))
+{% endfor %}
 
 {{ option_line }}
 

@@ -1,9 +1,14 @@
+import json
 import math
 import random
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from trips import characterise, decks, kit, ngspice, options
 from trips.cells import make_arc, subckt_ports_cached
@@ -12,6 +17,9 @@ from trips.corners import get_corner
 from trips.ngspice import run_deck, run_pool
 
 ACTIVE_HIGH = "c2p_en'"
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+FAULTS = Path(__file__).parent / "faults"
 
 
 @pytest.fixture(scope="module")
@@ -149,47 +157,66 @@ def test_settle_level_just_inside_and_just_past(receive, corner, share, settled)
 
 # enable and disable windows
 
-def enable_levels(corner, floated_low=-0.06, settled_high=None, floated_high=None, settled_low=0.0,
+def enable_levels(corner, floated_low=0.0, settled_high=None, floated_high=None, settled_low=0.0,
                   drift_low=0.0, drift_high=0.0):
     swing = corner.iovdd
     return {"p0_floated_low": floated_low, "p0_settled_high": swing if settled_high is None else settled_high,
-            "p0_floated_high": swing + 0.08 if floated_high is None else floated_high, "p0_settled_low": settled_low,
+            "p0_floated_high": swing if floated_high is None else floated_high, "p0_settled_low": settled_low,
             "p0_drift_low": drift_low, "p0_drift_high": drift_high}
 
 
-def test_pad_beyond_the_rail_after_release_floats(corner):
-    arc = make_arc("sg13g2_IOPadTriOut30mA", "enable", ACTIVE_HIGH)
-    assert characterise.settle_failure(arc, corner, "p0", enable_levels(corner)) is None
+def enable_arc():
+    return make_arc("sg13g2_IOPadTriOut30mA", "enable", ACTIVE_HIGH)
 
 
-@pytest.mark.parametrize("share, floated", [(0.99e-3, True), (1.01e-3, False)])
-def test_float_level_just_inside_and_just_past(corner, share, floated):
-    arc = make_arc("sg13g2_IOPadTriOut30mA", "enable", ACTIVE_HIGH)
+def test_pad_at_the_rails_before_the_edges_is_accepted(corner):
+    assert characterise.settle_failure(enable_arc(), corner, "p0", enable_levels(corner)) is None
+
+
+@pytest.mark.parametrize("share, at_rail", [(0.99e-3, True), (1.01e-3, False)])
+def test_start_level_just_inside_and_just_past_on_both_sides_of_each_rail(corner, share, at_rail):
+    # the disabled driver's gates once left pad 85 mV beyond iovdd, so beyond the rail counts too
     swing = corner.iovdd
-    for values in (enable_levels(corner, floated_low=share * swing),
-                   enable_levels(corner, floated_high=(1 - share) * swing)):
-        reason = characterise.settle_failure(arc, corner, "p0", values)
-        assert (reason is None) == floated
-        assert floated or (characterise.release_failure(reason) and not characterise.hold_failure(reason))
+    offset = share * swing
+    for values in (enable_levels(corner, floated_low=offset), enable_levels(corner, floated_low=-offset),
+                   enable_levels(corner, floated_high=swing - offset),
+                   enable_levels(corner, floated_high=swing + offset)):
+        reason = characterise.settle_failure(enable_arc(), corner, "p0", values)
+        assert (reason is None) == at_rail, values
+        assert at_rail or ("not at the rail" in reason and characterise.release_failure(reason)
+                           and not characterise.hold_failure(reason))
+
+
+def test_the_level_an_early_release_left_is_refused(corner):
+    # sg13g2_IOPadInOut30mA at nominal with its pull released 1 ns after the disable sat at 3.3833 V
+    reason = characterise.settle_failure(enable_arc(), corner, "p0", enable_levels(corner, floated_high=3.3833))
+    assert characterise.release_failure(reason)
 
 
 @pytest.mark.parametrize("share, still", [(0.99e-3, True), (1.01e-3, False)])
-def test_pad_still_moving_before_the_edge_did_not_float(corner, share, still):
-    # at burn-in sg13g2_IOPadTriOut30mA kept rising from 3.028 V to 3.069 V after 4 ns of release
-    arc = make_arc("sg13g2_IOPadTriOut30mA", "enable", ACTIVE_HIGH)
+def test_drift_after_the_release_just_inside_and_just_past(corner, share, still):
     swing = corner.iovdd
-    for values in (enable_levels(corner, drift_low=-share * swing), enable_levels(corner, drift_high=share * swing)):
-        reason = characterise.settle_failure(arc, corner, "p0", values)
-        assert (reason is None) == still
-        assert still or characterise.release_failure(reason)
+    for values in (enable_levels(corner, drift_low=share * swing), enable_levels(corner, drift_low=-share * swing),
+                   enable_levels(corner, drift_high=share * swing),
+                   enable_levels(corner, drift_high=-share * swing)):
+        reason = characterise.settle_failure(enable_arc(), corner, "p0", values)
+        assert (reason is None) == still, values
+        assert still or ("moved after the pull" in reason and characterise.release_failure(reason))
 
 
-def test_unsettled_pad_is_a_hold_failure_before_a_float_failure(corner):
-    # a pad that never reached the rail cannot float there either; the hold must grow first
+def test_unsettled_pad_is_a_hold_failure_before_a_release_failure(corner):
+    # a pad that never reached the rail cannot start from it either; the hold must grow first
     arc = make_arc("sg13g2_IOPadTriOut4mA", "enable", ACTIVE_HIGH)
     values = enable_levels(corner, settled_high=3.29, floated_high=3.29)
     reason = characterise.settle_failure(arc, corner, "p0", values)
     assert characterise.hold_failure(reason) and not characterise.release_failure(reason)
+
+
+def test_enable_levels_need_every_check(corner):
+    values = enable_levels(corner)
+    del values["p0_drift_high"]
+    with pytest.raises(KeyError):
+        characterise.settle_failure(enable_arc(), corner, "p0", values)
 
 
 def disable_levels(high=1e-9, steady=0.0, low=-1e-9):
@@ -215,10 +242,11 @@ def test_driver_current_steady_before_the_edge(corner, share, steady):
 
 def test_release_failure_doubles_the_release_only():
     point = decks.Point("p3", 0.17e-9, 1e-12, 8e-12, hold=3e-9)
-    longer, count = retry_point(point, point, "pad did not float at the opposite rail", 0, "enable")
+    longer, count = retry_point(point, point, "pad was not at the rail when c2p_en rose (0 V and 3.35 V)", 0,
+                                "enable")
     assert count == 0
     assert longer.release == pytest.approx(2 * decks.RELEASE)
-    assert characterise.release_failure("pad did not float still before c2p_en rose")
+    assert characterise.release_failure("pad moved after the pull was released (by 0.004 V before c2p_en rose)")
     assert (longer.hold, longer.max_step, longer.edge_shift) == (point.hold, point.max_step, point.edge_shift)
     again, _ = retry_point(longer, point, "driver current was not steady", 0, "disable")
     assert again.release == pytest.approx(4 * decks.RELEASE)
@@ -237,11 +265,54 @@ def test_measured_edges_follow_their_windows(family):
         assert timing["second_start"] - timing["second_off"] == pytest.approx(5e-9)
         assert timing["first_off"] < timing["first_data"] < timing["first_start"]
         assert timing["second_off"] < timing["second_data"] < timing["second_start"]
+        for edge in ("first", "second"):
+            assert timing[f"{edge}_pull_on"] - timing[f"{edge}_off"] == pytest.approx(decks.PULL_RAMP)
+            assert timing[f"{edge}_pull_off"] - timing[f"{edge}_pull_release"] == pytest.approx(decks.PULL_RAMP)
+            assert timing[f"{edge}_start"] - timing[f"{edge}_pull_off"] == pytest.approx(decks.PULL_GAP)
+            assert timing[f"{edge}_pull_on"] < timing[f"{edge}_data"] < timing[f"{edge}_pull_release"]
     else:
         assert timing["data"] - timing["first_end"] == pytest.approx(4e-9)
         assert timing["second_start"] - timing["second_on"] == pytest.approx(5e-9)
         assert timing["second_on"] < timing["steady_check"] < timing["second_start"]
     assert timing["settle_check"] - timing["second_end"] == pytest.approx(0.99 * 4e-9)
+
+
+def test_a_longer_release_holds_the_pull_longer():
+    point = decks.Point("p0", 0.17e-9, 1e-12, 0.17e-9, hold=5e-9)
+    longer, _ = retry_point(point, point, "pad was not at the rail when c2p_en rose", 0, "enable")
+    before, after = point.timing("enable"), longer.timing("enable")
+    for edge in ("first", "second"):
+        assert after[f"{edge}_pull_on"] - after[f"{edge}_off"] == pytest.approx(decks.PULL_RAMP)
+        assert after[f"{edge}_start"] - after[f"{edge}_pull_off"] == pytest.approx(decks.PULL_GAP)
+        held = after[f"{edge}_pull_release"] - after[f"{edge}_pull_on"]
+        assert held - (before[f"{edge}_pull_release"] - before[f"{edge}_pull_on"]) == pytest.approx(decks.RELEASE)
+
+
+@pytest.mark.parametrize("load, siemens", [(1e-12, 4.3333e-3), (10e-12, 34.333e-3)])
+def test_pull_conductance_follows_the_load(load, siemens):
+    assert decks.pull_conductance(load) == pytest.approx(siemens, rel=1e-4)
+
+
+def test_enable_deck_ramps_each_pull_between_the_disable_and_the_edge(corner, tmp_path):
+    point = decks.Point.with_options("p0", 0.17e-9, 2e-12, options.chosen("enable"), hold=5e-9)
+    deck = decks.transition_deck(enable_arc(), corner, tmp_path / "sg13g2_io.sp",
+                                 subckt_ports_cached("sg13g2_IOPadTriOut30mA"), [point])
+    assert "bpull_low pad iovss i=v(pull_low)*(v(pad)-v(iovss))" in deck
+    assert "bpull_high pad iovdd i=v(pull_high)*(v(pad)-v(iovdd))" in deck
+    timing = point.timing("enable")
+    siemens = decks.pull_conductance(2e-12)
+    for source, edge in (("vpull_low", "first"), ("vpull_high", "second")):
+        wave = re.search(rf"^alter @{source}\[pwl\] = \[ (.*) \]$", deck, re.MULTILINE).group(1)
+        corners = [float(number) for number in wave.split()]
+        wanted = [0, 0, timing[f"{edge}_off"], 0, timing[f"{edge}_pull_on"], siemens,
+                  timing[f"{edge}_pull_release"], siemens, timing[f"{edge}_pull_off"], 0]
+        assert corners == pytest.approx(wanted, rel=1e-8)
+    # the high level is sampled as its pull starts to ramp on, from zero
+    sample = re.search(r"^meas tran settled_high find v\(pad\) at=(\S+)$", deck, re.MULTILINE).group(1)
+    assert float(sample) == pytest.approx(timing["second_off"])
+    for name, edge in (("early_low", "first"), ("early_high", "second")):
+        sample = re.search(rf"^meas tran {name} find v\(pad\) at=(\S+)$", deck, re.MULTILINE).group(1)
+        assert float(sample) == pytest.approx(timing[f"{edge}_pull_off"])
 
 
 def test_disable_deck_senses_the_termination_current(corner, tmp_path):
@@ -543,3 +614,120 @@ def test_a_run_failure_voids_every_point_beside_a_failed_one(corner, tmp_path):
     values, failures = characterise.point_values(arc, corner, ["p0", "p1"], result)
     assert values == {}
     assert failures == {"p0": "Error: unknown model nmos_hv", "p1": "missing p1_cell_rise"}
+
+
+# enable start against a start from the operating point
+
+ENABLE_CELL = "sg13g2_IOPadTriOut30mA"
+ENABLE_SLEW, ENABLE_LOAD = 0.17e-9, 1e-12
+# the reference edge follows the pull's ramp-off and gap
+REFERENCE_START = 1e-9
+EDGE_QUANTITIES = {"z1": ("cell_rise", "rise_transition"), "z0": ("cell_fall", "fall_transition")}
+# the characteriser's own path, run inside a copy of the package with a planted bug
+COPY_RUN = """
+import json, sys
+from trips import characterise, decks, options
+from trips.cells import make_arc, subckt_ports_cached
+from trips.corners import get_corner
+arc = make_arc("{cell}", "enable", "{three_state}")
+corner = get_corner(sys.argv[1])
+point = decks.Point.with_options("p0", {slew!r}, {load!r}, options.chosen("enable"))
+result = characterise.run_points(arc, corner, sys.argv[2], subckt_ports_cached(arc.cell), [point], sys.argv[3], None)
+values, failures = characterise.point_values(arc, corner, ["p0"], result)
+print(json.dumps({{"module": characterise.__file__, "printed": result.values.get("p0", {{}}),
+                  "values": values.get("p0"), "failure": failures.get("p0")}}))
+""".format(cell=ENABLE_CELL, three_state=ACTIVE_HIGH, slew=ENABLE_SLEW, load=ENABLE_LOAD)
+
+
+def enable_point():
+    return decks.Point.with_options("p0", ENABLE_SLEW, ENABLE_LOAD, options.chosen("enable"))
+
+
+def reference_deck(corner, netlist):
+    arc = enable_arc()
+    environment = Environment(loader=FileSystemLoader(CASES), undefined=StrictUndefined, trim_blocks=True,
+                              lstrip_blocks=True)
+    environment.filters["spice"] = decks.spice_number
+    end = REFERENCE_START + ENABLE_SLEW / 0.8
+    step = options.REFERENCE.max_step(ENABLE_SLEW)
+    swing = corner.iovdd
+    timing = {"start": REFERENCE_START, "end": end, "pull_release": REFERENCE_START - decks.PULL_GAP - decks.PULL_RAMP,
+              "pull_off": REFERENCE_START - decks.PULL_GAP,
+              "stop": decks.stop_time(end, enable_point().timing_hold("enable"), step)}
+    edges = [{"name": "z1", "data": corner.vdd, "rail": 0.0, "sense": "rise", "first": 0.1 * swing,
+              "last": 0.9 * swing, **timing},
+             {"name": "z0", "data": 0.0, "rail": swing, "sense": "fall", "first": 0.9 * swing,
+              "last": 0.1 * swing, **timing}]
+    return environment.get_template("enable_reference.sp.j2").render(
+        cell=arc.cell, related_pin=arc.related_pin, pin=arc.pin, data_pin="c2p", corner=corner,
+        model_lines=decks.model_lines(corner), netlist=netlist, ports=subckt_ports_cached(arc.cell),
+        load=ENABLE_LOAD, pull=decks.pull_conductance(ENABLE_LOAD), in_swing=corner.vdd, out_swing=swing,
+        options=options.REFERENCE.options, max_step=step, edges=edges)
+
+
+def run_reference(corner, netlist, folder):
+    expected = {edge: [f"{edge}_delay", f"{edge}_transition", f"{edge}_start"] for edge in EDGE_QUANTITIES}
+    result = run_deck(reference_deck(corner, netlist), folder, 60, expected)
+    assert result.ok, result.failure or result.point_failures
+    values = {}
+    for edge, (delay, transition) in EDGE_QUANTITIES.items():
+        values[delay] = result.values[edge][f"{edge}_delay"]
+        values[transition] = result.values[edge][f"{edge}_transition"]
+    return values
+
+
+def run_enable_point(corner, netlist, folder):
+    arc = enable_arc()
+    result = characterise.run_points(arc, corner, netlist, subckt_ports_cached(arc.cell), [enable_point()], folder,
+                                     None)
+    values, failures = characterise.point_values(arc, corner, ["p0"], result)
+    return result.values.get("p0", {}), values.get("p0"), failures.get("p0")
+
+
+def run_patched_copy(patch, corner, netlist, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "trips", copy / "trips", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "corners.toml", copy)
+    subprocess.run(["git", "apply", str(FAULTS / patch)], cwd=copy, check=True)
+    run = subprocess.run([sys.executable, "-c", COPY_RUN, corner.name, str(netlist), str(tmp_path / "run")],
+                         cwd=copy, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stderr
+    found = json.loads(run.stdout.splitlines()[-1])
+    assert found["module"] == str(copy / "trips" / "characterise.py")
+    return found
+
+
+def misses(values, reference, quantities):
+    return [quantity for quantity in quantities if not options.within(values[quantity], reference[quantity])]
+
+
+@pytest.mark.parametrize("corner_name", ["nominal", "burn-in", "cold-start"])
+def test_enable_edges_start_at_the_rail_and_match_a_start_from_the_operating_point(corner_name, netlist,
+                                                                                   tmp_path):
+    corner = get_corner(corner_name)
+    (printed, values, failure), reference = run_pool([
+        (run_enable_point, (corner, netlist, tmp_path / "trips")),
+        (run_reference, (corner, netlist, tmp_path / "reference")),
+    ], workers=2)
+    assert failure is None, failure
+    level = characterise.SETTLE_LEVEL * corner.iovdd
+    assert abs(printed["p0_floated_low"]) <= level
+    assert abs(printed["p0_floated_high"] - corner.iovdd) <= level
+    assert misses(values, reference, decks.QUANTITIES) == [], (values, reference)
+
+
+def test_a_pull_released_soon_after_the_disable_is_refused(corner, netlist, tmp_path):
+    found = run_patched_copy("enable_pull_released_early.patch", corner, netlist, tmp_path)
+    assert found["values"] is None
+    assert "not at the rail" in found["failure"] and characterise.release_failure(found["failure"])
+    assert found["printed"]["p0_floated_high"] - corner.iovdd > characterise.SETTLE_LEVEL * corner.iovdd
+
+
+def test_a_pull_on_during_the_measured_rise_misses_the_reference(corner, netlist, tmp_path):
+    (found, reference) = run_pool([
+        (run_patched_copy, ("enable_pull_on_at_z1_end.patch", corner, netlist, tmp_path / "fault")),
+        (run_reference, (corner, netlist, tmp_path / "reference")),
+    ], workers=2)
+    # the pull holds pad at iovdd through the disable, so the settle rule passes the point
+    assert found["failure"] is None, found["failure"]
+    assert misses(found["values"], reference, EDGE_QUANTITIES["z1"]) == ["cell_rise", "rise_transition"]

@@ -1,3 +1,4 @@
+import json
 import shutil
 import subprocess
 import sys
@@ -7,7 +8,8 @@ import pytest
 
 from trips import cells as cell_table
 from trips import cli, corners, kit
-from trips.capacitance import PinCapacitance
+from trips.capacitance import CapacitanceError, OppositeCharges, PinCapacitance
+from trips.characterise import ArcResult
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -323,3 +325,110 @@ def test_liberty_without_readable_results_is_refused(capsys, tmp_path, broken, w
     assert len(error.splitlines()) == 1 and "Traceback" not in error
     assert error.startswith("trips: ") and "capacitance.json" in error and words in error
     assert "trips characterise --corner nominal" in error
+
+
+# capacitance refusals in a corner
+
+KEPT, REFUSED = "sg13g2_IOPadIn", "sg13g2_IOPadOut16mA"
+
+
+@pytest.fixture
+def corner_run(tmp_path, monkeypatch):
+    """characterise of two cells with prepared arcs and capacitances; the second cell's run refuses."""
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("* stand-in netlist\n")
+    monkeypatch.setattr(cli, "build_netlists", lambda *arguments: (netlist, netlist))
+    monkeypatch.setattr(cli, "characterise_arc",
+                        lambda arc, *arguments: ArcResult(arc, None, miss="no number at p0: prepared",
+                                                          folder=str(tmp_path / "runs" / arc.cell)))
+    refusals = {}
+
+    def measured(cell, pin, corner, netlist, folder, side_pins=None, cache_dir=None):
+        if refusals.get(cell) is not None:
+            raise refusals[cell](f"prepared refusal of {pin} (runs in {folder})")
+        return case(120e-15)
+    monkeypatch.setattr(cli, "measure_pin_capacitance", measured)
+
+    def run(refusal):
+        refusals[REFUSED] = refusal
+        command = ["characterise", "--corner", "nominal", "--cells", KEPT, REFUSED, "--cores", "1",
+                   "--build", str(tmp_path / "build")]
+        return cli.main(command), tmp_path / "build"
+    return run
+
+
+def test_a_stopped_corner_leaves_no_earlier_library_behind(capsys, corner_run):
+    status, build = corner_run(None)
+    library = build / "liberty" / "trips_nominal.lib"
+    assert status == 0 and REFUSED in library.read_text()
+
+    status, build = corner_run(OppositeCharges)
+    assert status != 0
+    assert not library.exists()
+    assert not any((build / "trips" / "nominal").iterdir())
+    assert cli.main(["liberty", "--corner", "nominal", "--build", str(build)]) == 2
+
+
+def test_refused_capacitance_leaves_the_cell_out(capsys, corner_run):
+    status, build = corner_run(CapacitanceError)
+    out, err = capsys.readouterr()
+    assert status == 0
+    results = build / "trips" / "nominal"
+    arcs = json.loads((results / "arcs.json").read_text())
+    assert {record["cell"] for record in arcs} == {KEPT}
+    assert list(json.loads((results / "capacitance.json").read_text())) == [KEPT]
+    library = (build / "liberty" / "trips_nominal.lib").read_text()
+    assert f"cell ({KEPT})" in library and REFUSED not in library
+
+    folder = build.resolve() / "runs" / "nominal" / REFUSED / "capacitance_c2p"
+    line = f"{REFUSED}/capacitance/nominal  c2p: prepared refusal of c2p (runs in {folder})"
+    assert line in (results / "misses.txt").read_text().splitlines()
+    assert err.splitlines() == [f"trips: miss: {line}"]
+    assert "Traceback" not in out + err
+
+
+def test_opposite_charges_stop_the_corner(capsys, corner_run):
+    status, build = corner_run(OppositeCharges)
+    out, err = capsys.readouterr()
+    assert status != 0
+    assert len(err.splitlines()) == 1 and "Traceback" not in err
+    assert err.startswith(f"trips: {REFUSED}/c2p: prepared refusal of c2p")
+    assert "a driver is on and corner nominal is not written" in err
+    assert not (build / "liberty").exists()
+    assert not (build / "trips" / "nominal" / "capacitance.json").exists()
+
+
+@pytest.mark.parametrize("refusal", [CapacitanceError, OppositeCharges])
+def test_capacitance_command_refusal_is_one_line(capsys, tmp_path, monkeypatch, refusal):
+    netlist = tmp_path / "netlist.sp"
+    monkeypatch.setattr(cli, "build_netlists", lambda *arguments: (netlist, netlist))
+
+    def measured(cell, pin, corner, netlist, folder, side_pins=None, cache_dir=None):
+        if side_pins["c2p"]:
+            raise refusal(f"prepared refusal (runs in {folder})")
+        return case(120e-15)
+    monkeypatch.setattr(cli, "measure_pin_capacitance", measured)
+    command = ["capacitance", "--corner", "nominal", "--cell", "sg13g2_IOPadTriOut30mA", "--pin", "pad",
+               "--build", str(tmp_path / "build")]
+    assert cli.main(command) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.splitlines() == [f"sg13g2_IOPadTriOut30mA/pad with c2p high: prepared refusal (runs in "
+                                f"{tmp_path.resolve() / 'build' / 'runs' / 'nominal' / 'sg13g2_IOPadTriOut30mA'}"
+                                f"/capacitance_pad_c2p_high)"]
+
+
+@pytest.mark.parametrize("results, stopped", [
+    ([case(100e-15), CapacitanceError("refused"), case(90e-15)], False),
+    ([CapacitanceError("refused"), OppositeCharges("gave charges"), case(90e-15)], True),
+])
+def test_collected_capacitances(corner, results, stopped):
+    cases = [("cell_a", "pad", "c2p_low", {}), ("cell_b", "pad", "c2p_low", {}), ("cell_b", "c2p", "", {})]
+    if stopped:
+        with pytest.raises(OppositeCharges, match="cell_b/pad with c2p low: gave charges"):
+            cli.collect_capacitances(cases, results, corner)
+        return
+    pins, out, misses = cli.collect_capacitances(cases, results, corner)
+    assert list(pins) == [("cell_a", "pad")]
+    assert out == {"cell_b"}
+    assert misses == ["cell_b/capacitance/nominal  pad with c2p low: refused"]

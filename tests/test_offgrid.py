@@ -704,7 +704,7 @@ def test_a_failed_enable_run_fails_the_check(tmp_path, monkeypatch, capsys, corn
     arguments, _, _ = fake_check(tmp_path, monkeypatch, corner, enable_case("cells"), "enable")
 
     def failing(*args, **kwargs):
-        raise PointFailure((2.2e-9, 8.9e-12), "pad did not float at the opposite rail before c2p_en rose",
+        raise PointFailure((2.2e-9, 8.9e-12), "pad was not at the rail when c2p_en rose (-0.06324 V and 3.384 V)",
                            tmp_path)
 
     monkeypatch.setattr(offgrid, "simulate_points", failing)
@@ -712,7 +712,7 @@ def test_a_failed_enable_run_fails_the_check(tmp_path, monkeypatch, capsys, corn
     assert offgrid.main(arguments) == 1
     captured = capsys.readouterr()
     assert " = " not in captured.out and "not compared" not in captured.out
-    assert "did not float at the opposite rail" in captured.err
+    assert "was not at the rail when c2p_en rose" in captured.err
 
 
 def test_an_active_low_enable_fails_before_any_run(tmp_path, monkeypatch, capsys, corner):

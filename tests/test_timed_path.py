@@ -255,17 +255,28 @@ def test_a_pad_that_does_not_move_fails(corner):
         spice_delays(spice_values(data_fall_end=1.7), corner)
 
 
-@pytest.mark.parametrize("name, start", [("enable_rise", 0.0331), ("enable_fall", 3.2669)])
-def test_a_pad_just_past_one_percent_of_its_rail_fails(corner, name, start):
-    with pytest.raises(TimedPathError, match="not within 1 %"):
+# 0.1 % of 3.3 V is 3.3 mV, on either side of each rail
+@pytest.mark.parametrize("name, start", [
+    ("enable_rise", 0.00331), ("enable_rise", -0.00331), ("enable_fall", 3.29669), ("enable_fall", 3.30331),
+    ("data_rise", 0.00331), ("data_fall", 3.30331),
+])
+def test_a_pad_just_past_a_tenth_of_a_percent_of_its_rail_fails(corner, name, start):
+    with pytest.raises(TimedPathError, match=f"{name}: .* not within 0.1 %"):
         spice_delays(spice_values(**{f"{name}_start": start}), corner)
 
 
 @pytest.mark.parametrize("name, start", [
-    ("enable_rise", 0.0329), ("enable_rise", -0.0331), ("enable_fall", 3.2671), ("enable_fall", 3.3419),
+    ("enable_rise", 0.00329), ("enable_rise", -0.00329), ("enable_fall", 3.29671), ("enable_fall", 3.30329),
 ])
-def test_a_pad_just_inside_one_percent_of_its_rail_or_beyond_it_passes(corner, name, start):
+def test_a_pad_just_inside_a_tenth_of_a_percent_of_its_rail_passes(corner, name, start):
     assert name in spice_delays(spice_values(**{f"{name}_start": start}), corner)
+
+
+def test_a_pad_left_where_the_floating_start_put_it_fails(corner):
+    # the start levels of the deck without pulls at nominal
+    values = spice_values(enable_rise_start=-0.02813088, enable_fall_start=3.341845)
+    with pytest.raises(TimedPathError, match="enable_rise.*enable_fall"):
+        spice_delays(values, corner)
 
 
 def test_every_failing_path_is_named(corner):
@@ -336,6 +347,60 @@ def test_the_deck_and_opensta_get_the_same_load_and_clock(corner, netlist, tmp_p
     clock = next(line for line in lines if line.startswith("vclk "))
     # 10-90 % of a straight ramp of 0.125 ns is 0.1 ns
     assert "2e-08 0 2.0125e-08 1.2" in clock
+
+
+def deck_pulls(deck):
+    """Rail, expression and PWL points of every pull in a rendered deck, by pad."""
+    lines = deck.splitlines()
+    sources = {line.split()[0]: line.split() for line in lines if line.startswith(("vpull_", "bpull_"))}
+    found = {}
+    for name, words in sources.items():
+        if not name.startswith("bpull_"):
+            continue
+        pad, rail = words[1], words[2]
+        assert name == f"bpull_{pad}"
+        control = sources[f"vpull_{pad}"]
+        assert control[1:3] == [f"pull_{pad}", "0"]
+        text = " ".join(control[3:])
+        assert text.startswith("pwl(") and text.endswith(")")
+        numbers = [float(word) for word in text[4:-1].split()]
+        found[pad] = (rail, " ".join(words[3:]), list(zip(numbers[::2], numbers[1::2])))
+    assert len(sources) == 2 * len(found)
+    return found
+
+
+def test_the_deck_pulls_each_enable_pad_to_the_rail_it_leaves(corner, netlist, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{netlist}"')
+    deck = timed_path.spice_deck(read_verilog(timed_path.VERILOG.read_text()), corner, cells)
+    found = deck_pulls(deck)
+    assert set(found) == {"high_pad", "low_pad"}
+    assert found["high_pad"][0] == "iovss"
+    assert found["low_pad"][0] == "iovdd"
+    for pad, (rail, expression, points) in found.items():
+        assert expression == f"i=v(pull_{pad})*(v({pad})-v({rail}))"
+        # 5 pF and 0.3 pF of pad over 0.3 ns
+        conductance = pytest.approx(5.3e-12 / 0.3e-9, rel=1e-6)
+        times = [pytest.approx(time, abs=1e-15) for time in (0.0, 40e-9, 40.2e-9, 59.5e-9, 59.7e-9)]
+        assert [time for time, _ in points] == times
+        assert [value for _, value in points] == [0.0, 0.0, conductance, conductance, 0.0]
+
+
+def test_the_pulls_span_the_disable_the_c2p_change_and_end_before_the_edge():
+    levels = timed_path.INPUT_LEVELS
+    disable = timed_path.DISABLE_EDGE * timed_path.PERIOD
+    assert timed_path.level_at(levels["enable_d"], disable - timed_path.PERIOD) == 1
+    assert timed_path.level_at(levels["enable_d"], disable) == 0
+    for pull in timed_path.pulls():
+        path = next(path for path in PATHS if path.port == pull.port)
+        c2p = {"high_pad": "high_c2p", "low_pad": "low_c2p"}[pull.port]
+        # the driver holds the pad at the pull's rail until the disable
+        assert timed_path.level_at(levels[c2p], disable) == (0 if pull.rail == "iovss" else 1)
+        change = levels[c2p][-1][0]
+        assert pull.on == disable
+        assert pull.on + timed_path.PULL_RAMP < change
+        assert change + timed_path.RAMP < pull.off - timed_path.PULL_RAMP
+        assert pull.off == pytest.approx(path.start - timed_path.PULL_GAP)
 
 
 @pytest.mark.parametrize("step", [None, 10e-12, 3.3e-12, 0.4e-12])

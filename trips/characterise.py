@@ -27,7 +27,7 @@ POINT_STEPS = 4000
 HOLD_REASONS = ("out of interval", "did not settle")
 # families whose pad is held by an ideal source, so that the load carries no current
 LOAD_FREE = ("disable",)
-RELEASE_REASONS = ("did not float", "not steady")
+RELEASE_REASONS = ("not at the rail", "moved after the pull", "not steady")
 
 
 class PointFailure(RuntimeError):
@@ -89,8 +89,8 @@ def release_failure(reason):
 def retry_point(point, first, reason, step_retries, family):
     """The next try of a failed point.
 
-    A point that did not settle or missed a crossing gets a longer hold, and one whose pad did not
-    float or whose driver current was not steady before the edge a longer release. Any other failure
+    A point that did not settle or missed a crossing gets a longer hold, and one whose pad was not at
+    the rail or whose driver current was not steady before the edge a longer release. Any other failure
     is rerun with the input edge moved by a third of the new step, first at the finer set of the
     same kind as the set the point first ran at and then at the reference's reltol with a 0.3 ps step
     (trips.options.retry_set).
@@ -185,15 +185,15 @@ def settle_failure(arc, corner, name, values):
     if abs(high - swing) > level or abs(low) > level:
         return f"{arc.pin} did not settle before the next edge ({high:.4g} V and {low:.4g} V)"
     if arc.family == "enable":
+        # a pad left beyond the rail by the disabled driver's gates biases the edge, so either side counts
         low, high = printed["floated_low"], printed["floated_high"]
-        # coupling from the gates as the driver lets go leaves pad slightly beyond the rail
-        if low > level or high < swing - level:
-            return (f"{arc.pin} did not float at the opposite rail before {arc.related_pin} rose "
+        if abs(low) > level or abs(high - swing) > level:
+            return (f"{arc.pin} was not at the rail when {arc.related_pin} rose "
                     f"({low:.4g} V and {high:.4g} V)")
         drift = max(abs(printed["drift_low"]), abs(printed["drift_high"]))
         if drift > level:
-            return (f"{arc.pin} did not float still before {arc.related_pin} rose "
-                    f"(moved by {drift:.4g} V in the last quarter of the release)")
+            return (f"{arc.pin} moved after the pull was released "
+                    f"(by {drift:.4g} V before {arc.related_pin} rose)")
     return None
 
 

@@ -8,10 +8,10 @@ from pathlib import Path
 from trips import cells as cell_table
 from trips import corners as corner_table
 from trips import decks, kit, ngspice
-from trips.capacitance import CapacitanceError, measure_pin_capacitance
+from trips.capacitance import CapacitanceError, OppositeCharges, measure_pin_capacitance
 from trips.characterise import characterise_arc, table_record, Counter
 from trips.corners import CornerError
-from trips.liberty import write_library
+from trips.liberty import library_name, write_library
 from trips.netlist import build_netlists, diodes_library
 from trips.readback import ReadbackPoint
 from trips.ngspice import available_cores, file_hash, processes_launched, run_pool, set_slots
@@ -140,6 +140,42 @@ def larger(cases):
     return max(cases.items(), key=lambda item: item[1].mean)
 
 
+def case_folder(build, corner, cell, pin, label):
+    return build / "runs" / corner.name / cell / "_".join(filter(None, ("capacitance", pin, label)))
+
+
+def case_name(pin, label):
+    return pin + (f" with {label.replace('_', ' ')}" if label else "")
+
+
+def measured_case(cell, pin, corner, netlist, folder, levels, cache):
+    """A pin's capacitance in one side state, or the refusal of its run."""
+    try:
+        return measure_pin_capacitance(cell, pin, corner, netlist, folder, levels, cache)
+    except CapacitanceError as error:
+        return error
+
+
+def collect_capacitances(cases, results, corner):
+    """Measured cases per pin, the cells left out and one miss line per refused run.
+
+    Opposite edge charges stop the corner, because they mean a driver is on.
+    """
+    for (cell, pin, label, _), result in zip(cases, results):
+        if isinstance(result, OppositeCharges):
+            raise OppositeCharges(f"{cell}/{case_name(pin, label)}: {result}, so a driver is on and "
+                                  f"corner {corner.name} is not written")
+    pins, misses, out = {}, [], set()
+    for (cell, pin, label, _), result in zip(cases, results):
+        if isinstance(result, CapacitanceError):
+            reason = " ".join(str(result).splitlines())
+            misses.append(f"{cell}/capacitance/{corner.name}  {case_name(pin, label)}: {reason}")
+            out.add(cell)
+        else:
+            pins.setdefault((cell, pin), {})[label] = result
+    return {key: found for key, found in pins.items() if key[0] not in out}, out, misses
+
+
 def readback_point(kit_library, arc, grid):
     """The cell's own driver moves the pad at the fastest c2p slew into the smallest drive load."""
     slews, pad_loads = kit.arc_grid(kit_library, cell_table.make_arc(arc.cell, "drive"))
@@ -155,6 +191,14 @@ def children_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def clear_outputs(corner, build):
+    """Results and library of an earlier run of the corner, so that a run that stops leaves neither."""
+    results = build / "trips" / corner.name
+    for path in (*(results / name for name in (*RESULT_FILES, "misses.txt")),
+                 build / "liberty" / f"{library_name(corner)}.lib"):
+        path.unlink(missing_ok=True)
+
+
 def characterise(corner, cells, build=BUILD, require_cache=False, cores=None):
     started = time.monotonic()
     cpu_started = children_cpu_seconds()
@@ -162,6 +206,7 @@ def characterise(corner, cells, build=BUILD, require_cache=False, cores=None):
     set_slots(cores)
     build = Path(build).resolve()
     cache = build / "cache"
+    clear_outputs(corner, build)
     signed, netlist = build_netlists(kit.netlist_path(), build)
     located = kit.kit_library_path(corner)
     kit_library = kit.read_kit_library(located.path)
@@ -178,13 +223,12 @@ def characterise(corner, cells, build=BUILD, require_cache=False, cores=None):
     cases = [(cell, pin, label, levels) for cell in cells for pin in capacitance_pins(kit_library, cell)
              for label, levels in side_levels(cell, pin, corner).items()]
     for cell, pin, label, levels in cases:
-        folder = build / "runs" / corner.name / cell / "_".join(filter(None, ("capacitance", pin, label)))
-        jobs.append((measure_pin_capacitance, (cell, pin, corner, netlist, folder, levels, cache)))
+        jobs.append((measured_case, (cell, pin, corner, netlist, case_folder(build, corner, cell, pin, label),
+                                     levels, cache)))
     results = run_pool(jobs, workers=len(jobs))
     arc_results = results[:len(arcs)]
-    pins = {}
-    for (cell, pin, label, _), value in zip(cases, results[len(arcs):]):
-        pins.setdefault((cell, pin), {})[label] = value
+    pins, out_cells, capacitance_misses = collect_capacitances(cases, results[len(arcs):], corner)
+    arc_results = [result for result in arc_results if result.arc.cell not in out_cells]
 
     out = build / "trips" / corner.name
     out.mkdir(parents=True, exist_ok=True)
@@ -205,7 +249,7 @@ def characterise(corner, cells, build=BUILD, require_cache=False, cores=None):
                                                  indent=1))
     misses = [f"{result.arc.name}/{corner.name}  {result.miss} (runs in {result.folder})"
               for result in arc_results if result.miss]
-    (out / "misses.txt").write_text("".join(line + "\n" for line in misses))
+    (out / "misses.txt").write_text("".join(line + "\n" for line in misses + capacitance_misses))
 
     library = write_library(corner, build, library_command(corner))
     elapsed = time.monotonic() - started
@@ -229,6 +273,8 @@ def characterise(corner, cells, build=BUILD, require_cache=False, cores=None):
             print(f"driven edge: {result.comparison.shape_summary()}")
     for line in misses:
         print(f"miss: {line}")
+    for line in capacitance_misses:
+        print(f"trips: miss: {line}", file=sys.stderr)
     print(f"wrote {library}")
     if require_cache and runs:
         print(f"{runs} ngspice runs were made where the cache should have served every deck")
@@ -280,7 +326,7 @@ def main(argv=None):
         if arguments.command == "capacitance":
             return pin_capacitance(corner, arguments.cell, arguments.pin, Path(arguments.build))
         print(f"wrote {write_library(corner, Path(arguments.build).resolve(), library_command(corner))}")
-    except kit.KitError as error:
+    except (kit.KitError, OppositeCharges) as error:
         return refused(error)
     return 0
 
@@ -289,14 +335,14 @@ def pin_capacitance(corner, cell, pin, build):
     build = build.resolve()
     signed, netlist = build_netlists(kit.netlist_path(), build)
     cases = side_levels(cell, pin, corner)
-    jobs = [(measure_pin_capacitance, (cell, pin, corner, netlist,
-                                       build / "runs" / corner.name / cell / "_".join(filter(None, ("capacitance", pin, label))),
-                                       levels, build / "cache"))
+    jobs = [(measured_case, (cell, pin, corner, netlist, case_folder(build, corner, cell, pin, label), levels,
+                             build / "cache"))
             for label, levels in cases.items()]
-    try:
-        found = dict(zip(cases, run_pool(jobs, workers=len(jobs))))
-    except CapacitanceError as error:
-        print(f"{cell}/{pin}: {error}", file=sys.stderr)
+    found = dict(zip(cases, run_pool(jobs, workers=len(jobs))))
+    refusals = [(label, error) for label, error in found.items() if isinstance(error, CapacitanceError)]
+    if refusals:
+        label, error = refusals[0]
+        print(f"{cell}/{case_name(pin, label)}: {' '.join(str(error).splitlines())}", file=sys.stderr)
         return 1
     for label, value in found.items():
         print(f"{cell}/{pin} {label.replace('_', ' ') or 'capacitance'}: rise {value.rise * 1e15:.2f} fF, "

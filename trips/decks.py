@@ -29,11 +29,22 @@ RELEASE = 8e-9
 SETUP = 0.5e-9
 # full ramp of the edges that only set a state up
 SETUP_RAMP = 25e-12
+# conductance that holds the pad at the opposite rail until just before the measured enable edge
+PULL_RAMP = 0.2e-9
+PULL_GAP = 0.3e-9
+PULL_TIME_CONSTANT = 0.3e-9
+# pad capacitance is measured in parallel with the enable runs, so one value above every measured
+# one (236 fF, plus 6 % at burn-in) is used
+PULL_PAD_CAPACITANCE = 0.3e-12
 # time constants of settle after the expected delay; a single pole needs 6.9 to reach 0.1 %, and
 # 4.6 left 0.078 % of the swing that moved a delay by 0.083 % ("Design review findings", R4)
 SETTLE_TAUS = 9.2
 EDGE_START = 0.1e-9
 STOP_PHASE = 0.25
+
+
+def pull_conductance(load):
+    return (load + PULL_PAD_CAPACITANCE) / PULL_TIME_CONSTANT
 
 
 def point_hold(slew, delay, transition):
@@ -68,6 +79,7 @@ environment = Environment(
     keep_trailing_newline=True,
 )
 environment.filters["spice"] = spice_number
+environment.globals["pull_conductance"] = pull_conductance
 
 
 def model_lines(corner):
@@ -134,7 +146,11 @@ class Point:
         }
 
     def enable_timing(self):
-        """Z1 then Z0: each time the driver is disabled, c2p is set, and c2p_en rises with the slew."""
+        """Z1 then Z0: each time the driver is disabled, a pull holds pad at the opposite rail while c2p
+        is set, the pull lets go, and c2p_en rises with the slew.
+
+        The pull ramps on at the disable and off ahead of the edge, so a longer release holds it longer.
+        """
         ramp, hold, release = self.slew / 0.8, self.timing_hold("enable"), self.timing_release()
         first_off = EDGE_START + self.edge_shift
         first_start = first_off + release
@@ -145,12 +161,16 @@ class Point:
         return {
             "first_off": first_off,
             "first_data": first_off + SETUP,
+            "first_pull_on": first_off + PULL_RAMP,
+            "first_pull_release": first_start - PULL_GAP - PULL_RAMP,
+            "first_pull_off": first_start - PULL_GAP,
             "first_start": first_start,
-            "first_early": first_start - release / 4,
             "first_end": first_end,
             "second_off": second_off,
             "second_data": second_off + SETUP,
-            "second_early": second_start - release / 4,
+            "second_pull_on": second_off + PULL_RAMP,
+            "second_pull_release": second_start - PULL_GAP - PULL_RAMP,
+            "second_pull_off": second_start - PULL_GAP,
             "second_start": second_start,
             "second_end": second_end,
             "settle_check": second_end + 0.99 * hold,

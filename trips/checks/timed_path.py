@@ -11,9 +11,10 @@ from pathlib import Path
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from trips import options
+from trips.characterise import SETTLE_LEVEL
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit
 from trips.corners import get_corner
-from trips.decks import model_lines, spice_number
+from trips.decks import PULL_GAP, PULL_RAMP, model_lines, pull_conductance, spice_number
 from trips.kit import LIBRARY_FAMILIES, KitError, kit_root
 from trips.netlist import MergeError, merged_cells_file
 from trips.ngspice import run_deck
@@ -37,8 +38,9 @@ FAMILIES = ("drive", "receive", "enable", "disable")
 EXPECTED_CPU_S = 45.0
 STA_SECONDS = 300
 
-# share of the swing by which a pad may lie off its starting rail as the clock edge starts
-START_LIMIT = 0.01
+# share of the swing by which a pad may lie off its starting rail, on either side, as the clock
+# edge starts, the same level as the start rule of the enable tables
+START_LIMIT = SETTLE_LEVEL
 SPEC_LIMIT_PCT = 10.0
 
 SUPPLIES = ("vdd", "vss", "iovdd", "iovss")
@@ -79,10 +81,12 @@ PATHS = (
     TimedPath("enable_fall", "enable_flop", "low_driver", "c2p_en", "low_pad", "rise", "fall", 3),
 )
 CLOCK_EDGES = 3
+# the enable flop's output falls at this edge
+DISABLE_EDGE = 2
 
 # Each input holds its first level from time zero and ramps to the next at each listed time. The
-# enable drivers first drive the opposite level, are disabled at the second edge, and take the
-# level they will drive while off, so each pad floats at the opposite rail into the third edge.
+# enable drivers first drive the opposite level and are disabled at the second edge. Their c2p
+# then takes the level of the third edge while a pull holds each pad at the opposite rail.
 INPUT_LEVELS = {
     "reset_n": [(0.0, 0), (SETUP, 1)],
     "data_d": [(0.0, 0), (PERIOD - SETUP, 1), (2 * PERIOD - SETUP, 0)],
@@ -132,11 +136,43 @@ def held_levels():
     return {port: level_at(INPUT_LEVELS[port], CLOCK_EDGES * PERIOD) for port in HELD}
 
 
+def pwl_text(points):
+    return " ".join(f"{spice_number(time)} {spice_number(value)}" for time, value in points)
+
+
 def pwl(levels, swing):
     points = [(0.0, levels[0][1] * swing)]
     for time, level in levels[1:]:
         points += [(time, points[-1][1]), (time + RAMP, level * swing)]
-    return " ".join(f"{spice_number(time)} {spice_number(value)}" for time, value in points)
+    return pwl_text(points)
+
+
+@dataclass(frozen=True)
+class Pull:
+    port: str
+    rail: str
+    conductance: float
+    on: float
+    off: float
+
+    @property
+    def points(self):
+        """Conductance in siemens against time, ramped on from `on` and off until `off`."""
+        return [(0.0, 0.0), (self.on, 0.0), (self.on + PULL_RAMP, self.conductance),
+                (self.off - PULL_RAMP, self.conductance), (self.off, 0.0)]
+
+
+def pulls():
+    """A pull on each enable pad to the rail it leaves at the third edge, from the disable on."""
+    found = []
+    for path in PATHS:
+        if path.pin != "c2p_en":
+            continue
+        rail = "iovss" if path.edge == "rise" else "iovdd"
+        # the gap is counted back from the start of the clock edge, the earliest c2p_en can rise
+        release = path.start - PULL_GAP
+        found.append(Pull(path.port, rail, pull_conductance(LOAD), DISABLE_EDGE * PERIOD, release))
+    return found
 
 
 # verilog
@@ -303,6 +339,7 @@ def spice_deck(design, corner, netlist, header=None):
         corner=corner, header=header_lines(corner, header), cell_spice=cell_spice,
         netlist=Path(netlist).resolve(), instances=spice_instances(design, ports_by_cell),
         sources=input_sources(design, corner), outputs=design.outputs, load=LOAD, point=POINT,
+        pulls=[(pull, pwl_text(pull.points)) for pull in pulls()],
         option_line=option_set().option_line, max_step=step, stop=stop_time(step), paths=PATHS)
 
 
@@ -333,11 +370,11 @@ def spice_delay(path, values, swing):
         raise TimedPathError(f"{path.name}: STA times a {path.edge} at {path.port}, "
                              f"but the pad makes a {edge} in ngspice")
     rail = 0.0 if path.edge == "rise" else swing
-    # coupling as the driver lets go leaves a floating pad beyond its rail, as in the enable tables
-    inward = start - rail if path.edge == "rise" else rail - start
-    if inward > START_LIMIT * swing:
-        raise TimedPathError(f"{path.name}: the pad is at {start:.4g} V when the clock edge starts, "
-                             f"not within {100 * START_LIMIT:g} % of {rail:g} V or beyond it")
+    # the data pad is driven to its rail and each enable pad is pulled there until just before the
+    # edge, as in the enable tables, so a start off the rail on either side biases the delay
+    if abs(start - rail) > START_LIMIT * swing:
+        raise TimedPathError(f"{path.name}: the pad is at {start:.6g} V when the clock edge starts, "
+                             f"not within {100 * START_LIMIT:g} % of {rail:g} V")
     delay = values[f"{path.name}_pad"] - values[f"{path.name}_clock"]
     if delay <= 0:
         raise TimedPathError(f"{path.name}: the pad crosses its midpoint {delay:.4g} s after the clock")
