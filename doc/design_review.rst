@@ -288,8 +288,8 @@ A second reviewer, given only the architecture and the fixes of R7 to R11, hunte
    * - R12
      - After the first cycle, the leakage before the measured rising edge is taken 5 ns after the first falling edge, and the current at the end of the run 5 ns after the measured falling edge, so a slow tail looks the same in both and the settle check passes it. 100 fF beside 100 fF behind 30 kOhm (3 ns) was accepted at 157.5 fF against a true 200 fF.
      - medium
-     - The pin is held low for 5 ns more, and the current at the end of that hold must match the one 5 ns after the falling edge within the same 0.1 % of the falling charge (section Pin capacitance of "Measurement method"). In the reviewer's probe of this fix the real pins at the three corners stayed at or below 1.7e-4 of the falling charge (c2p of sg13g2_IOPadTriOut30mA at burn-in), against 1e-3.
-     - ``tests/test_capacitance.py::test_a_current_still_settling_after_the_falling_edge_is_refused`` (10 kOhm and 30 kOhm) and ``test_drift_limit_just_inside_and_just_past``
+     - A second low hold with a drift rule was added first (in the reviewer's probe the real pins stayed at or below 1.7e-4 of the falling charge, against 1e-3). Finding 33 removed both, because the 1/t tail of the core inputs fails any such rule at every hold length at burn-in. The charge is now defined over the ramp and a 5 ns window, so a slow RC tail like this case is left out of the written value by definition, and no rule of the measurement refuses it (100 fF behind 30 kOhm beside 100 fF now gives 177.7 fF, 11 % under the whole charge, and behind 10 kOhm 199.6 fF). The pad check (1 MHz AC) and the core-input check (1 MHz periodic ramp) see the whole charge and judge the written value at 5 % or 0.05 fF, but no run has put this case through them.
+     - ``tests/test_capacitance.py::test_a_slow_rc_tail_beyond_the_window_is_left_out`` (10 kOhm and 30 kOhm), and the spec rows pin_capacitance_pad_input, pin_capacitance_three_state_pad, pin_capacitance_bidirectional_pad, core_input_capacitance_c2p and core_input_capacitance_c2p_en. The tests of the drift rule were removed with it.
    * - R13
      - A run stored with a failed point was served with that failure even where the names expected had changed. A deck stored while p0_final was expected came back with "missing p0_final" when p0_delay was asked for, and a hit left the run's folder empty, so a miss named a folder without a log.
      - low
@@ -443,7 +443,7 @@ A later review of the plan, of the step change that follows the merged fingers, 
    * - 20
      - A pad whose capacitance run is refused could be written without a capacitance and pass every check. The pin-capacitance check skipped pins that carry no value, and OpenSTA would then load the net with 0 fF for that pad.
      - high
-     - A refused capacitance run stops the corner, so no library is written. The pin_capacitance and core_capacitance checks take the pins they expect from the project's cell table and fail on a pad or core input that lacks rise_capacitance, fall_capacitance or capacitance. The planted fault capacitance_driver_on names the refusal that fires ("gave charges", the two edge charges of opposite sign).
+     - A run with charges of opposite sign stops the corner, so no library is written, and since finding 33 any other refusal leaves the whole cell out of the library and stands in the corner's misses, which ``signoff/pending`` must name, so no pin is written without a value. The pin_capacitance and core_capacitance checks take the pins they expect from the project's cell table and fail on a pad or core input that lacks rise_capacitance, fall_capacitance or capacitance. The planted fault capacitance_driver_on names the refusal that fires ("gave charges", the two edge charges of opposite sign).
      - ``tests/test_pin_capacitance.py`` (pads without a capacitance, without rise_capacitance, and cells without a pad pin) and ``tests/test_core_capacitance.py`` (a core input without fall_capacitance, and a missing pin), and the [[fault]] entry capacitance_driver_on
    * - 21
      - The rest of the chain keeps the old step. A study at nominal and burn-in only would miss cold-start, which has the sharpest edges. The pilot, the retry floor, the read-back replay and the own off-grid runs named the old floor step, and model errata figure 3 was measured at the old option set.
@@ -626,3 +626,88 @@ A reviewer who had no part in the change was given the architecture and the code
      - ``test_an_unknown_corner_fails_on_one_line`` in ``tests/test_z_state.py``, ``tests/test_pin_capacitance.py`` and ``tests/test_core_capacitance.py``
 
 The reviewer also noted that a rise and fall exchange cannot show on a real core input, because the two edges move the same charge to within about 0.1 %, so the exchanged-edge test of the core-input check uses made-up values. ``trips liberty`` on a build folder without results still ends in a traceback (FileNotFoundError), which is not a kit or corner error and keeps the behaviour it had.
+
+Findings on the enable start and the charge window
+--------------------------------------------------
+
+A burn-in characterisation stopped on a capacitance refusal (finding 33, found in use), and a sign-off draw found the enable fall transition of sg13g2_IOPadTriOut30mA 0.71 of its bound from the table at a grid point. The plan was changed twice, to hold the pad at the rail before each enable edge and to give the charge-over-swing measurement a window and a leakage from an operating point, and a reviewer of each change worked cases through it with ngspice runs. Their findings are numbered as in the review, and the figures in the failing cases are the ones the review recorded. The figures in the last column come from the runs this release made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 33
+     - ``trips characterise --corner burn-in`` stopped with a traceback on the c2p run of sg13g2_IOPadTriOut4mA with c2p_en high, whose current "has not returned to its leakage". The c2p runs of all four three-state cells with c2p_en high missed that rule by 9 % to 10 % at burn-in and by 13 % at 150 C, and a probe with 100 ns holds showed the current falling about as 1/t (13.1, 6.4, 3.1, 1.5, 0.93 and 0.50 nA at 4.5 to 99.5 ns after the ramp), so no hold length passes the rule.
+     - high
+     - The charge of an edge is integrated over the ramp and a fixed 5 ns window, the leakage of each level is its DC current from an operating point, and the tail beyond the window is given per corner (section Pin capacitance of "Measurement method"). The guard refuses only a DC path (finding 38). Opposite charges stop the corner, any other refusal leaves the cell out and stands in the corner's misses, and every refusal is one line on stderr.
+     - ``trips characterise --corner burn-in --cores 8`` at commit f83482e, which built every cell, arc and pin capacitance (1732 of 1742 points on the first try); ``tests/test_capacitance.py::test_c2p_with_the_driver_enabled_at_burn_in`` and ``test_every_case_of_a_three_state_cell_at_150_c`` (``tests/cases/corners_hot.toml``); ``tests/test_cli.py::test_refused_capacitance_leaves_the_cell_out`` and ``test_opposite_charges_stop_the_corner``; the [[fault]] entry capacitance_driver_on
+   * - 35
+     - The disabled driver's gates keep coupling into the pad for most of the release wait, so a pull released early or a weak one brings the bias back. At burn-in on sg13g2_IOPadTriOut30mA (Z0, 1 pF, 170 ps) a 10 mS pull released 4 ns after the disable left the pad at 3.0653 V, the delay 11.08 ps long and the transition 15.42 ps short. At 10 pF a 1 mS pull left 11.57 ps and 7.20 ps.
+     - high
+     - The pull's conductance is (load + 0.3 pF) / 0.3 ns, and it ramps off over 0.2 ns, ending 0.3 ns before c2p_en rises, with its release tied to the edge (section Enable and disable measurement).
+     - ``tests/test_characterise.py::test_enable_edges_start_at_the_rail_and_match_a_start_from_the_operating_point`` at the three corners (largest difference from the reference 1.52 ps against an allowed 2.29 ps, Z0 delay at burn-in), ``test_a_longer_release_holds_the_pull_longer`` and ``test_pull_conductance_follows_the_load``
+   * - 36
+     - The settle rule accepted any level beyond the rail, which was right only for the floating start. With the pull released 1 ns after the disable, sg13g2_IOPadInOut30mA at nominal (Z0, 1 pF) started at 3.3833 V, moved by 0.03 mV over the last 2 ns, and its table would have kept 1145.90 ps and 329.17 ps against 1137.74 ps and 339.81 ps.
+     - high
+     - A point is refused unless the pad lies within 0.1 % of the swing of its rail, on either side, when c2p_en starts to rise, and the drift is taken from the end of the ramp-off.
+     - ``tests/test_characterise.py::test_a_pull_released_soon_after_the_disable_is_refused`` (``tests/faults/enable_pull_released_early.patch`` on a copy, refused at -0.06324 V and 3.384 V), ``test_start_level_just_inside_and_just_past_on_both_sides_of_each_rail`` and ``test_drift_after_the_release_just_inside_and_just_past``
+   * - 37
+     - A pull switched on too early sits on the measured Z1 edge. In the combined Z1-then-Z0 deck, a Z0 pull switched on at the end of the Z1 ramp of c2p_en turned 1580.6 ps and 493.4 ps into 405.0 ps and 697.6 ps at 1 pF, and the level sampled at the disable still read 3.300 V, so no settle rule sees it.
+     - medium
+     - The pull ramps on at the disable, after the level at the end of the hold has been sampled.
+     - ``tests/test_characterise.py::test_a_pull_on_during_the_measured_rise_misses_the_reference`` (``tests/faults/enable_pull_on_at_z1_end.patch`` on a copy: 394.0 ps and 660.8 ps against 1580.6 ps and 493.4 ps) and ``test_enable_deck_ramps_each_pull_between_the_disable_and_the_edge``
+   * - 38
+     - A guard on the window-end current less the DC current cannot see a driver that is on, because a driver that is on is a DC path. The driver-on deck of sg13g2_IOPadTriOut4mA at 150 C drew 2.236049 mA at both, a difference of zero, so the capacitance_driver_on fault failed only by the opposite-sign rule.
+     - high
+     - The guard refuses a DC current above 1 uA at either level, from the operating point and without any subtraction. It is judged after the opposite-sign rule, so the fault still ends the corner with "gave charges", and it is tested on its own.
+     - ``tests/test_capacitance.py::test_driver_on_is_a_dc_path_where_it_fights_the_source`` (4.0 mA at the level where the driver fights the source, 15 pA at the other, at nominal), ``test_dc_current_just_past_the_limit_is_refused`` and ``test_dc_current_just_inside_the_limit_is_accepted`` at both levels, and the [[fault]] entry capacitance_driver_on
+   * - 39
+     - The tail comes from the gate decoder, not the level shifter, and c2p_en has it too. At burn-in the node between the series transistors of the core-side NOR2 fell about 24 mV per doubling of time while every level-shifter node sat at its rail, and c2p_en at its high level drew -7.8 nA at the window's end against +0.03 nA DC.
+     - medium
+     - "Measurement method" names the decoder's node and says that c2p_en shows the same tail, and the guard allows for it at both levels, because it judges the DC current alone.
+     - The tail's share per corner in section Pin capacitance of "Measurement method"
+   * - 40
+     - The tail's share needs an end point. To the operating point the tail beyond the window carried 0.89 % to 0.95 % of the edge charge at nominal and 0.99 % to 1.19 % at cold-start, and a 100 ns hold caught only about half of the cold-start share.
+     - low
+     - The share is measured to the operating point, and times are given from the ramp's end.
+     - ``python -m trips.charge_tail --corner NAME --cell sg13g2_IOPadTriOut4mA`` at the three corners and at 150 C, with its figures in section Pin capacitance of "Measurement method", and ``tests/test_charge_tail.py``. c2p carries 0.43 % to 1.27 %. c2p_en with c2p low carries -0.67 % to -3.50 %, a tail of the other sign that the review's figures did not cover, inside the specification's 5 %. That state is not the one written for c2p_en.
+
+Review of the enable-start and charge-window code
+-------------------------------------------------
+
+A reviewer who had no part in the change was given the architecture and the code of the enable pull, the charge window and the timed path's start, and ran the product's own functions with ngspice at nominal, burn-in, cold-start and 150 C, at most two runs at a time. Rendered enable decks put each pull's ramp-on at the disable and its ramp-off 0.3 ns before c2p_en, also after a retry that doubled the release wait. Enable points of sg13g2_IOPadTriOut30mA at 2.5 ns and 1 pF started within 1.6e-6 V of iovss and 0.16 mV of iovdd at burn-in. The operating point used the altered DC value at every level, and, node by node on four cells at nominal and burn-in, every compared output and every level-shifter node matched the transient, apart from the decoder's series node (the tail's node) and a floating pad (R53). Twelve driver-on runs at burn-in, cold-start and 150 C were all refused with opposite charges (2.24 mA to 47 mA at the fighting level), and the capacitance_driver_on fault failed as its entry says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R50
+     - A window moved outside the run was refused as charges of opposite sign, which stops the corner as if a driver were on. The empty window integrates to 0, and the leakage taken from it leaves a sliver of the other sign (-2.955e-19 C falling against 7.191e-13 C rising on the pad of sg13g2_IOPadTriOut30mA). The test of this case passed only because its plain capacitor has no leakage.
+     - low
+     - Charges of opposite sign stop the corner only where the smaller is more than 1 % of the larger (the balance limit). A sliver is a plain refusal, which leaves the cell out.
+     - ``tests/test_capacitance.py::test_window_outside_run_raises`` (with and without a 10 MOhm leak), ``test_opposite_charges_of_comparable_size_stop_the_corner`` and ``test_a_sliver_of_the_other_sign_is_a_plain_refusal``
+   * - R51
+     - A corner that stopped left the library and results of an earlier run of the same build in place, so ``trips liberty`` rewrote a library from them and exited 0.
+     - low
+     - ``trips characterise`` removes the corner's results, misses and library before it starts, so a stopped run leaves none, and ``trips liberty`` then refuses on one line.
+     - ``tests/test_cli.py::test_a_stopped_corner_leaves_no_earlier_library_behind``
+   * - R52
+     - The pull's conductance is 4.33 mS at 1 pF and 34.3 mS at 10 pF, where the architecture gives 3.4 mS and 34 mS for (load + pad capacitance) / 0.3 ns. Its two figures disagree with each other (3.4 mS at 1 pF implies 0.02 pF of pad).
+     - low
+     - None in the code. The pad capacitance is not known when the enable decks are written, so one value above every measured pad capacitance (0.3 pF) is taken, and the time constant is at most 0.3 ns. "Measurement method" gives the figures as built.
+     - ``tests/test_characterise.py::test_pull_conductance_follows_the_load``
+   * - R53
+     - With the driver off the pad floats, and the operating point puts it where leakage does: sg13g2_IOPadInOut30mA with c2p_en and c2p low at nominal has the pad at 1.967 V and p2c at 1.2 V in the operating point, against -0.159 V and 0 V in the transient, and the state check compares neither.
+     - low
+     - None, because the value does not depend on it. With the pad tied to 0 V the low-level DC current of c2p_en stays the same to five digits. "Measurement method" states the exception.
+     - ``tests/test_capacitance.py::test_core_input_leakage_does_not_follow_a_floating_pad``

@@ -168,23 +168,110 @@ The enable and disable arcs run from c2p_en to pad. The related pin's ramp and t
      - c2p at 0 V and c2p_en high, so the driver holds pad at 0 V
      - c2p and c2p_en high, pad held at iovdd/2 by an ideal source, so the driver sources a steady current into it
    * - first edge
-     - c2p_en falls, c2p rises 0.5 ns later, and after the release wait c2p_en rises with the point's ramp (Z1)
+     - c2p_en falls and a pull to 0 V ramps on, c2p rises 0.5 ns later, the pull lets go, and at the end of the release wait c2p_en rises with the point's ramp (Z1)
      - c2p_en falls with the point's ramp (1Z)
    * - hold
      - the point's hold
      - the point's hold
    * - second edge
-     - c2p_en falls, c2p falls 0.5 ns later, and after the release wait c2p_en rises with the point's ramp (Z0)
+     - c2p_en falls and a pull to iovdd ramps on, c2p falls 0.5 ns later, the pull lets go, and at the end of the release wait c2p_en rises with the point's ramp (Z0)
      - c2p falls, c2p_en rises 0.5 ns later, and after the release wait c2p_en falls with the point's ramp (0Z)
    * - end
      - the point's hold
      - the point's hold
 
-For enable, the pad is held only by its own charge and the load when c2p_en rises, and no termination is connected. The delay and transition are those of the pad, measured only on crossings after the start of the measured ramp. As the driver lets go, coupling from its gates leaves the pad beyond the rail it was driven to, by 63 mV below 0 V and 84 mV above 3.3 V on sg13g2_IOPadTriOut30mA at nominal, and that is the state from which the measured edge starts.
+For enable, a pull holds the pad at the rail it starts from until just before c2p_en rises. The pull is a conductance to that rail (a behavioural current source whose current is the conductance times the pad's distance from the rail), so switching it injects no charge. It ramps on over 0.2 ns at the disable, after the level at the end of the previous hold has been sampled, stays on while c2p is set, and ramps off over 0.2 ns, ending 0.3 ns before the ramp of c2p_en starts. Its conductance is (load + 0.3 pF) / 0.3 ns, so 4.33 mS at 1 pF and 34.3 mS at 10 pF. The pad capacitance is measured in parallel with the enable runs, so 0.3 pF is taken for every cell, above the largest pad capacitance measured (236 fF, sg13g2_IOPadInOut30mA at nominal), and the pull's time constant is at most 0.3 ns. The release is tied to the edge, so a retry with a longer release wait holds the pull longer too. When c2p_en rises, the pad is held only by its own charge and the load, and no termination is connected. The delay and transition are those of the pad, measured only on crossings after the start of the measured ramp.
+
+Without the pull the pad floated from the disable to the edge, and the disabled driver's gates kept coupling charge into it for most of the release wait, so the edge started beyond the rail. The table gives the pad's level when c2p_en starts to rise, over every enable point of each cell. The levels without the pull come from the enable arcs characterised with the code of commit 24e8d59 (``trips.characterise.characterise_arc`` on the four enable arcs at each corner). The levels with the pull come from ``trips characterise --corner nominal`` and ``trips characterise --corner burn-in`` at commit f83482e and, at cold-start, from the four enable arcs characterised alone with the same code. ngspice prints the levels to six digits, so a level near iovdd is known to within about 5 uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Cell
+     - Corner
+     - Before Z1, from 0 V
+     - Before Z0, from iovdd
+     - With the pull, Z1
+     - With the pull, Z0
+   * - sg13g2_IOPadTriOut4mA
+     - nominal
+     - -27.3 to -3.7 mV
+     - +9.6 to +68.3 mV
+     - within 0.1 uV
+     - within 5 uV
+   * - sg13g2_IOPadTriOut30mA
+     - nominal
+     - -63.3 to -18.5 mV
+     - +31.0 to +84.1 mV
+     - within 0.1 uV
+     - within 5 uV
+   * - sg13g2_IOPadInOut16mA
+     - nominal
+     - -54.9 to -12.6 mV
+     - +28.0 to +85.5 mV
+     - within 0.1 uV
+     - within 5 uV
+   * - sg13g2_IOPadInOut30mA
+     - nominal
+     - -62.7 to -18.4 mV
+     - +30.9 to +83.3 mV
+     - within 0.1 uV
+     - within 5 uV
+   * - sg13g2_IOPadTriOut4mA
+     - burn-in
+     - -23.7 to -3.1 mV
+     - +8.1 to +56.6 mV
+     - within 0.2 uV
+     - within 5 uV
+   * - sg13g2_IOPadTriOut30mA
+     - burn-in
+     - -59.2 to -16.7 mV
+     - +26.6 to +69.0 mV
+     - within 1.6 uV
+     - within 160 uV
+   * - sg13g2_IOPadInOut16mA
+     - burn-in
+     - -50.5 to -11.0 mV
+     - +24.0 to +72.2 mV
+     - within 0.9 uV
+     - within 5 uV
+   * - sg13g2_IOPadInOut30mA
+     - burn-in
+     - -58.7 to -16.7 mV
+     - +26.6 to +68.4 mV
+     - within 1.6 uV
+     - within 170 uV
+   * - sg13g2_IOPadTriOut4mA
+     - cold-start
+     - -30.8 to -4.3 mV
+     - +11.2 to +81.0 mV
+     - within 0.1 uV
+     - within 5 uV
+   * - sg13g2_IOPadTriOut30mA
+     - cold-start
+     - -65.3 to -19.9 mV
+     - +35.3 to +96.4 mV
+     - within 0.2 uV
+     - within 5 uV
+   * - sg13g2_IOPadInOut16mA
+     - cold-start
+     - -58.0 to -14.2 mV
+     - +32.4 to +97.5 mV
+     - within 0.1 uV
+     - within 5 uV
+   * - sg13g2_IOPadInOut30mA
+     - cold-start
+     - -64.7 to -19.9 mV
+     - +35.3 to +95.5 mV
+     - within 0.2 uV
+     - within 5 uV
+
+With the pull, the largest drift of the pad between the end of the ramp-off and the start of c2p_en's ramp was 38 uV (sg13g2_IOPadTriOut30mA at burn-in), against the limit of 0.1 % of the swing (3.0 mV there). The pad then moves under the driver alone, and no pull or termination acts on it up to its 10 % crossing. The start bias changed the enable tables at nominal by up to 24.4 ps (cell_fall of sg13g2_IOPadTriOut4mA at 0.64 ns and 10 pF) and by up to 3.28 % (fall_transition of sg13g2_IOPadTriOut30mA at 0.17 ns and 1 pF, 10.7 ps), where the floating start had made the delays longer and the transitions shorter (section Change at the enable start and the charge window).
 
 For disable, the driver current is the current into the ideal source, so the load capacitor in parallel carries none. Each measured edge divides that current by its value at the start of the edge. The delay runs from the 50 % crossing of c2p_en to the first crossing of 10 % after the start of the ramp, and the transition from the 90 % crossing to the 10 % crossing. Because the load does not change these values, each input transition is simulated once, at the first load of the grid, and its values are written at every load of the table. The pilot of the disable family uses that load only.
 
-The release wait is 8 ns at every corner. In it the driver lets go of the pad (enable) or turns on into the source (disable). At burn-in the current of sg13g2_IOPadTriOut30mA into the source still moved by 0.28 % over the last quarter of a 6 ns wait. A point gives no number, and is retried with a longer wait, where the state before a measured edge is not reached:
+The release wait is 8 ns at every corner. In it the driver lets go of the pad while the pull holds it (enable), or turns on into the source (disable). At burn-in the current of sg13g2_IOPadTriOut30mA into the source still moved by 0.28 % over the last quarter of a 6 ns wait. A point gives no number, and is retried with a longer wait, where the state before a measured edge is not reached:
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +280,7 @@ The release wait is 8 ns at every corner. In it the driver lets go of the pad (e
    * - Family
      - State required before each measured edge
    * - enable
-     - pad at or beyond the rail it starts from, within 0.1 % of the swing, and moved by no more than 0.1 % of the swing over the last quarter of the release wait
+     - pad within 0.1 % of the swing of the rail it starts from, on either side, when c2p_en starts to rise, and moved by no more than 0.1 % of the swing between the end of the pull's ramp-off and that instant
    * - disable
      - the driver current moved by no more than 0.1 % of its value over the last quarter of the release wait before 0Z
 
@@ -293,15 +380,57 @@ Pin capacitance
 
 The capacitance of every input and inout pin of the cell, and of every output pin with a three_state string, is measured by charge over swing. In this release these are the pads of sg13g2_IOPadIn and of the TriOut and InOut cells (swing iovdd), and c2p and c2p_en (swing vdd). The pins and their classes come from the project's cell table: the input pad of sg13g2_IOPadIn, the three-state output pads of the TriOut cells, the bidirectional pads of the InOut cells, and the core inputs c2p (cells with a drive arc) and c2p_en (cells with an enable arc). A core input is measured twice, with the other core input at 0 V and at vdd, because the latch it sets changes the load (c2p of the TriOut cells is about a third larger with c2p_en high, where the drive arcs are timed), and the larger mean is written. The pad of a three-state cell is measured with the driver off (c2p_en at 0 V) twice, with c2p at 0 V and at vdd. The larger mean is written here too, the first of equal ones. Both are stored in ``capacitance.json`` and printed by ``trips characterise``, and ``trips capacitance --corner NAME --cell CELL --pin PIN`` measures one pin in each of its states.
 
-A source ramps the pin from 0 V to its swing in 3 ns, starting at 1 ns, holds it for 5 ns, ramps it back in 3 ns and holds it for 5 ns more. It then makes the same cycle again, and only the second cycle is measured, after which the pin is held low for another 5 ns. From the operating point the inner node of a stacked gate in the decoder can sit where no later cycle leaves it, and it kept part of the first edge's charge (1.2 % on c2p and 2.6 % on c2p_en of sg13g2_IOPadTriOut30mA at nominal, c2p_en then reading 26.77 fF rising against 27.50 fF on later edges). The current into the pin is integrated over each edge and its hold. Leakage is subtracted as the steady current averaged over the 0.5 ns before each edge, taken as the mean of the two levels during a ramp and as the level's own current during a hold. The rising and falling charges over the swing give rise_capacitance and fall_capacitance, and their mean gives capacitance.
+A source ramps the pin from 0 V to its swing in 3 ns, starting at 1 ns, holds it for 5 ns, ramps it back in 3 ns and holds it for 5 ns more. It then makes the same cycle again, and only the second cycle is measured. From the operating point the inner node of a stacked gate in the decoder can sit where no later cycle leaves it, and it kept part of the first edge's charge (1.2 % on c2p and 2.6 % on c2p_en of sg13g2_IOPadTriOut30mA at nominal, c2p_en then reading 26.77 fF rising against 27.50 fF on later edges).
 
-A measurement is refused, and the characterisation of the corner stops with an error, in these cases:
+The charge of each edge is the current into the pin integrated over its 3 ns ramp and a window of 5 ns after it, less the leakage. The leakage of each level is that level's DC current from an operating point of the cell with the pin at that level, taken in the same deck after the transient (``alter`` of the pin source's DC value, then ``op``; ngspice 45 then uses the DC value and not the PWL value at time 0). Across a ramp the leakage is the mean of the two levels. The rising and falling charges over the swing give rise_capacitance and fall_capacitance, and their mean gives capacitance.
 
+The current of a core input does not settle within the window, nor within any practical hold. The node between the series transistors of the core-side NAND2 and NOR2 of the gate decoder is charged below threshold by the transistor that c2p_en or its inverse gates, about 24 mV per doubling of time, and it couples back into the pin through the overlap capacitance of the transistor that c2p gates. The pin current therefore falls about as 1/t after the ramp, and c2p_en shows the same tail at its high level. A rule that took the current at the end of a hold as the leakage refused these runs at any hold length (at burn-in the c2p runs with c2p_en high of all four three-state cells missed it by 9 % to 10 %). The tail arrives far later than any edge that the library's delay calculation models, so the window leaves it out. The table gives the share of the edge charge that the tail beyond the window carries, measured to the operating point, on the core inputs of sg13g2_IOPadTriOut4mA, whose gate decoder is the same circuit in the other three-state cells.
+
+The shares are given rising and falling, from ``python -m trips.charge_tail --corner NAME --cell sg13g2_IOPadTriOut4mA`` at commit f83482e, which runs the production deck for the window and a second deck that holds each level for 5 ms (low) and 0.5 ms (high) after the measured edge, integrates the current less the operating point's DC current beyond the window, and refuses a tail whose current has not returned to the DC value. The two decks' windows agreed within 0.04 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - c2p, c2p_en low
+     - c2p, c2p_en high
+     - c2p_en, c2p low
+     - c2p_en, c2p high
+   * - nominal
+     - 1.06 % and 1.27 %
+     - 0.77 % and 0.88 %
+     - -1.06 % and -3.11 %
+     - 0.00 % and 0.00 %
+   * - burn-in
+     - 0.99 % and 1.27 %
+     - 0.64 % and 0.81 %
+     - -0.88 % and -3.36 %
+     - 0.00 % and 0.00 %
+   * - cold-start
+     - 0.98 % and 1.15 %
+     - 0.64 % and 0.78 %
+     - -1.00 % and -2.93 %
+     - 0.00 % and 0.00 %
+   * - 150 C (``tests/cases/corners_hot.toml``)
+     - 0.84 % and 1.14 %
+     - 0.43 % and 0.64 %
+     - -0.67 % and -3.50 %
+     - 0.00 % and 0.00 %
+
+The largest tail is that of c2p_en with c2p low, and it runs the other way: the node between the series transistors of the decoder's NAND2 falls from about 0.50 V to 0.05 V over about 100 us after c2p_en falls, so the window holds up to 3.5 % more charge than the edge moves to the operating point. That case is not the one written, because c2p_en is written with c2p high, the larger of its two states, which has no tail. Of the written cases c2p with c2p_en high carries the most, 0.88 % at nominal. c2p of sg13g2_IOPadOut16mA, which has no c2p_en, has no tail (below 0.001 %). Every share lies inside the specification's 5 %, and the figures of the review of the plan (0.44 % to 1.19 %, c2p only) do not cover the c2p_en case.
+
+Each operating point is compared with the state the transient reaches, because the level shifters hold latches. The output pins that are driven in that state (p2c where the pad is driven or is the pin, and the pad where the driver is on and the pad is not the pin) must lie within half their swing of their level at the end of the matching hold. A latch whose state reaches no pin is not compared. A pad whose driver is off floats, and its operating point lies where leakage puts it (1.97 V on sg13g2_IOPadInOut30mA with c2p_en and c2p low at nominal, against -0.16 V at the end of the transient's hold), so it is not compared either. The DC current of c2p_en at that level does not follow the pad: with the pad tied to 0 V it is the same to 0.1 % (``tests/test_capacitance.py::test_core_input_leakage_does_not_follow_a_floating_pad``).
+
+A measurement is refused in these cases, judged in this order:
+
+- the two charges have opposite signs. A driver that is on fights the source on the pad, so its charges come out of opposite sign (sg13g2_IOPadTriOut4mA with c2p_en high at nominal: +3.92 pC rising, -3.11 pC falling). This refusal stops the characterisation of the corner, and no library is written,
 - either charge is zero or negative,
-- the current 5 ns after the falling edge differs from the leakage before the rising edge, or the current at the end of the run differs from it, by more than 0.1 % of the falling charge per 5 ns. The second comparison is needed because the first cycle leaves the same slow tail before the measured rising edge as after the falling one, so that a current still settling would pass the first,
-- the two charges differ by more than 1 % of their mean, which is how a window outside the run shows, because ngspice integrates it to 0.
+- the DC current at either level, from the operating point and without any subtraction, exceeds 1 uA. The largest DC current of a legitimate run was 0.28 nA at nominal (c2p_en with c2p high), 2.77 nA at burn-in and 12.43 nA at 150 C (the pad of sg13g2_IOPadInOut30mA), while a driver left on draws 4.0 mA at nominal at the level where it fights the source and only leakage at the other (15 pA). A window-end current less the DC current cannot serve as this guard, because a driver that is on is a DC path and reads zero there,
+- the two charges differ by more than 1 % of their mean, which is how a window outside the run shows, because ngspice integrates it to 0,
+- an operating point is not in the state the transient reaches.
 
-With the driver on, the source on the pad fights the driver and the charges come out of opposite sign, so such a measurement is refused.
+A refusal other than opposite charges leaves the cell out of the corner's library, with its arcs, and the refused run stands in the corner's ``misses.txt`` as ``CELL/capacitance/CORNER`` with its reason, its figure and its run folder, so that it must stand in ``signoff/pending``. Every refusal is printed by ``trips characterise`` as one line on stderr.
 
 A capacitance deck runs at a maximum step of 10 ps with an expected CPU time of 2 s, and it is not retried.
 
@@ -635,7 +764,7 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
      - driver off, c2p at 0 V and at vdd, a 1 MOhm pull to each rail and back: the pad's distance from the level it settles to, at R C ln 10 after the pull's edge, with C the greatest AC pad capacitance of the sweep at either c2p level (row z_state_distance), and that settled level's distance from the rail (row z_state_settled), each as a share of the swing
      - 0.1 and 0.1
    * - timed_path (``trips.checks.timed_path``)
-     - OpenSTA arrival at a sg13g2_IOPadTriOut30mA pad with 5 pF through a sg13g2_dfrbp_1 flip-flop, for data rise and fall and for Z1 and Z0 of the enable path, against ngspice of the same netlist
+     - OpenSTA arrival at a sg13g2_IOPadTriOut30mA pad with 5 pF through a sg13g2_dfrbp_1 flip-flop, for data rise and fall and for Z1 and Z0 of the enable path, against ngspice of the same netlist. Each enable pad is held at the rail it leaves by the enable deck's pull, from the disable at the second clock edge until 0.3 ns before the third, and must lie within 0.1 % of the swing of that rail when the clock edge starts
      - 10 %
 
 Both capacitance checks take the pins they expect from the cell table, so a pad or core input written without rise_capacitance, fall_capacitance or capacitance fails them, as does a pin with a capacitance that the table does not list or a pad whose direction or three_state disagrees with its class.
@@ -675,9 +804,9 @@ The planted faults are patches in ``tests/faults``, each opening with a line tha
      - the rise and fall tables of the receive arcs of both InOut cells exchanged
      - spec row receive_deck_worst
 
-The enable delays of sg13g2_IOPadTriOut30mA differ by far more than the sign-off's tolerance at the points it checks (Z1 2387 ps against Z0 1784 ps at 0.02 ns and 10 pF, 2209 ps against 1626 ps at 0.17 ns and 7 pF), so the exchange is visible there. With the driver on, the charge-over-swing measurement cannot give a capacitance at all, so the driver-on fault is caught by that refusal and not by the pin_capacitance spec row. The refusal stops the corner, so no library is written, and a pad written without a capacitance fails the pin_capacitance check.
+The enable delays of sg13g2_IOPadTriOut30mA differ by far more than the sign-off's tolerance at the points it checks (Z1 2387 ps against Z0 1784 ps at 0.02 ns and 10 pF, 2209 ps against 1626 ps at 0.17 ns and 7 pF), so the exchange is visible there. With the driver on, the charge-over-swing measurement cannot give a capacitance at all, so the driver-on fault is caught by that refusal and not by the pin_capacitance spec row. Charges of opposite sign stop the corner, so no library is written, and a pad written without a capacitance fails the pin_capacitance check.
 
-After the sign-off, ``python -m trips.checks.pending`` prints ``signoff/pending``. It fails on a row that would let an accuracy check (arcs, reference, goals or an existing spec row) stand open, and on an arc in ``misses.txt`` that no row names. ``make run`` copies the library to ``liberty/`` only when both pass.
+After the sign-off, ``python -m trips.checks.pending`` prints ``signoff/pending``. It fails on a row that would let an accuracy check (arcs, reference, goals or an existing spec row) stand open, and on an arc or a refused capacitance run in ``misses.txt`` that no row names. ``make run`` copies the library to ``liberty/`` only when both pass.
 
 Corners
 -------
@@ -923,6 +1052,92 @@ The committed nominal library was rebuilt with the chosen option sets (``trips c
 No pin capacitance changed. Four of the 2688 kit points changed by more than 0.5 ps and 0.1 % of the old value, all of them cell_fall of sg13g2_IOPadTriOut4mA at 2.5 ns (enable at 2, 3 and 4 pF, drive at 3 pF). At each of them the reference set (0.4 ps, reltol 1e-5) lies within 0.30 ps of the new value and 2.1 ps to 3.5 ps from the old one (enable at 3 pF: old 2211.47 ps, new 2214.71 ps, reference 2214.98 ps), so the new library is the closer one at all four. These slow points of the weakest driver lie between the points of the step study, and the set before it (reltol 1e-3 with a maximum step of about 37 ps at these points) was up to 0.16 % off there.
 
 The sign-off of the rebuilt library in the CI run of commit 19dcdd1 gave the own-check figures of the table above within a few hundredths of them: kit medians of 8.7 % and 4.2 % (drive), 4.6 % and 6.0 % (receive), 10.4 % and 4.3 % (enable) and 10.7 % (disable), off-grid figures of 0.057 (disable), 0.259 (receive) and 0.158 (enable), second decks of 0.007 % (disable) and 0.004 % (receive), pad capacitances of 0.034 and 0.020, and a timed path of 0.469 %. The Z check gave 0.100688, as before.
+
+Change at the enable start and the charge window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The committed nominal library was rebuilt with the pulled enable start and the windowed capacitance (``trips characterise --corner nominal --cores 8`` at commit f83482e, whose drive, receive and disable decks came from the cache of the same decks at commit 24e8d59) and compared with the library it replaces at every kit grid point with ``python -m trips.checks.library_diff --old OLD --new liberty/trips_nominal.lib --corner nominal``. No drive, receive or disable value changed. 593 of the 2688 kit points changed by more than 0.5 ps and 0.1 %, all of them in enable tables, where the floating start had made the delays longer and the transitions shorter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Enable table
+     - Largest change
+     - Largest change in percent
+   * - cell_rise
+     - -9.79 ps, sg13g2_IOPadTriOut4mA at 0.64 ns and 10 pF
+     - -0.588 %, sg13g2_IOPadTriOut30mA at 0.02 ns and 1 pF
+   * - cell_fall
+     - -24.40 ps, sg13g2_IOPadTriOut4mA at 0.64 ns and 10 pF
+     - -1.561 %, sg13g2_IOPadTriOut4mA at 0.02 ns and 1 pF
+   * - rise_transition
+     - +14.33 ps, sg13g2_IOPadTriOut30mA at 0.17 ns and 1 pF
+     - +2.989 %, at the same point
+   * - fall_transition
+     - +10.73 ps, sg13g2_IOPadTriOut30mA at 0.17 ns and 1 pF
+     - +3.280 %, at the same point
+
+Of the pin capacitances only the core inputs moved, by at most 0.056 fF (c2p fall_capacitance of the TriOut and InOut cells, 0.168 %). With c2p_en high, c2p gave 33.07 fF rising and 33.08 fF falling against 33.02 fF before, and with c2p_en low 25.51 fF and 25.52 fF against 25.51 fF. c2p_en with c2p low gave 27.47 fF and 27.50 fF against 27.50 fF and 27.49 fF. c2p_en with c2p high, c2p of sg13g2_IOPadOut16mA and every pad moved by less than 0.001 %.
+
+The sign-off of the library before the change (commit 24e8d59) and after it, each run whole or with ``--only arcs`` and with the seed given, judged the enable arcs of the TriOut cells at the errors below, as a share of the specification's 5 % or 2 ps. The sign-off starts the pad at the rail, so the floating start showed most on the transitions of sg13g2_IOPadTriOut30mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Seed
+     - Worst enable item before
+     - Worst enable item after
+   * - 0
+     - 0.731, fall_transition of sg13g2_IOPadTriOut30mA between points (950 ps, 1.5 pF): table 388.5 ps, ngspice 403.2 ps
+     - 0.213, the same item: table 398.9 ps, ngspice 403.2 ps
+   * - 9127
+     - 0.711, fall_transition of sg13g2_IOPadTriOut30mA at the grid point 170 ps and 1 pF: table 327.1 ps, ngspice 339.2 ps
+     - 0.102, rise_transition of sg13g2_IOPadTriOut30mA between points (1880 ps, 2.5 pF): table 710.0 ps, ngspice 713.6 ps. At 170 ps and 1 pF the table gives 337.9 ps (0.077)
+
+The own checks of the sign-off (``signoff run signoff/trips.toml -j 8``) gave these figures before (commit 24e8d59, ``--only spec``) and after (commit f83482e). Every other row kept its figure to the last printed digit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Spec row
+     - Before
+     - After
+     - Bound
+   * - kit_enable_delay
+     - 10.379 %
+     - 10.864 %
+     - 25 %
+   * - kit_enable_slew
+     - 4.277 %
+     - 3.466 %
+     - 25 %
+   * - enable_offgrid
+     - 0.1577
+     - 0.1523
+     - 1
+   * - core_input_capacitance_c2p
+     - 0.1714
+     - 0.1451
+     - 1
+   * - core_input_capacitance_c2p_en
+     - 0.0256
+     - 0.0256
+     - 1
+   * - pin_capacitance_pad_input, three_state_pad, bidirectional_pad
+     - 0.0377, 0.0059, 0.0206
+     - 0.0377, 0.0059, 0.0206
+     - 1
+   * - timed_path_worst
+     - 2.757 %
+     - 2.764 %
+     - 10 %
+
+The timed path moved on both sides. ngspice, whose enable pads now start at the rail, gave Z1 7.7 ps and Z0 9.2 ps earlier (2438.7 ps and 1863.5 ps), and OpenSTA, reading the rebuilt tables, 7.8 ps and 9.3 ps earlier (2481.3 ps and 1915.0 ps).
+
+``trips characterise --corner burn-in --cores 8`` at commit f83482e, which stopped on a capacitance refusal at commit 24e8d59, built every cell, arc and pin capacitance: 1754 transients in 355 ngspice runs, 1732 of 1742 points on the first try, 482 s on 8 cores at a core use of 0.52 (1996 ngspice CPU seconds, with other runs sharing the cores), and a warm rerun at that commit served all 323 decks from the cache. All ten reruns were pilot points (the drive pilots of the five driving cells and the enable pilot of sg13g2_IOPadTriOut4mA), rerun with a longer hold or release wait. No transient stopped with an error, and the driven run of the read-back comparison of sg13g2_IOPadInOut30mA was rerun with a longer hold after it missed a crossing of p2c. Its library is not committed, because burn-in is signed off with the other corners.
 
 Benchmark
 ---------

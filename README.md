@@ -26,6 +26,8 @@ This release characterises all six cells at the nominal corner: sg13g2_IOPadOut1
 
 An unknown corner, cell or pin, a PDK_ROOT that is not set or holds no ihp-sg13g2 kit, a kit that lacks a file the command reads (netlist, Liberty, LEF, model libraries, .spiceinit or its OSDI files), and a corners.toml that does not read stop `trips` with one line on stderr that names the problem and what to do, and exit status 2.
 
+A capacitance run whose two edges give charges of opposite sign means that a driver is on, and it stops `trips characterise` with one line and status 2, leaving no results or library of that corner. Any other refused capacitance run leaves its cell out of the corner's library, with one line on stderr and a line in `build/trips/CORNER/misses.txt`, which must then stand in signoff/pending.
+
 CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
 
 ## Tools and packages
