@@ -23,6 +23,7 @@ This release characterises all six cells at the nominal corner: sg13g2_IOPadOut1
 | `trips capacitance --corner NAME --cell CELL --pin PIN` | measures one pin's capacitance in each of its side states |
 | `python -m trips.checks.merged` | compares the merged netlist with the errata netlist at one point of each arc family of each cell, at every corner, at a fixed 2 ps step |
 | `python -m trips.checks.library_diff --old OLD --new NEW --corner NAME [--reference]` | the difference of a rebuilt library from the one it replaces, at every kit grid point; with `--reference`, every point past 0.5 ps or 0.1 % is run at the reference set to show which library is closer |
+| `python -m trips.charge_tail --corner NAME [--corners-file FILE] --cell CELL --build FOLDER` | the share of each core input's edge charge that the tail beyond the capacitance window carries, measured to the operating point with holds of 5 ms and 0.5 ms (not part of `make test`) |
 
 An unknown corner, cell or pin, a PDK_ROOT that is not set or holds no ihp-sg13g2 kit, a kit that lacks a file the command reads (netlist, Liberty, LEF, model libraries, .spiceinit or its OSDI files), and a corners.toml that does not read stop `trips` with one line on stderr that names the problem and what to do, and exit status 2.
 
