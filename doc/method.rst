@@ -1227,6 +1227,8 @@ The option sets of the step study cut the ngspice CPU time of the nominal charac
 
 On 2 cores the sign-off ran its benches two at a time. By the times of the first and last files in their run folders, the longest own benches took 317 s (offgrid_receive, 1027 s before) and 306 s (offgrid_enable), so every own bench ends within the 10 minutes aimed at. The 60-minute target of ``make run`` over three corners cannot be measured until the corners are built (budget:make_run in ``signoff/pending``).
 
+With the enable pull and the charge window, ``.ci/run`` on clean clones with an empty HOME took 9.3 minutes (558 s) on 8 cores at commit 9ed381a, with pytest 114 s, characterisation 265 s with 1858 ngspice CPU s at a core use of 0.88, warm rerun 4.7 s and sign-off 142 s, and 24.0 minutes (1442 s) under ``taskset -c 0,1`` at commit 93d9be2, which differs from 9ed381a in one line of the README, with pytest 322 s, characterisation 656 s with 1295 ngspice CPU s at a core use of 0.99, warm rerun 3.1 s and sign-off 413 s. On the machine of these runs the nominal characterisation at commit 24e8d59, before the change, took 1755 ngspice CPU s on 8 cores, against 2322 s in the run of commit 625a24c, so the fall in CPU time comes from the machine and not from the change.
+
 The warm rerun took 30 s before, most of it in the cache key, which read and hashed every model file a deck includes once for each of the 336 decks. The key now keeps each file's hash and include names and reuses them while the file's device, inode, size, mtime and ctime are unchanged and its ctime was at least 2 s old when it was read, so a file changed within one timestamp tick is read again. With the same decks the keys took 0.3 s to 0.5 s against 14 s to 21 s before, and they are identical.
 
 pytest runs across the cores with pytest-xdist (``-n`` the core count, ``--dist worksteal``) and ``make test`` prints its 15 slowest tests. Every test that writes files writes them under its own temporary folder. Tests of the characteriser and of the checks that simulate tables run on the merged netlist, as the product does.
