@@ -140,16 +140,20 @@ def judged_charges(values, folder, compared=None):
     return rise, fall
 
 
-def run_values(deck, name, folder, cache_dir=None, compared=None):
-    """Printed values of a capacitance run, without their names' prefix."""
-    names = quantities(compared)
-    result = run_deck(deck, folder, EXPECTED_CPU_S, {name: [f"{name}_{quantity}" for quantity in names]},
+def printed_values(deck, name, names, folder, expected_seconds=EXPECTED_CPU_S, cache_dir=None):
+    """The values names of a run prints, without their prefix name."""
+    result = run_deck(deck, folder, expected_seconds, {name: [f"{name}_{quantity}" for quantity in names]},
                       cache_dir=cache_dir)
     if not result.ok:
         problems = [result.failure] if result.failure else []
         problems += [f"{point}: {message}" for point, message in result.point_failures.items()]
         raise CapacitanceError(f"run failed: {'; '.join(problems)} (runs in {folder})")
     return {quantity: result.values[name][f"{name}_{quantity}"] for quantity in names}
+
+
+def run_values(deck, name, folder, cache_dir=None, compared=None):
+    """Printed values of a capacitance run, without their names' prefix."""
+    return printed_values(deck, name, quantities(compared), folder, cache_dir=cache_dir)
 
 
 def run_capacitance(deck, name, level, folder, cache_dir=None, compared=None):

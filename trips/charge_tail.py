@@ -15,6 +15,7 @@ from trips.capacitance import (
     driven_outputs,
     edge_charges,
     judged_charges,
+    printed_values,
     run_values,
     timing,
 )
@@ -22,7 +23,7 @@ from trips.cli import side_levels
 from trips.corners import CornerError, get_corner
 from trips.decks import environment, model_lines, stop_time, swing
 from trips.netlist import build_netlists
-from trips.ngspice import run_deck, run_pool
+from trips.ngspice import run_pool
 
 # At cold-start the c2p_en current of sg13g2_IOPadTriOut4mA with c2p low stays off its DC value
 # for about 1 ms after the falling edge, and every current after a rising edge settles within
@@ -137,12 +138,10 @@ def tail_deck(instance, pin, level, corner, netlist, side_pins=None, name="pin",
 
 def tail_values(deck, name, folder):
     """Printed values of a long run, without their names' prefix."""
-    result = run_deck(deck, folder, EXPECTED_CPU_S, {name: [f"{name}_{quantity}" for quantity in QUANTITIES]})
-    if not result.ok:
-        problems = [result.failure] if result.failure else []
-        problems += [f"{point}: {message}" for point, message in result.point_failures.items()]
-        raise ChargeTailError(f"long run failed: {'; '.join(problems)} (runs in {folder})")
-    return {quantity: result.values[name][f"{name}_{quantity}"] for quantity in QUANTITIES}
+    try:
+        return printed_values(deck, name, QUANTITIES, folder, EXPECTED_CPU_S)
+    except CapacitanceError as error:
+        raise ChargeTailError(f"long {error}") from error
 
 
 def edge_tails(values, holds, windows, folder):
