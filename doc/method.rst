@@ -103,7 +103,7 @@ Every arc is simulated on the grid of the same arc in the kit's Liberty of the s
 Transition measurement
 ----------------------
 
-One transient measures both edges of a grid point. The input is a straight ramp from 0 V to the swing of the related pin, and the ramp lasts index_1/0.8, so its 10 % to 90 % time equals index_1. The rising ramp starts at 0.1 ns. The input then holds for the hold time, falls with the same ramp and holds again, and the run stops at the end of the second hold. The load is a capacitor of index_2 from the pin to ground.
+One transient measures both edges of a grid point. The input is a straight ramp from 0 V to the swing of the related pin, and the ramp lasts index_1/0.8, so its 10 % to 90 % time equals index_1. The rising ramp starts at 0.1 ns. The input then holds for the hold time, falls with the same ramp and holds again, and the run stops at the end of the second hold. The load is a capacitor from the pin to ground. Its value is index_2 less the capacitance written on the pin (see Liberty writer), which is the pad's capacitance for the drive and enable arcs of the TriOut and InOut cells and zero for every other arc.
 
 Before the grid of an arc is simulated, a pilot simulates two points at the smallest index_1 and the smallest and largest index_2 of the grid, at the family's chosen option set with the maximum step taken from the input slew alone (see Time step). From the pilot, each load is given an expected delay (the larger of cell_rise and cell_fall), an expected fast transition (the smaller of rise_transition and fall_transition) and an expected slow transition (the larger), interpolated linearly in load and held constant beyond the two loads. The pilot is rerun at every corner, so the hold follows the pad's time constant there.
 
@@ -180,7 +180,7 @@ The enable and disable arcs run from c2p_en to pad. The related pin's ramp and t
      - the point's hold
      - the point's hold
 
-For enable, a pull holds the pad at the rail it starts from until just before c2p_en rises. The pull is a conductance to that rail (a behavioural current source whose current is the conductance times the pad's distance from the rail), so switching it injects no charge. It ramps on over 0.2 ns at the disable, after the level at the end of the previous hold has been sampled, stays on while c2p is set, and ramps off over 0.2 ns, ending 0.3 ns before the ramp of c2p_en starts. Its conductance is (load + 0.3 pF) / 0.3 ns, so 4.33 mS at 1 pF and 34.3 mS at 10 pF. The pad capacitance is measured in parallel with the enable runs, so 0.3 pF is taken for every cell, above the largest pad capacitance measured (236 fF, sg13g2_IOPadInOut30mA at nominal), and the pull's time constant is at most 0.3 ns. The release is tied to the edge, so a retry with a longer release wait holds the pull longer too. When c2p_en rises, the pad is held only by its own charge and the load, and no termination is connected. The delay and transition are those of the pad, measured only on crossings after the start of the measured ramp.
+For enable, a pull holds the pad at the rail it starts from until just before c2p_en rises. The pull is a conductance to that rail (a behavioural current source whose current is the conductance times the pad's distance from the rail), so switching it injects no charge. It ramps on over 0.2 ns at the disable, after the level at the end of the previous hold has been sampled, stays on while c2p is set, and ramps off over 0.2 ns, ending 0.3 ns before the ramp of c2p_en starts. Its conductance is (load + 0.3 pF) / 0.3 ns, where the load is the capacitor outside the cell, so 4.33 mS for 1 pF and 34.3 mS for 10 pF. 0.3 pF is taken for every cell, above the largest pad capacitance measured (236 fF, sg13g2_IOPadInOut30mA at nominal), so the pull's time constant is at most 0.3 ns. The release is tied to the edge, so a retry with a longer release wait holds the pull longer too. When c2p_en rises, the pad is held only by its own charge and the load, and no termination is connected. The delay and transition are those of the pad, measured only on crossings after the start of the measured ramp.
 
 Without the pull the pad floated from the disable to the edge, and the disabled driver's gates kept coupling charge into it for most of the release wait, so the edge started beyond the rail. The table gives the pad's level when c2p_en starts to rise, over every enable point of each cell. The levels without the pull come from the enable arcs characterised with the code of commit 24e8d59 (``trips.characterise.characterise_arc`` on the four enable arcs at each corner). The levels with the pull come from ``trips characterise --corner nominal`` and ``trips characterise --corner burn-in`` at commit f83482e and, at cold-start, from the four enable arcs characterised alone with the same code. ngspice prints the levels to six digits, so a level near iovdd is known to within about 5 uV.
 
@@ -378,7 +378,7 @@ The receive tables therefore hold for a pad driven by a ramp, as a board or a te
 Pin capacitance
 ---------------
 
-The capacitance of every input and inout pin of the cell, and of every output pin with a three_state string, is measured by charge over swing. In this release these are the pads of sg13g2_IOPadIn and of the TriOut and InOut cells (swing iovdd), and c2p and c2p_en (swing vdd). The pins and their classes come from the project's cell table: the input pad of sg13g2_IOPadIn, the three-state output pads of the TriOut cells, the bidirectional pads of the InOut cells, and the core inputs c2p (cells with a drive arc) and c2p_en (cells with an enable arc). A core input is measured twice, with the other core input at 0 V and at vdd, because the latch it sets changes the load (c2p of the TriOut cells is about a third larger with c2p_en high, where the drive arcs are timed), and the larger mean is written. The pad of a three-state cell is measured with the driver off (c2p_en at 0 V) twice, with c2p at 0 V and at vdd. The larger mean is written here too, the first of equal ones. Both are stored in ``capacitance.json`` and printed by ``trips characterise``, and ``trips capacitance --corner NAME --cell CELL --pin PIN`` measures one pin in each of its states.
+The capacitance of every input and inout pin of the cell, and of every output pin with a three_state string, is measured by charge over swing. In this release these are the pads of sg13g2_IOPadIn and of the TriOut and InOut cells (swing iovdd), and c2p and c2p_en (swing vdd). The pins and their classes come from the project's cell table: the input pad of sg13g2_IOPadIn, the three-state output pads of the TriOut cells, the bidirectional pads of the InOut cells, and the core inputs c2p (cells with a drive arc) and c2p_en (cells with an enable arc). A core input is measured twice, with the other core input at 0 V and at vdd, because the latch it sets changes the load (c2p of the TriOut cells is about a third larger with c2p_en high, where the drive arcs are timed), and the larger mean is written. The pad of a three-state cell is measured with the driver off (c2p_en at 0 V) twice, with c2p at 0 V and at vdd. The larger mean is written here too, the first of equal ones. Both are stored in ``capacitance.json`` and printed by ``trips characterise``, and ``trips capacitance --corner NAME --cell CELL --pin PIN`` measures one pin in each of its states. The drive and enable arcs of a TriOut or InOut cell start once its pad is measured, because their loads are set from the written pad capacitance (see Liberty writer). The pad runs once however many arcs wait for it.
 
 A source ramps the pin from 0 V to its swing in 3 ns, starting at 1 ns, holds it for 5 ns, ramps it back in 3 ns and holds it for 5 ns more. It then makes the same cycle again, and only the second cycle is measured. From the operating point the inner node of a stacked gate in the decoder can sit where no later cycle leaves it, and it kept part of the first edge's charge (1.2 % on c2p and 2.6 % on c2p_en of sg13g2_IOPadTriOut30mA at nominal, c2p_en then reading 26.77 fF rising against 27.50 fF on later edges).
 
@@ -692,14 +692,14 @@ The writer builds ``trips_CORNER.lib`` from the kit's library of the same corner
    * - timing groups with cell_rise, rise_transition, cell_fall, fall_transition
      - the tables of the arcs that were not left out
 
-The index_2 of every drive and enable table is the load outside the cell, because the pad's own capacitance is part of the circuit simulated. OpenSTA adds the capacitance of the pad pin to the load of the net it drives, so a pad is timed at the load plus its own 110 fF or 218 fF. At the timed-path check's 5 pF this moved no arrival by more than 0.52 % against ngspice. The capacitance is still written on the pad pin, because a three-state or bidirectional pad is a load on its net while its driver is off.
+The index_2 of a table is total_output_net_capacitance, the capacitance of the whole net that the pin drives. OpenSTA sums it over every pin of the net, the driving pin included, so a pad of a TriOut or InOut cell with a set_load of 1 pF is timed at 1 pF plus the rise_capacitance of its pad pin for a rising edge and plus the fall_capacitance for a falling one. The pad's own capacitance is part of the circuit simulated, so each point of a drive or enable table of these cells is simulated with a capacitor of index_2 less the pad pin's written capacitance outside the cell, and the table then holds at index_2 what OpenSTA looks up there. The written capacitance is the mean of the two edges, and the rise and fall values differ from it by at most 0.03 fF at nominal. The disable tables do not depend on the load, the p2c pin carries no capacitance, and the pad of sg13g2_IOPadOut16mA is written without one, so for these index_2 is the capacitor outside the cell. The capacitance is written on the pad pin because a three-state or bidirectional pad is a load on its net while its driver is off. The kit's grids start at 1 pF, above every pad capacitance, so every grid point has a positive load outside the cell, and a table whose first index_2 is not above the pin's capacitance is left out.
 
 A pin without related_power_pin or related_ground_pin in the kit stops the writer. Every SI value passes through a single function, ``to_library``, which divides by the library's unit. The written text is parsed again with liberty-parser and every table value and capacitance is compared with the values in memory to a relative 1e-5. A library that reads back differently is not written. Nor is a library written in which a cell or pin lacks one of dont_touch, dont_use, cell_footprint, pad_drivers, bond_pads and drive_current that the kit gives it, or gives it another value, or whose define_cell_area lines differ from the kit's header. ABC skips only cells marked dont_use, so a pad cell without it could be mapped in place of a buffer. The header comment records the corner, the generating command (``trips characterise --corner CORNER``), the kit library whose header items were used, the options of every transient and the name and SHA-256 of the netlist characterised.
 
 Checks
 ------
 
-CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). The sign-off simulates ``build/netlist/sg13g2_io.sp``, the errata netlist with its fingers, with iovdd from the corner parameter vddio, so every point it simulates also judges the merged netlist the library was characterised on. Its configuration names all six cells. The own checks that simulate tables again (offgrid, offgrid_receive, offgrid_enable, disable_deck, receive_deck and timed_path) write a merged copy of the netlist the sign-off hands them, by the same rule, into their own run folder and simulate that. The z_state, pin_capacitance and core_capacitance checks simulate the sign-off's netlist as it is, because gmin is added per instance and off-state currents at the femtoampere level differ on the merged copy.
+CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). The sign-off simulates ``build/netlist/sg13g2_io.sp``, the errata netlist with its fingers, with iovdd from the corner parameter vddio, so every point it simulates also judges the merged netlist the library was characterised on. Its configuration names all six cells. The own checks that simulate tables again (offgrid, offgrid_receive, offgrid_enable, net_load, disable_deck, receive_deck and timed_path) write a merged copy of the netlist the sign-off hands them, by the same rule, into their own run folder and simulate that. The z_state, pin_capacitance and core_capacitance checks simulate the sign-off's netlist as it is, because gmin is added per instance and off-state currents at the femtoampere level differ on the merged copy.
 
 .. list-table::
    :header-rows: 1
@@ -724,6 +724,8 @@ CI signs the library off with ``signoff run signoff/trips.toml`` (kind models). 
 
 The logic check pulls a floating output with a conductance sized for about 22 fF, so the pads of the TriOut and InOut cells (110 fF to 236 fF with the driver off) do not reach 10 % of a rail in its time. Those four items stay in ``signoff/pending`` as 'tool:' rows with what was seen, and the Z check stands in.
 
+The arcs check places index_2 as a capacitor outside the cell, while the drive and enable tables of the TriOut and InOut cells hold index_2 as the net's total with the pad included (see Liberty writer). Near the smallest loads its items of these tables therefore miss by the pad's share of the load, and each item that misses stays in ``signoff/pending`` as a 'tool:' row that gives the table read at the check's load plus the pad's capacitance, and the net_load check stands in.
+
 The project's own checks run as ``[[bench]]`` commands of the same configuration, each with ``[[spec]]`` rows. Each refuses a library whose recorded netlist hash is not that of a file the sign-off netlist includes, and fails on a failed run, a missing table or an unreadable value.
 
 .. list-table::
@@ -743,7 +745,10 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
      - worst error of every receive table of the InOut cells against direct runs of the receive deck with c2p_en and c2p at 0 V, at one fixed-seed point near every grid node (0.1 to 0.4 of each interval away from it, in the cell above and right of it or below and left of it on the last line, so that the node weighs at least 0.36 there and the point is clear of every grid line and cell midpoint), at the interpolated zero crossings of cell_rise and cell_fall along every grid line, and at one point on the zero contour inside every cell whose corners change sign, as a share of 5 % or 2 ps, whichever is larger. The crossings along grid lines are points that refinement had checked, and the points near nodes and the crossings inside cells are points it never simulated. Each error line names the origin of its point. Both off-grid checks take the InOut cells from the project's cell table, fail on a pad written with a direction other than inout, and print a not compared line for an InOut cell whose arc was left out of the library
      - 1
    * - offgrid_enable (``trips.checks.offgrid --family enable``)
-     - worst error of every enable table of the InOut cells, which the sign-off does not simulate, against direct runs of the enable deck with the step and hold that the characteriser's pilot gives, at one fixed-seed point near every grid node, placed as for receive, as a share of 5 % or 2 ps, whichever is larger. It sees the interpolation error, and the step error is left to the step study and ``tests/test_step.py``
+     - worst error of every enable table of the InOut cells, which the sign-off does not simulate, against direct runs of the enable deck with the step and hold that the characteriser's pilot gives, at one fixed-seed point near every grid node, placed as for receive, as a share of 5 % or 2 ps, whichever is larger. Each point is run with a capacitor of its index_2 less the pad's written capacitance, and the tables are read at that capacitor plus the pad's rise_capacitance or fall_capacitance, as OpenSTA reads them. It sees the interpolation error, and the step error is left to the step study and ``tests/test_step.py``
+     - 1
+   * - net_load (``trips.checks.net_load``)
+     - worst error of the drive and enable tables of the TriOut and InOut cells as OpenSTA reads them against direct runs of the characteriser's decks (pilot, step and hold as the characteriser gives them). ``report_dcalc`` of OpenSTA (``sta/net_load.tcl``) gives the delay and transition of each edge at a set_load outside the cell, to which it adds the pad pin's rise or fall capacitance, and the direct run has that capacitor outside the cell. The points are drawn with a fixed seed, clear of the grid lines and the cell midpoints, one in the first index_2 interval of every index_1 interval, one in the last interval of both axes and two in intervals drawn at random, nine per arc. Any OpenSTA warning or unread report line fails the bench, and a cell left out of the library is printed as not compared
      - 1
    * - receive_deck (``trips.checks.receive_deck``)
      - at one grid point of each InOut cell's receive table, cell_rise, cell_fall and both transitions against a deck written apart from the template (own sources, waveforms written with wrdata, crossings found with numpy), at the point of that table where exchanging either the two delays or the two transitions moves the larger value most, among points whose delays are both at least 20 ps from zero. A cell whose receive arc was left out of the library is printed as not compared
@@ -800,13 +805,16 @@ The planted faults are patches in ``tests/faults``, each opening with a line tha
    * - z_state_driver_on (a test, not a [[fault]] entry)
      - the Z check's pull deck with c2p_en high
      - the figure of spec row z_state_settled, 0.99997 of the swing
+   * - index_2_as_external_load (a test, not a [[fault]] entry)
+     - every drive and enable point simulated with index_2 as the capacitor outside the cell
+     - ``tests/test_characterise.py::test_index_2_taken_as_the_external_load_is_seen``, whose copy runs its pilot at 1 pF and 10 pF instead of those less the pad
    * - inout_receive_edges_exchanged
      - the rise and fall tables of the receive arcs of both InOut cells exchanged
      - spec row receive_deck_worst
 
 The enable delays of sg13g2_IOPadTriOut30mA differ by far more than the sign-off's tolerance at the points it checks (Z1 2387 ps against Z0 1784 ps at 0.02 ns and 10 pF, 2209 ps against 1626 ps at 0.17 ns and 7 pF), so the exchange is visible there. With the driver on, the charge-over-swing measurement cannot give a capacitance at all, so the driver-on fault is caught by that refusal and not by the pin_capacitance spec row. Charges of opposite sign stop the corner, so no library is written, and a pad written without a capacitance fails the pin_capacitance check.
 
-After the sign-off, ``python -m trips.checks.pending`` prints ``signoff/pending``. It fails on a row that would let an accuracy check (arcs, reference, goals or an existing spec row) stand open, and on an arc or a refused capacitance run in ``misses.txt`` that no row names. ``make run`` copies the library to ``liberty/`` only when both pass.
+After the sign-off, ``python -m trips.checks.pending`` prints ``signoff/pending``. It fails on a row that would let an accuracy check (arcs, reference, goals or an existing spec row) stand open, and on an arc or a refused capacitance run in ``misses.txt`` that no row names. The one row it keeps under arcs is a 'tool:' row of a single item, without a wildcard, whose reason names a spec row of the configuration as "the own check NAME stands in". ``make run`` copies the library to ``liberty/`` only when both pass.
 
 Corners
 -------

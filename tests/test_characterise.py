@@ -12,7 +12,7 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from trips import characterise, decks, kit, ngspice, options
 from trips.cells import make_arc, subckt_ports_cached
-from trips.characterise import Counter, characterise_arc, retry_point, simulate_points
+from trips.characterise import Counter, characterise_arc, retry_point, simulate_points, table_record
 from trips.corners import get_corner
 from trips.ngspice import run_deck, run_pool
 
@@ -731,3 +731,100 @@ def test_a_pull_on_during_the_measured_rise_misses_the_reference(corner, netlist
     # the pull holds pad at iovdd through the disable, so the settle rule passes the point
     assert found["failure"] is None, found["failure"]
     assert misses(found["values"], reference, EDGE_QUANTITIES["z1"]) == ["cell_rise", "rise_transition"]
+
+
+# index_2 as the net's total capacitance
+
+PAD_CAPACITANCE = 0.11e-12
+LOADED_GRID = ([0.02e-9, 0.5e-9, 2.5e-9], [1e-12, 4e-12, 10e-12])
+
+
+def linear_values(slew, load):
+    """Values linear in both axes, so refinement inserts no line."""
+    return {"cell_rise": 1e-9 + slew + 100 * load, "rise_transition": 0.5e-9 + 200 * load,
+            "cell_fall": 0.8e-9 + slew + 90 * load, "fall_transition": 0.4e-9 + 180 * load}
+
+
+def recorded_loads(monkeypatch, cell, family, pin_capacitance):
+    """Loads of every point the arc simulates, by step, and its result, with ngspice left out."""
+    runs = []
+
+    def fake(arc, corner, netlist, ports, points, folder, cache_dir, counter, cores, retries=2):
+        runs.append([point.load for point in points])
+        return {(point.slew, point.load): linear_values(point.slew, point.load) for point in points}
+
+    monkeypatch.setattr(characterise, "simulate_points", fake)
+    arc = make_arc(cell, family, ACTIVE_HIGH)
+    result = characterise_arc(arc, get_corner("nominal"), Path("sg13g2_io.sp"), ("vss",), LOADED_GRID,
+                              Path("build"), None, Counter(), 4, pin_capacitance=pin_capacitance)
+    return runs, result
+
+
+@pytest.mark.parametrize("family", ["drive", "enable"])
+def test_each_index_2_is_simulated_at_itself_less_the_pin_capacitance(family, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    runs, result = recorded_loads(monkeypatch, "sg13g2_IOPadTriOut4mA", family, PAD_CAPACITANCE)
+    assert result.miss is None and result.pin_capacitance == PAD_CAPACITANCE
+    outside = [load - PAD_CAPACITANCE for load in LOADED_GRID[1]]
+    # the pilot runs at both end loads, then the grid
+    assert runs[0] == pytest.approx([outside[0], outside[-1]], rel=1e-12, abs=0)
+    assert sorted(set(runs[1])) == pytest.approx(outside, rel=1e-12, abs=0)
+    assert result.table.index_2 == LOADED_GRID[1]
+    for i, slew in enumerate(LOADED_GRID[0]):
+        for j, load in enumerate(outside):
+            assert result.table.values("rise_transition")[i][j] == pytest.approx(
+                linear_values(slew, load)["rise_transition"], rel=1e-12, abs=0)
+    assert table_record(result, [])["pin_capacitance"] == PAD_CAPACITANCE
+
+
+def test_without_a_pin_capacitance_index_2_is_the_load(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    runs, result = recorded_loads(monkeypatch, "sg13g2_IOPadOut16mA", "drive", 0.0)
+    assert runs[0] == [1e-12, 10e-12]
+    assert sorted(set(runs[1])) == LOADED_GRID[1]
+
+
+@pytest.mark.parametrize("capacitance, refused", [(1e-12 - 1e-18, False), (1e-12, True), (1e-12 + 1e-18, True)])
+def test_a_pin_capacitance_at_or_above_the_first_index_2_leaves_the_arc_out(capacitance, refused, tmp_path,
+                                                                              monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    runs, result = recorded_loads(monkeypatch, "sg13g2_IOPadTriOut4mA", "drive", capacitance)
+    if refused:
+        assert runs == [] and result.table is None
+        assert result.miss.startswith("index_2 of 1 pF is not above the pin's own")
+    else:
+        assert result.miss is None and runs[0][0] == pytest.approx(1e-18, abs=1e-24)
+
+
+PATCHED_LOADS = """
+import json, sys
+sys.path.insert(0, ".")
+from pathlib import Path
+from trips import characterise
+from trips.cells import make_arc
+from trips.characterise import Counter
+from trips.corners import get_corner
+runs = []
+def fake(arc, corner, netlist, ports, points, *rest, **options):
+    runs.append([point.load for point in points])
+    return {{(point.slew, point.load): {{"cell_rise": 1e-9, "rise_transition": 0.5e-9 + 200 * point.load,
+             "cell_fall": 1e-9, "fall_transition": 0.4e-9 + 180 * point.load}} for point in points}}
+characterise.simulate_points = fake
+arc = make_arc("sg13g2_IOPadTriOut4mA", "drive", "{three_state}")
+characterise.characterise_arc(arc, get_corner("nominal"), Path("sg13g2_io.sp"), ("vss",), {grid!r}, Path(sys.argv[1]),
+                              None, Counter(), 4, pin_capacitance={capacitance!r})
+print(json.dumps({{"module": characterise.__file__, "pilot": runs[0]}}))
+""".format(three_state=ACTIVE_HIGH, grid=LOADED_GRID, capacitance=PAD_CAPACITANCE)
+
+
+def test_index_2_taken_as_the_external_load_is_seen(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "trips", copy / "trips", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "corners.toml", copy)
+    subprocess.run(["git", "apply", str(FAULTS / "index_2_as_external_load.patch")], cwd=copy, check=True)
+    run = subprocess.run([sys.executable, "-c", PATCHED_LOADS, str(tmp_path / "build")], cwd=copy,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    found = json.loads(run.stdout.splitlines()[-1])
+    assert found["module"] == str(copy / "trips" / "characterise.py")
+    assert found["pilot"] == [1e-12, 10e-12]

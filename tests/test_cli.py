@@ -432,3 +432,67 @@ def test_collected_capacitances(corner, results, stopped):
     assert list(pins) == [("cell_a", "pad")]
     assert out == {"cell_b"}
     assert misses == ["cell_b/capacitance/nominal  pad with c2p low: refused"]
+
+
+# drive and enable arcs wait for the pad capacitance that index_2 counts
+
+LOADED_CELL = "sg13g2_IOPadTriOut4mA"
+
+
+@pytest.fixture
+def loaded_run(tmp_path, monkeypatch):
+    """characterise of a three-state cell and sg13g2_IOPadOut16mA with prepared arcs and capacitances;
+    records each arc's pin capacitance and each capacitance run."""
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("* stand-in netlist\n")
+    monkeypatch.setattr(cli, "build_netlists", lambda *arguments: (netlist, netlist))
+    arcs, measured_runs, pads = {}, [], {"c2p_low": 110e-15, "c2p_high": 111e-15}
+
+    def characterised(arc, *arguments, pin_capacitance=None):
+        arcs[(arc.cell, arc.family)] = pin_capacitance
+        return ArcResult(arc, None, miss="no number at p0: prepared", folder=str(tmp_path))
+    monkeypatch.setattr(cli, "characterise_arc", characterised)
+
+    def measured(cell, pin, corner, netlist, folder, side_pins=None, cache_dir=None):
+        measured_runs.append((cell, pin, Path(folder).name))
+        if pin != "pad":
+            return case(30e-15)
+        value = pads[Path(folder).name.split("pad_")[1]]
+        if value is CapacitanceError:
+            raise CapacitanceError(f"prepared refusal (runs in {folder})")
+        return case(value)
+    monkeypatch.setattr(cli, "measure_pin_capacitance", measured)
+
+    def run():
+        command = ["characterise", "--corner", "nominal", "--cells", LOADED_CELL, "sg13g2_IOPadOut16mA",
+                   "--cores", "2", "--build", str(tmp_path / "build")]
+        return cli.main(command)
+    return run, arcs, measured_runs, pads
+
+
+def test_drive_and_enable_arcs_take_the_written_pad_capacitance(loaded_run):
+    run, arcs, measured_runs, _ = loaded_run
+    assert run() == 0
+    assert arcs[(LOADED_CELL, "drive")] == 111e-15 and arcs[(LOADED_CELL, "enable")] == 111e-15
+    assert arcs[(LOADED_CELL, "disable")] is None and arcs[("sg13g2_IOPadOut16mA", "drive")] is None
+    # two arcs and two cases ask for the pad, which runs once per case
+    assert sorted(name for cell, pin, name in measured_runs if pin == "pad") == ["capacitance_pad_c2p_high",
+                                                                                 "capacitance_pad_c2p_low"]
+
+
+def test_a_refused_pad_capacitance_leaves_the_cell_out_without_its_loaded_arcs(loaded_run, capsys):
+    run, arcs, measured_runs, pads = loaded_run
+    pads["c2p_high"] = CapacitanceError
+    assert run() == 0
+    assert (LOADED_CELL, "drive") not in arcs and (LOADED_CELL, "enable") not in arcs
+    assert (LOADED_CELL, "disable") in arcs
+    assert f"trips: miss: {LOADED_CELL}/capacitance/nominal  pad with c2p high: prepared refusal" in \
+        capsys.readouterr().err
+
+
+@pytest.mark.parametrize("low, high, written", [(110e-15, 111e-15, 111e-15), (111e-15, 110e-15, 111e-15)])
+def test_the_larger_pad_case_is_the_capacitance_index_2_counts_in_either_order(loaded_run, low, high, written):
+    run, arcs, _, pads = loaded_run
+    pads.update(c2p_low=low, c2p_high=high)
+    assert run() == 0
+    assert arcs[(LOADED_CELL, "drive")] == written

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -569,17 +570,23 @@ def fake_check(tmp_path, monkeypatch, corner, library_text, family, change=lambd
     netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
     monkeypatch.setattr(offgrid, "same_circuit", lambda library_text, netlist_text: None)
     tables = {arc.cell: arc for arc in library_arcs(library_text, family)}
+    pads = {}
     rendered, sent = [], []
 
     def simulate(arc, corner_used, netlist_used, ports, points, *rest):
+        if family == "enable" and not pads:
+            pads.update(offgrid.written_pads(library_text))
         rendered.append(decks.transition_deck(arc, corner, netlist_used, ports, points))
         sent.append(points)
         arc_tables = tables[arc.cell]
         found = {}
         for point in points:
+            # an enable table holds the net's total, the pad's own rise or fall capacitance included
+            net = {quantity: point.load + (offgrid.pad_capacitance(pads[arc.cell], quantity) if pads else 0.0)
+                   for quantity in decks.QUANTITIES}
             found[(point.slew, point.load)] = {
                 quantity: change(quantity, float(interpolator(arc_tables.index_1, arc_tables.index_2,
-                                                              arc_tables.values[quantity])((point.slew, point.load))))
+                                                              arc_tables.values[quantity])((point.slew, net[quantity]))))
                 for quantity in decks.QUANTITIES}
         return found
 
@@ -602,20 +609,28 @@ def test_enable_runs_drive_c2p_en_of_the_inout_cell_and_print_the_worst(tmp_path
         assert "vdata c2p 0 pwl(" in deck and "cload pad 0 " in deck
         assert "xdut " in deck and f" {SIXTEEN}\n" in deck
     pilot_points, points = sent
+    # the pilot runs at the end loads of the grid less the pad's written 178 fF, as the characteriser's
     assert np.array([(point.slew, point.load) for point in pilot_points]) == pytest.approx(
-        np.array([(0.02e-9, 1e-12), (0.02e-9, 10e-12)]))
+        np.array([(0.02e-9, 0.822e-12), (0.02e-9, 9.822e-12)]), rel=1e-9, abs=0)
     for point in pilot_points:
         assert point.options == options.chosen("enable")
         assert point.max_step == options.chosen("enable").max_step(point.slew)
         assert point.hold == decks.start_hold("enable", point.slew, point.load)
     # the characteriser's own step and hold, set from the pilot
     (arc_tables,) = library_arcs(enable_case("cells"), "enable")
-    pilot_values = [{quantity: float(values[0][j]) for quantity, values in arc_tables.values.items()} for j in (0, 2)]
+    pads = offgrid.written_pads(enable_case("cells"))
+    pilot_values = [{quantity: float(interpolator(arc_tables.index_1, arc_tables.index_2, values)(
+        (0.02e-9, load + offgrid.pad_capacitance(pads[SIXTEEN], quantity))))
+        for quantity, values in arc_tables.values.items()} for load in (0.822e-12, 9.822e-12)]
     pilot_values = [dict(values, cell_fall=values["cell_fall"] / 1.01) for values in pilot_values]
-    expectation = Expectation.from_values((1e-12, 10e-12), pilot_values)
+    expectation = Expectation.from_values((0.822e-12, 9.822e-12), pilot_values)
     assert len(points) == 9
     for point in points:
-        assert point == expectation.point("enable", point.name, point.slew, point.load)
+        expected = expectation.point("enable", point.name, point.slew, point.load)
+        assert replace(point, hold=None, max_step=None, scale=None) == replace(expected, hold=None, max_step=None,
+                                                                              scale=None)
+        for name in ("hold", "max_step", "scale"):
+            assert getattr(point, name) == pytest.approx(getattr(expected, name), rel=1e-12)
     assert max(point.max_step for point in points) > options.chosen("enable").floor
     output = capsys.readouterr().out
     assert "sg13g2_IOPadTriOut30mA" not in output
@@ -770,4 +785,5 @@ def test_an_enable_pad_without_a_three_state_string_fails(tmp_path, monkeypatch,
                                         enable_case("cells").replace("three_state : \"c2p_en'\";", ""), "enable")
     assert offgrid.main(arguments) == 1
     assert rendered == []
-    assert "no three_state string" in capsys.readouterr().err
+    # the pad capacitance reader refuses a three-state pad without the string first
+    assert "pin pad is a three_state_pad, which has a three_state" in capsys.readouterr().err

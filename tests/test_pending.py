@@ -12,6 +12,10 @@ max = 25
 name = "z_state_distance"
 figure = "z_state.worst_distance"
 max = 0.1
+[[spec]]
+name = "net_load_worst"
+figure = "net_load.worst_ratio"
+max = 1
 """
 
 
@@ -88,3 +92,24 @@ def test_command_passes_and_prints_the_list(tmp_path, config, capsys):
     pending = write(tmp_path, "report:drift   not built yet\n")
     assert main(["--pending", str(pending), "--config", str(config)]) == 0
     assert "report:drift  not built yet" in capsys.readouterr().out
+
+
+ITEM = "trips:arcs:sg13g2_IOPadInOut30mA/nominal/slew/c2p-pad/rise"
+TOOL = "tool: the arcs check places index_2 outside the cell; the own check net_load_worst stands in"
+
+
+def test_a_tool_row_of_one_arcs_item_with_an_own_check_standing_in_is_kept(config):
+    assert accuracy_rows({ITEM: TOOL}, [config]) == []
+
+
+@pytest.mark.parametrize("key, reason", [
+    (ITEM, TOOL.replace("tool: ", "")),
+    (ITEM, TOOL.replace("net_load_worst", "net_load_best")),
+    (ITEM, "tool: the arcs check places index_2 outside the cell"),
+    ("trips:arcs:sg13g2_IOPadInOut30mA/nominal/slew/*", TOOL),
+    ("trips:arcs", TOOL),
+    ("trips:reference", TOOL),
+    ("trips:spec:kit_drive_delay", TOOL),
+])
+def test_other_tool_rows_under_an_accuracy_check_are_refused(config, key, reason):
+    assert accuracy_rows({key: reason}, [config]) == [key]

@@ -27,6 +27,8 @@ POINT_STEPS = 4000
 HOLD_REASONS = ("out of interval", "did not settle")
 # families whose pad is held by an ideal source, so that the load carries no current
 LOAD_FREE = ("disable",)
+# families whose tables OpenSTA looks up at the net's total capacitance, the output pin's own included
+LOADED_FAMILIES = ("drive", "enable")
 RELEASE_REASONS = ("not at the rail", "moved after the pull", "not steady")
 
 
@@ -263,11 +265,25 @@ class ArcResult:
     worst_check: dict = field(default_factory=dict)
     expectation: Expectation | None = None
     comparison: readback.Readback | None = None
+    # the output pin's own capacitance, which each external load left out of index_2
+    pin_capacitance: float = 0.0
 
 
-def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counter, cores, readback_point=None):
+def external_load(index_2, pin_capacitance):
+    """The capacitor outside the cell that gives index_2 as the net's total with the pin's own capacitance."""
+    load = index_2 - pin_capacitance
+    if pin_capacitance and not load > 0:
+        raise ValueError(f"index_2 of {index_2 * 1e12:.4g} pF is not above the pin's own "
+                         f"{pin_capacitance * 1e12:.4g} pF")
+    return load
+
+
+def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counter, cores, readback_point=None,
+                     pin_capacitance=0.0):
     """grid is (index_1, index_2) in seconds and farads.
 
+    index_2 is the net's total capacitance, as OpenSTA computes it, so each point is simulated with an
+    external capacitor of index_2 less pin_capacitance, the capacitance written on the output pin.
     With a readback point, the receiver of a bidirectional cell is compared across the two enable
     states after its table is measured, and the arc is left out if they differ.
     """
@@ -280,17 +296,25 @@ def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counte
         if arc.family in LOAD_FREE:
             # each slew runs once at the first load and its values stand at every load
             slews = sorted({x for x, _ in coordinates})
-            points = [expectation.point(arc.family, f"p{index}", x, index_2[0]) for index, x in enumerate(slews)]
+            points = [expectation.point(arc.family, f"p{index}", x, loads[0]) for index, x in enumerate(slews)]
             measured = simulate_points(arc, corner, netlist, ports, points, folder / f"step{calls['count']}",
                                        cache_dir, counter, cores)
-            return {(x, y): measured[(x, index_2[0])] for x, y in coordinates}
-        points = [expectation.point(arc.family, f"p{index}", x, y) for index, (x, y) in enumerate(coordinates)]
-        return simulate_points(arc, corner, netlist, ports, points, folder / f"step{calls['count']}",
-                               cache_dir, counter, cores)
+            return {(x, y): measured[(x, loads[0])] for x, y in coordinates}
+        outside = {(x, y): (x, external_load(y, pin_capacitance)) for x, y in coordinates}
+        points = [expectation.point(arc.family, f"p{index}", *outside[coordinate])
+                  for index, coordinate in enumerate(coordinates)]
+        measured = simulate_points(arc, corner, netlist, ports, points, folder / f"step{calls['count']}",
+                                   cache_dir, counter, cores)
+        return {coordinate: measured[outside[coordinate]] for coordinate in coordinates}
 
     index_1, index_2 = (list(axis) for axis in grid)
     try:
-        expectation = pilot(arc, corner, netlist, ports, grid, folder / "pilot", cache_dir, counter, cores)
+        loads = [external_load(y, pin_capacitance) for y in index_2]
+    except ValueError as error:
+        return ArcResult(arc, None, miss=str(error), folder=str(folder))
+    try:
+        expectation = pilot(arc, corner, netlist, ports, (index_1, loads), folder / "pilot", cache_dir, counter,
+                            cores)
         points = simulate([(x, y) for x in index_1 for y in index_2])
         table = Table(index_1, index_2, points, decks.QUANTITIES)
         refinement = refine(table, simulate)
@@ -298,7 +322,7 @@ def characterise_arc(arc, corner, netlist, ports, grid, build, cache_dir, counte
         return ArcResult(arc, None, miss=f"no number at {failure.point}: {failure.reason}",
                          folder=str(failure.folder))
     result = ArcResult(arc, table, refinement.rounds, refinement.checks, folder=str(folder),
-                       expectation=expectation)
+                       expectation=expectation, pin_capacitance=pin_capacitance)
     if not refinement.ok:
         miss = worst(refinement.misses)
         result.table = None
@@ -325,7 +349,7 @@ def table_record(result, reruns):
     arc = result.arc
     record = {"cell": arc.cell, "family": arc.family, "related_pin": arc.related_pin, "pin": arc.pin,
               "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
-              "rounds": result.rounds, "checks": result.checks,
+              "pin_capacitance": result.pin_capacitance, "rounds": result.rounds, "checks": result.checks,
               "miss": result.miss, "folder": result.folder, "reruns": reruns}
     if result.table is not None:
         table = result.table

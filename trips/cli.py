@@ -2,6 +2,7 @@ import argparse
 import json
 import resource
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from trips import cells as cell_table
 from trips import corners as corner_table
 from trips import decks, kit, ngspice
 from trips.capacitance import CapacitanceError, OppositeCharges, measure_pin_capacitance
-from trips.characterise import characterise_arc, table_record, Counter
+from trips.characterise import LOADED_FAMILIES, ArcResult, characterise_arc, table_record, Counter
 from trips.corners import CornerError
 from trips.liberty import library_name, write_library
 from trips.netlist import build_netlists, diodes_library
@@ -176,6 +177,48 @@ def collect_capacitances(cases, results, corner):
     return {key: found for key, found in pins.items() if key[0] not in out}, out, misses
 
 
+class PinCapacitances:
+    """Each pin's measured cases, run once however many jobs ask for them.
+
+    The drive and enable arcs of a cell wait for the capacitance of its pad, because each of their points
+    is simulated with index_2 less that capacitance.
+    """
+
+    def __init__(self, corner, netlist, build, cache):
+        self.corner, self.netlist, self.build, self.cache = corner, netlist, build, cache
+        self.lock = threading.Lock()
+        self.pins = {}
+
+    def case(self, cell, pin, label, levels):
+        return self.cases(cell, pin)[label]
+
+    def cases(self, cell, pin):
+        with self.lock:
+            entry = self.pins.setdefault((cell, pin), {"lock": threading.Lock(), "found": None})
+        with entry["lock"]:
+            if entry["found"] is None:
+                entry["found"] = {label: measured_case(cell, pin, self.corner, self.netlist,
+                                                       case_folder(self.build, self.corner, cell, pin, label),
+                                                       levels, self.cache)
+                                  for label, levels in side_levels(cell, pin, self.corner).items()}
+            return entry["found"]
+
+    def written(self, cell, pin):
+        """The capacitance the library writes on the pin, in farads, or None where a case was refused."""
+        found = self.cases(cell, pin)
+        if any(isinstance(value, CapacitanceError) for value in found.values()):
+            return None
+        return larger(found)[1].mean
+
+
+def loaded_arc(capacitances, arc, *arguments):
+    """An arc whose index_2 counts the output pin's own capacitance, once the pin is measured."""
+    capacitance = capacitances.written(arc.cell, arc.pin)
+    if capacitance is None:
+        return ArcResult(arc, None, miss=f"no capacitance of {arc.pin}, which index_2 counts")
+    return characterise_arc(arc, *arguments, pin_capacitance=capacitance)
+
+
 def readback_point(kit_library, arc, grid):
     """The cell's own driver moves the pad at the fastest c2p slew into the smallest drive load."""
     slews, pad_loads = kit.arc_grid(kit_library, cell_table.make_arc(arc.cell, "drive"))
@@ -214,17 +257,21 @@ def characterise(corner, cells, build=BUILD, require_cache=False, cores=None):
     arcs = [arc for arc in cell_table.built_arcs(kit_library) if arc.cell in cells]
     counter = Counter()
     launched = processes_launched()
+    capacitances = PinCapacitances(corner, netlist, build, cache)
     jobs = []
     for arc in arcs:
         grid = kit.arc_grid(kit_library, arc)
         ports = cell_table.subckt_ports_cached(arc.cell)
         point = readback_point(kit_library, arc, grid) if arc.family == "receive" and "c2p_en" in ports else None
-        jobs.append((characterise_arc, (arc, corner, netlist, ports, grid, build, cache, counter, cores, point)))
+        arguments = (arc, corner, netlist, ports, grid, build, cache, counter, cores, point)
+        if arc.family in LOADED_FAMILIES and arc.pin in capacitance_pins(kit_library, arc.cell):
+            jobs.append((loaded_arc, (capacitances, *arguments)))
+        else:
+            jobs.append((characterise_arc, arguments))
     cases = [(cell, pin, label, levels) for cell in cells for pin in capacitance_pins(kit_library, cell)
              for label, levels in side_levels(cell, pin, corner).items()]
-    for cell, pin, label, levels in cases:
-        jobs.append((measured_case, (cell, pin, corner, netlist, case_folder(build, corner, cell, pin, label),
-                                     levels, cache)))
+    for case in cases:
+        jobs.append((capacitances.case, case))
     results = run_pool(jobs, workers=len(jobs))
     arc_results = results[:len(arcs)]
     pins, out_cells, capacitance_misses = collect_capacitances(cases, results[len(arcs):], corner)

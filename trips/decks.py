@@ -33,8 +33,8 @@ SETUP_RAMP = 25e-12
 PULL_RAMP = 0.2e-9
 PULL_GAP = 0.3e-9
 PULL_TIME_CONSTANT = 0.3e-9
-# pad capacitance is measured in parallel with the enable runs, so one value above every measured
-# one (236 fF, plus 6 % at burn-in) is used
+# one value above every measured pad capacitance (236 fF, plus 6 % at burn-in), added to the load
+# outside the cell, so the pull's strength does not wait for the cell's capacitance run
 PULL_PAD_CAPACITANCE = 0.3e-12
 # time constants of settle after the expected delay; a single pole needs 6.9 to reach 0.1 %, and
 # 4.6 left 0.078 % of the swing that moved a delay by 0.083 % ("Design review findings", R4)

@@ -9,6 +9,9 @@ library (offgrid_case) {
       is_pad : true;
       function : "c2p";
       three_state : "c2p_en'";
+      capacitance : 0.218;
+      rise_capacitance : 0.2182;
+      fall_capacitance : 0.2178;
       timing () {
         related_pin : "c2p";
         timing_type : combinational;
@@ -89,6 +92,9 @@ library (offgrid_case) {
       is_pad : true;
       function : "c2p";
       three_state : "c2p_en'";
+      capacitance : 0.178;
+      rise_capacitance : 0.1783;
+      fall_capacitance : 0.1777;
       timing () {
         related_pin : "c2p";
         timing_type : combinational;

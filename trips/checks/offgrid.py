@@ -9,8 +9,9 @@ from liberty.parser import parse_liberty
 
 from trips import decks, options
 from trips.cells import ARC_PINS, CELL_FAMILIES, ThreeStateError, make_arc, subckt_ports_cached
-from trips.characterise import LOAD_FREE, Counter, PointFailure, pilot, simulate_points
+from trips.characterise import LOAD_FREE, LOADED_FAMILIES, Counter, PointFailure, pilot, simulate_points
 from trips.checks.kit_tables import INCLUDE, KitCompareError, same_circuit, table, text
+from trips.checks.pin_capacitance import PinCapacitanceError, library_pins
 from trips.corners import get_corner
 from trips.kit import KitError, _unit
 from trips.netlist import MERGED_NAME, MergeError, build_merged_netlist
@@ -282,12 +283,20 @@ class Error:
         return self.seconds / self.bound
 
 
-def errors(arc_tables, point, direct, origin=""):
+def errors(arc_tables, point, direct, origin="", pad=None):
+    """Table against direct run at each quantity; with a pad, point holds the external load, and each
+    table is looked up where OpenSTA looks it up, at that load plus the pad's rise or fall capacitance."""
     found = []
     for quantity in decks.QUANTITIES:
         lookup = interpolator(arc_tables.index_1, arc_tables.index_2, arc_tables.values[quantity])
-        found.append(Error(arc_tables.cell, quantity, point, float(lookup(point)), float(direct[quantity]), origin))
+        at = point if pad is None else (point[0], point[1] + pad_capacitance(pad, quantity))
+        found.append(Error(arc_tables.cell, quantity, point, float(lookup(at)), float(direct[quantity]), origin))
     return found
+
+
+def pad_capacitance(pad, quantity):
+    """The capacitance OpenSTA adds to a net for an edge of the pad: rise_capacitance for a rise."""
+    return pad.rise_capacitance if "rise" in quantity else pad.fall_capacitance
 
 
 def worst(found):
@@ -318,14 +327,17 @@ def expected_transition(arc_tables, point):
     return found
 
 
-def direct_runs(arc_tables, family, coordinates, corner, netlist, folder, cores):
-    """Runs every point with the project's deck and side pins.
+def direct_runs(arc_tables, family, coordinates, corner, netlist, folder, cores, pin_capacitance=0.0,
+                piloted=None):
+    """Runs every point, (slew, external load), with the project's deck and side pins.
 
     Points of a piloted family get the step and hold the characteriser gives them after its own pilot
-    run. The others get the family's chosen option set with the maximum step of the characteriser's
-    table points, from the smaller of the slew and the table's expected output transition there, and
-    the family's starting hold.
+    run, which runs at the table's end loads less pin_capacitance as the characteriser's does. The
+    others get the family's chosen option set with the maximum step of the characteriser's table
+    points, from the smaller of the slew and the table's expected output transition there, and the
+    family's starting hold.
     """
+    piloted = family in PILOTED if piloted is None else piloted
     try:
         arc = make_arc(arc_tables.cell, family, arc_tables.three_state)
     except ThreeStateError as error:
@@ -339,17 +351,18 @@ def direct_runs(arc_tables, family, coordinates, corner, netlist, folder, cores)
         raise OffGridError(error.args[0]) from None
     runs = Path(folder) / arc.cell / family
     try:
-        if family in PILOTED:
-            grid = (arc_tables.index_1, arc_tables.index_2)
+        if piloted:
+            grid = (arc_tables.index_1, np.asarray(arc_tables.index_2) - pin_capacitance)
             expectation = pilot(arc, corner, netlist, ports, grid, runs / "pilot", None, Counter(), cores)
             points = [expectation.point(family, f"p{index}", slew, load)
                       for index, (slew, load) in enumerate(coordinates)]
         else:
             option_set = options.chosen(family)
-            points = [decks.Point.with_options(f"p{index}", slew, load, option_set,
-                                               min(slew, expected_transition(arc_tables, (slew, load))),
-                                               hold=decks.start_hold(family, slew, load))
-                      for index, (slew, load) in enumerate(coordinates)]
+            points = [decks.Point.with_options(
+                f"p{index}", slew, load, option_set,
+                min(slew, expected_transition(arc_tables, (slew, load + pin_capacitance))),
+                hold=decks.start_hold(family, slew, load))
+                for index, (slew, load) in enumerate(coordinates)]
         measured = simulate_points(arc, corner, netlist, ports, points, runs, None, Counter(), cores)
     except PointFailure as failure:
         raise OffGridError(f"{arc.name}: no number at {failure.point}: {failure.reason} "
@@ -364,15 +377,32 @@ def simulated_netlist(signoff_netlist):
     return Path(included[0]).resolve()
 
 
+def written_pads(library_text):
+    try:
+        return {pin.cell: pin for pin in library_pins(library_text)}
+    except PinCapacitanceError as error:
+        raise OffGridError(f"pad capacitance: {error}") from None
+
+
 def check(library_text, family, corner, netlist, folder, cores):
-    """Errors at every chosen point, and the InOut cells left uncompared with the reason."""
+    """Errors at every chosen point, and the InOut cells left uncompared with the reason.
+
+    index_2 of an enable table is the net's total capacitance, so each point is run with an external
+    load of its index_2 less the capacitance written on the pad.
+    """
     found = []
-    for arc_tables in library_arcs(library_text, family):
+    arcs = library_arcs(library_text, family)
+    pads = written_pads(library_text) if family in LOADED_FAMILIES else {}
+    for arc_tables in arcs:
         chosen = chosen_points(arc_tables, family)
-        coordinates = [point for point, _ in chosen]
-        runs = direct_runs(arc_tables, family, coordinates, corner, netlist, folder, cores)
+        pad = pads.get(arc_tables.cell)
+        if family in LOADED_FAMILIES and pad is None:
+            raise OffGridError(f"{arc_tables.cell} has {TIMING_TYPES[family]} tables but no pad capacitance")
+        offset = pad.capacitance if pad is not None else 0.0
+        coordinates = [(slew, load - offset) for (slew, load), _ in chosen]
+        runs = direct_runs(arc_tables, family, coordinates, corner, netlist, folder, cores, offset)
         for (point, direct), (_, origin) in zip(runs, chosen):
-            found += errors(arc_tables, point, direct, origin)
+            found += errors(arc_tables, point, direct, origin, pad)
     return found, uncompared(library_text, family)
 
 
@@ -397,7 +427,8 @@ def main(argv=None):
         print(f"offgrid check failed: {error}", file=sys.stderr)
         return 1
     for error in found:
-        print(f"{error.cell} {error.quantity} at {error.point[0] * 1e9:.4g} ns, {error.point[1] * 1e12:.4g} pF: "
+        print(f"{error.cell} {error.quantity} at {error.point[0] * 1e9:.4g} ns, {error.point[1] * 1e12:.4g} pF "
+              f"outside the cell: "
               f"table {error.table * 1e12:.1f} ps, direct run {error.direct * 1e12:.1f} ps, "
               f"{error.seconds * 1e12:.2f} ps of {error.bound * 1e12:.2f} ps allowed"
               + (f" ({error.origin})" if error.origin else ""))

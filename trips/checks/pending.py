@@ -8,6 +8,9 @@ from pathlib import Path
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 # sign-off checks that judge accuracy; a row under them would hide a missed figure
 ACCURACY_CHECKS = ("arcs", "reference", "goals")
+# an arcs item that the sign-off itself cannot judge may stand, one item to a row, when an own
+# spec row of the configuration stands in for it
+TOOL_STAND_IN = re.compile(r"^tool: .*\bthe own check (\w+) stands in\b")
 
 
 class PendingError(RuntimeError):
@@ -41,16 +44,24 @@ def spec_rows(configurations):
     return names
 
 
+def tool_item(key, reason, specs):
+    """A 'tool:' row of one arcs item, without a wildcard, whose reason names an own spec row that stands in."""
+    parts = key.split(":")
+    match = TOOL_STAND_IN.match(reason)
+    return (len(parts) == 3 and parts[1] == "arcs" and not any(mark in key for mark in "*?[")
+            and match is not None and (parts[0], match.group(1)) in specs)
+
+
 def accuracy_rows(rows, configurations):
     """Rows that would let a built accuracy check stand in pending."""
     specs = spec_rows(configurations)
     configs = {config for config, _ in specs} | {Path(path).stem for path in configurations}
     found = []
-    for key in rows:
+    for key, reason in rows.items():
         parts = key.split(":")
         if len(parts) < 2 or not any(fnmatch.fnmatch(config, parts[0]) for config in configs):
             continue
-        if parts[1] in ACCURACY_CHECKS:
+        if parts[1] in ACCURACY_CHECKS and not tool_item(key, reason, specs):
             found.append(key)
         elif parts[1] == "spec" and len(parts) > 2 and any(
                 fnmatch.fnmatch(config, parts[0]) and fnmatch.fnmatch(name, parts[2])

@@ -27,6 +27,8 @@ This release characterises all six cells at the nominal corner: sg13g2_IOPadOut1
 
 An unknown corner, cell or pin, a PDK_ROOT that is not set or holds no ihp-sg13g2 kit, a kit that lacks a file the command reads (netlist, Liberty, LEF, model libraries, .spiceinit or its OSDI files), and a corners.toml that does not read stop `trips` with one line on stderr that names the problem and what to do, and exit status 2.
 
+The index_2 of every drive and enable table is the net's total capacitance as OpenSTA computes it, the pad pin's own capacitance included, so a user sets the load outside the pad with set_load as usual. The sign-off's arcs check places index_2 outside the cell, and its items of these tables that miss for that reason stand in signoff/pending as 'tool:' rows ("Measurement method", Liberty writer and Checks).
+
 A capacitance run whose two edges give charges of opposite sign means that a driver is on, and it stops `trips characterise` with one line and status 2, leaving no results or library of that corner. Any other refused capacitance run leaves its cell out of the corner's library, with one line on stderr and a line in `build/trips/CORNER/misses.txt`, which must then stand in signoff/pending.
 
 CI runs `.ci/run`, which installs what the machine lacks and calls `make test`.
@@ -44,7 +46,7 @@ The project also needs the sign-off command `signoff`, which judges the written 
 | path | holds |
 |---|---|
 | trips/ | the package: kit reader, corners, errata netlist, decks, ngspice runner, tables and refinement, capacitance, Liberty writer, checks |
-| sta/ | the Verilog netlist, Tcl and deck template of the timed-path check, and the Tcl of the read-back path test |
+| sta/ | the Verilog netlist, Tcl and deck template of the timed-path check, the Tcl of the net-load check and of the read-back path test |
 | synth/ | the Yosys script that maps a small design onto the pads with iopadmap |
 | trips/templates/ | deck templates and the Liberty template |
 | corners.toml | the named corners |
