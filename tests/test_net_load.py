@@ -35,14 +35,27 @@ def share(axis, value):
     return (value - axis[index]) / (axis[index + 1] - axis[index])
 
 
-def test_points_fill_the_first_load_interval_of_every_slew_interval_and_the_last_intervals():
+def node_weight(axis, node, value):
+    """The weight of a node in linear interpolation at value along one axis."""
+    index = min(max(interval(axis, value), 0), len(axis) - 2)
+    part = share(axis, value)
+    if node == index:
+        return 1 - part
+    if node == index + 1:
+        return part
+    return 0.0
+
+
+def test_every_node_weighs_at_least_036_and_the_first_load_interval_and_last_intervals_hold_points():
     points = net_points(INDEX_1, INDEX_2, np.random.default_rng(net_load.SEED))
-    first = [point for point in points if point[2] == "first load interval"]
-    assert sorted(interval(INDEX_1, slew) for slew, _, _ in first) == list(range(len(INDEX_1) - 1))
-    assert all(interval(INDEX_2, load) == 0 for _, load, _ in first)
-    last = [point for point in points if point[2] == "last intervals"]
-    assert [(interval(INDEX_1, slew), interval(INDEX_2, load)) for slew, load, _ in last] == [(5, 4)]
-    assert len(points) == len(INDEX_1) - 1 + 1 + net_load.RANDOM_POINTS
+    assert len(points) == len(INDEX_1) * len(INDEX_2)
+    for i in range(len(INDEX_1)):
+        for j in range(len(INDEX_2)):
+            weight = max(node_weight(INDEX_1, i, slew) * node_weight(INDEX_2, j, load) for slew, load, _ in points)
+            assert weight >= 0.36
+    assert sorted({interval(INDEX_1, slew) for slew, load, _ in points if interval(INDEX_2, load) == 0}) == list(
+        range(len(INDEX_1) - 1))
+    assert any(interval(INDEX_1, slew) == 5 and interval(INDEX_2, load) == 4 for slew, load, _ in points)
     for slew, load, _ in points:
         for axis, value in ((INDEX_1, slew), (INDEX_2, load)):
             part = share(axis, value)
@@ -165,7 +178,7 @@ Driver waveform slew = 1.024000
 
 net_load end d0
 """
-POINT = Probe("d0", CELL, "drive", 0.05e-9, 1.1e-12, "first load interval")
+POINT = Probe("d0", CELL, "drive", 0.05e-9, 1.1e-12, "near node")
 
 
 def test_report_gives_each_edge_its_delay_transition_slew_and_load():
@@ -270,9 +283,13 @@ def test_worst_is_picked_in_both_orders():
 
 # the whole check
 
-def fake_direct(tmp_path, monkeypatch, change=lambda quantity, value: value):
-    """Direct runs that give the tables' values at the external load plus the pad's rise or fall capacitance."""
+def fake_direct(tmp_path, monkeypatch, change=lambda quantity, value: value, library_text=None):
+    """Direct runs that give the values of the case's tables at the external load plus the pad's rise or fall
+    capacitance; the library checked may be another text."""
+    truth = dict(((family, arc.cell), arc) for family, arc in library_tables(case("net_index"))[0])
+
     def run(family, arc, points, corner, netlist, folder, cores, pad):
+        arc = truth[(family, arc.cell)]
         found = []
         for point in points:
             values = {}
@@ -286,7 +303,7 @@ def fake_direct(tmp_path, monkeypatch, change=lambda quantity, value: value):
     monkeypatch.setattr(net_load, "same_circuit", lambda library_text, netlist_text: None)
     monkeypatch.setattr(net_load, "build_merged_netlist", lambda source, target: target)
     lib = tmp_path / "trips.lib"
-    lib.write_text(case("net_index"))
+    lib.write_text(library_text or case("net_index"))
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f".include {tmp_path / 'sg13g2_io.sp'}\n")
     return ["--corner", "nominal", "--lib", str(lib), "--netlist", str(netlist), "--out", str(tmp_path / "out"),
@@ -300,8 +317,20 @@ def test_the_whole_check_prints_the_worst_share_of_the_bound(tmp_path, monkeypat
     assert net_load.main(arguments) == 0
     output = capsys.readouterr().out
     assert f"worst_ratio = {ratio}\n" in output
-    assert output.count(" pF in OpenSTA (first load interval)") == 2 * 4 * 6
+    assert output.count(" pF in OpenSTA (near node)") == 2 * 4 * len(INDEX_1) * len(INDEX_2)
     assert "not compared: sg13g2_IOPadTriOut30mA is not in the library\n" in output
+
+
+def test_a_wrong_value_at_any_single_node_shows(tmp_path, monkeypatch, capsys):
+    """The review's case: one node of a drive rise_transition raised by half, away from the first load line."""
+    bumped = case("net_index").replace('"0.93687, 1.82054, 2.71118,', '"0.93687, 2.73081, 2.71118,', 1)
+    assert bumped != case("net_index")
+    arguments = fake_direct(tmp_path, monkeypatch, library_text=bumped)
+    assert net_load.main(arguments) == 0
+    output = capsys.readouterr().out
+    ratio = float(output.split("worst_ratio = ")[1].split()[0])
+    assert ratio > 3
+    assert "worst: sg13g2_IOPadTriOut4mA rise_transition at 0.0" in output
 
 
 def test_a_failed_direct_run_fails_the_check(tmp_path, monkeypatch, capsys):
@@ -324,11 +353,20 @@ def test_a_missing_library_fails(tmp_path, capsys):
 def both_conventions(corner, netlist, tmp_path_factory):
     """The check on the drive and enable tables of sg13g2_IOPadTriOut4mA as written with index_2 as the load
     outside the cell, and as written with index_2 as the net's total."""
+    chosen = net_load.net_points
+
+    def first_load_interval(index_1, index_2, generator):
+        return [point for point in chosen(index_1, index_2, generator) if point[1] < index_2[1]]
+
     found = {}
-    for name in ("external_index", "net_index"):
-        comparisons, _ = net_load.check(CASES / f"net_load_{name}.lib", corner, netlist,
-                                        tmp_path_factory.mktemp(name), 4)
-        found[name] = worst([compared.error for compared in comparisons])
+    with pytest.MonkeyPatch.context() as patch:
+        # the points near the first index_2 line only, where the pad is the largest share of the load
+        patch.setattr(net_load, "net_points", first_load_interval)
+        for name in ("external_index", "net_index"):
+            comparisons, _ = net_load.check(CASES / f"net_load_{name}.lib", corner, netlist,
+                                            tmp_path_factory.mktemp(name), 4)
+            assert len(comparisons) == 2 * 7 * 4
+            found[name] = worst([compared.error for compared in comparisons])
     return found
 
 

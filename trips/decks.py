@@ -34,7 +34,7 @@ PULL_RAMP = 0.2e-9
 PULL_GAP = 0.3e-9
 PULL_TIME_CONSTANT = 0.3e-9
 # one value above every measured pad capacitance (236 fF, plus 6 % at burn-in), added to the load
-# outside the cell, so the pull's strength does not wait for the cell's capacitance run
+# outside the cell
 PULL_PAD_CAPACITANCE = 0.3e-12
 # time constants of settle after the expected delay; a single pole needs 6.9 to reach 0.1 %, and
 # 4.6 left 0.078 % of the swing that moved a delay by 0.083 % ("Design review findings", R4)

@@ -12,7 +12,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from trips.cells import CELL_FAMILIES
 from trips.checks.kit_tables import KitCompareError, same_circuit, table, text
-from trips.checks.offgrid import (ArcTables, Error, OffGridError, direct_runs, draw_share, inside,
+from trips.checks.offgrid import (ArcTables, Error, OffGridError, direct_runs, near_node_points,
                                   simulated_netlist, worst, written_pads)
 from trips.corners import get_corner
 from trips.decks import QUANTITIES
@@ -22,8 +22,6 @@ from trips.ngspice import available_cores, run_pool, set_slots
 from trips.units import unit_scale
 
 SEED = 20261221
-# points besides the one in the first load interval of every slew interval
-RANDOM_POINTS = 2
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "net_load.tcl"
 DESIGN = "net_load"
 STA_SECONDS = 300
@@ -110,16 +108,9 @@ def arc_tables(cell, family, pin, timing, time_scale, load_scale):
 # points
 
 def net_points(index_1, index_2, generator):
-    """(slew, net capacitance, origin): one point in the first load interval of every slew interval,
-    one in the last interval of both axes and more in intervals drawn at random, each clear of the
-    grid lines and of the cell midpoints."""
-    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
-    intervals = [(i, 0, "first load interval") for i in range(last_1 + 1)]
-    intervals.append((last_1, last_2, "last intervals"))
-    intervals += [(int(generator.integers(0, last_1 + 1)), int(generator.integers(0, last_2 + 1)), "drawn")
-                  for _ in range(RANDOM_POINTS)]
-    return [(inside(index_1, i, draw_share(generator)), inside(index_2, j, draw_share(generator)), origin)
-            for i, j, origin in intervals]
+    """(slew, net capacitance, origin): one point near every grid node, so that each node weighs at least
+    0.36 somewhere, the nodes of the first index_2 line in the first load interval."""
+    return [(slew, net, "near node") for slew, net in near_node_points(index_1, index_2, generator)]
 
 
 def probes(tables, pads):
