@@ -704,10 +704,45 @@ A reviewer who had no part in the change was given the architecture and the code
    * - R52
      - The pull's conductance is 4.33 mS at 1 pF and 34.3 mS at 10 pF, where the architecture gives 3.4 mS and 34 mS for (load + pad capacitance) / 0.3 ns. Its two figures disagree with each other (3.4 mS at 1 pF implies 0.02 pF of pad).
      - low
-     - None in the code. The pad capacitance is not known when the enable decks are written, so one value above every measured pad capacitance (0.3 pF) is taken, and the time constant is at most 0.3 ns. "Measurement method" gives the figures as built.
+     - None in the code. One value above every measured pad capacitance (0.3 pF) is added to the capacitor outside the cell, so the time constant is at most 0.3 ns. "Measurement method" gives the figures as built.
      - ``tests/test_characterise.py::test_pull_conductance_follows_the_load``
    * - R53
      - With the driver off the pad floats, and the operating point puts it where leakage does: sg13g2_IOPadInOut30mA with c2p_en and c2p low at nominal has the pad at 1.967 V and p2c at 1.2 V in the operating point, against -0.159 V and 0 V in the transient, and the state check compares neither.
      - low
      - None, because the value does not depend on it. With the pad tied to 0 V the low-level DC current of c2p_en stays the same to five digits. "Measurement method" states the exception.
      - ``tests/test_capacitance.py::test_core_input_leakage_does_not_follow_a_floating_pad``
+
+Review of the net-load index
+----------------------------
+
+The drive and enable tables of the TriOut and InOut cells now hold index_2 as the net's total capacitance, the pad pin's own capacitance included, and each of their points is simulated with index_2 less the pad's written capacitance outside the cell (section Liberty writer of "Measurement method"). A reviewer given only the architecture and this change hunted faults in it. The reviewer ran the net_load and enable off-grid checks on the libraries before and after the change and on an altered copy, OpenSTA's lookups at single points and the new tests, on 3 cores, and read the code. Arcs, pilot, refinement and pull all took the load outside the cell, the written pad value was the larger case's mean, the wait for the pad capacitance could not deadlock the pool, and the three figures of the 'tool:' rows were reproduced. The reviewer did not run the sign-off or any corner other than nominal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R54
+     - OpenSTA adds the pad's capacitance to index_2, which held the load outside the cell: net_load gave 1.87 of the bound at commit a89a49b.
+     - high
+     - index_2 is the net's total.
+     - net_load_worst
+   * - R55
+     - The net_load check drew nine points per arc, which left 24 of the 42 nodes of every drive and enable table without weight. A rise_transition of sg13g2_IOPadInOut30mA raised by half at 0.02 ns and 2 pF passed at 0.4205 of the bound, while OpenSTA read 845.9 ps there against 621.1 ps, and the sign-off's item at that node is one of the 'tool:' rows. The sign-off's other items on these tables also sit below the tables by the pad's share of the load (-4.89 % for fall_transition of sg13g2_IOPadInOut16mA at 0.1 ns and 1 pF), so they no longer judge them on their own.
+     - high
+     - One fixed-seed point near every grid node, placed as for the enable off-grid check, so that every node weighs at least 0.36 somewhere, 42 points per arc.
+     - ``tests/test_net_load.py::test_every_node_weighs_at_least_036_and_the_first_load_interval_and_last_intervals_hold_points`` and ``test_a_wrong_value_at_any_single_node_shows``; ``python -m trips.checks.net_load`` at commit 4c79fd8 on the reviewer's library gave 5.3312
+   * - R56
+     - "Measurement method" still gave the load as a capacitor of index_2, said that the pad capacitance is measured in parallel with the enable runs, and had no row for net_load, in the copy the reviewer was given.
+     - medium
+     - Sections Transition measurement, Enable and disable measurement, Pin capacitance, Liberty writer and Checks state the load as built.
+     - This document's sections named
+   * - R57
+     - The pull's comment gave as its reason that the pull need not wait for the capacitance run, which the drive and enable arcs now do, and the library header did not say what index_2 is.
+     - low
+     - The comment gives the value's rule only, and the header states that index_2 is the net's total with the pad included.
+     - ``liberty/trips_nominal.lib``, header

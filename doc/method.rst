@@ -748,7 +748,7 @@ The project's own checks run as ``[[bench]]`` commands of the same configuration
      - worst error of every enable table of the InOut cells, which the sign-off does not simulate, against direct runs of the enable deck with the step and hold that the characteriser's pilot gives, at one fixed-seed point near every grid node, placed as for receive, as a share of 5 % or 2 ps, whichever is larger. Each point is run with a capacitor of its index_2 less the pad's written capacitance, and the tables are read at that capacitor plus the pad's rise_capacitance or fall_capacitance, as OpenSTA reads them. It sees the interpolation error, and the step error is left to the step study and ``tests/test_step.py``
      - 1
    * - net_load (``trips.checks.net_load``)
-     - worst error of the drive and enable tables of the TriOut and InOut cells as OpenSTA reads them against direct runs of the characteriser's decks (pilot, step and hold as the characteriser gives them). ``report_dcalc`` of OpenSTA (``sta/net_load.tcl``) gives the delay and transition of each edge at a set_load outside the cell, to which it adds the pad pin's rise or fall capacitance, and the direct run has that capacitor outside the cell. The points are drawn with a fixed seed, clear of the grid lines and the cell midpoints, one in the first index_2 interval of every index_1 interval, one in the last interval of both axes and two in intervals drawn at random, nine per arc. Any OpenSTA warning or unread report line fails the bench, and a cell left out of the library is printed as not compared
+     - worst error of the drive and enable tables of the TriOut and InOut cells as OpenSTA reads them against direct runs of the characteriser's decks (pilot, step and hold as the characteriser gives them). ``report_dcalc`` of OpenSTA (``sta/net_load.tcl``) gives the delay and transition of each edge at a set_load outside the cell, to which it adds the pad pin's rise or fall capacitance, and the direct run has that capacitor outside the cell. The points are drawn with a fixed seed of its own, one near every grid node and placed as for receive, so that every node weighs at least 0.36 somewhere and the points near the first index_2 line lie in the first index_2 interval, where the pad is the largest share of the load. A wrong value at a single node therefore shows here, and the 'tool:' rows of the arcs check leave no node unjudged. Any OpenSTA warning or unread report line fails the bench, and a cell left out of the library is printed as not compared
      - 1
    * - receive_deck (``trips.checks.receive_deck``)
      - at one grid point of each InOut cell's receive table, cell_rise, cell_fall and both transitions against a deck written apart from the template (own sources, waveforms written with wrdata, crossings found with numpy), at the point of that table where exchanging either the two delays or the two transitions moves the larger value most, among points whose delays are both at least 20 ps from zero. A cell whose receive arc was left out of the library is printed as not compared
@@ -932,7 +932,9 @@ The results below come from the CI run of commit 7f3a92f on 8 cores (``.ci/run``
      - 34.17 fF
      - 34.17 fF
 
-The pad capacitances of the TriOut and InOut cells with c2p at 0 V and at vdd agree to 0.01 fF, and the value with c2p at 0 V is written. The core inputs of these cells come from ``trips characterise --corner nominal`` at commit 8a2a931, which measured each at both levels of the other core input and wrote the larger: c2p 25.51 fF with c2p_en low and 33.02 fF with it high, c2p_en 27.50 fF with c2p low and 34.17 fF with it high. The pads and every table are those of the run named above.
+The pad capacitances of the TriOut and InOut cells with c2p at 0 V and at vdd agree to 0.01 fF, and the value with c2p at 0 V is written. The core inputs of these cells come from ``trips characterise --corner nominal`` at commit 8a2a931, which measured each at both levels of the other core input and wrote the larger: c2p 25.51 fF with c2p_en low and 33.02 fF with it high, c2p_en 27.50 fF with c2p low and 34.17 fF with it high. The pads and the receive and disable tables are those of the run named above. The drive and enable tables of the TriOut and InOut cells are those of ``trips characterise --corner nominal`` at commit bf5497a, whose index_2 is the net's total (section Liberty writer).
+
+The own checks below come from ``signoff run signoff/trips.toml -j 8`` on the build of commit 4c79fd8, whose library equals the committed one. The off-grid and net-load points give the load as the capacitor outside the cell.
 
 .. list-table:: Own checks of the sign-off run
    :header-rows: 1
@@ -942,51 +944,54 @@ The pad capacitances of the TriOut and InOut cells with c2p at 0 V and at vdd ag
      - Figure
      - Bound
    * - kit_drive_delay, kit_drive_slew
-     - 8.7 %, 4.2 %
+     - 9.5 %, 5.8 %
      - 25 %
    * - kit_receive_delay, kit_receive_slew
-     - 4.6 %, 6.1 %
+     - 4.6 %, 6.0 %
      - 25 %
    * - kit_enable_delay, kit_enable_slew
-     - 10.4 %, 4.3 %
+     - 12.3 %, 6.9 %
      - 25 %
    * - kit_disable_delay
      - 10.7 %
      - 25 %
    * - disable_offgrid
-     - 0.057 (2.67 ps, cell_fall of sg13g2_IOPadTriOut4mA at 0.8152 ns and 1.623 pF)
+     - 0.057 (2.68 ps, cell_fall of sg13g2_IOPadTriOut4mA at 0.8152 ns and 1.623 pF)
      - 1
    * - receive_offgrid
-     - 0.259 (0.55 ps, cell_rise of sg13g2_IOPadInOut16mA at 0.3964 ns and 0.03055 pF, near a node)
+     - 0.259 (0.55 ps, cell_rise of sg13g2_IOPadInOut30mA at 0.3964 ns and 0.03055 pF, near a node)
      - 1
    * - enable_offgrid
-     - 0.156 (4.26 ps, rise_transition of sg13g2_IOPadInOut30mA at 0.406 ns and 1.384 pF)
+     - 0.215 (5.60 ps, rise_transition of sg13g2_IOPadInOut30mA at 0.406 ns and 1.148 pF)
+     - 1
+   * - net_load_worst
+     - 0.297 (7.14 ps, rise_transition of the drive arc of sg13g2_IOPadInOut30mA at 0.8289 ns and 1.121 pF, 1.357 pF in OpenSTA)
      - 1
    * - disable_deck_worst
-     - 0.015 %
+     - 0.007 %
      - 10 %
    * - receive_deck_worst
      - 0.004 %
      - 10 %
    * - pin_capacitance_pad_input, pin_capacitance_three_state_pad, pin_capacitance_bidirectional_pad
-     - 0.038, 0.006, 0.021 (from the sign-off at commit 8a2a931)
+     - 0.038, 0.006, 0.021
      - 1
    * - core_input_capacitance_c2p, core_input_capacitance_c2p_en
-     - 0.171, 0.026 (from the sign-off at commit 8a2a931)
+     - 0.145, 0.026
      - 1
    * - z_state_distance, z_state_settled
-     - 0.0788, 0.00002 (from the sign-off at commit 8a2a931)
+     - 0.0788, 0.00002
      - 0.1, 0.1
    * - timed_path_worst
-     - 0.52 %
+     - 1.94 %
      - 10 %
    * - mapping_unmapped_ports
      - 0 of 5
      - 0
 
-The receive off-grid check ran 150 points on each InOut cell, 119 near the grid nodes and 31 at zero crossings of cell_rise (cell_fall does not cross zero). Its worst error at a crossing was 0.38 ps inside a cell and 0.36 ps on a grid line. The receive second deck chose 0.12 ns and 24 fF on both InOut cells and gave 73.9, 56.6, 430.6 and 123.2 ps for rise delay, rise transition, fall delay and fall transition, as the library does to 0.004 %. The disable second deck found sg13g2_IOPadTriOut30mA to have the disable delays furthest apart (43.2 %, against 1.4 % for sg13g2_IOPadTriOut4mA) and gave, at 0.17 ns and 1 pF, 0Z 1209.1 ps delay and 483.6 ps transition and 1Z 1874.8 ps delay and 1141.8 ps transition, against 1208.9, 483.6, 1874.7 and 1141.9 ps in the library. The timed path gave 2345.8, 2053.6, 2444.3 and 1881.9 ps in OpenSTA against 2348.3, 2047.0, 2446.1 and 1872.2 ps in ngspice for data rise, data fall, Z1 and Z0.
+The receive off-grid check ran 150 points on each InOut cell, 119 near the grid nodes and 31 at zero crossings of cell_rise (cell_fall does not cross zero). The receive second deck chose 0.12 ns and 24 fF on both InOut cells and gave 73.8, 56.5, 430.7 and 123.2 ps on sg13g2_IOPadInOut30mA for rise delay, rise transition, fall delay and fall transition, as the library does to 0.004 %. The disable second deck found sg13g2_IOPadTriOut30mA to have the disable delays furthest apart (43.2 %) and gave, at 0.17 ns and 1 pF, 0Z 1209.2 ps delay and 483.7 ps transition and 1Z 1874.7 ps delay and 1142.1 ps transition, against 1209.2, 483.8, 1874.8 and 1142.1 ps in the library. The net-load check ran 336 points, 42 on each drive and enable arc of the four cells, and its worst delay was 0.128 of the bound. The timed path gave 2355.0, 2063.4, 2462.4 and 1899.5 ps in OpenSTA against 2348.8, 2047.1, 2438.7 and 1863.5 ps in ngspice for data rise, data fall, Z1 and Z0.
 
-The capacitance and Z figures come from ``signoff run signoff/trips.toml -j 8`` on the build of commit 8a2a931, whose library equals the committed one. The Z check gave these values, the same with c2p at 0 V and at vdd, and the core-input check these values at the level of the other core input with the larger mean (c2p_en high for c2p, c2p high for c2p_en). The pad capacitance check gave the values of the table under Pin capacitance within 0.2 fF.
+The per-cell capacitance and Z figures below come from ``signoff run signoff/trips.toml -j 8`` on the build of commit 8a2a931. The Z check gave these values, the same with c2p at 0 V and at vdd, and the core-input check these values at the level of the other core input with the larger mean (c2p_en high for c2p, c2p high for c2p_en). The pad capacitance check gave the values of the table under Pin capacitance within 0.2 fF.
 
 .. list-table:: Z check and core inputs at nominal
    :header-rows: 1
@@ -1029,7 +1034,7 @@ The receive delay class pools cell_rise and cell_fall. The kit's p2c cell_rise t
 change along index_1 (0.083 ns at 24 fF for every input transition), while the measured rise
 delay falls through zero to -0.79 ns at 3.5 ns, so that table alone differs far more than the
 class median shows. The measured enable and disable delays lie below the kit's (the disable delay
-runs to the 10 % point of the driver current, not to a pad level), by a median of 10.4 % and
+runs to the 10 % point of the driver current, not to a pad level), by a median of 12.3 % and
 10.7 %.
 
 Change at the step study
@@ -1244,4 +1249,4 @@ pytest runs across the cores with pytest-xdist (``-n`` the core count, ``--dist 
 Not built yet
 -------------
 
-``signoff/pending`` lists every part that is not built, each with its reason. In short, these are the burn-in and cold-start corners and the release configuration, the c2p to p2c arc of the InOut cells and the drift report. It also holds the sign-off's floating-pad items of the TriOut and InOut cells as 'tool:' rows, for which the Z check stands in, and the cases that the refinement rule does not meet yet (method:refinement_bound).
+``signoff/pending`` lists every part that is not built, each with its reason. In short, these are the burn-in and cold-start corners and the release configuration, the c2p to p2c arc of the InOut cells and the drift report. It also holds the sign-off's floating-pad items of the TriOut and InOut cells as 'tool:' rows, for which the Z check stands in, its arcs items that place index_2 outside the cell as 'tool:' rows, for which the net_load check stands in, and the cases that the refinement rule does not meet yet (method:refinement_bound).
