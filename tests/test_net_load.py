@@ -73,6 +73,15 @@ def test_each_point_runs_at_its_net_capacitance_less_the_written_pad_capacitance
     assert len({point.name for point in found}) == len(found) == 2 * len(nets)
 
 
+def test_a_pad_capacitance_that_leaves_no_load_outside_the_cell_fails():
+    tables, _ = library_tables(case("net_index"))
+
+    class Large:
+        capacitance = 1.2e-12
+    with pytest.raises(NetLoadError, match="leaves no load outside"):
+        probes(tables, {CELL: Large})
+
+
 def test_a_cell_without_a_pad_capacitance_fails():
     tables, _ = library_tables(case("net_index"))
     with pytest.raises(NetLoadError, match="no pad capacitance"):

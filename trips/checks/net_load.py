@@ -14,6 +14,7 @@ from trips.cells import CELL_FAMILIES
 from trips.checks.kit_tables import KitCompareError, same_circuit, table, text
 from trips.checks.offgrid import (ArcTables, Error, OffGridError, direct_runs, near_node_points,
                                   simulated_netlist, worst, written_pads)
+from trips.checks.timed_path import marked_reports
 from trips.corners import get_corner
 from trips.decks import QUANTITIES
 from trips.kit import KitError, _unit
@@ -123,6 +124,9 @@ def probes(tables, pads):
         if pad is None:
             raise NetLoadError(f"{arc.cell} has no pad capacitance in the library")
         for slew, net, origin in net_points(arc.index_1, arc.index_2, generator):
+            if not net > pad.capacitance:
+                raise NetLoadError(f"{arc.cell}: a net of {net * 1e12:.4g} pF leaves no load outside the pad's "
+                                   f"{pad.capacitance * 1e12:.4g} pF")
             found.append(Probe(f"{family[0]}{len(found)}", arc.cell, family, slew, net - pad.capacitance, origin))
     return found
 
@@ -187,8 +191,6 @@ def run_sta(library, points, folder):
 
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
-BEGIN = re.compile(r"^net_load begin (\w+)$")
-END = re.compile(r"^net_load end (\w+)$")
 ARC = re.compile(r"^(\w+) ([\^v]) -> (\w+) (\^|v|Z1|Z0|0Z|1Z)$")
 VALUES = {
     "slew": re.compile(rf"^-+ input_net_transition = ({NUMBER})$"),
@@ -257,25 +259,7 @@ def edge_lookup(values, edge, name):
 
 def parse_report(text, points):
     """{(point name, edge): Lookup}; a warning, an error, a line out of place or a missing edge fails."""
-    reports, current = {}, None
-    for line in text.splitlines():
-        if re.match(r"^\s*(Warning|Error)\b", line):
-            raise NetLoadError(f"OpenSTA: {line.strip()}")
-        if match := BEGIN.match(line):
-            if current is not None or match.group(1) in reports:
-                raise NetLoadError(f"the OpenSTA report of {match.group(1)} begins twice or inside another")
-            current = match.group(1)
-            reports[current] = []
-        elif match := END.match(line):
-            if match.group(1) != current:
-                raise NetLoadError(f"the OpenSTA report of {match.group(1)} ends where it never began")
-            current = None
-        elif current is not None:
-            reports[current].append(line)
-        elif line.strip():
-            raise NetLoadError(f"cannot read the OpenSTA line {line!r}")
-    if current is not None:
-        raise NetLoadError(f"the OpenSTA report of {current} never ends")
+    reports = marked_reports(text, DESIGN, NetLoadError)
 
     found = {}
     for point in points:

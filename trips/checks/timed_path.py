@@ -478,8 +478,6 @@ class StaPath:
 
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
-BEGIN = re.compile(r"^timed_path begin (\w+)$")
-END = re.compile(r"^timed_path end (\w+)$")
 STARTPOINT = re.compile(r"^Startpoint: (\S+) \((.*)\)$")
 ENDPOINT = re.compile(r"^Endpoint: (\S+) \((.*)\)$")
 POINT_LINE = re.compile(rf"^\s*(?:({NUMBER})\s+)?({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+([\^v])\s+(\S+)\s+\(([^()]+)\)$")
@@ -515,29 +513,36 @@ def read_report(lines, name):
     return StaPath(startpoint, endpoint, tuple(points), arrival)
 
 
-def parse_sta(text):
-    """Every path of the report; a warning, an error or any line outside a path report fails."""
+def marked_reports(text, tag, error=TimedPathError):
+    """Lines of each report between "TAG begin NAME" and "TAG end NAME", by name; a warning, an error or
+    any line outside a report fails."""
+    begin, end = re.compile(rf"^{tag} begin (\w+)$"), re.compile(rf"^{tag} end (\w+)$")
     reports = {}
     current = None
     for line in text.splitlines():
         if re.match(r"^\s*(Warning|Error)\b", line):
-            raise TimedPathError(f"OpenSTA: {line.strip()}")
-        if match := BEGIN.match(line):
+            raise error(f"OpenSTA: {line.strip()}")
+        if match := begin.match(line):
             if current is not None or match.group(1) in reports:
-                raise TimedPathError(f"the OpenSTA report of {match.group(1)} begins twice or inside another")
+                raise error(f"the OpenSTA report of {match.group(1)} begins twice or inside another")
             current = match.group(1)
             reports[current] = []
-        elif match := END.match(line):
+        elif match := end.match(line):
             if match.group(1) != current:
-                raise TimedPathError(f"the OpenSTA report of {match.group(1)} ends where it never began")
+                raise error(f"the OpenSTA report of {match.group(1)} ends where it never began")
             current = None
         elif current is not None:
             reports[current].append(line)
         elif line.strip():
-            raise TimedPathError(f"cannot read the OpenSTA line {line!r}")
+            raise error(f"cannot read the OpenSTA line {line!r}")
     if current is not None:
-        raise TimedPathError(f"the OpenSTA report of {current} never ends")
-    return {name: read_report(lines, name) for name, lines in reports.items()}
+        raise error(f"the OpenSTA report of {current} never ends")
+    return reports
+
+
+def parse_sta(text):
+    """Every path of the report; a warning, an error or any line outside a path report fails."""
+    return {name: read_report(lines, name) for name, lines in marked_reports(text, "timed_path").items()}
 
 
 def sta_arrival(path, report):
