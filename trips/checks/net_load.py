@@ -1,8 +1,6 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +12,7 @@ from trips.cells import CELL_FAMILIES
 from trips.checks.kit_tables import KitCompareError, same_circuit, table, text
 from trips.checks.offgrid import (ArcTables, Error, OffGridError, direct_runs, near_node_points,
                                   simulated_netlist, worst, written_pads)
-from trips.checks.timed_path import marked_reports
+from trips.checks.timed_path import marked_reports, run_script
 from trips.corners import get_corner
 from trips.decks import QUANTITIES
 from trips.kit import KitError, _unit
@@ -25,7 +23,6 @@ from trips.units import unit_scale
 SEED = 20261221
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "net_load.tcl"
 DESIGN = "net_load"
-STA_SECONDS = 300
 # OpenSTA prints the slew it took to six digits of a nanosecond
 SLEW_DIGIT = 1e-15
 
@@ -170,24 +167,13 @@ def sta_preamble(library, points):
 
 
 def run_sta(library, points, folder):
-    if shutil.which("sta") is None:
-        raise NetLoadError("OpenSTA (sta) is not on PATH")
     for path in (library, SCRIPT):
         if not Path(path).is_file():
             raise NetLoadError(f"{path} is missing")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "net_load.v").write_text(verilog(points))
-    (folder / "run.tcl").write_text(sta_preamble(library, points))
-    try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=STA_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise NetLoadError(f"OpenSTA did not finish in {STA_SECONDS} s in {folder}") from None
-    (folder / "sta.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise NetLoadError(f"OpenSTA exited with {done.returncode}; see {folder / 'sta.log'}")
-    return done.stdout
+    return run_script(sta_preamble(library, points), folder, NetLoadError)
 
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"

@@ -439,25 +439,30 @@ def sta_preamble(pad_library, cell_library):
     ])
 
 
+def run_script(text, folder, error=TimedPathError):
+    """OpenSTA's output of run.tcl holding text, run in folder; a missing sta, a time-out or an exit other
+    than 0 fails."""
+    if shutil.which("sta") is None:
+        raise error("OpenSTA (sta) is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.tcl").write_text(text)
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=STA_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise error(f"OpenSTA did not finish in {STA_SECONDS} s in {folder}") from None
+    (folder / "sta.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise error(f"OpenSTA exited with {done.returncode}; see {folder / 'sta.log'}")
+    return done.stdout
+
+
 def run_sta(pad_library, cell_library, folder):
     for path in (pad_library, cell_library, VERILOG, SCRIPT):
         if not Path(path).is_file():
             raise TimedPathError(f"{path} is missing")
-    if shutil.which("sta") is None:
-        raise TimedPathError("OpenSTA (sta) is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "run.tcl"
-    script.write_text(sta_preamble(pad_library, cell_library))
-    try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=STA_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise TimedPathError(f"OpenSTA did not finish in {STA_SECONDS} s in {folder}") from None
-    (folder / "sta.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise TimedPathError(f"OpenSTA exited with {done.returncode}; see {folder / 'sta.log'}")
-    return done.stdout
+    return run_script(sta_preamble(pad_library, cell_library), folder)
 
 
 @dataclass(frozen=True)
