@@ -1242,6 +1242,8 @@ On 2 cores the sign-off ran its benches two at a time. By the times of the first
 
 With the enable pull and the charge window, ``.ci/run`` on clean clones with an empty HOME took 9.3 minutes (558 s) on 8 cores at commit 9ed381a, with pytest 114 s, characterisation 265 s with 1858 ngspice CPU s at a core use of 0.88, warm rerun 4.7 s and sign-off 142 s, and 24.0 minutes (1442 s) under ``taskset -c 0,1`` at commit 93d9be2, which differs from 9ed381a in one line of the README, with pytest 322 s, characterisation 656 s with 1295 ngspice CPU s at a core use of 0.99, warm rerun 3.1 s and sign-off 413 s. On the machine of these runs the nominal characterisation at commit 24e8d59, before the change, took 1755 ngspice CPU s on 8 cores, against 2322 s in the run of commit 625a24c, so the fall in CPU time comes from the machine and not from the change.
 
+With index_2 as the net's total and the net_load check, ``.ci/run`` on clean clones with an empty HOME took 12.6 minutes (755 s) on 8 cores at commit d264373, with pytest 181 s, characterisation 267 s with 1873 ngspice CPU s at a core use of 0.88, warm rerun 5.3 s and sign-off 258 s, and 34.9 minutes (2092 s) under ``taskset -c 0,1`` at commit 53138fe, which differs from d264373 in two refactors of the OpenSTA runner, with pytest 477 s, characterisation 839 s with 1655 ngspice CPU s at a core use of 0.99, warm rerun 3.8 s and sign-off 728 s. The characterisation took 267 s against 265 s at commit 9ed381a on 8 cores, and 839 s against 656 s at commit 93d9be2 on 2 cores, with 1655 against 1295 ngspice CPU s for the same 1574 transients. The drive and enable arcs of a cell now wait for its pad capacitance, which cannot raise the CPU time, and the cause of the rise on 2 cores was not looked into. By the times of the first and last files in its run folder, the net_load bench took 214 s on 8 cores and 495 s on 2 cores, the longest own bench on both.
+
 The warm rerun took 30 s before, most of it in the cache key, which read and hashed every model file a deck includes once for each of the 336 decks. The key now keeps each file's hash and include names and reuses them while the file's device, inode, size, mtime and ctime are unchanged and its ctime was at least 2 s old when it was read, so a file changed within one timestamp tick is read again. With the same decks the keys took 0.3 s to 0.5 s against 14 s to 21 s before, and they are identical.
 
 pytest runs across the cores with pytest-xdist (``-n`` the core count, ``--dist worksteal``) and ``make test`` prints its 15 slowest tests. Every test that writes files writes them under its own temporary folder. Tests of the characteriser and of the checks that simulate tables run on the merged netlist, as the product does.
