@@ -9,12 +9,11 @@ import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
 from trips.cells import CELL_FAMILIES
-from trips.checks.kit_tables import KitCompareError, same_circuit, table, text
-from trips.checks.offgrid import (ArcTables, Error, OffGridError, direct_runs, near_node_points,
-                                  simulated_netlist, worst, written_pads)
+from trips.checks.kit_tables import KitCompareError, same_circuit, text
+from trips.checks.offgrid import (Error, OffGridError, direct_runs, near_node_points, simulated_netlist,
+                                  timing_tables, worst, written_pads)
 from trips.checks.timed_path import marked_reports, run_script
 from trips.corners import get_corner
-from trips.decks import QUANTITIES
 from trips.kit import KitError, _unit
 from trips.netlist import MERGED_NAME, MergeError, build_merged_netlist
 from trips.ngspice import available_cores, run_pool, set_slots
@@ -86,21 +85,11 @@ def library_tables(library_text):
 
 
 def arc_tables(cell, family, pin, timing, time_scale, load_scale):
-    place = f"{cell}/pad {FAMILIES[family]}"
-    values, grids = {}, set()
-    try:
-        for quantity in QUANTITIES:
-            index_1, index_2, array = table(timing, quantity, place)
-            grids.add((tuple(index_1), tuple(index_2)))
-            values[quantity] = array * time_scale
-    except KitCompareError as error:
-        raise NetLoadError(str(error)) from None
-    if len(grids) != 1:
-        raise NetLoadError(f"{place} has tables on different grids")
-    if len(index_1) < 2 or len(index_2) < 2:
-        raise NetLoadError(f"{place} has a table with fewer than two points on an axis")
     three_state = None if pin["three_state"] is None else text(pin["three_state"])
-    return ArcTables(cell, three_state, np.array(index_1) * time_scale, np.array(index_2) * load_scale, values)
+    try:
+        return timing_tables(cell, pin, timing, FAMILIES[family], three_state, time_scale, load_scale)
+    except (KitCompareError, OffGridError) as error:
+        raise NetLoadError(str(error)) from None
 
 
 # points

@@ -88,6 +88,21 @@ def family_arc(cell_name, pin, timing, family):
     return cell_name in INOUT_CELLS and text(timing["related_pin"]) == related_pin and text(pin.args[0]) == output
 
 
+def timing_tables(cell_name, pin, timing, timing_type, three_state, time_scale, load_scale):
+    """The four tables of one timing group on one grid, in seconds and farads."""
+    place = f"{cell_name}/{text(pin.args[0])}"
+    values, grids = {}, set()
+    for quantity in decks.QUANTITIES:
+        index_1, index_2, array = table(timing, quantity, place)
+        grids.add((tuple(index_1), tuple(index_2)))
+        values[quantity] = array * time_scale
+    if len(grids) != 1:
+        raise OffGridError(f"{place} has {timing_type} tables on different grids")
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise OffGridError(f"{place} has a table with fewer than two points on an axis")
+    return ArcTables(cell_name, three_state, np.array(index_1) * time_scale, np.array(index_2) * load_scale, values)
+
+
 def library_arcs(library_text, family):
     """Tables of every arc of the family in a library, in seconds and farads."""
     library = parse_liberty(library_text)
@@ -105,19 +120,9 @@ def library_arcs(library_text, family):
             for timing in pin.get_groups("timing"):
                 if not family_arc(text(cell.args[0]), pin, timing, family):
                     continue
-                place = f"{text(cell.args[0])}/{text(pin.args[0])}"
-                values, grids = {}, set()
-                for quantity in decks.QUANTITIES:
-                    index_1, index_2, array = table(timing, quantity, place)
-                    grids.add((tuple(index_1), tuple(index_2)))
-                    values[quantity] = array * time_scale
-                if len(grids) != 1:
-                    raise OffGridError(f"{place} has {TIMING_TYPES[family]} tables on different grids")
-                if len(index_1) < 2 or len(index_2) < 2:
-                    raise OffGridError(f"{place} has a table with fewer than two points on an axis")
                 three_state = None if family == "receive" or pin["three_state"] is None else text(pin["three_state"])
-                found.append(ArcTables(text(cell.args[0]), three_state,
-                                       np.array(index_1) * time_scale, np.array(index_2) * load_scale, values))
+                found.append(timing_tables(text(cell.args[0]), pin, timing, TIMING_TYPES[family], three_state,
+                                           time_scale, load_scale))
     if not found and family in INOUT_ARCS:
         raise OffGridError(f"the library has no {INOUT_ARCS[family]} arc of {' or '.join(INOUT_CELLS)}")
     if not found:
