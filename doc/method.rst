@@ -271,6 +271,40 @@ With the pull, the largest drift of the pad between the end of the ramp-off and 
 
 For disable, the driver current is the current into the ideal source, so the load capacitor in parallel carries none. Each measured edge divides that current by its value at the start of the edge. The delay runs from the 50 % crossing of c2p_en to the first crossing of 10 % after the start of the ramp, and the transition from the 90 % crossing to the 10 % crossing. Because the load does not change these values, each input transition is simulated once, at the first load of the grid, and its values are written at every load of the table. The pilot of the disable family uses that load only.
 
+The disable transition is a time of the driver current, not a slew of the pad. OpenSTA keeps at each pin the largest slew of all arcs into it. Where c2p_en is a net, even one held high by set_case_analysis, the enable and disable arcs count among them, so the slew that OpenSTA reports at the pad for a data edge is the largest of the drive, enable and disable transitions at that load. A max_transition on the pad port is checked against that slew. The enable transitions are slews of the pad, but of an enable edge. Arrivals at the pad are not affected. Where c2p_en is tied to a constant in the netlist (1'b1 in Verilog), only the drive arc sets the pad's slew.
+
+The table lists the cases found by OpenSTA 3.1.0 on the nominal library of commit ab4c755, with c2p driven by a sg13g2_dfrbp_1 of the kit's typical 1.20 V library, c2p_en from a port without an input transition held at 1 by set_case_analysis, and a set_load of 1, 2, 3, 4, 5, 7 and 10 pF on each pad. The excess is the reported slew over the one reported with the enable and disable groups removed from a copy of the library. No arrival at the pad changed, and sg13g2_IOPadTriOut4mA was affected by less than 0.2 % (rise at 1 pF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 18 14 24
+
+   * - Cells
+     - Pad edge
+     - Arc that sets the slew
+     - set_load
+     - Excess
+   * - sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut30mA
+     - fall
+     - disable (1142.0 ps)
+     - 1 pF to 4 pF
+     - 28.4 % to 28.5 % at 1 pF, 5.9 % to 6.0 % at 4 pF
+   * - sg13g2_IOPadInOut16mA
+     - fall
+     - disable (642.0 ps)
+     - 1 pF
+     - 15.8 %
+   * - sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut30mA
+     - rise
+     - enable
+     - 1 pF to 10 pF
+     - 8.7 % to 8.9 % at 1 pF, 0.6 % at 10 pF
+   * - sg13g2_IOPadInOut16mA
+     - rise
+     - enable
+     - 1 pF to 10 pF
+     - 2.7 % at 1 pF to 0.1 % at 10 pF
+
 The release wait is 8 ns at every corner. In it the driver lets go of the pad while the pull holds it (enable), or turns on into the source (disable). At burn-in the current of sg13g2_IOPadTriOut30mA into the source still moved by 0.28 % over the last quarter of a 6 ns wait. A point gives no number, and is retried with a longer wait, where the state before a measured edge is not reached:
 
 .. list-table::
