@@ -12,7 +12,7 @@ from trips.cells import CELL_FAMILIES
 from trips.checks.kit_tables import KitCompareError, same_circuit, text
 from trips.checks.offgrid import (Error, OffGridError, direct_runs, near_node_points, simulated_netlist,
                                   timing_tables, worst, written_pads)
-from trips.checks.timed_path import marked_reports, run_script
+from trips.checks.timed_path import NUMBER, marked_reports, run_script
 from trips.corners import get_corner
 from trips.kit import KitError, _unit
 from trips.netlist import MERGED_NAME, MergeError, build_merged_netlist
@@ -165,7 +165,6 @@ def run_sta(library, points, folder):
     return run_script(sta_preamble(library, points), folder, NetLoadError)
 
 
-NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 ARC = re.compile(r"^(\w+) ([\^v]) -> (\w+) (\^|v|Z1|Z0|0Z|1Z)$")
 VALUES = {
     "slew": re.compile(rf"^-+ input_net_transition = ({NUMBER})$"),
